@@ -1,0 +1,144 @@
+# ----------------------------------------------------------------------------
+# post.py    figures from the records that the benches write
+# ----------------------------------------------------------------------------
+"""Usage: python3 -m allband.post BENCH, from the project root, with SIGNOFF_DIR set.
+
+Each bench writes its records into its run folder; this prints the figures as
+"name = value" lines for signoff, and exits non-zero when a record is missing or bad.
+"""
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import MeasurementError
+from .noise import average_noise_figure_db
+from .spicedata import read_table
+from .stability import mu_prime, worst_mu
+from .tone import tone_amplitude
+from .touchstone import read_two_port
+
+SOURCE_OHMS = 75.0
+BAND = (50e6, 1.2e9)
+STABILITY_BAND = (10e6, 10e9)
+TONE_HZ = 500e6
+
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def _print(name, value):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def _noise_figure(path):
+    table = read_table(path, ["frequency", "inoise"])
+    return average_noise_figure_db(table["frequency"], table["inoise"], SOURCE_OHMS, BAND)
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def noise(folder):
+    _print("nf_hg_db", _noise_figure(folder / "noise_hg.dat"))
+    _print("nf_lg_db", _noise_figure(folder / "noise_lg.dat"))
+
+
+def cancel(folder):
+    amplifier = _noise_figure(folder / "noise_cancel.dat")
+    held = _noise_figure(folder / "noise_held.dat")
+    _print("nf_cancel_db", amplifier)
+    _print("nf_held_db", held)
+    _print("nf_benefit_db", held - amplifier)
+
+
+def stability(folder):
+    for mode in ("hg", "lg"):
+        frequency, s_matrix, impedance = read_two_port(folder / f"{mode}.s2p")
+        if abs(impedance - SOURCE_OHMS) > 1e-6:
+            raise MeasurementError(f"{mode}.s2p is referred to {impedance:g} ohm, not {SOURCE_OHMS:g}")
+        lowest, where = worst_mu(frequency, s_matrix, STABILITY_BAND)
+        other = float(np.min(mu_prime(s_matrix)))
+        _print(f"mu_{mode}", lowest)
+        _print(f"mu_{mode}_at_ghz", where / 1e9)
+        _print(f"mu_prime_{mode}", other)
+
+
+def _tone_gain_db(table, source, start, cycles):
+    output = tone_amplitude(table["time"], table["out"], TONE_HZ, start, cycles)
+    drive = tone_amplitude(table["time"], table["source"], TONE_HZ, start, cycles)
+    if drive <= 0:
+        raise MeasurementError("no source tone in the record")
+    return 20 * math.log10(2 * output / drive)
+
+
+def function(folder):
+    table = read_table(folder / "function.dat", ["time", "out", "source"])
+    _print("gain_hg_db", _tone_gain_db(table, "source", 10e-9, 10))
+
+
+def compression(folder):
+    table = read_table(folder / "compression.dat", ["time", "out", "source"])
+    small = _tone_gain_db(table, "source", 10e-9, 10)
+    large = _tone_gain_db(table, "source", 40e-9, 10)
+    _print("gain_small_lg_db", small)
+    _print("gain_large_lg_db", large)
+    _print("compression_lg_db", small - large)
+
+
+def _settling(path, supply_volts):
+    table = read_table(path, ["time", "current"])
+    time, current = table["time"], np.abs(table["current"])
+    tail = time >= time[-1] - 0.5e-6
+    if tail.sum() < 10:
+        raise MeasurementError(f"{path}: too few points in the last 0.5 us")
+    final = float(current[tail].mean())
+    if final <= 0:
+        raise MeasurementError(f"{path}: no supply current")
+    outside = np.nonzero(np.abs(current - final) > 0.01 * final)[0]
+    if outside.size and outside[-1] + 1 >= time.size - tail.sum():
+        raise MeasurementError(f"{path}: the supply current is not within 1 % over the last 0.5 us")
+    settle = time[outside[-1] + 1] if outside.size else time[0]
+    return float(settle), final * supply_volts
+
+
+def startup(folder):
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(supply):
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    settle_hg, power_hg = _settling(folder / "startup_hg.dat", supply)
+    settle_lg, power_lg = _settling(folder / "startup_lg.dat", supply)
+    _print("settle_hg_us", settle_hg * 1e6)
+    _print("settle_lg_us", settle_lg * 1e6)
+    _print("settle_us", max(settle_hg, settle_lg) * 1e6)
+    _print("power_hg_mw", power_hg * 1e3)
+    _print("power_lg_mw", power_lg * 1e3)
+
+
+BENCHES = {"noise": noise, "cancel": cancel, "stability": stability, "function": function,
+           "compression": compression, "startup": startup}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m allband.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](_folder())
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,37 @@
+cancel bench: noise figure with and without the cancellation path
+* ----------------------------------------------------------------------------
+* cancel.sp    high-gain noise, CS gate free and held
+* ----------------------------------------------------------------------------
+* The held case puts 1 uF from the CS gate node G5 to VSS, so the gate stays at
+* its DC level (VB5) and the inverter's output no longer reaches M5a or M5b.
+* S2 is on in high gain, so M5b's gate follows G5.
+
+.include circuit/allband.spice
+.include circuit/allband_core.spice
+.include circuit/allband_decap.spice
+.include circuit/allband_wires.spice
+.include benches/board.spice
+
+vsig   sig    0       dc 0 ac 1
+rsrc   sig    rfin    75      noisy=0
+xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
+rload  rfout  vss_pin 75      noisy=0
+cload  rfout  vss_pin 0.3p
+chold  xdut.xcore.xcomb.g5    vss_pin 1e-18
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* amplifier as built
+noise v(rfout) vsig lin 116 50e6 1.2e9
+setplot noise1
+wrdata noise_cancel.dat inoise_spectrum
+
+* CS gate held
+alter chold = 1e-6
+noise v(rfout) vsig lin 116 50e6 1.2e9
+setplot noise3
+wrdata noise_held.dat inoise_spectrum
+.endc
+.end

@@ -1,0 +1,38 @@
+noise bench: average noise figure from 50 MHz to 1.2 GHz, both modes
+* ----------------------------------------------------------------------------
+* noise.sp    output noise referred to a 290 K source
+* ----------------------------------------------------------------------------
+* The source and load resistors are noiseless. inoise then holds only the
+* noise that the amplifier adds, and the measurement adds the source's own
+* 4 k T0 Rs at 290 K, whatever the corner's temperature.
+
+.include circuit/allband.spice
+.include circuit/allband_core.spice
+.include circuit/allband_decap.spice
+.include circuit/allband_wires.spice
+.include benches/board.spice
+
+vsig   sig    0       dc 0 ac 1
+rsrc   sig    rfin    75      noisy=0
+xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
+rload  rfout  vss_pin 75      noisy=0
+cload  rfout  vss_pin 0.3p
+
+.csparam supply = {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* high gain
+noise v(rfout) vsig lin 116 50e6 1.2e9
+setplot noise1
+wrdata noise_hg.dat inoise_spectrum
+
+* high linearity
+alter vmode dc = supply
+noise v(rfout) vsig lin 116 50e6 1.2e9
+setplot noise3
+wrdata noise_lg.dat inoise_spectrum
+.endc
+.end

@@ -1,0 +1,46 @@
+quiet bench: output ripple with no input after a current kick, both modes
+* ----------------------------------------------------------------------------
+* quiet.sp    300 ns at 10 ps steps after a 1 mA, 0.5 ns kick
+* ----------------------------------------------------------------------------
+* The kick enters at RFIN. An oscillation keeps the output moving in the last
+* 100 ns, where the peak-to-peak value is taken.
+
+.include circuit/allband.spice
+.include circuit/allband_core.spice
+.include circuit/allband_decap.spice
+.include circuit/allband_wires.spice
+.include benches/board.spice
+
+rsrc   rfin   0       75
+ikick  0      rfin    dc 0 pulse(0 1m 5n 50p 50p 0.5n 1)
+xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
+rload  rfout  vss_pin 75
+cload  rfout  vss_pin 0.3p
+
+.csparam supply = {vdd}
+
+.control
+save v(rfout)
+
+* high gain
+tran 10p 300n 0 10p
+meas tran ripple_hg pp v(rfout) from=200n to=300n
+let ripple_hg_mv = ripple_hg * 1000
+echo "ripple_hg_mv = $&ripple_hg_mv"
+set hg_mv = "$&ripple_hg_mv"
+
+* high linearity
+alter vmode dc = supply
+tran 10p 300n 0 10p
+meas tran ripple_lg pp v(rfout) from=200n to=300n
+let ripple_lg_mv = ripple_lg * 1000
+echo "ripple_lg_mv = $&ripple_lg_mv"
+
+* worse mode
+let ripple_mv = ripple_lg_mv
+if $hg_mv > ripple_lg_mv
+  let ripple_mv = $hg_mv
+end
+echo "ripple_mv = $&ripple_mv"
+.endc
+.end

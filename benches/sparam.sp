@@ -1,0 +1,62 @@
+sparam bench: S11 in both modes, high-gain S21 and the gain step
+* ----------------------------------------------------------------------------
+* sparam.sp    S11, S21 and gain step, both modes
+* ----------------------------------------------------------------------------
+* The source EMF is 2 V, so S11 = v(rfin) - 1 and S21 = v(rfout) into the
+* 75 ohm reference. The load is the tuner splitter, 75 ohm || 0.3 pF.
+
+.include circuit/allband.spice
+.include circuit/allband_core.spice
+.include circuit/allband_decap.spice
+.include circuit/allband_wires.spice
+.include benches/board.spice
+
+vsig   sig    0       dc 0 ac 2
+rsrc   sig    rfin    75      noisy=0
+xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
+rload  rfout  vss_pin 75      noisy=0
+cload  rfout  vss_pin 0.3p
+
+.csparam supply = {vdd}
+
+.control
+save v(rfin) v(rfout)
+
+* high gain
+ac lin 116 50e6 1.2e9
+let s11_db = db(v(rfin) - 1)
+let s21_db = db(v(rfout))
+meas ac s11_hg_db max s11_db
+meas ac s21_hg_db min s21_db
+meas ac s21_hg_peak_db max s21_db
+meas ac s21_hg_500_db find s21_db at=500e6
+echo "s11_hg_db = $&s11_hg_db"
+echo "s21_hg_db = $&s21_hg_db"
+echo "s21_hg_peak_db = $&s21_hg_peak_db"
+set hg_500 = "$&s21_hg_500_db"
+
+* high linearity
+alter vmode dc = supply
+ac lin 116 50e6 1.2e9
+let s11_db = db(v(rfin) - 1)
+let s21_db = db(v(rfout))
+meas ac s11_lg_db max s11_db
+meas ac s21_lg_db min s21_db
+meas ac s21_lg_500_db find s21_db at=500e6
+echo "s11_lg_db = $&s11_lg_db"
+echo "s21_lg_db = $&s21_lg_db"
+let gain_step = $hg_500 - s21_lg_500_db
+echo "gain_step_db = $&gain_step"
+
+* MODE left open: the pull-down must select high gain
+alter vmode dc = supply
+alter rmode = 1e12
+ac lin 116 50e6 1.2e9
+let s21_db = db(v(rfout))
+meas ac s21_open_db min s21_db
+meas ac s21_open_500_db find s21_db at=500e6
+let open_error = s21_open_500_db - $hg_500
+echo "s21_open_db = $&s21_open_db"
+echo "s21_open_error_db = $&open_error"
+.endc
+.end

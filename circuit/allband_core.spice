@@ -1,0 +1,31 @@
+* ----------------------------------------------------------------------------
+* allband_core.spice    drawn core: blocks, coupling and decoupling
+* ----------------------------------------------------------------------------
+* X, C, B and P leave the core for the lumped peaking inductors. The wire-load
+* instance stands for routing and MIM bottom plates until the core is drawn.
+
+.subckt allband_core RFIN RFOUT MODE IREF X C B P VDD VSS
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+xinv   A      X      VBN    VDD    VSS                      allband_inv
+xcg    A      C      VG1    VCAS   B      P   MODE VDD VSS  allband_cg
+xcomb  B      C      VB5    OUT    MODE   VDD VSS           allband_comb
+xbias  IREF   VG1    VCAS   VB5    VBN    VDD VSS           allband_bias
+
+* ----------------------------------------------------------------------------
+* Coupling capacitors
+* ----------------------------------------------------------------------------
+* C_IN's bottom plate faces RFIN, where the 75 ohm source swamps its load.
+xcin   A      RFIN   sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+* C_OUT's bottom plate faces OUT, driven by the follower.
+xcout  RFOUT  OUT    sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* ----------------------------------------------------------------------------
+* Supply decoupling and wire loads
+* ----------------------------------------------------------------------------
+xdecap VDD    VSS    allband_decap
+xwires RFIN   A      X      C      B      P      OUT    VG1    VCAS   VB5    VBN    VSS    allband_wires
+
+.ends allband_core
