@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from . import MeasurementError
-from .noise import average_noise_figure_db
+from .noise import BOLTZMANN, REFERENCE_KELVIN, average_noise_figure_db
 from .spicedata import read_table
 from .stability import mu_prime, worst_mu
 from .tone import tone_amplitude
@@ -124,8 +124,41 @@ def startup(folder):
     _print("power_lg_mw", power_lg * 1e3)
 
 
+def breakdown(folder):
+    """Each device's share of F - 1, grouped by instance, largest first."""
+    path = folder / "breakdown.dat"
+    with path.open() as handle:
+        names = handle.readline().split()
+    table = read_table(path, names)
+    total = table["onoise_spectrum"][0]
+    added = table["inoise_spectrum"][0]
+    if total <= 0 or added <= 0:
+        raise MeasurementError(f"{path}: no noise")
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS * (total / added) ** 2
+    shares = {}
+    for name, values in table.items():
+        if not name.startswith(("onoise.", "onoise_")) or name.endswith("_spectrum"):
+            continue
+        parts = name[len("onoise."):].split(".")
+        kind, path_parts = parts[0], parts[1:]
+        if kind == "m":
+            if not path_parts[-1].startswith("msky130"):
+                continue
+        elif name.endswith(("_1overf", "_thermal", "_shot")):
+            continue
+        inner = [part for part in path_parts if part != "xdut"]
+        if kind != "m" and len(inner) > 1 and inner[-2].startswith("x"):
+            inner = inner[:-1]
+        device = "_".join(part.removeprefix("x") for part in inner if not part.startswith("msky130"))
+        shares[device] = shares.get(device, 0.0) + values[0] ** 2 / source
+    _print("f_minus_one", (total ** 2) / source)
+    for device, share in sorted(shares.items(), key=lambda item: -item[1]):
+        if share >= 0.002:
+            _print(f"share_{device}", share)
+
+
 BENCHES = {"noise": noise, "cancel": cancel, "stability": stability, "function": function,
-           "compression": compression, "startup": startup}
+           "compression": compression, "startup": startup, "breakdown": breakdown}
 
 
 def main(arguments):

@@ -2,9 +2,8 @@ cancel bench: noise figure with and without the cancellation path
 * ----------------------------------------------------------------------------
 * cancel.sp    high-gain noise, CS gate free and held
 * ----------------------------------------------------------------------------
-* The held case puts 1 uF from the CS gate node G5 to VSS, so the gate stays at
-* its DC level (VB5) and the inverter's output no longer reaches M5a or M5b.
-* S2 is on in high gain, so M5b's gate follows G5.
+* The held case puts 1 uF from each CS gate (G5, G5B) to VSS, so the gates stay
+* at their DC level (VB5) and the inverter's output no longer reaches M5a or M5b.
 
 .include circuit/allband.spice
 .include circuit/allband_core.spice
@@ -18,6 +17,7 @@ xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
 rload  rfout  vss_pin 75      noisy=0
 cload  rfout  vss_pin 0.3p
 chold  xdut.xcore.xcomb.g5    vss_pin 1e-18
+cholb  xdut.xcore.xcomb.g5b   vss_pin 1e-18
 
 .control
 set wr_singlescale
@@ -30,6 +30,7 @@ wrdata noise_cancel.dat inoise_spectrum
 
 * CS gate held
 alter chold = 1e-6
+alter cholb = 1e-6
 noise v(rfout) vsig lin 116 50e6 1.2e9
 setplot noise3
 wrdata noise_held.dat inoise_spectrum

@@ -10,8 +10,8 @@ xcore  RFIN   RFOUT  MODE   IREF   X      C      B      P      VDD    VSS    all
 * ----------------------------------------------------------------------------
 * Shunt peaking, P to B
 * ----------------------------------------------------------------------------
-l1     P      p_l1   12n
-rl1    p_l1   B      9.42
+l1     P      p_l1   42n
+rl1    p_l1   B      33
 
 * ----------------------------------------------------------------------------
 * Series peaking, X to C

@@ -14,25 +14,27 @@ xmn1   VBP    IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=10 l=1   nf=2 ad=1.
 xmp0   VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32
 
 * ----------------------------------------------------------------------------
-* Inverter bias: M3 replica, 1/30 of M3 at 100 uA
+* Inverter bias: M3 replica, 1/20 of M3 at 233 uA
 * ----------------------------------------------------------------------------
-xmp1   VBN    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32
-xm3r   VBN    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* M3 runs at VDS = X, about 0.1 V below the replica's VGS, so it carries about
+* 4.1 mA rather than twenty times 233 uA.
+xmp1   VBN    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xm3r   VBN    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8 w=8   l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 xcbn   VBN    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
 * Combiner bias: M5 replica, 1/45 of M5a + M5b at 100 uA
 * ----------------------------------------------------------------------------
 xmp2   VB5    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32
-xm5r   VB5    VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xm5r   VB5    VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=5.02 ps=5.02
 xcb5   VB5    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
-* CG gate bias: M1 and R_A replica, 1/10 of M1 over 10 R_A at 67 uA
+* CG gate bias: M1 and R_A replica, 1/10 of M1 over 10 R_A at 63 uA
 * ----------------------------------------------------------------------------
 * M1 is a degenerated mirror of this branch, so I1 is ten times its current.
-xmp3   VG1    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
-xm1r   VG1    VG1    S1R    S1R    sky130_fd_pr__nfet_01v8 w=0.9 l=0.18 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp3   VG1    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=19 l=0.5 nf=4 ad=2.755 as=4.133 pd=20.16 ps=30.24
+xm1r   VG1    VG1    S1R    S1R    sky130_fd_pr__nfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xrar   S1R    VSS    VSS    sky130_fd_pr__res_high_po w=5.73 l=83.2
 xcg1   VG1    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
@@ -41,9 +43,9 @@ xcg1   VG1    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ----------------------------------------------------------------------------
 * The replica's source sits two 10 R_A drops up, its p-well at the first, as
 * M2's source sits on M1's drain with its p-well on A.
-xmp4   VCAS   VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
-xm2r   VCAS   VCAS   D1R    AR     sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xrc2   D1R    AR     VSS    sky130_fd_pr__res_high_po w=5.73 l=83.2
+xmp4   VCAS   VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=19 l=0.5 nf=4 ad=2.755 as=4.133 pd=20.16 ps=30.24
+xm2r   VCAS   VCAS   D1R    AR     sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=7.0 ps=14.0
+xrc2   D1R    AR     VSS    sky130_fd_pr__res_high_po w=5.73 l=110
 xrc1   AR     VSS    VSS    sky130_fd_pr__res_high_po w=5.73 l=83.2
 xccas  VCAS   VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

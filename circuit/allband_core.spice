@@ -17,15 +17,17 @@ xbias  IREF   VG1    VCAS   VB5    VBN    VDD VSS           allband_bias
 * ----------------------------------------------------------------------------
 * Coupling capacitors
 * ----------------------------------------------------------------------------
-* C_IN's bottom plate faces RFIN, where the 75 ohm source swamps its load.
-xcin   A      RFIN   sky130_fd_pr__cap_mim_m3_1 w=200 l=200
-* C_OUT's bottom plate faces OUT, driven by the follower.
-xcout  RFOUT  OUT    sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* C_IN, 90 pF: 35 ohm at 50 MHz. Its bottom plate faces RFIN, where the
+* 75 ohm source swamps its load.
+xcin   A      RFIN   sky130_fd_pr__cap_mim_m3_1 w=212 l=212
+* C_OUT's bottom plate faces OUT, driven by the follower. 90 pF keeps the
+* corner with 75 ohm and the follower's 30 ohm near 17 MHz.
+xcout  RFOUT  OUT    sky130_fd_pr__cap_mim_m3_1 w=212 l=212
 
 * ----------------------------------------------------------------------------
 * Supply decoupling and wire loads
 * ----------------------------------------------------------------------------
 xdecap VDD    VSS    allband_decap
-xwires RFIN   A      X      C      B      P      OUT    VG1    VCAS   VB5    VBN    VSS    allband_wires
+xwires RFIN   A      X      C      B      P      OUT    VG1    VCAS   VB5    VBN    VDD    VSS    allband_wires
 
 .ends allband_core

@@ -5,15 +5,24 @@
 * metal-3 bottom plate, 12.4 aF/um2 and 41 aF/um of perimeter to substrate,
 * scaled here with the kit's MIM capacitance corner.
 
-.subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN VSS
+.subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN VDD VSS
 
 * ----------------------------------------------------------------------------
 * MIM bottom plates
 * ----------------------------------------------------------------------------
 * C_IN, 200 x 200 um: 40000 um2 and 800 um of edge
-cplatein  RFIN  VSS  {(40000*12.4e-18 + 800*41e-18) * sw_cap_mim_ca / 2e-15}
-* C_OUT, 100 x 100 um: 10000 um2 and 400 um of edge
-cplateout OUT   VSS  {(10000*12.4e-18 + 400*41e-18) * sw_cap_mim_ca / 2e-15}
+cplatein  RFIN  VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
+* C_OUT, 212 x 212 um: 44944 um2 and 848 um of edge
+cplateout OUT   VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
+
+* ----------------------------------------------------------------------------
+* Isolated p-wells
+* ----------------------------------------------------------------------------
+* p-well to deep n-well junctions, the deep n-well on VDD: M1 and M2 on A
+* (120 um2, 44 um) and M6 on OUT (80 um2, 36 um). Fixed estimates at zero bias;
+* the kit's pw2dn diode gives a spurious DC current in ngspice-45.
+cwella    A     VDD  42f
+cwellout  OUT   VDD  31f
 
 * ----------------------------------------------------------------------------
 * Routing estimates

@@ -1,0 +1,247 @@
+allband_cg block testbench
+* ----------------------------------------------------------------------------
+* cg.sp    allband_cg block testbench
+* ----------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include circuit/allband_cg.spice
+.option num_threads=1
+.temp 27
+
+.param vsupply = 1.8
+.param iref1   = 63u
+.param vcasdc  = 1.46
+.param vaquiet = 0.30
+.param lpeak   = 42n
+
+* ----------------------------------------------------------------------------
+* Supplies and controls
+* ----------------------------------------------------------------------------
+vdd    vdd  0    {vsupply}
+vss    vss  0    0
+vmode  mode 0    0
+vcas   vcas 0    {vcasdc}
+
+* ----------------------------------------------------------------------------
+* Source and input loading
+* ----------------------------------------------------------------------------
+vsrc   src  0    dc 0 ac 1 sin(0 7.746m 500meg)
+rsrc   src  rfin 75
+xcin   rfin a    sky130_fd_pr__cap_mim_m3_1 w=199.85 l=199.85
+xcbot  a    vss  sky130_fd_pr__cap_mim_m3_1 w=17.17  l=17.17
+xcinv  a    vss  sky130_fd_pr__cap_mim_m3_1 w=12.1   l=12.1
+
+* M1 and M2 p-well to deep n-well, estimated 12 um x 10 um
+xdwa   a    vdd  sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=44
+
+* ----------------------------------------------------------------------------
+* VG1 replica
+* ----------------------------------------------------------------------------
+* The replica is M1's width over ten, below the 2 um finger minimum.
+iref   vdd  vg1  {iref1}
+xmr    vg1  vg1  sr   sr   sky130_fd_pr__nfet_01v8 w=0.9 l=0.18 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xrr1   sr   rr1  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
+xrr2   rr1  rr2  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
+xrr3   rr2  rr3  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
+xrr4   rr3  rr4  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
+xrr5   rr4  rr5  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
+xrr6   rr5  rr6  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
+xrr7   rr6  rr7  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
+xrr8   rr7  rr8  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
+xrr9   rr8  rr9  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
+xrr10  rr9  vss  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
+xcvg   vg1  vss  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* ----------------------------------------------------------------------------
+* Inverter stand-in (bench only)
+* ----------------------------------------------------------------------------
+* Gain of -3 from A about its quiet level, 0.75 V at rest, 150 ohm output.
+vaq    aq   0    {vaquiet}
+eboost ce   0    a    aq   -3
+vlevel cl   ce   0.75
+rboost cl   c    150
+
+* ----------------------------------------------------------------------------
+* Peaking inductor and next stage
+* ----------------------------------------------------------------------------
+* Series resistance gives a Q of 8 at 1 GHz.
+lpk    p    pl   {lpeak}
+rpk    pl   b    {2*3.14159265*1e9*lpeak/8}
+xcb    b    vss  sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+
+xdut   a c vg1 vcas b p mode vdd vss allband_cg
+
+.control
+* ----------------------------------------------------------------------------
+* Operating point, HG
+* ----------------------------------------------------------------------------
+save a b p vg1 vcas vdd xdut.d1 lpk#branch @lpk[inductance]
+save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
+save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gmbs] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]
+save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gds]
+save @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+op
+let i1      = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]
+let vdsat1  = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat2  = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let i1_ma   = i1*1e3
+let ir1_ma  = lpk#branch*1e3
+let ra_ohm  = v(a)/i1
+let r1_ohm  = (v(vdd) - v(p))/lpk#branch
+let gm1_ms  = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]*1e3
+let gmb1_ms = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gmbs]*1e3
+let gds1_ms = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]*1e3
+let gm2_ms  = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gm]*1e3
+let gds2_ms = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gds]*1e3
+let ov1     = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] - vdsat1
+let ov2     = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] - vdsat2
+let room1   = v(xdut.d1) - v(a) - vdsat1 - 0.1
+let room2   = v(b) - v(xdut.d1) - vdsat2 - 0.15
+let vg1_gap = v(vdd) - 0.2 - v(vg1)
+let vcas_gap = v(vdd) - 0.2 - v(vcas)
+let va      = v(a)
+let vd1     = v(xdut.d1)
+let vb      = v(b)
+let vp      = v(p)
+let vg1     = v(vg1)
+let vcas    = v(vcas)
+let vdd_v   = v(vdd)
+let l1_nh   = @lpk[inductance]*1e9
+echo "i1_ma = $&i1_ma"
+echo "ir1_ma = $&ir1_ma"
+echo "va_v = $&va"
+echo "vd1_v = $&vd1"
+echo "vb_v = $&vb"
+echo "vp_v = $&vp"
+echo "vg1_v = $&vg1"
+echo "vcas_v = $&vcas"
+echo "vg1_below_limit_v = $&vg1_gap"
+echo "vcas_below_limit_v = $&vcas_gap"
+echo "m1_vds_less_vdsat_v = $&ov1"
+echo "m2_vds_less_vdsat_v = $&ov2"
+echo "m1_vdsat_v = $&vdsat1"
+echo "m2_vdsat_v = $&vdsat2"
+echo "m1_drain_headroom_v = $&room1"
+echo "b_headroom_v = $&room2"
+echo "gm1_ms = $&gm1_ms"
+echo "gmb1_ms = $&gmb1_ms"
+echo "gds1_ms = $&gds1_ms"
+echo "gm2_ms = $&gm2_ms"
+echo "gds2_ms = $&gds2_ms"
+echo "r1_ohm = $&r1_ohm"
+echo "ra_ohm = $&ra_ohm"
+echo "l1_nh = $&l1_nh"
+set vdd_s = "$&vdd_v"
+
+* ----------------------------------------------------------------------------
+* VCAS range meeting both headroom rules
+* ----------------------------------------------------------------------------
+delete all
+save xdut.d1 a b vdd @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+dc vcas 1.2 1.8 0.002
+let room1 = v(xdut.d1) - v(a) - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] - 0.1
+let room2 = v(b) - v(xdut.d1) - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat] - 0.15
+let vcas_top = v(vdd)[0] - 0.2
+set vcas_top_s = "$&vcas_top"
+meas dc vcas_min_v when room1=0 rise=1
+meas dc b_room_at_top_v find room2 at=$vcas_top_s
+echo "vcas_max_v = $&vcas_top"
+
+* ----------------------------------------------------------------------------
+* Small signal, HG
+* ----------------------------------------------------------------------------
+delete all
+save rfin a b
+ac lin 1 500meg 500meg
+let acg_hg = mag(v(b)/v(a))
+set acg_hg_s = "$&acg_hg"
+ac dec 50 50meg 1.2g
+let s11_hg_db = vecmax(db(2*v(rfin) - 1))
+let acg_hg_min = vecmin(mag(v(b)/v(a)))
+let acg_hg_max = vecmax(mag(v(b)/v(a)))
+echo "s11_hg_db = $&s11_hg_db"
+echo "acg_hg = $acg_hg_s"
+echo "acg_hg_min = $&acg_hg_min"
+echo "acg_hg_max = $&acg_hg_max"
+let s11_edge = db(2*v(rfin) - 1)
+let last = length(s11_edge) - 1
+let s11_50m = s11_edge[0]
+let s11_1g2 = s11_edge[last]
+echo "s11_hg_50mhz_db = $&s11_50m"
+echo "s11_hg_1200mhz_db = $&s11_1g2"
+
+* ----------------------------------------------------------------------------
+* Noise at B, HG, 500 MHz
+* ----------------------------------------------------------------------------
+delete all
+noise v(b) vsrc lin 1 500e6 500e6 1
+let n_m1  = onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8*1e9
+let n_r1  = sqrt(onoise_r.xdut.xr1.rbody^2 + onoise_r.xdut.xr1.rhead^2)*1e9
+let n_ra  = sqrt(onoise_r.xdut.xra.rbody^2 + onoise_r.xdut.xra.rhead^2)*1e9
+let n_src = onoise_rsrc*1e9
+let n_all = onoise_spectrum*1e9
+echo "noise_b_m1_nv = $&n_m1"
+echo "noise_b_r1_nv = $&n_r1"
+echo "noise_b_ra_nv = $&n_ra"
+echo "noise_b_source_nv = $&n_src"
+echo "noise_b_total_nv = $&n_all"
+
+* ----------------------------------------------------------------------------
+* LG
+* ----------------------------------------------------------------------------
+alter vmode dc = $vdd_s
+delete all
+save @m.xdut.xs1.msky130_fd_pr__nfet_01v8[gds] b
+op
+let s1_ron = 1/@m.xdut.xs1.msky130_fd_pr__nfet_01v8[gds]
+let vb_lg = v(b)
+echo "s1_ron_ohm = $&s1_ron"
+echo "vb_lg_v = $&vb_lg"
+save rfin a b
+ac lin 1 500meg 500meg
+let acg_lg = mag(v(b)/v(a))
+set acg_lg_s = "$&acg_lg"
+ac dec 50 50meg 1.2g
+let s11_lg_db = vecmax(db(2*v(rfin) - 1))
+let acg_lg_min = vecmin(mag(v(b)/v(a)))
+let acg_lg_max = vecmax(mag(v(b)/v(a)))
+echo "s11_lg_db = $&s11_lg_db"
+echo "acg_lg = $acg_lg_s"
+echo "acg_lg_min = $&acg_lg_min"
+echo "acg_lg_max = $&acg_lg_max"
+let step = 20*log10($acg_hg_s/$acg_lg_s)
+echo "cg_step_db = $&step"
+
+* ----------------------------------------------------------------------------
+* Large signal, LG, 500 MHz
+* ----------------------------------------------------------------------------
+* The source EMF is twice the available voltage, 7.746 mV peak at -40 dBm.
+* The tone is read by a sine and cosine fit over ten whole periods.
+option noinit
+delete all
+save b a xdut.d1
+tran 10p 30n 10n
+linearize v(b)
+let vsin = mean(v(b)*sin(2*pi*500e6*time))
+let vcos = mean(v(b)*cos(2*pi*500e6*time))
+let gain_small = 20*log10(2*sqrt(vsin^2 + vcos^2)/7.746e-3)
+set gain_small_s = "$&gain_small"
+alter @vsrc[sin] = [ 0 77.46m 500meg ]
+tran 10p 30n 10n
+let vds1_min = vecmin(v(xdut.d1) - v(a))
+let vb_swing = (vecmax(v(b)) - vecmin(v(b)))/2
+set vds1_min_s = "$&vds1_min"
+set vb_swing_s = "$&vb_swing"
+linearize v(b)
+let vsin = mean(v(b)*sin(2*pi*500e6*time))
+let vcos = mean(v(b)*cos(2*pi*500e6*time))
+let gain_large = 20*log10(2*sqrt(vsin^2 + vcos^2)/77.46e-3)
+let compress = $gain_small_s - gain_large
+echo "lg_gain_b_m40dbm_db = $gain_small_s"
+echo "lg_gain_b_m20dbm_db = $&gain_large"
+echo "lg_compression_db = $&compress"
+echo "lg_m20dbm_b_peak_v = $vb_swing_s"
+echo "lg_m20dbm_m1_vds_min_v = $vds1_min_s"
+.endc
+.end

@@ -1,0 +1,136 @@
+allband_inv block testbench
+* ----------------------------------------------------------------------------
+* inv.sp    allband_inv bias, gain, input admittance and noise
+* ----------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include circuit/allband_inv.spice
+.option num_threads=1
+.temp 27
+
+* ----------------------------------------------------------------------------
+* Supply and VBN replica
+* ----------------------------------------------------------------------------
+vdd    vdd    0      1.8
+iref   0      vbn    100u
+* 1/30 of M3 with the same 4 um finger
+xrep   vbn    vbn    0      0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdec   vbn    0      sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* ----------------------------------------------------------------------------
+* RF source, C_IN and R_A
+* ----------------------------------------------------------------------------
+vs     rf     0      dc 0 ac 1
+rs     rf     rfin   75
+xcin   rfin   a      sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+xra    a      0      0      sky130_fd_pr__res_high_po w=5.73 l=7.55
+* probe for the input admittance of the block
+vin    a      a_dut  0
+
+* ----------------------------------------------------------------------------
+* Device under test and L2 into node C
+* ----------------------------------------------------------------------------
+xdut   a_dut  x      vbn    vdd    0      allband_inv
+l2     x      xl     2n
+rl2    xl     c      1.57
+xcl    c      0      sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* ----------------------------------------------------------------------------
+* X hold for the g3 corner
+* ----------------------------------------------------------------------------
+* About 0.1 fF in normal runs. Widened to 1 nF, it holds X at AC ground so that
+* the g3 corner is read without the Cgd3 feedthrough from X.
+.param xhold_w = 0.1
+xhold  x      0      sky130_fd_pr__cap_mim_m3_1 w={xhold_w} l={xhold_w}
+
+.control
+* operating point
+save v(a) v(x) v(vbn) v(xdut.g3) v(xdut.g4) vdd#branch
+save @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[cgg] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vth]
+save @m.xdut.xm4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[cgg] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vth]
+op
+let id_inv_ma   = -vdd#branch*1e3
+let v_x         = v(x)
+let v_vbn       = v(vbn)
+let v_g3        = v(xdut.g3)
+let v_g4        = v(xdut.g4)
+let gm3_ms      = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gm]*1e3
+let gm4_ms      = @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gm]*1e3
+let gds3_ms     = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gds]*1e3
+let gds4_ms     = @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gds]*1e3
+let cgg3_ff     = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[cgg]*1e15
+let cgg4_ff     = @m.xdut.xm4.msky130_fd_pr__pfet_01v8[cgg]*1e15
+let vdsat3      = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat4      = abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let vov3        = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vth]
+let vov4        = abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vth])
+let vds3_margin = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let vds4_margin = abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let x_room      = v(x) - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_sum_ms   = gm3_ms + gm4_ms
+let gain_pair   = gm_sum_ms/(gds3_ms + gds4_ms)
+print id_inv_ma v_x v_vbn v_g3 v_g4 gm3_ms gm4_ms gds3_ms gds4_ms cgg3_ff cgg4_ff vdsat3 vdsat4 vov3 vov4 vds3_margin vds4_margin x_room gm_sum_ms gain_pair
+
+* gain, input admittance and g4 corner
+save v(a) v(x) v(xdut.g3) v(xdut.g4) vin#branch
+ac dec 50 10k 3g
+let av  = mag(v(x))/mag(v(a))
+let k3  = mag(v(xdut.g3))/mag(v(a))
+let k4  = mag(v(xdut.g4))/mag(v(a))
+let yin = vin#branch/v(a)
+let cin = imag(yin)/(2*pi*frequency)
+let gin = real(yin)
+meas ac a_50m    find av  at=50e6
+meas ac a_500m   find av  at=500e6
+meas ac a_1g2    find av  at=1.2e9
+meas ac a_max    max  av  from=50e6 to=1.2e9
+meas ac a_min    min  av  from=50e6 to=1.2e9
+meas ac k3_500m  find k3  at=500e6
+meas ac k4_500m  find k4  at=500e6
+meas ac cin_500m find cin at=500e6
+meas ac gin_500m find gin at=500e6
+let avn = av/a_500m
+let k4n = k4/k4_500m
+meas ac f_a      when avn=0.7071 rise=1
+meas ac f_g4     when k4n=0.7071 rise=1
+let a_ripple_db = 20*log10(a_max/a_min)
+let cin_pf      = cin_500m*1e12
+let gin_ms      = gin_500m*1e3
+let f_hp_a_mhz  = f_a/1e6
+let f_hp_g4_mhz = f_g4/1e6
+print a_ripple_db cin_pf gin_ms f_hp_a_mhz f_hp_g4_mhz
+
+* noise at 500 MHz referred to the source
+save all
+noise v(x) vs lin 3 499e6 501e6 1
+setplot previous
+let refer   = inoise_spectrum[1]/onoise_spectrum[1]
+let out_m3  = onoise.m.xdut.xm3.msky130_fd_pr__nfet_01v8[1]
+let out_m4  = onoise.m.xdut.xm4.msky130_fd_pr__pfet_01v8[1]
+let out_rb  = sqrt(onoise_r.xdut.xrb.rbody[1]^2 + onoise_r.xdut.xrb.rhead[1]^2)
+let out_rbn = sqrt(onoise_r.xdut.xrbn.rbody[1]^2 + onoise_r.xdut.xrbn.rhead[1]^2)
+let vn_total_nv = inoise_spectrum[1]*1e9
+let vn_inv_nv   = sqrt(out_m3^2 + out_m4^2 + out_rb^2 + out_rbn^2)*refer*1e9
+let vn_m3_nv    = out_m3*refer*1e9
+let vn_m4_nv    = out_m4*refer*1e9
+let vn_rb_nv    = out_rb*refer*1e9
+let vn_rbn_nv   = out_rbn*refer*1e9
+let vn_rs_nv    = onoise_rs[1]*refer*1e9
+* inverter noise power over that of the 75 ohm source
+let f_inv       = (vn_inv_nv/vn_rs_nv)^2
+print vn_total_nv vn_rs_nv vn_inv_nv vn_m3_nv vn_m4_nv vn_rb_nv vn_rbn_nv f_inv
+
+* g3 corner with X held
+alterparam xhold_w = 707
+reset
+save v(a) v(xdut.g3)
+ac dec 50 10k 100meg
+let k3h = mag(v(xdut.g3))/mag(v(a))
+meas ac k3h_50m  find k3h at=50e6
+let k3n = k3h/k3h_50m
+meas ac f_g3     when k3n=0.7071 rise=1
+let f_hp_g3_mhz = f_g3/1e6
+print f_hp_g3_mhz
+.endc
+
+.end

@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------------
+* allband_inv.spice    current-reuse inverter with split coupled gates
+* ----------------------------------------------------------------------------
+
+.subckt allband_inv A X VBN VDD VSS
+
+* ----------------------------------------------------------------------------
+* Amplifying pair
+* ----------------------------------------------------------------------------
+* M3 and its 8 um VBN replica share the 4 um finger and the wide model bin.
+* M3: 26 uA/um at 4.1 mA, gm/ID 10, fT 55 GHz, Cgg 122 fF
+xm3    X      g3     VSS    VSS    sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+* M4: 34 uA/um, gm/ID 4.2, fT 23 GHz, Cgg 119 fF, VSG 1.11 V
+xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+
+* ----------------------------------------------------------------------------
+* Gate coupling
+* ----------------------------------------------------------------------------
+* 5 pF each, 25 times the gate load, so both gates get the whole of A.
+* Bottom plates face the gates to keep their parasitic off node A.
+xca3   A      g3     sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xca4   A      g4     sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* ----------------------------------------------------------------------------
+* Gate bias
+* ----------------------------------------------------------------------------
+* RBN: 190 kohm, g3 corner 0.2 MHz
+xrbn   VBN    g3     VSS    sky130_fd_pr__res_high_po w=0.35 l=50
+* RB: 470 kohm, Miller-reduced to about 100 kohm at g4, corner 0.3 MHz
+xrb    X      g4     VSS    sky130_fd_pr__res_high_po w=0.35 l=50
+
+* ----------------------------------------------------------------------------
+* Gain-setting load
+* ----------------------------------------------------------------------------
+* The pair alone has a gain near 10. 129 ohm to AC ground sets A near 3.5
+* with less noise than attenuating the gates, which would scale the devices'
+* noise up by the attenuation. 34 pF of MOS capacitance holds A within 1 dB
+* down to 50 MHz; its gate sits at X's DC level, in inversion.
+xrl    X      xl     VSS    sky130_fd_pr__res_high_po w=5.73 l=1
+xcl1   VSS    xl     VSS    VSS    sky130_fd_pr__nfet_01v8 w=200 l=5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+xcl2   VSS    xl     VSS    VSS    sky130_fd_pr__nfet_01v8 w=200 l=5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+xcl3   VSS    xl     VSS    VSS    sky130_fd_pr__nfet_01v8 w=200 l=5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+xcl4   VSS    xl     VSS    VSS    sky130_fd_pr__nfet_01v8 w=200 l=5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+
+.ends allband_inv
