@@ -2,13 +2,27 @@
 # Makefile    allband build, benches and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/allband.toml
 BENCHES := sparam stability noise compression function startup quiet cancel
 
-.PHONY: all generated tables test pytest signoff tt op noise-breakdown clean
+# Bench post scripts run as python3 from signoff, so the venv leads PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv generated tables test pytest signoff tt op noise-breakdown bench-times clean
 
 all: generated
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Generated sources
@@ -16,38 +30,47 @@ all: generated
 generated: circuit/allband_decap.spice
 
 circuit/allband_decap.spice: circuit/decap.py
-	$(PYTHON) circuit/decap.py
+	python3 circuit/decap.py
 
-tables:
+tables: venv
 	$(PYTHON) devices/tables.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: generated pytest signoff
+test: pytest signoff
 
-pytest:
+pytest: venv generated
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv generated
 	@mkdir -p build
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config | tee $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
-# ----------------------------------------------------------------------------
-# Design runs at the typical corner
-# ----------------------------------------------------------------------------
-tt: generated
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+bench-times:
+	$(PYTHON) tools/bench_times.py build/signoff/allband
 
-op: generated
+# ----------------------------------------------------------------------------
+# Whole amplifier at the typical corner
+# ----------------------------------------------------------------------------
+tt: venv generated
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/tt-$$bench.log 2>&1 || { cat build/tt-$$bench.log; exit 1; }; \
+	done
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/allband.sim.$$bench/spec/table.md; done
+
+op: venv generated
 	signoff sim $(CONFIG) op --corner tt
 	signoff sim $(CONFIG) op --corner ss_cold
 
-noise-breakdown: generated
+noise-breakdown: venv generated
 	signoff sim $(CONFIG) noise_breakdown --corner tt
 
 clean:

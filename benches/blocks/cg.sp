@@ -27,7 +27,7 @@ vcas   vcas 0    {vcasdc}
 * ----------------------------------------------------------------------------
 vsrc   src  0    dc 0 ac 1 sin(0 7.746m 500meg)
 rsrc   src  rfin 75
-xcin   rfin a    sky130_fd_pr__cap_mim_m3_1 w=199.85 l=199.85
+xcin   rfin a    sky130_fd_pr__cap_mim_m3_1 w=212    l=212
 xcbot  a    vss  sky130_fd_pr__cap_mim_m3_1 w=17.17  l=17.17
 xcinv  a    vss  sky130_fd_pr__cap_mim_m3_1 w=12.1   l=12.1
 
@@ -39,7 +39,7 @@ xdwa   a    vdd  sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=44
 * ----------------------------------------------------------------------------
 * The replica is M1's width over ten, below the 2 um finger minimum.
 iref   vdd  vg1  {iref1}
-xmr    vg1  vg1  sr   sr   sky130_fd_pr__nfet_01v8 w=0.9 l=0.18 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmr    vg1  vg1  sr   sr   sky130_fd_pr__nfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xrr1   sr   rr1  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
 xrr2   rr1  rr2  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
 xrr3   rr2  rr3  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17

@@ -12,8 +12,8 @@ allband_inv block testbench
 * Supply and VBN replica
 * ----------------------------------------------------------------------------
 vdd    vdd    0      1.8
-iref   0      vbn    100u
-* 1/30 of M3 with the same 4 um finger
+iref   0      vbn    233u
+* 1/20 of M3 with the same 4 um finger
 xrep   vbn    vbn    0      0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xdec   vbn    0      sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
@@ -22,7 +22,7 @@ xdec   vbn    0      sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * ----------------------------------------------------------------------------
 vs     rf     0      dc 0 ac 1
 rs     rf     rfin   75
-xcin   rfin   a      sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+xcin   rfin   a      sky130_fd_pr__cap_mim_m3_1 w=212 l=212
 xra    a      0      0      sky130_fd_pr__res_high_po w=5.73 l=7.55
 * probe for the input admittance of the block
 vin    a      a_dut  0
