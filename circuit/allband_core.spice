@@ -28,6 +28,7 @@ xcout  RFOUT  OUT    sky130_fd_pr__cap_mim_m3_1 w=212 l=212
 * Supply decoupling and wire loads
 * ----------------------------------------------------------------------------
 xdecap VDD    VSS    allband_decap
-xwires RFIN   A      X      C      B      P      OUT    VG1    VCAS   VB5    VBN    VDD    VSS    allband_wires
+xwires RFIN   A      X      C      B      P      OUT    VG1    VCAS   VB5    VBN
++      xcg.n2 xinv.g3 xinv.g4 xcomb.g5 xcomb.g5b xcomb.n VDD VSS allband_wires
 
 .ends allband_core

@@ -5,7 +5,7 @@
 * metal-3 bottom plate, 12.4 aF/um2 and 41 aF/um of perimeter to substrate,
 * scaled here with the kit's MIM capacitance corner.
 
-.subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN VDD VSS
+.subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN S1D G3 G4 G5 G5B S2N VDD VSS
 
 * ----------------------------------------------------------------------------
 * MIM bottom plates
@@ -15,6 +15,15 @@ cplatein  RFIN  VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
 * C_OUT, 212 x 212 um: 44944 um2 and 848 um of edge
 cplateout OUT   VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
 
+* Plates of the blocks' own MIM capacitors, on the nets that their bottom
+* plates face. allband_core reaches the inner ones by hierarchical name.
+cplateg1  C     VSS  25f
+cplates1  S1D   VSS  73f
+cplatea3  G3    VSS  39f
+cplatea4  G4    VSS  39f
+cplateg5a G5    VSS  10f
+cplateg5b G5B   VSS  10f
+
 * ----------------------------------------------------------------------------
 * Isolated p-wells
 * ----------------------------------------------------------------------------
@@ -23,6 +32,8 @@ cplateout OUT   VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
 * the kit's pw2dn diode gives a spurious DC current in ngspice-45.
 cwella    A     VDD  42f
 cwellout  OUT   VDD  31f
+* S2's own p-well on its node N (27 um2, 25 um)
+cwelln    S2N   VDD  15f
 
 * ----------------------------------------------------------------------------
 * Routing estimates
