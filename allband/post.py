@@ -62,6 +62,7 @@ def cancel(folder):
 
 
 def stability(folder):
+    gain_db = {}
     for mode in ("hg", "lg"):
         frequency, s_matrix, impedance = read_two_port(folder / f"{mode}.s2p")
         if abs(impedance - SOURCE_OHMS) > 1e-6:
@@ -71,6 +72,9 @@ def stability(folder):
         _print(f"mu_{mode}", lowest)
         _print(f"mu_{mode}_at_ghz", where / 1e9)
         _print(f"mu_prime_{mode}", other)
+        gain_db[mode] = 20 * math.log10(abs(np.interp(TONE_HZ, frequency, s_matrix[:, 1, 0])))
+    # The step shows that the second S-matrix really is the other mode.
+    _print("s21_step_db", gain_db["hg"] - gain_db["lg"])
 
 
 def _tone_gain_db(table, source, start, cycles):

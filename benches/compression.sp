@@ -18,11 +18,11 @@ xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
 rload  rfout  vss_pin 75
 cload  rfout  vss_pin 0.3p
 
-.csparam supply = {vdd}
+.csparam mode_high = {vdd}
 
 .control
 save v(rfout) v(sig)
-alter vmode dc = supply
+alter vmode dc = mode_high
 tran 5p 60n 0 5p
 set wr_singlescale
 set wr_vecnames

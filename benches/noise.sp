@@ -18,7 +18,7 @@ xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
 rload  rfout  vss_pin 75      noisy=0
 cload  rfout  vss_pin 0.3p
 
-.csparam supply = {vdd}
+.csparam mode_high = {vdd}
 
 .control
 set wr_singlescale
@@ -30,7 +30,7 @@ setplot noise1
 wrdata noise_hg.dat inoise_spectrum
 
 * high linearity
-alter vmode dc = supply
+alter vmode dc = mode_high
 noise v(rfout) vsig lin 116 50e6 1.2e9
 setplot noise3
 wrdata noise_lg.dat inoise_spectrum

@@ -17,7 +17,7 @@ xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
 rload  rfout  vss_pin 75
 cload  rfout  vss_pin 0.3p
 
-.csparam supply = {vdd}
+.csparam mode_high = {vdd}
 
 .control
 save v(rfout)
@@ -30,7 +30,7 @@ echo "ripple_hg_mv = $&ripple_hg_mv"
 set hg_mv = "$&ripple_hg_mv"
 
 * high linearity
-alter vmode dc = supply
+alter vmode dc = mode_high
 tran 10p 300n 0 10p
 meas tran ripple_lg pp v(rfout) from=200n to=300n
 let ripple_lg_mv = ripple_lg * 1000

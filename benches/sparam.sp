@@ -17,7 +17,7 @@ xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
 rload  rfout  vss_pin 75      noisy=0
 cload  rfout  vss_pin 0.3p
 
-.csparam supply = {vdd}
+.csparam mode_high = {vdd}
 
 .control
 save v(rfin) v(rfout)
@@ -36,7 +36,7 @@ echo "s21_hg_peak_db = $&s21_hg_peak_db"
 set hg_500 = "$&s21_hg_500_db"
 
 * high linearity
-alter vmode dc = supply
+alter vmode dc = mode_high
 ac lin 116 50e6 1.2e9
 let s11_db = db(v(rfin) - 1)
 let s21_db = db(v(rfout))
@@ -49,7 +49,7 @@ let gain_step = $hg_500 - s21_lg_500_db
 echo "gain_step_db = $&gain_step"
 
 * MODE left open: the pull-down must select high gain
-alter vmode dc = supply
+alter vmode dc = mode_high
 alter rmode = 1e12
 ac lin 116 50e6 1.2e9
 let s21_db = db(v(rfout))

@@ -16,7 +16,7 @@ xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
 cload  rfout  vss_pin 0.3p
 vport2 rfout  vss_pin dc 0 ac 1 portnum 2 z0 75
 
-.csparam supply = {vdd}
+.csparam mode_high = {vdd}
 
 .control
 let Rbase = 75
@@ -26,7 +26,7 @@ sp dec 40 10e6 10e9
 wrs2p hg.s2p
 
 * high linearity
-alter vmode dc = supply
+alter vmode dc = mode_high
 sp dec 40 10e6 10e9
 wrs2p lg.s2p
 .endc

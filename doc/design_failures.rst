@@ -1,0 +1,133 @@
+.. ---------------------------------------------------------------------------
+.. design_failures.rst    design failures met on the way, with fixes
+.. ---------------------------------------------------------------------------
+
+=================================
+allband design failure notes
+=================================
+
+Each note gives what failed, its cause and the fix. Block-level notes come
+from the block testbenches in ``benches/blocks/``; the others come from the
+whole-amplifier benches at tt.
+
+1. Inverter
+===========
+
+1.1 Gain of 11 and 1 pF of input with fully driven gates
+   The pair's own gm/gds sets A near 11, and the Miller part of Cgd then
+   takes the input to about 1 pF. A first fix attenuated the gates through
+   small coupling capacitors to bring A to 3.
+
+1.2 Attenuated gates made the inverter the dominant noise source
+   With the gates driven through about a quarter of A, the devices' noise
+   referred to A grew by the square of the attenuation. The whole amplifier
+   read 6.1 dB of average noise figure at tt. The gates are now driven fully
+   (5 pF each) and A is set near 3.5 by a 129 ohm load to AC ground at X.
+   The devices were reduced to 160 and 120 um to hold the input near 0.35 pF,
+   and the current was raised to about 4.1 mA. The figure fell to 3.7 dB.
+
+1.3 Mirror ratio broken by the model bins
+   A replica narrower than 7 um falls in another model bin than M3, and a
+   6 um, three-finger replica stopped ngspice with a negative mobility.
+   ngspice picks the bin by the total width. The replica is 8 um in two 4 um
+   fingers, the same finger as M3, so both stay in the wide bin.
+
+1.4 Replica current ratio off by X's level
+   M3 runs at VDS = X (0.68 V) while its replica runs at VDS = VGS (0.85 V),
+   so M3 carries 4.1 mA rather than 20 times the replica's 233 uA. The ratio
+   was set by simulation at tt. It moves with the corners and stays open
+   with them.
+
+1.5 Slow start-up through the gate bias resistors
+   With 470 kohm and 190 kohm gate resistors the supply current swung by
+   several mA with a period of several microseconds and settled only at
+   14 us, against the 10 us row. The slow part is the charging of the 5 pF
+   gate capacitors through these resistors. Both are 47 kohm now, which keeps
+   the gate corners below 1 MHz, and the current settles in about 4 us.
+
+2. Common-gate stage
+====================
+
+2.1 M1 too weak at its real drain voltage
+   With W1 = 7.5 um the input conductance was 11 mS and S11 -10 dB, because
+   gm at VDS 0.32 V lies well under the table's value at 0.9 V. M1 went to
+   9 um in the block bench, then back to 8 um in the whole amplifier, where
+   the inverter's gain is higher than the block bench assumed.
+
+2.2 S11 at 50 MHz limited by C_IN
+   An 80 pF C_IN has 40 ohm of reactance at 50 MHz, which alone caps S11 near
+   -11.7 dB; the inverter's gain, which rises below its load corner, made it
+   -10.7 dB. C_IN is 90 pF now, at the top of the planned range.
+
+2.3 Well capacitance at A
+   A 216 um2 isolated p-well cost 70 fF at A. M2 stays in the well of M1,
+   tied to A, and the well is held to about 120 um2.
+
+2.4 VCAS over its ceiling at ss
+   With a 48 um M2 at 0.65 mA, VCAS needed 1.525 V at ss, cold, high R. M2
+   was widened to 64 um for a lower VGS. VCAS is still 2 mV over at ss_cold
+   in the whole amplifier, and this stays open with the corners.
+
+2.5 C_S1's bottom plate loads B in high gain
+   The 73 fF plate on S1's drain sits in series with R1b across B while S1
+   is off. With it and the other MIM plates added to the wire-load file,
+   the lowest high-gain S21 fell by 0.9 dB at tt, at the top of the band.
+   The shunt's arrangement stays open with the corners.
+
+3. Combiner
+===========
+
+3.1 Load at C unequal between modes
+   At gm/ID 8.4 the load at C was 198 fF in high gain and 109 fF in high
+   linearity, so the match moved with the mode. M5a and M5b were reduced to
+   49.5 um each, M6 to 80 um, and a switched dummy (C_D with S3) takes M5b's
+   place on C in high linearity.
+
+3.2 S2 at the gate bias level was too resistive
+   Placed at VB5 (0.91 V), S2 reached 1.3 to 1.7 kohm at ss, cold, and the
+   gain step fell to 4.3 dB at 1.2 GHz. C_G5 was split and S2 moved to the C
+   side (0.68 V at tt), in its own p-well, with S4 grounding its far node in
+   high linearity.
+
+3.3 Hold switch to VB5 too weak
+   The first hold switch at VB5 left -25 dB of feedthrough at ss, cold. S4
+   grounds node N instead, with its source on VSS and the full gate drive.
+
+3.4 Dummy on the wrong side of the split
+   Left on G5 after C_G5 was split, the dummy made the halves unequal and the
+   step 6.6 dB. It was moved to C.
+
+3.5 C_OUT too small for 50 MHz
+   With 20 pF, C_OUT's corner with the load and the follower's 30 ohm was
+   76 MHz, and both output terms were about 5 dB down at 50 MHz. C_OUT is
+   90 pF now.
+
+3.6 The kit's p-well diode misbehaves
+   sky130_fd_pr__model__parasitic__diode_pw2dn drew a spurious DC current of
+   about 0.3 uA on high-impedance nodes, with a sign that changed with the
+   solver. The well junctions are fixed capacitors in the wire-load file.
+
+4. Measurement and benches
+==========================
+
+4.1 Source temperature through the resistor's temp parameter
+   A 75 ohm source with ``temp=16.85`` did not give 290 K of noise in
+   ngspice-45; the attenuator read 6.4 dB instead of 6.0 dB. ``dtemp`` does
+   work but needs the corner's temperature in the deck. The source and load
+   resistors are noiseless, and the measurement adds the source's 4 k T0 Rs,
+   so the reference is 290 K at every corner. The 6 dB attenuator test holds
+   it to 0.1 dB.
+
+4.2 Measure results lost between analyses
+   A ``meas`` result lives in the plot of its analysis, so figures combined
+   after the next analysis were empty. Each bench prints its figures right
+   after the analysis that makes them, and keeps what a later figure needs in
+   a control variable.
+
+4.3 The stability bench measured high gain twice
+   ``alter vmode dc = supply`` set MODE to 0 V in the stability bench,
+   because ``supply`` is also a node of the board, and the S-parameter plot,
+   which keeps every node, held its small-signal value of zero. Both
+   S-matrices were of high gain. The parameter is now ``mode_high``, which no
+   node shares, and the stability post script prints the S21 step between
+   the two matrices (``s21_step_db``) so the mode change shows in every run.
