@@ -10,7 +10,7 @@ allband bench run times
 ======
 
 The times below come from ``make signoff`` (``signoff run
-signoff/allband.toml``, the command that CI runs) on commit 1b08031, on the
+signoff/allband.toml``, the command that CI runs) on commit 46e43fc, on the
 8-core development machine, read afterwards by ``make bench-times``
 (``tools/bench_times.py``). A run's time is the span between the deck that
 signoff writes and the simulator's last log line. ngspice runs on one thread,
@@ -33,44 +33,44 @@ one run at one corner.
      - Budget (s)
    * - sparam
      - 25 (5 corners, 20 mismatch samples)
+     - 0.5
      - 0.6
-     - 0.7
      - 10
    * - stability
      - 5
-     - 0.6
+     - 0.5
      - 0.6
      - 10
    * - noise
      - 5
-     - 0.6
+     - 0.5
      - 0.6
      - 10
    * - compression
      - 5
      - 5.2
-     - 6.4
+     - 6.3
      - 60
    * - function
      - 5
-     - 3.4
-     - 3.6
+     - 2.6
+     - 3.3
      - 60
    * - startup
      - 5
-     - 23.7
-     - 26.9
+     - 19.5
+     - 20.9
      - 120
    * - quiet
      - 5
-     - 23.0
-     - 26.2
+     - 19.4
+     - 20.4
      - 60
    * - cancel
      - 5
+     - 0.4
      - 0.5
-     - 0.6
      - 10
 
-The whole ``make signoff`` took 60 s of wall time, the planted fault's rerun
+The whole ``make signoff`` took about one minute of wall time, the planted fault's rerun
 included. The model bench is not built yet and has no time.

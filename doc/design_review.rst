@@ -37,7 +37,8 @@ The following table lists the findings in the order of the review.
      - B
      - Node A at 0.30 to 0.35 V with I1 of 0.6 to 0.8 mA. M1 and M2 share an
        isolated p-well tied to A, so neither sees body effect from A. The
-       stack inequalities are checked at tt and ss_cold.
+       stack inequalities are checked at tt and ss_cold, where VCAS is still
+       2 mV over its VDD - 0.2 V ceiling (open with the corners).
      - ``make op`` (operating-point table, ``doc/operating_point.rst``);
        function, compression, S21 and S11 rows at every corner
    * - 2
@@ -56,9 +57,10 @@ The following table lists the findings in the order of the review.
        (0.66 to 0.86 pF for 100 pF) and the inverter's Miller input are
        counted, which puts S11 near -9.4 dB at 1.2 GHz.
      - M
-     - C_IN is 80 pF with its bottom plate on RFIN. The plates of C_IN and
-       C_OUT are in ``circuit/allband_wires.spice`` and follow the kit's MIM
-       corner. The inverter input is held near 0.35 pF.
+     - C_IN is 90 pF with its bottom plate on RFIN. The plates of C_IN and
+       C_OUT, and those of the blocks' own MIM capacitors, are in
+       ``circuit/allband_wires.spice`` and follow the kit's MIM corner. The
+       inverter's devices are sized for an input near 0.35 pF.
      - sparam rows (``s11_high_gain``, ``s11_low_gain``) at all five corners
    * - 4
      - In-band supply bounce. 40 pF with 7.1 ohm behind 2 nH resonates at
@@ -76,7 +78,8 @@ The following table lists the findings in the order of the review.
      - M
      - Budget restated at F - 1 of 1.05 at tt. R1 on the full VDD. The model
        is to be built from simulated block parameters, not from the printed
-       closed forms. The 3.3 dB stretch row is named at risk.
+       closed forms. The 3.3 dB stretch row is named at risk. The schematic
+       reads F - 1 of 1.26 at 500 MHz, the inverter 0.33 over its share.
      - ``nf_high_gain`` at every corner; noise breakdown at tt
        (``doc/noise_breakdown.rst``); ``model_agreement`` (pending)
    * - 6
@@ -84,8 +87,11 @@ The following table lists the findings in the order of the review.
        overdrive at ss_cold and its pole with M5b's gate falls inside the
        band, cutting the gain step by mode.
      - M
-     - See ``circuit/allband_comb.spice``: the switch arrangement and its
-       well are given there. Its off-state parts load C in both modes.
+     - C_G5 is split into a half for M5a and a half for M5b. S2, in its own
+       isolated p-well, sits on the C side of M5b's half, at 0.68 V rather
+       than at the gate bias, and S4 grounds its far node in LG. A switched
+       dummy (C_D with S3) takes M5b's place on C in LG, so C's load stays
+       within 1 fF between modes.
      - ``gain_step`` at all five corners and in 20 mismatch samples;
        ``s11_low_gain``
    * - 7

@@ -11,7 +11,7 @@ allband noise breakdown at tt
 
 The shares were made by ``make noise-breakdown``, which runs
 ``benches/noise_breakdown.sp`` through ``signoff sim signoff/allband.toml
-noise_breakdown --corner tt`` on the schematic of commit 1b08031, in high
+noise_breakdown --corner tt`` on the schematic of commit 46e43fc, in high
 gain at 500 MHz. ngspice's ``.noise`` gives each device's output noise; the
 post script ``python3 -m allband.post breakdown`` divides its square by the
 output noise that a 75 ohm source at 290 K would give, so the shares add up to
@@ -21,7 +21,7 @@ F - 1. Shares under 0.002 are left out of the table.
 =========
 
 The following table compares each share with the plan's budget. The total
-F - 1 at 500 MHz is 1.23 (NF 3.5 dB), against a budget of 1.05.
+F - 1 at 500 MHz is 1.26 (NF 3.5 dB), against a budget of 1.05.
 
 .. list-table::
    :header-rows: 1
@@ -30,37 +30,37 @@ F - 1 at 500 MHz is 1.23 (NF 3.5 dB), against a budget of 1.05.
      - Share of F - 1
      - Budget
    * - Inverter, M3
-     - 0.492
+     - 0.504
      - 0.35 for the inverter
    * - Inverter, M4
-     - 0.123
+     - 0.126
      -
    * - Inverter gain-setting load RL
-     - 0.041
+     - 0.042
      -
    * - Inverter gate bias RB, RBN
      - 0.005
      -
-   * - CG load R1
-     - 0.221
+   * - CG load R1 and the low-gain shunt R1b
+     - 0.226
      - 0.30
    * - CG input resistor R_A
      - 0.167
      - 0.15
    * - M1, after cancellation
-     - 0.082
+     - 0.077
      - 0.10
    * - Combiner, M6, M5a, M5b, S2
-     - 0.082
+     - 0.089
      - 0.05
    * - L1 series resistance
      - 0.012
      - 0.10 for the rest
    * - Total
-     - 1.234
+     - 1.257
      - 1.05
 
-The inverter is over its budget by about 0.3. Its devices are sized for an
+The inverter is over its budget by about 0.33. Its devices are sized for an
 input capacitance near 0.35 pF, so their gm cannot grow without losing the
 match at 1.2 GHz; the inverter current (4.1 mA rather than 3.0 mA) was raised
 instead. R_A sits slightly over its budget because A is at 0.27 V rather than

@@ -1,0 +1,110 @@
+# allband
+
+allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive front end of a coax home-network and cable-modem chip, in SKY130 at 1.8 V. It is a noise-canceling, gm-boosted common-gate LNA with gain reuse, after Karami et al., *A 0.1–20.1-GHz Wideband Noise-Canceling gm-Boosted CMOS LNA With Gain-Reuse* (IEEE Transactions on Microwave Theory and Techniques, 2023), Section II. A current-reuse inverter senses the input node A and drives, through the series-peaking inductor L2, the gate of the common-gate device M1 (the gm boost) and the common-source half of the output combiner. The cascoded common-gate stage drives the source follower of the combiner, so the two signal paths add at the output while M1's channel noise cancels. A static MODE pin selects high gain (HG) or high linearity (LG), which halves both the common-gate load and the combiner's common-source width. Every bias current is mirrored from the 100 uA reference.
+
+```
+ RFIN ─┤C_IN 90p├─ A ──┬─────────── M1 ── M2 ── B ──┬── L1 42n ── R1 ── VDD
+                       │         gate ▲     ▲ VCAS   │    (LG: R1b, C_S1, S1 to VSS)
+                       ├─ R_A ─ VSS   │ C_G1, VG1    ▼
+                       └┤5p,5p├─ M3/M4 ─ X ─ L2 2n ─ C ─┤C_G5├─► M5a, M5b (VB5, S2) ─┐
+                            (RL 129 ohm to AC ground at X)                          ├─ OUT ─┤C_OUT 90p├─ RFOUT
+ IREF ─► bias: replicas of M1 + R_A, M2, M3, M5 ─► VG1, VCAS, VB5, VBN    M6 (gate B)┘        75 ohm || 0.3 pF
+ MODE (weak pull-down) ─► S1, S4, S3 ; MODE_B ─► S2
+```
+
+## 1. Results
+
+The table gives every row of the specification as it stands. All figures are from the schematic with estimated wire loads (no layout exists yet). The tt column is run T, `make tt` on commit 46e43fc; the worst-corner column is run S, `make signoff` (that is, `signoff run signoff/allband.toml`) on the same commit, over tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
+| Row | Limit | tt (run T) | Worst corner (run S) | Status |
+|---|---|---|---|---|
+| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -12.8 dB | -10.4 dB (ss_cold) | met on the schematic |
+| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -12.8 dB | -10.4 dB (ss_cold) | met on the schematic |
+| Lowest HG S21 in the band | at least 12 dB | 16.6 dB | 14.8 dB (ff_hot) | met on the schematic |
+| Gain step at 500 MHz | 4 to 7 dB | 5.48 to 5.54 dB (20 mismatch samples) | 5.27 dB (ss_hot, no mismatch) | met on the schematic |
+| HG average noise figure | at most 4.5 dB | 3.74 dB | 4.67 dB (ff_hot) | **pending**: missed at ff_hot |
+| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.31 dB | 0.67 dB (ss_hot) | met on the schematic |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.12 | 1.06 (ff_cold) | met on the schematic |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.12 | 1.06 (ff_cold) | met on the schematic |
+| Supply power, HG / LG (tt only) | at most 20 mW | 17.3 / 17.3 mW | | met on the schematic |
+| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 17.2 dB | 15.0 dB (ff_hot) | met on the schematic |
+| Start-up to 1 % of supply current | at most 10 us | 4.0 us | 4.9 us (ss_cold) | met on the schematic |
+| Output ripple after a kick, no input | at most 1 mV | 0.0008 mV | 0.0015 mV (ss_hot) | met on the schematic |
+| Model against transistors, average NF | at most 0.5 dB | | | **pending**: no model yet |
+| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.74 dB (schematic) | | **pending**: missed, no layout |
+| Stretch: cancellation benefit to NF | at least 1 dB | 1.95 dB | 1.58 dB (ff_cold) | met on the schematic |
+
+With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by less than 0.001 dB at every corner of run S, so the pull-down selects HG. The gain step at each corner of run S is 5.51 (tt), 5.35 (ss_cold), 5.27 (ss_hot), 5.75 (ff_cold) and 5.62 dB (ff_hot). Design tables behind these figures are in `doc/` (operating point, noise breakdown, bench run times, design review and design failure notes).
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. Run S ends in `SIGNOFF OPEN`: everything that fails stands in `signoff/pending` with its reason, and nothing of this IP is signed off yet.
+
+## 2. Getting started
+
+On a fresh machine, from the root of a clone:
+
+```
+make tt      # the whole amplifier on transistors at tt, printing the table of rows
+make test    # the measurement tests, then signoff run on each configuration in signoff/
+```
+
+`bash .ci/run` does what CI does: it installs what is missing, runs `make test`, and prints the bench run times, `signoff/pending` and its own wall time.
+
+The following tools are needed.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command; it runs the benches at every corner and holds each figure to the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off |
+| ngspice 45 | every bench and the device sweeps |
+| SKY130 PDK at `$PDK_ROOT` (sky130A) | device models |
+| Python 3.11 with venv, and GNU make | measurement code, post scripts, tests; `make venv` installs numpy, scipy, scikit-rf, matplotlib and pytest from `requirements.txt` into `build/venv` |
+
+## 3. Pins
+
+The IP's pins are listed in the following table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | RF input behind the RF pin, 75 ohm, AC-coupled on chip through C_IN |
+| RFOUT | output | RF output, AC-coupled through C_OUT, drives 75 ohm || 0.3 pF returned to VSS |
+| MODE | input | static CMOS level; 0 or open selects HG, 1 selects LG |
+| IREF | input | 100 uA reference current sunk into the IP |
+| VDD | supply | 1.8 V (1.71 to 1.89 V) through a 1 nH bond wire, Q 20 at 1 GHz |
+| VSS | ground | through a 1 nH bond wire, Q 20 at 1 GHz |
+
+## 4. Design files
+
+The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file, listed in the following table.
+
+| File | Contents |
+|---|---|
+| `circuit/allband_inv.spice` | current-reuse inverter M3/M4 with split, AC-coupled gates and its gain-setting load |
+| `circuit/allband_cg.spice` | cascoded common-gate stage M1/M2, R_A, R1 and the LG shunt R1b, C_S1, S1 |
+| `circuit/allband_comb.spice` | CS/SF combiner M5a, M5b, M6, the mode switches S2, S3, S4, the MODE inverter and pull-down |
+| `circuit/allband_bias.spice` | reference mirror and the replicas that set VG1, VCAS, VB5 and VBN |
+| `circuit/allband_core.spice` | the drawn core: the four blocks, C_IN, C_OUT, decoupling and the wire-load instance |
+| `circuit/allband_decap.spice` | 152 pF of MOS decoupling behind 3.7 ohm; generated by `circuit/decap.py` |
+| `circuit/allband_wires.spice` | estimated wire loads, MIM bottom plates and well junctions, until the core is drawn |
+| `circuit/allband.spice` | top level: the core with the lumped L1 and L2 (Q of 8 at 1 GHz) |
+| `devices/gmid.sp`, `devices/tables.py` | device sweeps; `devices/tables/*.csv` and `devices/gmid.png` are generated by `make tables` |
+
+## 5. Benches
+
+Each bench is a plain ngspice deck in `benches/` that drives RFIN from 75 ohm, loads RFOUT with a noiseless 75 ohm || 0.3 pF returned to VSS, and feeds the IP through both bond wires from `benches/board.spice`. The benches are listed in the following table.
+
+| Bench | Figures | Analysis |
+|---|---|---|
+| sparam | S11 in both modes, HG S21, gain step, HG S21 with MODE open | AC, 50 MHz to 1.2 GHz |
+| stability | mu and mu' in both modes, through `allband.stability` | S-parameters, 10 MHz to 10 GHz, Touchstone through scikit-rf |
+| noise | average NF in both modes, through `allband.noise` | `.noise`, linear grid, source referred to 290 K |
+| compression | LG gain at -40 and -20 dBm, 500 MHz | one 60 ns transient |
+| function | HG gain from a -40 dBm tone at 500 MHz | 30 ns transient |
+| startup | settling time and supply power in both modes | 15 us power-up transient at 0.5 ns steps |
+| quiet | output ripple after a 1 mA kick in both modes | 300 ns transient at 10 ps steps |
+| cancel | NF with the CS gates free and held at their DC level | `.noise` |
+| op, noise_breakdown | operating point, noise shares by device | `.op`, `.noise` at 500 MHz; design tables, not rows |
+
+Block testbenches in `benches/blocks/` run standalone (`ngspice -b benches/blocks/inv.sp`) and print each block's bias, gain and loads.
+
+## 6. Open items
+
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the HG noise figure at ff_hot, the model and its agreement row, the drawn and extracted core, the second circuit fault and the layout fault, the crossing runs outside the five corners, the datasheet, the stretch noise figure and the balun variant.
