@@ -3,7 +3,8 @@ stability bench: two-port S-parameters for Edwards-Sinsky mu, both modes
 * stability.sp    S-matrix from 10 MHz to 10 GHz with bond wires
 * ----------------------------------------------------------------------------
 * Port 1 returns to the board ground, port 2 to the IP's VSS pin. The 0.3 pF of
-* the splitter stays on RFOUT as part of the two-port.
+* the splitter stays on RFOUT as part of the two-port. There is no save line,
+* because ngspice's S-parameter analysis keeps no S vectors once one is given.
 
 .include circuit/allband.spice
 .include circuit/allband_core.spice

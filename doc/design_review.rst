@@ -61,7 +61,8 @@ The following table lists the findings in the order of the review.
        C_OUT, and those of the blocks' own MIM capacitors, are in
        ``circuit/allband_wires.spice`` and follow the kit's MIM corner. The
        inverter's devices are sized for an input near 0.35 pF.
-     - sparam rows (``s11_high_gain``, ``s11_low_gain``) at all five corners
+     - sparam rows (``s11_high_gain``, ``s11_low_gain``) at all five corners,
+       tabled in ``doc/corners.rst``
    * - 4
      - In-band supply bounce. 40 pF with 7.1 ohm behind 2 nH resonates at
        563 MHz and lets the current-reuse inverter move Rin to 84 to 91 ohm.
@@ -92,7 +93,8 @@ The following table lists the findings in the order of the review.
        than at the gate bias, and S4 grounds its far node in LG. A switched
        dummy (C_D with S3) takes M5b's place on C in LG, so C's load stays
        within 1 fF between modes.
-     - ``gain_step`` at all five corners and in 20 mismatch samples;
+     - ``gain_step`` at all five corners (``doc/corners.rst``) and in 20
+       mismatch samples;
        ``s11_low_gain``
    * - 7
      - A single fine-step start-up run would take 5 to 20 minutes a corner
