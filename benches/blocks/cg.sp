@@ -5,13 +5,13 @@ allband_cg block testbench
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuit/allband_cg.spice
+.include circuit/allband_inv.spice
 .option num_threads=1
 .temp 27
 
 .param vsupply = 1.8
 .param iref1   = 63u
 .param vcasdc  = 1.46
-.param vaquiet = 0.30
 .param lpeak   = 42n
 
 * ----------------------------------------------------------------------------
@@ -29,7 +29,6 @@ vsrc   src  0    dc 0 ac 1 sin(0 7.746m 500meg)
 rsrc   src  rfin 75
 xcin   rfin a    sky130_fd_pr__cap_mim_m3_1 w=212    l=212
 xcbot  a    vss  sky130_fd_pr__cap_mim_m3_1 w=17.17  l=17.17
-xcinv  a    vss  sky130_fd_pr__cap_mim_m3_1 w=12.1   l=12.1
 
 * M1 and M2 p-well to deep n-well, estimated 12 um x 10 um
 xdwa   a    vdd  sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=44
@@ -53,13 +52,16 @@ xrr10  rr9  vss  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
 xcvg   vg1  vss  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * ----------------------------------------------------------------------------
-* Inverter stand-in (bench only)
+* Inverter and series peaking, as in the amplifier
 * ----------------------------------------------------------------------------
-* Gain of -3 from A about its quiet level, 0.75 V at rest, 150 ohm output.
-vaq    aq   0    {vaquiet}
-eboost ce   0    a    aq   -3
-vlevel cl   ce   0.75
-rboost cl   c    150
+* The real inverter drives C through L2, so the gm boost and the inverter's
+* input load at A are those of the amplifier. VBN comes from its 1/20 replica.
+ivbn   vdd  vbn  233u
+xm3r   vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcvbn  vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xinv   a    x    vbn  vdd  vss  allband_inv
+l2     x    xl2  2n
+rl2    xl2  c    1.57
 
 * ----------------------------------------------------------------------------
 * Peaking inductor and next stage
