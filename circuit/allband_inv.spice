@@ -17,16 +17,17 @@ xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad
 * Gate coupling
 * ----------------------------------------------------------------------------
 * 5 pF each, 25 times the gate load, so both gates get the whole of A.
-* Bottom plates face the gates to keep their parasitic off node A.
+* Their bottom plates (39 fF each) face the gates and still load A through
+* the 5 pF, so the inverter's input is near 0.57 pF in all.
 xca3   A      g3     sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xca4   A      g4     sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ----------------------------------------------------------------------------
 * Gate bias
 * ----------------------------------------------------------------------------
-* RBN: 190 kohm, g3 corner 0.2 MHz
+* RBN: 51 kohm, g3 corner 0.6 MHz
 xrbn   VBN    g3     VSS    sky130_fd_pr__res_high_po w=0.35 l=50
-* RB: 470 kohm, Miller-reduced to about 100 kohm at g4, corner 0.3 MHz
+* RB: 51 kohm, Miller-reduced to about 9 kohm at g4, corner near 3 MHz
 xrb    X      g4     VSS    sky130_fd_pr__res_high_po w=0.35 l=50
 
 * ----------------------------------------------------------------------------
@@ -34,12 +35,11 @@ xrb    X      g4     VSS    sky130_fd_pr__res_high_po w=0.35 l=50
 * ----------------------------------------------------------------------------
 * The pair alone has a gain near 10. 129 ohm to AC ground sets A near 3.5
 * with less noise than attenuating the gates, which would scale the devices'
-* noise up by the attenuation. 34 pF of MOS capacitance holds A within 1 dB
-* down to 50 MHz; its gate sits at X's DC level, in inversion.
+* noise up by the attenuation. The 34 pF MIM holds A within about 2 dB down
+* to 50 MHz. A MOS capacitor here left inversion at ss, cold, where X is
+* near 0.48 V, and lost the 50 MHz match; the MIM is linear and bias-free,
+* with its bottom plate on VSS.
 xrl    X      xl     VSS    sky130_fd_pr__res_high_po w=5.73 l=1
-xcl1   VSS    xl     VSS    VSS    sky130_fd_pr__nfet_01v8 w=200 l=5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-xcl2   VSS    xl     VSS    VSS    sky130_fd_pr__nfet_01v8 w=200 l=5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-xcl3   VSS    xl     VSS    VSS    sky130_fd_pr__nfet_01v8 w=200 l=5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-xcl4   VSS    xl     VSS    VSS    sky130_fd_pr__nfet_01v8 w=200 l=5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+xcl    xl     VSS    sky130_fd_pr__cap_mim_m3_1 w=130 l=130
 
 .ends allband_inv

@@ -38,7 +38,15 @@ whole-amplifier benches at tt.
    was set by simulation at tt. It moves with the corners and stays open
    with them.
 
-1.5 Slow start-up through the gate bias resistors
+1.5 MOS capacitor of the gain-setting load out of inversion
+   Four 200/5 um nfet capacitors from the load resistor to VSS had their gate
+   at X's level, which is 0.48 V at ss_cold, below their threshold. They
+   gave 19 pF instead of 34 pF, the inverter's gain rose below the load's
+   corner, and S11 at 50 MHz fell to -10.4 dB at ss_cold (-8.7 dB at ss, low
+   R and C, with the channel resistance counted). A 34 pF MIM with its
+   bottom plate on VSS took their place.
+
+1.6 Slow start-up through the gate bias resistors
    With 470 kohm and 190 kohm gate resistors the supply current swung by
    several mA with a period of several microseconds and settled only at
    14 us, against the 10 us row. The slow part is the charging of the 5 pF

@@ -60,7 +60,7 @@ The following table lists the findings in the order of the review.
      - C_IN is 90 pF with its bottom plate on RFIN. The plates of C_IN and
        C_OUT, and those of the blocks' own MIM capacitors, are in
        ``circuit/allband_wires.spice`` and follow the kit's MIM corner. The
-       inverter's devices are sized for an input near 0.35 pF.
+       inverter's input came out at 0.57 pF (see section 3, item R3).
      - sparam rows (``s11_high_gain``, ``s11_low_gain``) at all five corners,
        tabled in ``doc/corners.rst``
    * - 4
@@ -118,3 +118,77 @@ The following table lists the findings in the order of the review.
      - A weak pull-down in ``allband_comb``, so an open pin selects high
        gain.
      - ``s21_open_db`` printed by the sparam bench next to ``s21_hg_db``
+
+3. Review of the integration changes
+====================================
+
+The inverter changed at integration: its gates are driven fully, a 129 ohm
+load to AC ground sets its gain, its devices are 160 and 120 um, and its
+current rose to about 4.1 mA. That change was reviewed once more, against the
+specification and the plan only, by reading the netlists, hand calculation and
+ngspice runs on copies of the decks at the five corners and at several
+crossings (ss with low R and C at -20 C among them). Start-up was not rerun
+in that review. The following table lists its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R1
+     - The load's MOS capacitor (four 200/5 um nfets from the resistor to
+       VSS) left inversion at ss_cold, where X is 0.48 V: 19 pF instead of
+       34 pF. A rose 3 dB below its corner, and S11 at 50 MHz reached
+       -8.7 dB at ss, -20 C, low R and C, once the kit's channel resistance
+       (acnqsmod) was counted.
+     - B
+     - A 34 pF MIM (130 x 130 um) with its bottom plate on VSS replaces the
+       MOS capacitor. S11 at ss_cold went from -10.4 to -12.4 dB.
+     - ``s11_high_gain``, ``s11_low_gain`` at every corner; the crossing at
+       ss, low R and C (``crossings`` in ``signoff/pending``)
+   * - R2
+     - The high-gain noise figure is 4.67 dB at ff_hot. The inverter
+       contributes 0.94 to F - 1 there, 0.29 of it M3's flicker noise,
+       whose corner lies near 280 MHz at ff_hot. The breakdown at 500 MHz
+       alone hides it. Without M3's flicker noise the row reads 4.22 dB.
+     - B
+     - Open with the corners: more gate area for M3, or more of the
+       inverter's gm from M4, whose flicker share is 0.0006.
+     - ``nf_high_gain`` (pending)
+   * - R3
+     - The inverter's input is 0.55 to 0.59 pF against the plan's 0.35 pF,
+       75 fF of it the coupling capacitors' bottom plates, which reach A
+       through the 5 pF. With C_IN's plate the input node passes the
+       1.15 pF budget, yet S11 at 1.2 GHz holds (-12.2 dB at worst), because
+       the gm-boost loop with L2 cancels most of the shunt susceptance.
+     - m
+     - The inverter's input is restated at about 0.6 pF, and the netlist's
+       comment corrected. Extracted S11 will be judged against that figure.
+     - ``s11_high_gain``, ``s11_low_gain``
+   * - R4
+     - RB and RBN are 51 kohm, not the 470 and 190 kohm the netlist's
+       comments gave, so the gate corners are 0.6 and 3 MHz. Their noise adds
+       about 0.01 to the band-averaged F - 1.
+     - m
+     - Comments corrected. The values stand, for the start-up row.
+     - ``startup``; ``nf_high_gain``
+   * - R5
+     - The depleted MOS capacitor was nonlinear in the low band: second
+       harmonic at the output -26.9 dBc against -30.1 dBc with an ideal
+       capacitor, LG at -20 dBm, 50 MHz, ss_cold.
+     - m
+     - Removed with R1.
+     - ``compression_low_gain``; the model's IIP3 and cable records
+       (pending)
+
+Checked and found sound in the same review: the inverter's current and X's
+headroom at ss_cold (3.64 mA, 0.37 V above Vdsat) and ff_hot (4.92 mA); the
+self-bias loop through RB (one crossover at 0.4 to 0.7 MHz, 65 degrees of
+phase margin or more); the gm-boost loop (loop gain above 1 only below 26 to
+55 MHz, with more than 130 degrees of margin); mu, which is set at 10 MHz by
+the coupling capacitors; and the supply power, 17.3 mW at tt (22.6 mW at
+ff_cold, where the specification sets no limit).

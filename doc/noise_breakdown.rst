@@ -65,3 +65,8 @@ input capacitance near 0.35 pF, so their gm cannot grow without losing the
 match at 1.2 GHz; the inverter current (4.1 mA rather than 3.0 mA) was raised
 instead. R_A sits slightly over its budget because A is at 0.27 V rather than
 0.30 V.
+
+A single frequency hides the flicker noise of M3, whose corner lies near
+220 MHz at tt and 280 MHz at ff_hot. Averaged over the band at ff_hot, M3's
+flicker noise adds 0.29 to F - 1, which is what keeps the ``nf_high_gain``
+row open there (see the review table, item R2).
