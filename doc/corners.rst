@@ -10,7 +10,7 @@ allband match and gain step by corner
 ======
 
 The figures were read from the sparam and stability runs of ``make signoff``
-(``signoff run signoff/allband.toml``) on commit 46e43fc, on the schematic
+(``signoff run signoff/allband.toml``) on commit 02d1559, on the schematic
 with estimated wire loads. The corners are those of the specification: tt
 (1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C), ss_hot (ss, 1.71 V, 85 C),
 ff_cold (ff, 1.89 V, -20 C) and ff_hot (ff, 1.89 V, 85 C), with high
@@ -36,35 +36,35 @@ at 0 V.
      - Gain step (dB)
      - MODE open (dB)
    * - tt
-     - -12.82
-     - -12.82
+     - -13.26
+     - -13.25
      - 16.61
      - 5.51
      - 0.0004
    * - ss_cold
-     - -10.41
-     - -10.41
-     - 17.43
+     - -12.38
+     - -12.35
+     - 17.42
      - 5.35
-     - 0.0006
+     - 0.0005
    * - ss_hot
-     - -13.13
-     - -13.24
+     - -13.07
+     - -13.17
      - 16.37
      - 5.27
      - 0.0005
    * - ff_cold
-     - -10.52
-     - -10.61
+     - -10.57
+     - -10.65
      - 16.28
      - 5.75
-     - 0.0003
+     - 0.0002
    * - ff_hot
      - -13.18
      - -12.84
      - 14.83
      - 5.62
-     - 0.0004
+     - 0.0003
 
-The 20 mismatch samples at tt give a gain step from 5.48 to 5.54 dB. The
-cold corners hold the worst match.
+The 20 mismatch samples at tt give a gain step from 5.49 to 5.56 dB. The
+fast, cold corner holds the worst match.

@@ -10,7 +10,7 @@ allband bench run times
 ======
 
 The times below come from ``make signoff`` (``signoff run
-signoff/allband.toml``, the command that CI runs) on commit 46e43fc, on the
+signoff/allband.toml``, the command that CI runs) on commit 02d1559, on the
 8-core development machine, read afterwards by ``make bench-times``
 (``tools/bench_times.py``). A run's time is the span between the deck that
 signoff writes and the simulator's last log line. ngspice runs on one thread,
@@ -38,33 +38,33 @@ one run at one corner.
      - 10
    * - stability
      - 5
+     - 0.4
      - 0.5
-     - 0.6
      - 10
    * - noise
      - 5
+     - 0.4
      - 0.5
-     - 0.6
      - 10
    * - compression
      - 5
-     - 5.2
-     - 6.3
+     - 4.1
+     - 4.6
      - 60
    * - function
      - 5
-     - 2.6
-     - 3.3
+     - 2.0
+     - 2.3
      - 60
    * - startup
      - 5
-     - 19.5
-     - 20.9
+     - 16.9
+     - 17.5
      - 120
    * - quiet
      - 5
+     - 17.7
      - 19.4
-     - 20.4
      - 60
    * - cancel
      - 5

@@ -11,7 +11,7 @@ allband noise breakdown at tt
 
 The shares were made by ``make noise-breakdown``, which runs
 ``benches/noise_breakdown.sp`` through ``signoff sim signoff/allband.toml
-noise_breakdown --corner tt`` on the schematic of commit 46e43fc, in high
+noise_breakdown --corner tt`` on the schematic of commit 02d1559, in high
 gain at 500 MHz. ngspice's ``.noise`` gives each device's output noise; the
 post script ``python3 -m allband.post breakdown`` divides its square by the
 output noise that a 75 ohm source at 290 K would give, so the shares add up to
@@ -42,13 +42,13 @@ F - 1 at 500 MHz is 1.26 (NF 3.5 dB), against a budget of 1.05.
      - 0.005
      -
    * - CG load R1 and the low-gain shunt R1b
-     - 0.226
+     - 0.227
      - 0.30
    * - CG input resistor R_A
      - 0.167
      - 0.15
    * - M1, after cancellation
-     - 0.077
+     - 0.076
      - 0.10
    * - Combiner, M6, M5a, M5b, S2
      - 0.089
@@ -57,7 +57,7 @@ F - 1 at 500 MHz is 1.26 (NF 3.5 dB), against a budget of 1.05.
      - 0.012
      - 0.10 for the rest
    * - Total
-     - 1.257
+     - 1.256
      - 1.05
 
 The inverter is over its budget by about 0.33. Its devices are sized for an

@@ -11,7 +11,7 @@ allband operating point (DC)
 
 The table was made by ``make op``, which runs ``benches/op.sp`` through
 ``signoff sim signoff/allband.toml op`` at tt (1.80 V, 27 C) and at ss_cold
-(ss, 1.71 V, -20 C, high R and C), on the schematic of commit 46e43fc in high
+(ss, 1.71 V, -20 C, high R and C), on the schematic of commit 02d1559 in high
 gain. The bench is a plain ``.op`` of the whole amplifier with its bond wires,
 the 100 uA bench reference and the 75 ohm source and load. It is a design
 table only. The supply power row of the specification is taken from the

@@ -14,21 +14,21 @@ allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive fro
 
 ## 1. Results
 
-The table gives every row of the specification as it stands. All figures are from the schematic with estimated wire loads (no layout exists yet). The tt column is run T, `make tt` on commit 46e43fc; the worst-corner column is run S, `make signoff` (that is, `signoff run signoff/allband.toml`) on the same commit, over tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The table gives every row of the specification as it stands. All figures are from the schematic with estimated wire loads (no layout exists yet). The tt column is run T, `make tt` on commit 02d1559; the worst-corner column is run S, `make signoff` (that is, `signoff run signoff/allband.toml`) on the same commit, over tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt (run T) | Worst corner (run S) | Status |
 |---|---|---|---|---|
-| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -12.8 dB | -10.4 dB (ss_cold) | met on the schematic |
-| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -12.8 dB | -10.4 dB (ss_cold) | met on the schematic |
+| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -13.3 dB | -10.6 dB (ff_cold) | met on the schematic |
+| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -13.3 dB | -10.6 dB (ff_cold) | met on the schematic |
 | Lowest HG S21 in the band | at least 12 dB | 16.6 dB | 14.8 dB (ff_hot) | met on the schematic |
-| Gain step at 500 MHz | 4 to 7 dB | 5.48 to 5.54 dB (20 mismatch samples) | 5.27 dB (ss_hot, no mismatch) | met on the schematic |
+| Gain step at 500 MHz | 4 to 7 dB | 5.49 to 5.56 dB (20 mismatch samples) | 5.27 dB (ss_hot, no mismatch) | met on the schematic |
 | HG average noise figure | at most 4.5 dB | 3.74 dB | 4.67 dB (ff_hot) | **pending**: missed at ff_hot |
 | LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.31 dB | 0.67 dB (ss_hot) | met on the schematic |
 | Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.12 | 1.06 (ff_cold) | met on the schematic |
 | Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.12 | 1.06 (ff_cold) | met on the schematic |
 | Supply power, HG / LG (tt only) | at most 20 mW | 17.3 / 17.3 mW | | met on the schematic |
 | Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 17.2 dB | 15.0 dB (ff_hot) | met on the schematic |
-| Start-up to 1 % of supply current | at most 10 us | 4.0 us | 4.9 us (ss_cold) | met on the schematic |
+| Start-up to 1 % of supply current | at most 10 us | 4.0 us | 5.0 us (ss_cold) | met on the schematic |
 | Output ripple after a kick, no input | at most 1 mV | 0.0008 mV | 0.0015 mV (ss_hot) | met on the schematic |
 | Model against transistors, average NF | at most 0.5 dB | | | **pending**: no model yet |
 | Stretch: average NF at tt, extracted | at most 3.3 dB | 3.74 dB (schematic) | | **pending**: missed, no layout |
