@@ -77,7 +77,7 @@ def stability(folder):
     _print("s21_step_db", gain_db["hg"] - gain_db["lg"])
 
 
-def _tone_gain_db(table, source, start, cycles):
+def _tone_gain_db(table, start, cycles):
     output = tone_amplitude(table["time"], table["out"], TONE_HZ, start, cycles)
     drive = tone_amplitude(table["time"], table["source"], TONE_HZ, start, cycles)
     if drive <= 0:
@@ -87,13 +87,13 @@ def _tone_gain_db(table, source, start, cycles):
 
 def function(folder):
     table = read_table(folder / "function.dat", ["time", "out", "source"])
-    _print("gain_hg_db", _tone_gain_db(table, "source", 10e-9, 10))
+    _print("gain_hg_db", _tone_gain_db(table, 10e-9, 10))
 
 
 def compression(folder):
     table = read_table(folder / "compression.dat", ["time", "out", "source"])
-    small = _tone_gain_db(table, "source", 10e-9, 10)
-    large = _tone_gain_db(table, "source", 40e-9, 10)
+    small = _tone_gain_db(table, 10e-9, 10)
+    large = _tone_gain_db(table, 40e-9, 10)
     _print("gain_small_lg_db", small)
     _print("gain_large_lg_db", large)
     _print("compression_lg_db", small - large)

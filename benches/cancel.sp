@@ -5,17 +5,10 @@ cancel bench: noise figure with and without the cancellation path
 * The held case puts 1 uF from each CS gate (G5, G5B) to VSS, so the gates stay
 * at their DC level (VB5) and the inverter's output no longer reaches M5a or M5b.
 
-.include circuit/allband.spice
-.include circuit/allband_core.spice
-.include circuit/allband_decap.spice
-.include circuit/allband_wires.spice
-.include benches/board.spice
+.include benches/amplifier.spice
 
 vsig   sig    0       dc 0 ac 1
 rsrc   sig    rfin    75      noisy=0
-xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
-rload  rfout  vss_pin 75      noisy=0
-cload  rfout  vss_pin 0.3p
 chold  xdut.xcore.xcomb.g5    vss_pin 1e-18
 cholb  xdut.xcore.xcomb.g5b   vss_pin 1e-18
 

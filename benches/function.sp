@@ -5,17 +5,10 @@ function bench: high-gain transient gain at 500 MHz from a -40 dBm tone
 * -40 dBm available from 75 ohm is 7.746 mV peak of EMF. The gain is
 * 2 v(rfout) / EMF, the transducer gain into the 75 ohm load.
 
-.include circuit/allband.spice
-.include circuit/allband_core.spice
-.include circuit/allband_decap.spice
-.include circuit/allband_wires.spice
-.include benches/board.spice
+.include benches/amplifier.spice
 
 vsig   sig    0       dc 0 sin(0 7.746m 500e6)
 rsrc   sig    rfin    75
-xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
-rload  rfout  vss_pin 75
-cload  rfout  vss_pin 0.3p
 
 .control
 save v(rfout) v(sig)

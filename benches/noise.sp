@@ -6,17 +6,10 @@ noise bench: average noise figure from 50 MHz to 1.2 GHz, both modes
 * noise that the amplifier adds, and the measurement adds the source's own
 * 4 k T0 Rs at 290 K, whatever the corner's temperature.
 
-.include circuit/allband.spice
-.include circuit/allband_core.spice
-.include circuit/allband_decap.spice
-.include circuit/allband_wires.spice
-.include benches/board.spice
+.include benches/amplifier.spice
 
 vsig   sig    0       dc 0 ac 1
 rsrc   sig    rfin    75      noisy=0
-xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
-rload  rfout  vss_pin 75      noisy=0
-cload  rfout  vss_pin 0.3p
 
 .csparam mode_high = {vdd}
 

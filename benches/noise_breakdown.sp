@@ -3,17 +3,10 @@ noise_breakdown bench: each device's share of F - 1 at 500 MHz, high gain
 * noise_breakdown.sp    per-device output noise at 500 MHz
 * ----------------------------------------------------------------------------
 
-.include circuit/allband.spice
-.include circuit/allband_core.spice
-.include circuit/allband_decap.spice
-.include circuit/allband_wires.spice
-.include benches/board.spice
+.include benches/amplifier.spice
 
 vsig   sig    0       dc 0 ac 1
 rsrc   sig    rfin    75      noisy=0
-xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
-rload  rfout  vss_pin 75      noisy=0
-cload  rfout  vss_pin 0.3p
 
 .control
 save all

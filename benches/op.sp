@@ -5,16 +5,9 @@ op bench: operating point of the whole amplifier, high gain
 * A plain .op, for the design table only. The supply power row is taken from
 * the start-up transient, because a failed .op silently becomes a transient one.
 
-.include circuit/allband.spice
-.include circuit/allband_core.spice
-.include circuit/allband_decap.spice
-.include circuit/allband_wires.spice
-.include benches/board.spice
+.include benches/amplifier.spice
 
 rsrc   rfin   0       75
-xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
-rload  rfout  vss_pin 75
-cload  rfout  vss_pin 0.3p
 
 .control
 op

@@ -5,17 +5,10 @@ quiet bench: output ripple with no input after a current kick, both modes
 * The kick enters at RFIN. An oscillation keeps the output moving in the last
 * 100 ns, where the peak-to-peak value is taken.
 
-.include circuit/allband.spice
-.include circuit/allband_core.spice
-.include circuit/allband_decap.spice
-.include circuit/allband_wires.spice
-.include benches/board.spice
+.include benches/amplifier.spice
 
 rsrc   rfin   0       75
 ikick  0      rfin    dc 0 pulse(0 1m 5n 50p 50p 0.5n 1)
-xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
-rload  rfout  vss_pin 75
-cload  rfout  vss_pin 0.3p
 
 .csparam mode_high = {vdd}
 

@@ -5,17 +5,10 @@ sparam bench: S11 in both modes, high-gain S21 and the gain step
 * The source EMF is 2 V, so S11 = v(rfin) - 1 and S21 = v(rfout) into the
 * 75 ohm reference. The load is the tuner splitter, 75 ohm || 0.3 pF.
 
-.include circuit/allband.spice
-.include circuit/allband_core.spice
-.include circuit/allband_decap.spice
-.include circuit/allband_wires.spice
-.include benches/board.spice
+.include benches/amplifier.spice
 
 vsig   sig    0       dc 0 ac 2
 rsrc   sig    rfin    75      noisy=0
-xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
-rload  rfout  vss_pin 75      noisy=0
-cload  rfout  vss_pin 0.3p
 
 .csparam mode_high = {vdd}
 
