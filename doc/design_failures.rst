@@ -6,9 +6,15 @@
 allband design failure notes
 =================================
 
-Each note gives what failed, its cause and the fix. Block-level notes come
-from the block testbenches in ``benches/blocks/``; the others come from the
-whole-amplifier benches at tt.
+Each note gives what failed, its cause and the fix. The figures were read
+during design, on the netlists as they stood then, so no committed run
+reproduces them. Block-level figures (sections 1.1, 1.3, 2.1, 2.3, 2.4 and
+3.1 to 3.6) come from the block testbenches in ``benches/blocks/``, run as
+``ngspice -b benches/blocks/NAME.sp`` at the corner named. Whole-amplifier
+figures come from ``signoff sim signoff/allband.toml BENCH --corner tt`` (or
+the corner named), and note 1.5 from the review run of section 3 of
+``doc/design_review.rst``. Note 4.1 comes from one-off ngspice runs of the
+6 dB attenuator in ``tests/cases/`` with the source's temperature changed.
 
 1. Inverter
 ===========

@@ -15,6 +15,11 @@ was simulated in that review. The findings below are restated in the
 project's terms, each with its severity (B blocks a specification row, M costs
 margin, m is minor), the fix taken and the test or run that covers it.
 Where a covering run is still open, its row in ``signoff/pending`` says so.
+The failing cases in section 2 are the review's hand calculations. Figures in
+its Fix column come from run S of ``README.md`` (``make signoff`` on commit
+02d1559) and ``make op`` on the same commit, except the decoupling's 152 pF,
+read from a one-off AC run of ``circuit/allband_decap.spice`` at tt, and C's
+load between modes, from ``benches/blocks/comb.sp`` at tt.
 
 2. Findings
 ===========
@@ -126,9 +131,11 @@ The inverter changed at integration: its gates are driven fully, a 129 ohm
 load to AC ground sets its gain, its devices are 160 and 120 um, and its
 current rose to about 4.1 mA. That change was reviewed once more, against the
 specification and the plan only, by reading the netlists, hand calculation and
-ngspice runs on copies of the decks at the five corners and at several
-crossings (ss with low R and C at -20 C among them). Start-up was not rerun
-in that review. The following table lists its findings.
+ngspice runs on copies of the decks of commit 3706e1b at the five corners and
+at several crossings (ss with low R and C at -20 C among them). The figures
+of the failing cases come from those runs. Start-up was not rerun in that
+review. The S11 after the fix of R1 is from run S (commit 02d1559). The
+following table lists the findings.
 
 .. list-table::
    :header-rows: 1

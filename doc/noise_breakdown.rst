@@ -68,5 +68,7 @@ instead. R_A sits slightly over its budget because A is at 0.27 V rather than
 
 A single frequency hides the flicker noise of M3, whose corner lies near
 220 MHz at tt and 280 MHz at ff_hot. Averaged over the band at ff_hot, M3's
-flicker noise adds 0.29 to F - 1, which is what keeps the ``nf_high_gain``
+flicker noise adds 0.29 to F - 1 (from the ``.noise`` runs of the integration
+review on commit 3706e1b, whose inverter differs from this one only in its
+load capacitor), which is what keeps the ``nf_high_gain``
 row open there (see the review table, item R2).
