@@ -13,73 +13,73 @@ rsrc   rfin   0       75
 op
 
 * node voltages
-let v_a = v(xdut.xcore.a) - v(vss_pin)
+let v_a = v(xcore.a) - v(vss_pin)
 echo "v_a_v = $&v_a"
-let v_d1 = v(xdut.xcore.xcg.d1) - v(vss_pin)
+let v_d1 = v(xcore.xcg.d1) - v(vss_pin)
 echo "v_d1_v = $&v_d1"
-let v_b = v(xdut.b) - v(vss_pin)
+let v_b = v(b) - v(vss_pin)
 echo "v_b_v = $&v_b"
-let v_p = v(xdut.p) - v(vss_pin)
+let v_p = v(p) - v(vss_pin)
 echo "v_p_v = $&v_p"
-let v_out = v(xdut.xcore.out) - v(vss_pin)
+let v_out = v(xcore.out) - v(vss_pin)
 echo "v_out_v = $&v_out"
-let v_x = v(xdut.x) - v(vss_pin)
+let v_x = v(x) - v(vss_pin)
 echo "v_x_v = $&v_x"
-let v_c = v(xdut.c) - v(vss_pin)
+let v_c = v(c) - v(vss_pin)
 echo "v_c_v = $&v_c"
-let v_g1 = v(xdut.xcore.xcg.g1) - v(vss_pin)
+let v_g1 = v(xcore.xcg.g1) - v(vss_pin)
 echo "v_g1_v = $&v_g1"
-let v_vg1 = v(xdut.xcore.vg1) - v(vss_pin)
+let v_vg1 = v(xcore.vg1) - v(vss_pin)
 echo "v_vg1_v = $&v_vg1"
-let v_vcas = v(xdut.xcore.vcas) - v(vss_pin)
+let v_vcas = v(xcore.vcas) - v(vss_pin)
 echo "v_vcas_v = $&v_vcas"
-let v_vb5 = v(xdut.xcore.vb5) - v(vss_pin)
+let v_vb5 = v(xcore.vb5) - v(vss_pin)
 echo "v_vb5_v = $&v_vb5"
-let v_vbn = v(xdut.xcore.vbn) - v(vss_pin)
+let v_vbn = v(xcore.vbn) - v(vss_pin)
 echo "v_vbn_v = $&v_vbn"
 
 * branch currents
-let i_m1 = abs(@m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[id]) * 1000
+let i_m1 = abs(@m.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[id]) * 1000
 echo "i_m1_ma = $&i_m1"
-let i_m2 = abs(@m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[id]) * 1000
+let i_m2 = abs(@m.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[id]) * 1000
 echo "i_m2_ma = $&i_m2"
-let i_m3 = abs(@m.xdut.xcore.xinv.xm3.msky130_fd_pr__nfet_01v8[id]) * 1000
+let i_m3 = abs(@m.xcore.xinv.xm3.msky130_fd_pr__nfet_01v8[id]) * 1000
 echo "i_m3_ma = $&i_m3"
-let i_m4 = abs(@m.xdut.xcore.xinv.xm4.msky130_fd_pr__pfet_01v8[id]) * 1000
+let i_m4 = abs(@m.xcore.xinv.xm4.msky130_fd_pr__pfet_01v8[id]) * 1000
 echo "i_m4_ma = $&i_m4"
-let i_m5a = abs(@m.xdut.xcore.xcomb.xm5a.msky130_fd_pr__nfet_01v8[id]) * 1000
+let i_m5a = abs(@m.xcore.xcomb.xm5a.msky130_fd_pr__nfet_01v8[id]) * 1000
 echo "i_m5a_ma = $&i_m5a"
-let i_m5b = abs(@m.xdut.xcore.xcomb.xm5b.msky130_fd_pr__nfet_01v8[id]) * 1000
+let i_m5b = abs(@m.xcore.xcomb.xm5b.msky130_fd_pr__nfet_01v8[id]) * 1000
 echo "i_m5b_ma = $&i_m5b"
-let i_m6 = abs(@m.xdut.xcore.xcomb.xm6.msky130_fd_pr__nfet_01v8[id]) * 1000
+let i_m6 = abs(@m.xcore.xcomb.xm6.msky130_fd_pr__nfet_01v8[id]) * 1000
 echo "i_m6_ma = $&i_m6"
 let i_supply = -i(vsupply) * 1000
 echo "i_supply_ma = $&i_supply"
 
 * saturation margins, |VDS| less |Vdsat|
-let margin_m1 = abs(@m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m1 = abs(@m.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_m1_v = $&margin_m1"
-let margin_m2 = abs(@m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m2 = abs(@m.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xcg.xm2.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_m2_v = $&margin_m2"
-let margin_m3 = abs(@m.xdut.xcore.xinv.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xinv.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m3 = abs(@m.xcore.xinv.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xinv.xm3.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_m3_v = $&margin_m3"
-let margin_m4 = abs(@m.xdut.xcore.xinv.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xinv.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_m4 = abs(@m.xcore.xinv.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xinv.xm4.msky130_fd_pr__pfet_01v8[vdsat])
 echo "margin_m4_v = $&margin_m4"
-let margin_m5a = abs(@m.xdut.xcore.xcomb.xm5a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcomb.xm5a.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m5a = abs(@m.xcore.xcomb.xm5a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xcomb.xm5a.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_m5a_v = $&margin_m5a"
-let margin_m5b = abs(@m.xdut.xcore.xcomb.xm5b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcomb.xm5b.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m5b = abs(@m.xcore.xcomb.xm5b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xcomb.xm5b.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_m5b_v = $&margin_m5b"
-let margin_m6 = abs(@m.xdut.xcore.xcomb.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcomb.xm6.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m6 = abs(@m.xcore.xcomb.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xcomb.xm6.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_m6_v = $&margin_m6"
-let margin_s2 = abs(@m.xdut.xcore.xcomb.xs2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcomb.xs2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_s2 = abs(@m.xcore.xcomb.xs2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xcomb.xs2.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_s2_v = $&margin_s2"
-let margin_mp1 = abs(@m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mp1 = abs(@m.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
 echo "margin_mp1_v = $&margin_mp1"
-let margin_mp2 = abs(@m.xdut.xcore.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mp2 = abs(@m.xcore.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
 echo "margin_mp2_v = $&margin_mp2"
-let margin_mp3 = abs(@m.xdut.xcore.xbias.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mp3 = abs(@m.xcore.xbias.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
 echo "margin_mp3_v = $&margin_mp3"
-let margin_mp4 = abs(@m.xdut.xcore.xbias.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xbias.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mp4 = abs(@m.xcore.xbias.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbias.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
 echo "margin_mp4_v = $&margin_mp4"
 .endc
 .end

@@ -6,14 +6,10 @@ stability bench: two-port S-parameters for Edwards-Sinsky mu, both modes
 * the splitter stays on RFOUT as part of the two-port. There is no save line,
 * because ngspice's S-parameter analysis keeps no S vectors once one is given.
 
-.include circuit/allband.spice
-.include circuit/allband_core.spice
-.include circuit/allband_decap.spice
-.include circuit/allband_wires.spice
+.include benches/core.spice
 .include benches/board.spice
 
 vport1 rfin   0       dc 0 ac 1 portnum 1 z0 75
-xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
 cload  rfout  vss_pin 0.3p
 vport2 rfout  vss_pin dc 0 ac 1 portnum 2 z0 75
 

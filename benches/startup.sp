@@ -5,10 +5,7 @@ startup bench: power-up settling and supply power, both modes
 * The reference source draws from the board supply, so the supply current
 * holds IREF too. Coarse 0.5 ns steps resolve settling, not RF ringing.
 
-.include circuit/allband.spice
-.include circuit/allband_core.spice
-.include circuit/allband_decap.spice
-.include circuit/allband_wires.spice
+.include benches/core.spice
 
 vsupply supply   0        dc 0 pwl(0 0 1u {vdd})
 lvdd    supply   vdd_wire 1n
@@ -20,7 +17,6 @@ rmodelo mode     0        1k
 rmodehi mode     supply   1e12
 
 rsrc   rfin   0       75
-xdut   rfin   rfout   mode    iref_pin vdd_pin vss_pin allband
 rload  rfout  vss_pin 75
 cload  rfout  vss_pin 0.3p
 

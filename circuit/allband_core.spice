@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * allband_core.spice    drawn core: blocks, coupling and decoupling
 * ----------------------------------------------------------------------------
-* X, C, B and P leave the core for the lumped peaking inductors. The wire-load
-* instance stands for routing and MIM bottom plates until the core is drawn.
+* X, C, B and P leave the core for the lumped peaking inductors. Only kit
+* devices are allowed here, because this is the cell that LVS compares.
 
 .subckt allband_core RFIN RFOUT MODE IREF X C B P VDD VSS
 
@@ -25,10 +25,8 @@ xcin   A      RFIN   sky130_fd_pr__cap_mim_m3_1 w=212 l=212
 xcout  RFOUT  OUT    sky130_fd_pr__cap_mim_m3_1 w=212 l=212
 
 * ----------------------------------------------------------------------------
-* Supply decoupling and wire loads
+* Supply decoupling
 * ----------------------------------------------------------------------------
 xdecap VDD    VSS    allband_decap
-xwires RFIN   A      X      C      B      P      OUT    VG1    VCAS   VB5    VBN
-+      xcg.n2 xinv.g3 xinv.g4 xcomb.g5 xcomb.g5b xcomb.n VDD VSS allband_wires
 
 .ends allband_core

@@ -1,9 +1,12 @@
 * ----------------------------------------------------------------------------
 * allband_wires.spice    estimated wire loads and MIM bottom plates
 * ----------------------------------------------------------------------------
-* Dropped once the core is drawn and extracted. The MIM model leaves out the
-* metal-3 bottom plate, 12.4 aF/um2 and 41 aF/um of perimeter to substrate,
-* scaled here with the kit's MIM capacitance corner.
+* The schematic view's estimate of what extraction gives. It is listed with
+* allband_core's schematic files, so a schematic run defines it before the
+* benches' empty stand-in, and ngspice keeps the first definition. An
+* extracted run gets only the stand-in. The MIM model leaves out the metal-3
+* bottom plate, 12.4 aF/um2 and 41 aF/um of perimeter to substrate, scaled
+* here with the kit's MIM capacitance corner.
 
 .subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN S1D G3 G4 G5 G5B S2N VDD VSS
 
@@ -16,7 +19,7 @@ cplatein  RFIN  VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
 cplateout OUT   VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
 
 * Plates of the blocks' own MIM capacitors, on the nets that their bottom
-* plates face. allband_core reaches the inner ones by hierarchical name.
+* plates face. The level above reaches the inner ones by hierarchical name.
 cplateg1  C     VSS  25f
 cplates1  S1D   VSS  73f
 cplatea3  G3    VSS  39f
@@ -25,15 +28,13 @@ cplateg5a G5    VSS  10f
 cplateg5b G5B   VSS  10f
 
 * ----------------------------------------------------------------------------
-* Isolated p-wells
+* Isolated p-well areas
 * ----------------------------------------------------------------------------
-* p-well to deep n-well junctions, the deep n-well on VDD: M1 and M2 on A
-* (120 um2, 44 um) and M6 on OUT (80 um2, 36 um). Fixed estimates at zero bias;
-* the kit's pw2dn diode gives a spurious DC current in ngspice-45.
-cwella    A     VDD  42f
-cwellout  OUT   VDD  31f
-* S2's own p-well on its node N (27 um2, 25 um)
-cwelln    S2N   VDD  15f
+* The area part that Magic extracts, 120 aF/um2 to the deep n-well on VDD.
+* The sidewalls are in allband_wells, in every run.
+cwella    A     VDD  14.4f
+cwellout  OUT   VDD  9.6f
+cwelln    S2N   VDD  3.2f
 
 * ----------------------------------------------------------------------------
 * Routing estimates

@@ -1,0 +1,18 @@
+* ----------------------------------------------------------------------------
+* core.spice    drawn core with its peaking, wells and wire loads
+* ----------------------------------------------------------------------------
+* The core is instantiated here rather than through allband, so that inner
+* nets are reached as xcore.BLOCK.NET in the schematic and in the extracted
+* netlist alike. allband_wires comes from the configuration's wire_load: the
+* estimate on the schematic, an empty stand-in on the extracted core.
+
+.include circuit/allband_core.spice
+.include circuit/allband.spice
+
+xcore  rfin   rfout  mode   iref_pin x    c      b      p      vdd_pin vss_pin allband_core
+xpeak  x      c      b      p                                                 allband_peaking
+xwells xcore.a xcore.out xcore.xcomb.n vdd_pin                                allband_wells
+xwires rfin   xcore.a x     c      b      p      xcore.out
++      xcore.vg1 xcore.vcas xcore.vb5 xcore.vbn
++      xcore.xcg.n2 xcore.xinv.g3 xcore.xinv.g4 xcore.xcomb.g5 xcore.xcomb.g5b xcore.xcomb.n
++      vdd_pin vss_pin allband_wires
