@@ -7,15 +7,19 @@
 * ----------------------------------------------------------------------------
 * Common-gate pair
 * ----------------------------------------------------------------------------
-* M1 and M2 share one isolated p-well tied to A. The p-well to deep n-well
-* junction is not drawn here and must be carried with the wire load on A.
-xm1   d1   g1   A    A    sky130_fd_pr__nfet_01v8 w=8    l=0.18 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16 $ gm/ID 4.6 at 0.58 mA, (1 + A) gm1 + 1/R_A near 1/70 ohm
-xm2   B    VCAS d1   A    sky130_fd_pr__nfet_01v8 w=64   l=0.15 nf=16 ad=9.28  as=10.44 pd=68.64 ps=77.22 $ gm/ID 13.5, low VGS for VCAS headroom
+* M1's isolated p-well is tied to A and M2's to d1, so neither has body
+* effect. A's sidewall junction is in allband_wells at the level above.
+xm1   d1   g1   A    A    sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 nf=6  ad=0.70  as=0.93  pd=6.54  ps=8.72  $ 1 um fingers, the replica's own; (1 + A) gm1 + 1/R_th near 1/70 ohm
+xm2   B    VCAS d1   d1   sky130_fd_pr__nfet_01v8 w=72   l=0.15 nf=18 ad=10.44 as=11.6  pd=77.22 ps=85.8  $ 4 um fingers at 33 uA, moderate inversion for VCAS headroom
 
 * ----------------------------------------------------------------------------
 * Input DC path and gate bias
 * ----------------------------------------------------------------------------
-xra   A    VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=7.17  $ 480 ohm, A near 0.30 V at 0.63 mA
+* R_A and the pull-up R_AU set A as 0.106 V of divided supply plus I1 times
+* their 421 ohm Thevenin resistance. A alone on R_A would follow the sheet
+* resistance, 15 % each way, which is wider than A's 0.30 to 0.40 V window.
+xra   A    VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=6.6   $ 447 ohm
+xrau  VDD  A    VSS  sky130_fd_pr__res_high_po w=0.69 l=14    $ 7.12 kohm
 xrg1  VG1  g1   VSS  sky130_fd_pr__res_high_po w=0.35 l=100   $ 100 kohm, keeps the boost corner near 0.5 MHz
 xcg1  g1   C    sky130_fd_pr__cap_mim_m3_1 w=38.6  l=38.6     $ 3 pF, bottom plate on the driven node C
 
@@ -29,7 +33,7 @@ xr1   VDD  P    VSS  sky130_fd_pr__res_high_po w=5.73 l=9.3   $ 600 ohm, A_CG of
 * ----------------------------------------------------------------------------
 * C_S1 has its bottom plate on the S1 drain, so the plate parasitic is shorted
 * in LG and sits behind R1b in HG. MODE has no pull-down in this block.
-xr1b  B    n1   VSS  sky130_fd_pr__res_high_po w=5.73 l=10.6  $ 674 ohm, 1.12 R1 with S1 gives a 5.4 dB step
+xr1b  B    n1   VSS  sky130_fd_pr__res_high_po w=5.73 l=9.3   $ 600 ohm, equal to R1, sets the step near 6 dB
 xcs1  n1   n2   sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56    $ 10 pF, 0.4 dB LG rise at 50 MHz
 xs1   n2   MODE VSS  VSS  sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74 $ 40 ohm on, small off capacitance
 

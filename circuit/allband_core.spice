@@ -17,9 +17,9 @@ xbias  IREF   VG1    VCAS   VB5    VBN    VDD VSS           allband_bias
 * ----------------------------------------------------------------------------
 * Coupling capacitors
 * ----------------------------------------------------------------------------
-* C_IN, 90 pF: 35 ohm at 50 MHz. Its bottom plate faces RFIN, where the
-* 75 ohm source swamps its load.
-xcin   A      RFIN   sky130_fd_pr__cap_mim_m3_1 w=212 l=212
+* C_IN, 120 pF: 27 ohm at 50 MHz, where the match is worst at ff_cold. Its
+* bottom plate faces RFIN, where the 75 ohm source swamps its load.
+xcin   A      RFIN   sky130_fd_pr__cap_mim_m3_1 w=228 l=228
 * C_OUT's bottom plate faces OUT, driven by the follower. 90 pF keeps the
 * corner with 75 ohm and the follower's 30 ohm near 17 MHz.
 xcout  RFOUT  OUT    sky130_fd_pr__cap_mim_m3_1 w=212 l=212

@@ -9,9 +9,9 @@
 * ----------------------------------------------------------------------------
 * M3 and its 8 um VBN replica share the 4 um finger and the wide model bin.
 * M3: 26 uA/um at 4.1 mA, gm/ID 10, fT 55 GHz, Cgg 122 fF
-xm3    X      g3     VSS    VSS    sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+xm3    X      g3     VSS    VSS    sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=34.8 as=35.96 pd=257.4 ps=266.0
 * M4: 34 uA/um, gm/ID 4.2, fT 23 GHz, Cgg 119 fF, VSG 1.11 V
-xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=50 ad=29 as=30.16 pd=214.5 ps=223.08
 
 * ----------------------------------------------------------------------------
 * Gate coupling
@@ -39,7 +39,7 @@ xrb    X      g4     VSS    sky130_fd_pr__res_high_po w=0.35 l=50
 * to 50 MHz. A MOS capacitor here left inversion at ss, cold, where X is
 * near 0.48 V, and lost the 50 MHz match; the MIM is linear and bias-free,
 * with its bottom plate on VSS.
-xrl    X      xl     VSS    sky130_fd_pr__res_high_po w=5.73 l=1
+xrl    X      xl     VSS    sky130_fd_pr__res_high_po w=5.73 l=1.5
 xcl    xl     VSS    sky130_fd_pr__cap_mim_m3_1 w=130 l=130
 
 .ends allband_inv

@@ -13,8 +13,8 @@
 * ----------------------------------------------------------------------------
 * MIM bottom plates
 * ----------------------------------------------------------------------------
-* C_IN, 200 x 200 um: 40000 um2 and 800 um of edge
-cplatein  RFIN  VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
+* C_IN, 245 x 245 um: 60025 um2 and 980 um of edge
+cplatein  RFIN  VSS  {(51984*12.4e-18 + 912*41e-18) * sw_cap_mim_ca / 2e-15}
 * C_OUT, 212 x 212 um: 44944 um2 and 848 um of edge
 cplateout OUT   VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
 
