@@ -10,7 +10,8 @@ BENCHES := sparam stability noise compression function startup quiet cancel
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv generated tables test pytest signoff tt op noise-breakdown bench-times clean
+.PHONY: all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
+        mismatch crossings bench-times clean
 
 all: generated
 
@@ -72,6 +73,9 @@ op: venv generated
 
 noise-breakdown: venv generated
 	signoff sim $(CONFIG) noise_breakdown --corner tt
+
+stability-loaded: venv generated
+	signoff sim $(CONFIG) stability_loaded --corner ff_cold
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ import numpy as np
 from . import MeasurementError
 from .noise import BOLTZMANN, REFERENCE_KELVIN, average_noise_figure_db
 from .spicedata import read_table
-from .stability import mu_prime, worst_mu
+from .stability import worst_mu, worst_mu_prime
 from .tone import tone_amplitude
 from .touchstone import read_two_port
 
@@ -68,10 +68,11 @@ def stability(folder):
         if abs(impedance - SOURCE_OHMS) > 1e-6:
             raise MeasurementError(f"{mode}.s2p is referred to {impedance:g} ohm, not {SOURCE_OHMS:g}")
         lowest, where = worst_mu(frequency, s_matrix, STABILITY_BAND)
-        other = float(np.min(mu_prime(s_matrix)))
+        lowest_prime, where_prime = worst_mu_prime(frequency, s_matrix, STABILITY_BAND)
         _print(f"mu_{mode}", lowest)
         _print(f"mu_{mode}_at_ghz", where / 1e9)
-        _print(f"mu_prime_{mode}", other)
+        _print(f"mu_prime_{mode}", lowest_prime)
+        _print(f"mu_prime_{mode}_at_ghz", where_prime / 1e9)
         gain_db[mode] = 20 * math.log10(abs(np.interp(TONE_HZ, frequency, s_matrix[:, 1, 0])))
     # The step shows that the second S-matrix really is the other mode.
     _print("s21_step_db", gain_db["hg"] - gain_db["lg"])

@@ -31,10 +31,8 @@ def mu_prime(s_matrix):
     return mu(s[:, ::-1, ::-1])
 
 
-def worst_mu(frequency, s_matrix, band):
-    """(lowest mu over the band, its frequency)."""
+def _lowest(frequency, values, band):
     frequency = np.asarray(frequency, dtype=float)
-    values = mu(s_matrix)
     if frequency.shape != values.shape:
         raise MeasurementError("frequency and S-matrices of different lengths")
     low, high = band
@@ -43,3 +41,13 @@ def worst_mu(frequency, s_matrix, band):
         raise MeasurementError(f"the S-parameter grid does not span {low:g} to {high:g} Hz")
     index = int(np.argmin(values[inside]))
     return float(values[inside][index]), float(frequency[inside][index])
+
+
+def worst_mu(frequency, s_matrix, band):
+    """(lowest mu over the band, its frequency)."""
+    return _lowest(frequency, mu(s_matrix), band)
+
+
+def worst_mu_prime(frequency, s_matrix, band):
+    """(lowest mu' over the band, its frequency)."""
+    return _lowest(frequency, mu_prime(s_matrix), band)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from allband import MeasurementError
-from allband.stability import mu, mu_prime, worst_mu
+from allband.stability import mu, mu_prime, worst_mu, worst_mu_prime
 
 # S11 0.5, S12 0.1, S21 2.0, S22 0.3: D = -0.05,
 # mu = 0.75 / (0.325 + 0.2) and mu' = 0.91 / (0.515 + 0.2), worked by hand.
@@ -55,10 +55,26 @@ def test_worst_picks_the_lowest_in_either_order():
     assert worst_mu(frequency, falling, (10e6, 10e9)) == pytest.approx((MU, 10e9))
 
 
+def test_worst_mu_prime_differs_from_worst_mu():
+    frequency = np.array([10e6, 10e9])
+    forward = np.stack([KNOWN, swapped(KNOWN)])
+    backward = forward[::-1]
+    assert worst_mu(frequency, forward, (10e6, 10e9)) == pytest.approx((MU_PRIME, 10e9))
+    assert worst_mu_prime(frequency, forward, (10e6, 10e9)) == pytest.approx((MU_PRIME, 10e6))
+    assert worst_mu(frequency, backward, (10e6, 10e9)) == pytest.approx((MU_PRIME, 10e6))
+    assert worst_mu_prime(frequency, backward, (10e6, 10e9)) == pytest.approx((MU_PRIME, 10e9))
+    assert worst_mu_prime(frequency, np.stack([KNOWN, KNOWN]), (10e6, 10e9))[0] == pytest.approx(MU_PRIME)
+    assert worst_mu(frequency, np.stack([KNOWN, KNOWN]), (10e6, 10e9))[0] == pytest.approx(MU)
+
+
 def test_band_not_covered_and_bad_shapes_fail():
     frequency = np.array([1e9, 10e9])
     with pytest.raises(MeasurementError):
         worst_mu(frequency, np.stack([KNOWN, KNOWN]), (10e6, 10e9))
+    with pytest.raises(MeasurementError):
+        worst_mu_prime(frequency, np.stack([KNOWN, KNOWN]), (10e6, 10e9))
+    with pytest.raises(MeasurementError):
+        worst_mu_prime(np.array([10e6, 1e9, 10e9]), np.stack([KNOWN, KNOWN]), (10e6, 10e9))
     with pytest.raises(MeasurementError):
         mu(np.zeros((3, 3)))
     with pytest.raises(MeasurementError):
