@@ -16,16 +16,26 @@ from conftest import CASES
 BAND = (50e6, 1.2e9)
 
 
-def test_attenuator_reads_its_loss(tmp_path):
+def pad_noise_figure(tmp_path, name):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    deck = tmp_path / "attenuator_6db.sp"
-    shutil.copy(CASES / "attenuator_6db.sp", deck)
+    deck = tmp_path / f"{name}.sp"
+    shutil.copy(CASES / f"{name}.sp", deck)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-1000:] + result.stderr[-1000:]
-    table = read_table(tmp_path / "attenuator_6db.dat", ["frequency", "inoise"])
-    figure = average_noise_figure_db(table["frequency"], table["inoise"], 75.0, BAND)
-    assert abs(figure - 6.0) < 0.1
+    table = read_table(tmp_path / f"{name}.dat", ["frequency", "inoise"])
+    return average_noise_figure_db(table["frequency"], table["inoise"], 75.0, BAND)
+
+
+def test_attenuator_reads_its_loss(tmp_path):
+    assert abs(pad_noise_figure(tmp_path, "attenuator_6db") - 6.0) < 0.1
+
+
+def test_hot_attenuator_is_referred_to_290_kelvin(tmp_path):
+    loss = 10 ** (6.0 / 10)
+    expected = 10 * math.log10(1 + (loss - 1) * 358.15 / 290)
+    assert expected == pytest.approx(6.70, abs=0.01)
+    assert abs(pad_noise_figure(tmp_path, "attenuator_6db_85c") - expected) < 0.1
 
 
 def test_source_noise_alone_doubles_the_factor():
