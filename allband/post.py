@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from . import MeasurementError
-from .noise import BOLTZMANN, REFERENCE_KELVIN, average_noise_figure_db
+from .noise import average_noise_figure_db, band_shares
 from .spicedata import read_table
 from .stability import worst_mu, worst_mu_prime
 from .tone import tone_amplitude
@@ -129,37 +129,102 @@ def startup(folder):
     _print("power_lg_mw", power_lg * 1e3)
 
 
+MOS_PARTS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")
+SHARE_FLOOR = 0.002
+
+
+def _device(path):
+    """Short device name from an instance path: xcore.xinv.xm3 gives inv_m3."""
+    parts = [part for part in path.split(".") if part not in ("xcore", "xdut")]
+    if parts and parts[0] == "xdecap":
+        return "decap"
+    return "_".join(part.removeprefix("x") for part in parts)
+
+
+def noise_sources(names):
+    """{device: {"total": [vectors], "flicker": [vectors]}} from ngspice's noise vector names.
+
+    A BSIM4 device gives its total and its parts (.1overf, .id, ...); a resistor gives its
+    total with _1overf and _thermal beside it, and a kit resistor has a body and a head.
+    """
+    sources = {}
+
+    def add(device, part, name):
+        sources.setdefault(device, {"total": [], "flicker": []})[part].append(name)
+
+    for name in names:
+        if name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+            continue
+        if name.startswith("onoise.m."):
+            path, _, leaf = name[len("onoise.m."):].partition(".msky130_fd_pr__")
+            model, _, part = leaf.partition(".")
+            if not leaf or not model.endswith("01v8") or part not in ("",) + MOS_PARTS:
+                raise MeasurementError(f"unknown noise vector {name}")
+            if part == "":
+                add(_device(path), "total", name)
+            elif part == "1overf":
+                add(_device(path), "flicker", name)
+        elif name.startswith("onoise_"):
+            stem = name[len("onoise_"):]
+            kind = "total"
+            for suffix, part in (("_1overf", "flicker"), ("_thermal", None)):
+                if stem.endswith(suffix):
+                    stem, kind = stem[: -len(suffix)], part
+            if stem.startswith("r."):
+                stem = stem[2:]
+            elif "." in stem or not stem.startswith("r"):
+                raise MeasurementError(f"unknown noise vector {name}")
+            if stem.endswith((".rbody", ".rhead")):
+                stem = stem.rsplit(".", 1)[0]
+            if kind is not None:
+                add(_device(stem), kind, name)
+        else:
+            raise MeasurementError(f"unknown noise vector {name}")
+    for device, parts in sources.items():
+        if not parts["total"]:
+            raise MeasurementError(f"{device}: flicker noise without a total")
+    return sources
+
+
 def breakdown(folder):
-    """Each device's share of F - 1, grouped by instance, largest first."""
+    """Band-averaged share of F - 1 for each device, largest first, with its flicker part."""
     path = folder / "breakdown.dat"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such data file")
     with path.open() as handle:
         names = handle.readline().split()
     table = read_table(path, names)
-    total = table["onoise_spectrum"][0]
-    added = table["inoise_spectrum"][0]
-    if total <= 0 or added <= 0:
-        raise MeasurementError(f"{path}: no noise")
-    source = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS * (total / added) ** 2
-    shares = {}
-    for name, values in table.items():
-        if not name.startswith(("onoise.", "onoise_")) or name.endswith("_spectrum"):
-            continue
-        parts = name[len("onoise."):].split(".")
-        kind, path_parts = parts[0], parts[1:]
-        if kind == "m":
-            if not path_parts[-1].startswith("msky130"):
-                continue
-        elif name.endswith(("_1overf", "_thermal", "_shot")):
-            continue
-        inner = [part for part in path_parts if part != "xdut"]
-        if kind != "m" and len(inner) > 1 and inner[-2].startswith("x"):
-            inner = inner[:-1]
-        device = "_".join(part.removeprefix("x") for part in inner if not part.startswith("msky130"))
-        shares[device] = shares.get(device, 0.0) + values[0] ** 2 / source
-    _print("f_minus_one", (total ** 2) / source)
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if name not in table:
+            raise MeasurementError(f"{path}: no {name} column")
+    sources = noise_sources(names)
+
+    def root_sum(vectors):
+        return np.sqrt(sum(table[vector] ** 2 for vector in vectors)) if vectors else np.zeros_like(table["frequency"])
+
+    totals = {device: root_sum(parts["total"]) for device, parts in sources.items()}
+    flickers = {device: root_sum(parts["flicker"]) for device, parts in sources.items()}
+    arguments = (table["frequency"], table["onoise_spectrum"], table["inoise_spectrum"])
+    shares = band_shares(*arguments, totals, SOURCE_OHMS, BAND)
+    flicker_shares = band_shares(*arguments, flickers, SOURCE_OHMS, BAND)
+    factor = 10 ** (average_noise_figure_db(table["frequency"], table["inoise_spectrum"], SOURCE_OHMS, BAND) / 10)
+
+    # The shares must close on F - 1, or a device was left out.
+    if abs(sum(shares.values()) - (factor - 1)) > 0.01 * (factor - 1):
+        raise MeasurementError(f"{path}: device shares add to {sum(shares.values()):.4g}, F - 1 is {factor - 1:.4g}")
+
+    _print("nf_db", 10 * math.log10(factor))
+    _print("f_minus_one", factor - 1)
+    other = other_flicker = 0.0
     for device, share in sorted(shares.items(), key=lambda item: -item[1]):
-        if share >= 0.002:
+        if share >= SHARE_FLOOR:
             _print(f"share_{device}", share)
+            _print(f"flicker_{device}", flicker_shares[device])
+        else:
+            other += share
+            other_flicker += flicker_shares[device]
+    _print("share_other", other)
+    _print("flicker_other", other_flicker)
 
 
 BENCHES = {"noise": noise, "cancel": cancel, "stability": stability, "function": function,

@@ -1,7 +1,9 @@
-noise_breakdown bench: each device's share of F - 1 at 500 MHz, high gain
+noise_breakdown bench: each device's share of F - 1 over the band, high gain
 * ----------------------------------------------------------------------------
-* noise_breakdown.sp    per-device output noise at 500 MHz
+* noise_breakdown.sp    per-device output noise, 50 MHz to 1.2 GHz
 * ----------------------------------------------------------------------------
+* One summary point a frequency (the last argument of noise) keeps every
+* device's contribution, with its 1/f part, at each point of the noise grid.
 
 .include benches/amplifier.spice
 
@@ -10,7 +12,7 @@ rsrc   sig    rfin    75      noisy=0
 
 .control
 save all
-noise v(rfout) vsig lin 1 500e6 500e6 1
+noise v(rfout) vsig lin 116 50e6 1.2e9 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames

@@ -3,13 +3,18 @@ allband_cg block testbench
 * cg.sp    allband_cg block testbench
 * ----------------------------------------------------------------------------
 
+* ----------------------------------------------------------------------------
+* Corner, temperature and supply
+* ----------------------------------------------------------------------------
+* tools/crossings.py rewrites these three lines to run the bench elsewhere.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vsupply = 1.8
+
 .include circuit/allband_cg.spice
 .include circuit/allband_inv.spice
 .option num_threads=1
-.temp 27
 
-.param vsupply = 1.8
 .param iref1   = 63u
 .param vcasdc  = 1.46
 .param lpeak   = 42n

@@ -3,17 +3,22 @@ allband_comb block testbench
 * comb.sp    combiner bench, both gain modes and an open pin
 * ----------------------------------------------------------------------------
 
+* ----------------------------------------------------------------------------
+* Corner, temperature and supply
+* ----------------------------------------------------------------------------
+* tools/crossings.py rewrites these three lines to run the bench elsewhere.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.option num_threads=1
 .temp 27
-.param vsup = 1.80
+.param vsupply = 1.8
+
+.option num_threads=1
 
 .include circuit/allband_comb.spice
 
 * ----------------------------------------------------------------------------
 * Supply and VB5 replica
 * ----------------------------------------------------------------------------
-vdd    vdd    0      {vsup}
+vdd    vdd    0      {vsupply}
 iref   vdd    vb5    100u
 * 1/45 of M5a + M5b
 xrep   vb5    vb5    0      0      sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98

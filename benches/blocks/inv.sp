@@ -3,15 +3,21 @@ allband_inv block testbench
 * inv.sp    allband_inv bias, gain, input admittance and noise
 * ----------------------------------------------------------------------------
 
+* ----------------------------------------------------------------------------
+* Corner, temperature and supply
+* ----------------------------------------------------------------------------
+* tools/crossings.py rewrites these three lines to run the bench elsewhere.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vsupply = 1.8
+
 .include circuit/allband_inv.spice
 .option num_threads=1
-.temp 27
 
 * ----------------------------------------------------------------------------
 * Supply and VBN replica
 * ----------------------------------------------------------------------------
-vdd    vdd    0      1.8
+vdd    vdd    0      {vsupply}
 iref   0      vbn    233u
 * 1/20 of M3 with the same 4 um finger
 xrep   vbn    vbn    0      0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

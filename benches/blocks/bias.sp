@@ -1,0 +1,61 @@
+allband_bias block testbench
+* ----------------------------------------------------------------------------
+* bias.sp    bias generator levels, currents and margins
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Corner, temperature and supply
+* ----------------------------------------------------------------------------
+* tools/crossings.py rewrites these three lines to run the bench elsewhere.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vsupply = 1.8
+
+.include circuit/allband_bias.spice
+.option num_threads=1
+
+* ----------------------------------------------------------------------------
+* Supply, reference and device under test
+* ----------------------------------------------------------------------------
+* The bias lines drive only gates and MIM capacitors in the amplifier, so
+* they are left unloaded here.
+vdd    vdd    0      {vsupply}
+iref   vdd    iref   100u
+xdut   iref   vg1    vcas   vb5    vbn    vdd    0      allband_bias
+
+.control
+op
+
+* bias levels
+let vdd_v = v(vdd)
+let vg1_v = v(vg1)
+let vcas_v = v(vcas)
+let vb5_v = v(vb5)
+let vbn_v = v(vbn)
+let vg1_below_limit_v = v(vdd) - 0.2 - v(vg1)
+let vcas_below_limit_v = v(vdd) - 0.2 - v(vcas)
+let vb5_below_limit_v = v(vdd) - 0.2 - v(vb5)
+let vbn_below_limit_v = v(vdd) - 0.2 - v(vbn)
+let vd1r_v = v(xdut.d1r)
+let var_v = v(xdut.ar)
+print vdd_v vg1_v vcas_v vb5_v vbn_v vd1r_v var_v
+print vg1_below_limit_v vcas_below_limit_v vb5_below_limit_v vbn_below_limit_v
+
+* replica currents
+let i_mp0_ua = abs(@m.xdut.xmp0.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let i_mp1_ua = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let i_mp2_ua = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let i_mp3_ua = abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let i_mp4_ua = abs(@m.xdut.xmp4.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let i_supply_ua = -vdd#branch * 1e6
+print i_mp0_ua i_mp1_ua i_mp2_ua i_mp3_ua i_mp4_ua i_supply_ua
+
+* saturation margins, |VDS| less |Vdsat|
+let margin_mn1_v = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mp1_v = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mp2_v = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mp3_v = abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mp4_v = abs(@m.xdut.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
+print margin_mn1_v margin_mp1_v margin_mp2_v margin_mp3_v margin_mp4_v
+.endc
+.end
