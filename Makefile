@@ -68,11 +68,10 @@ tt: venv generated
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/allband.sim.$$bench/spec/table.md; done
 
 op: venv generated
-	signoff sim $(CONFIG) op --corner tt
-	signoff sim $(CONFIG) op --corner ss_cold
+	$(PYTHON) tools/operating_point.py
 
 noise-breakdown: venv generated
-	signoff sim $(CONFIG) noise_breakdown --corner tt
+	$(PYTHON) tools/noise_breakdown.py
 
 stability-loaded: venv generated
 	signoff sim $(CONFIG) stability_loaded --corner ff_cold
