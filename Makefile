@@ -76,5 +76,11 @@ noise-breakdown: venv generated
 stability-loaded: venv generated
 	signoff sim $(CONFIG) stability_loaded --corner ff_cold
 
+# ----------------------------------------------------------------------------
+# Design records outside CI
+# ----------------------------------------------------------------------------
+mismatch: venv generated
+	$(PYTHON) tools/mismatch.py
+
 clean:
 	rm -rf build

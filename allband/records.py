@@ -59,6 +59,24 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
+def spread(values, worse):
+    """(mean, sample sigma, index of the worst value) of a figure's samples.
+
+    worse is "high" or "low" for a figure with a bad direction, or "mean" for the value
+    farthest from the mean.
+    """
+    values = [float(value) for value in values]
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        raise MeasurementError("fewer than two finite samples")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    keys = {"high": lambda index: values[index], "low": lambda index: -values[index],
+            "mean": lambda index: abs(values[index] - mean)}
+    if worse not in keys:
+        raise MeasurementError(f"unknown direction {worse!r}")
+    return mean, sigma, max(range(len(values)), key=keys[worse])
+
+
 # ----------------------------------------------------------------------------
 # reStructuredText
 # ----------------------------------------------------------------------------

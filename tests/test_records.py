@@ -4,7 +4,7 @@
 import pytest
 
 from allband import MeasurementError
-from allband.records import commit, list_table, paragraph, read_figures, require, run_figures
+from allband.records import commit, list_table, paragraph, read_figures, require, run_figures, spread
 
 
 def test_figures_from_echo_print_and_meas(tmp_path):
@@ -48,3 +48,22 @@ def test_tilde_binds_words_and_tables_check_their_width():
     assert "1.2 GHz" in lines[1] and lines[-1] == ""
     with pytest.raises(MeasurementError):
         list_table(["a", "b"], [["1", "2", "3"]])
+
+
+@pytest.mark.parametrize("values", [[3.0, 1.0, 2.0, 6.0], [6.0, 2.0, 1.0, 3.0]])
+def test_spread_picks_the_worst_in_either_order(values):
+    mean, sigma, worst = spread(values, "high")
+    assert mean == pytest.approx(3.0)
+    assert sigma == pytest.approx((14 / 3) ** 0.5)
+    assert values[worst] == 6.0
+    assert values[spread(values, "low")[2]] == 1.0
+    assert values[spread(values, "mean")[2]] == 6.0
+
+
+def test_spread_of_too_few_or_bad_samples_fails():
+    with pytest.raises(MeasurementError):
+        spread([1.0], "high")
+    with pytest.raises(MeasurementError):
+        spread([1.0, float("nan")], "high")
+    with pytest.raises(MeasurementError):
+        spread([1.0, 2.0], "upward")
