@@ -82,5 +82,8 @@ stability-loaded: venv generated
 mismatch: venv generated
 	$(PYTHON) tools/mismatch.py
 
+crossings: venv
+	$(PYTHON) tools/crossings.py
+
 clean:
 	rm -rf build
