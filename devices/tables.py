@@ -4,20 +4,31 @@
 # ----------------------------------------------------------------------------
 """Runs devices/gmid.sp and writes devices/tables/*.csv and devices/gmid.png.
 
-Run from the project root: python3 devices/tables.py
+Run from the project root: python3 devices/tables.py (make tables). The chart marks
+the main devices at their operating point from a fresh run of benches/op.sp at tt.
 """
 import math
+import os
 import pathlib
 import subprocess
 import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from allband import MeasurementError
+from allband.records import require, run_figures
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "devices" / "gmid.sp"
 DATA = ROOT / "build" / "devices" / "gmid.dat"
 TABLES = ROOT / "devices" / "tables"
 PLOT = ROOT / "devices" / "gmid.png"
+
+OP_OUT = "build/devices/op"
+OP_COMMAND = ["signoff", "sim", "signoff/allband.toml", "op", "--corner", "tt", "--schematic", "--out", OP_OUT]
+MAIN_DEVICES = {"M1": "n", "M2": "n", "M3": "n", "M4": "p", "M5a": "n", "M6": "n"}
 
 LENGTHS = {"015": 0.15, "018": 0.18, "030": 0.30, "050": 0.50, "100": 1.00}
 WIDTH_UM = 10.0
@@ -28,8 +39,13 @@ COLUMNS = "l_um,vgs_v,id_ua_per_um,gm_id_per_v,ft_ghz,gm_gds,vth_v,vdsat_v"
 
 def simulate():
     DATA.parent.mkdir(parents=True, exist_ok=True)
+    # The kit's hsa setting makes W the total width of a multi-finger device, as in
+    # signoff's runs. ngspice reads it only from a .spiceinit, in the working folder or
+    # else in HOME, and the deck writes relative to the root, so HOME is pointed here.
+    (DATA.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    environment = dict(os.environ, HOME=str(DATA.parent))
     result = subprocess.run(["ngspice", "-b", str(DECK.relative_to(ROOT))], cwd=ROOT,
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, env=environment)
     if result.returncode != 0 or not DATA.exists():
         sys.exit("gmid.sp failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
 
@@ -74,28 +90,74 @@ def write(kind, rows):
             handle.write("{:.2f},{:.2f},{:.4g},{:.4g},{:.4g},{:.4g},{:.4f},{:.4f}\n".format(*row))
 
 
-def plot(tables):
+def operating_points():
+    """{device: (kind, gm/ID, ID/W in uA/um, fT in GHz, gm/gds)} from a fresh op run at tt."""
+    if subprocess.run(OP_COMMAND, cwd=ROOT).returncode != 0:
+        sys.exit(f"{' '.join(OP_COMMAND)} failed")
+    try:
+        figures = run_figures(ROOT / OP_OUT / "spec" / "op" / "tt")
+        points = {}
+        for device, kind in MAIN_DEVICES.items():
+            names = [f"{quantity}_{device.lower()}_{unit}" for quantity, unit in
+                     (("id", "a"), ("gm", "s"), ("gds", "s"), ("cgg", "f"), ("w", "m"))]
+            current, gm, gds, cgg, width = require(figures, names, "op at tt")
+            points[device] = (kind, gm / current, current / (width * 1e6) * 1e6,
+                              gm / (2 * math.pi * cgg) / 1e9, gm / gds)
+    except MeasurementError as error:
+        sys.exit(f"error: {error}")
+    return points
+
+
+def moderate_and_strong(rows):
+    """Rows from 0.1 V under threshold up, and above the peak of gm/ID.
+
+    Below the peak the drain current is mostly junction leakage, and gm/ID falls again.
+    """
+    rows = rows[rows[:, 1] - rows[:, 6] >= -0.1]
+    return rows[int(np.argmax(rows[:, 3])):]
+
+
+def plot(tables, points):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 3, figsize=(11, 3.4))
+    figure, axes = plt.subplots(1, 3, figsize=(12, 3.8))
+    shown = []
     for kind, style in (("n", "-"), ("p", "--")):
         for rows in tables[kind]:
-            length = rows[0, 0]
-            label = f"{kind}fet L={length:g}"
+            rows = moderate_and_strong(rows)
+            shown.append(rows)
+            label = f"{kind}fet L={rows[0, 0]:g}"
             axes[0].semilogy(rows[:, 3], rows[:, 2], style, label=label)
             axes[1].plot(rows[:, 3], rows[:, 4], style, label=label)
-            axes[2].plot(rows[:, 3], rows[:, 5], style, label=label)
-    for axis, title in zip(axes, ("ID/W (uA/um)", "fT (GHz)", "gm/gds")):
+            axes[2].semilogy(rows[:, 3], rows[:, 5], style, label=label)
+
+    # operating points
+    for device, (kind, gm_id, density, ft, gain) in points.items():
+        marker = "o" if kind == "n" else "s"
+        for axis, value in zip(axes, (density, ft, gain)):
+            axis.plot(gm_id, value, marker, color="black", markersize=5)
+            axis.annotate(device, (gm_id, value), textcoords="offset points", xytext=(4, 4), fontsize=7)
+
+    data = np.vstack(shown)
+    marks = np.array([point[1:] for point in points.values()])
+    gm_id = np.concatenate([data[:, 3], marks[:, 0]])
+    axes[0].set_xlim(0.95 * gm_id.min(), 1.05 * gm_id.max())
+    for axis, column, mark, title in ((axes[0], 2, 1, "ID/W (uA/um)"), (axes[1], 4, 2, "fT (GHz)"),
+                                      (axes[2], 5, 3, "gm/gds")):
+        values = np.concatenate([data[:, column], marks[:, mark]])
+        if axis.get_yscale() == "log":
+            axis.set_ylim(values.min() / 1.3, values.max() * 1.3)
+        else:
+            axis.set_ylim(0, values.max() * 1.05)
+        axis.set_xlim(axes[0].get_xlim())
         axis.set_xlabel("gm/ID (1/V)")
         axis.set_title(title)
-        axis.set_xlim(2, 26)
-        axis.grid(True, alpha=0.3)
-    axes[1].set_ylim(0, 60)
-    axes[2].set_ylim(0, 80)
+        axis.grid(True, which="both", alpha=0.3)
     axes[0].legend(fontsize=6, ncol=2)
-    figure.suptitle("sky130 nfet_01v8 / pfet_01v8, tt, 27 C, |VDS| = 0.9 V (devices/gmid.sp)", fontsize=9)
+    figure.suptitle("sky130 nfet_01v8 / pfet_01v8, tt, 27 C, |VDS| = 0.9 V (devices/gmid.sp), VGS from 0.1 V "
+                    "under threshold; marks: main devices at tt (benches/op.sp, circle n, square p)", fontsize=8)
     figure.tight_layout()
     figure.savefig(PLOT, dpi=90)
 
@@ -107,7 +169,7 @@ def main():
     for kind in ("n", "p"):
         tables[kind] = [device(columns, kind, tag) for tag in LENGTHS]
         write(kind, np.vstack(tables[kind]))
-    plot(tables)
+    plot(tables, operating_points())
 
 
 if __name__ == "__main__":
