@@ -49,6 +49,38 @@ make test    # the measurement tests, then signoff run on each configuration in 
 
 `bash .ci/run` does what CI does: it installs what is missing, runs `make test`, and prints the bench run times, `signoff/pending` and its own wall time.
 
+One whole-amplifier bench runs at one corner with
+
+```
+signoff sim signoff/allband.toml BENCH --corner tt
+```
+
+where BENCH is a name from section 5. Benches that probe devices by their `@m` name (op, noise_breakdown) need `--schematic` as well. Several corners are given with commas between them (`--corner tt,ff_hot`), and `--samples 20` adds the mismatch samples of the rows that have any. The printed figures are in each run's `run.log` and, for a bench with a post script, `post.log`, under `build/signoff/allband.sim.BENCH/spec/BENCH/CORNER/`.
+
+The five corners of the specification are listed in the following table.
+
+| Corner | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.71 V | -20 C | high |
+| ss_hot | ss | 1.71 V | 85 C | high |
+| ff_cold | ff | 1.89 V | -20 C | low |
+| ff_hot | ff | 1.89 V | 85 C | low |
+
+`make signoff` runs every row at every corner and writes the full corner table to `build/signoff/allband/`, as `spec/table.md` and `spec/values.csv`, next to `report.json`. `signoff sim` leaves the same two files under its own folder for the corners it ran.
+
+The design records are made by the following targets. Each one that writes a document runs its own benches, so the document always names the commit and command of its run.
+
+| Target | Runs | Writes | In CI |
+|---|---|---|---|
+| `make op` | op at the five corners, schematic | `doc/operating_point.rst` | no |
+| `make noise-breakdown` | noise_breakdown at tt and ff_hot, schematic | `doc/noise_breakdown.rst` | no |
+| `make stability-loaded` | stability_loaded at ff_cold | prints mu and mu' | no |
+| `make mismatch` | noise and sparam at tt with 20 mismatch samples | `doc/mismatch.rst` | no |
+| `make crossings` | each block testbench at four corner crossings and tt | `doc/crossings.rst` | no |
+| `make tables` | device sweeps and op at tt | `devices/tables/*.csv`, `devices/gmid.png` | no |
+| `make bench-times` | nothing; reads the last `make signoff` | prints the run time of each bench | yes |
+
 The following tools are needed.
 
 | Tool | Use |
@@ -93,17 +125,19 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 75 ohm, l
 
 | Bench | Figures | Analysis |
 |---|---|---|
-| sparam | S11 in both modes, HG S21, gain step, HG S21 with MODE open | AC, 50 MHz to 1.2 GHz |
-| stability | mu and mu' in both modes, through `allband.stability` | S-parameters, 10 MHz to 10 GHz, Touchstone through scikit-rf |
+| sparam | S11 in both modes, HG S21 across the load (v(rfout) - v(vss_pin)), gain step, HG S21 with MODE open | AC, 50 MHz to 1.2 GHz |
+| stability | lowest mu and mu' in both modes with their frequencies, through `allband.stability` | S-parameters, 10 MHz to 10 GHz, Touchstone through scikit-rf |
+| stability_loaded | as stability, with 60 fF from X and from C to VSS for L2's leads and self-capacitance | as stability; no row |
 | noise | average NF in both modes, through `allband.noise` | `.noise`, linear grid, source referred to 290 K |
 | compression | LG gain at -40 and -20 dBm, 500 MHz | one 60 ns transient |
 | function | HG gain from a -40 dBm tone at 500 MHz | 30 ns transient |
 | startup | settling time and supply power in both modes | 15 us power-up transient at 0.5 ns steps |
 | quiet | output ripple after a 1 mA kick in both modes | 300 ns transient at 10 ps steps |
 | cancel | NF with the CS gates free and held at their DC level | `.noise` |
-| op, noise_breakdown | operating point, noise shares by device | `.op`, `.noise` at 500 MHz; design tables, not rows |
+| op | node voltages, Vdsat, saturation margins, branch currents, and gm, gds, cgg and size of the main devices | `.op`; design table, no row |
+| noise_breakdown | each device's band-averaged share of F - 1 with its 1/f part, high gain | `.noise` on the noise bench's grid; design table, no row |
 
-Block testbenches in `benches/blocks/` run standalone (`ngspice -b benches/blocks/inv.sp`) and print each block's bias, gain and loads.
+Block testbenches in `benches/blocks/` (inv, cg, comb and bias) print each block's bias, gain and loads. Their first section holds the model library, temperature and supply (`.param vsupply`), which `tools/crossings.py` replaces for each crossing. They must run with the kit's `set ngbehavior=hsa` in a `.spiceinit`, as signoff's runs do, because without it ngspice treats the width of a multi-finger device differently. `make crossings` provides it in each run folder. For a single run from the root (`ngspice -b benches/blocks/inv.sp`), ngspice reads the setting from a `.spiceinit` in the root or in HOME.
 
 ## 6. Open items
 
