@@ -33,7 +33,7 @@ generated: circuit/allband_decap.spice
 circuit/allband_decap.spice: circuit/decap.py
 	python3 circuit/decap.py
 
-tables: venv
+tables: venv generated
 	$(PYTHON) devices/tables.py
 
 # ----------------------------------------------------------------------------
@@ -67,18 +67,19 @@ tt: venv generated
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/allband.sim.$$bench/spec/table.md; done
 
+stability-loaded: venv generated
+	signoff sim $(CONFIG) stability_loaded --corner ff_cold
+
+# ----------------------------------------------------------------------------
+# Design records, outside CI
+# ----------------------------------------------------------------------------
+# Each script runs its own benches and writes its table in doc/.
 op: venv generated
 	$(PYTHON) tools/operating_point.py
 
 noise-breakdown: venv generated
 	$(PYTHON) tools/noise_breakdown.py
 
-stability-loaded: venv generated
-	signoff sim $(CONFIG) stability_loaded --corner ff_cold
-
-# ----------------------------------------------------------------------------
-# Design records outside CI
-# ----------------------------------------------------------------------------
 mismatch: venv generated
 	$(PYTHON) tools/mismatch.py
 
