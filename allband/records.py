@@ -48,11 +48,11 @@ def require(figures, names, where):
 
 
 def commit():
-    """Short hash of HEAD, marked when tracked files differ from it."""
+    """Short hash of HEAD, marked when tracked files other than the documents differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0 or not head.stdout.strip():
         raise MeasurementError(f"git rev-parse failed: {head.stderr.strip()}")
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"], cwd=ROOT,
                              capture_output=True, text=True)
     if changed.returncode != 0:
         raise MeasurementError(f"git status failed: {changed.stderr.strip()}")
