@@ -101,8 +101,8 @@ def main():
                 misses.append(f"{_label(device)} saturation at {corner}")
         margin_rows.append(row + [SWITCHES.get(device, "at least 0 V")])
 
-    current_rows = [[_label(name[len("i_"):-len("_ma")])] + [number(figures[corner][name]) for corner in CORNERS]
-                    for name in currents]
+    current_rows = [["Whole supply" if name == "i_supply_ma" else _label(name[len("i_"):-len("_ma")])]
+                    + [number(figures[corner][name]) for corner in CORNERS] for name in currents]
 
     lines = header("operating_point.rst", "DC operating point at the five corners",
                    "allband operating point (DC)", "tools/operating_point.py (make op)")
