@@ -10,7 +10,8 @@ BENCHES := sparam stability noise compression function startup quiet cancel
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv generated tables test pytest signoff tt op noise-breakdown bench-times clean
+.PHONY: all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
+        mismatch crossings bench-times clean
 
 all: generated
 
@@ -32,7 +33,7 @@ generated: circuit/allband_decap.spice
 circuit/allband_decap.spice: circuit/decap.py
 	python3 circuit/decap.py
 
-tables: venv
+tables: venv generated
 	$(PYTHON) devices/tables.py
 
 # ----------------------------------------------------------------------------
@@ -66,12 +67,24 @@ tt: venv generated
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/allband.sim.$$bench/spec/table.md; done
 
+stability-loaded: venv generated
+	signoff sim $(CONFIG) stability_loaded --corner ff_cold
+
+# ----------------------------------------------------------------------------
+# Design records, outside CI
+# ----------------------------------------------------------------------------
+# Each script runs its own benches and writes its table in doc/.
 op: venv generated
-	signoff sim $(CONFIG) op --corner tt
-	signoff sim $(CONFIG) op --corner ss_cold
+	$(PYTHON) tools/operating_point.py
 
 noise-breakdown: venv generated
-	signoff sim $(CONFIG) noise_breakdown --corner tt
+	$(PYTHON) tools/noise_breakdown.py
+
+mismatch: venv generated
+	$(PYTHON) tools/mismatch.py
+
+crossings: venv
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
