@@ -15,6 +15,14 @@ xcomb  B      C      VB5    OUT    MODE   VDD VSS           allband_comb
 xbias  IREF   VG1    VCAS   VB5    VBN    VDD VSS           allband_bias
 
 * ----------------------------------------------------------------------------
+* Boost-loop damping
+* ----------------------------------------------------------------------------
+* In parallel with L2 outside the core. L2's Q rises to about 60 near 7 GHz,
+* where it resonates with the load on X and C. RD takes that Q down to about 2
+* while it stays ten times L2's reactance in the band.
+xrd    X      C      VSS    sky130_fd_pr__res_high_po w=5.73 l=2   $ 186 ohm
+
+* ----------------------------------------------------------------------------
 * Coupling capacitors
 * ----------------------------------------------------------------------------
 * C_IN, 120 pF: 27 ohm at 50 MHz, where the match is worst at ff_cold. Its
