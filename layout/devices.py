@@ -506,12 +506,15 @@ def res_high_po(cell, w, l, origin=(0, 0), rotation=0, mirror=False):
 # ----------------------------------------------------------------------------
 # MIM capacitor
 # ----------------------------------------------------------------------------
-def cap_mim(cell, w, l, origin=(0, 0), rotation=0, mirror=False, via_pitch=1.0):
+def cap_mim(cell, w, l, origin=(0, 0), rotation=0, mirror=False, via_pitch=VIA3 + VIA3_SPACE):
     """cap_mim_m3_1 of ``w`` x ``l``: top plate on metal4, bottom plate metal3.
 
     Terminals: top (metal4 over the plate) and bottom (the metal3 plate).
-    Unrelated metal3 must stay CAPM_MET3_SPACE from the capm edge; metal3
-    drawn touching the plate is part of the bottom plate.
+    Unrelated metal3 must stay CAPM_MET3_SPACE from the capm edge, while
+    metal3 drawn touching the plate is part of the bottom plate.
+
+    Keep via3 at its minimum pitch. Magic then merges the cuts into one
+    contact, and a 212 um plate extracts in seconds instead of minutes.
     """
     assert min(w, l) >= CAPM_WIDTH_MIN
     sketch = Sketch()

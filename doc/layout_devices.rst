@@ -1,0 +1,252 @@
+.. ---------------------------------------------------------------------------
+.. layout_devices.rst    drawn devices as Magic extracts them
+.. ---------------------------------------------------------------------------
+
+=====================================
+allband drawn devices (SKY130)
+=====================================
+
+1. Design
+=========
+
+The core is drawn by ``layout/devices.py``, which places every device flat
+into a gdstk cell. Layer numbers come from the ``calma`` lines of the Magic
+technology file of the PDK (sky130A), and rule values from its drc section
+and from the PDK's KLayout deck. The module draws the following devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Device
+     - Terminals (layer)
+   * - ``mos``
+     - nfet_01v8 or pfet_01v8, one row of nf fingers, optional dummies and
+       body tap
+     - gate (metal1), source (metal1, or metal2 with gate straps at both
+       ends), drain (metal2), body (metal1)
+   * - ``pocket``
+     - nfet_01v8 in a p-well isolated by deep n-well and an n-well ring
+     - as ``mos``, and ring (metal1)
+   * - ``res_high_po``
+     - res_high_po of one of the PDK's widths, one straight body
+     - plus, minus (metal1)
+   * - ``cap_mim``
+     - cap_mim_m3_1, capm over metal3
+     - top (metal4), bottom (metal3)
+   * - ``via_stack``
+     - li to metal4 over a rectangle
+     - each metal
+   * - ``substrate_ring``
+     - closed tap ring
+     - tap (metal1)
+
+A MOS row has its gates on a poly strap contacted to li and a metal1 gate
+bar above the diffusion. Source strips join on a metal1 bar below the row
+and drain strips rise on metal2, through via1, to a metal2 bar above the gate
+bar. With gate straps at both ends the sources join on metal2 below the lower
+gate bar instead. The body tap runs below the source bar, and
+``body_to_source`` joins it to the source bar. Dummy gates (nf even) are
+strapped below the row and tied to the source bar.
+
+2. Checks
+=========
+
+Every device was drawn alone in a test cell by ``layout/device_cells.py``,
+which writes ``build/gds/CELL.gds``. The cells and their schematics are listed
+in ``tests/cases/layout/devices.toml``, a configuration of kind analog that
+CI does not run. The figures below come from these commands, run from the
+project root:
+
+.. code-block:: sh
+
+   build/venv/bin/python layout/device_cells.py
+   signoff extract tests/cases/layout/devices.toml CELL
+   signoff run tests/cases/layout/devices.toml --only drc,lvs
+
+``signoff extract`` writes ``build/extracted/CELL.spice``. The drc check runs
+the PDK's KLayout deck (feol, beol and offgrid, one thread) and Magic's
+drc(full) style. The lvs check runs Magic's extraction and netgen, with
+sizes compared within 1 %.
+
+The following table gives the result of each test cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Schematic
+     - Magic extraction
+     - DRC
+     - LVS
+   * - nfet_w8_l018
+     - nfet_01v8 w=8 l=0.18 nf=2
+     - 2 devices w=4 l=0.18
+     - clean
+     - match
+   * - nfet_w160_l015
+     - nfet_01v8 w=160 l=0.15 nf=40, body on VSS
+     - 40 devices w=4 l=0.15
+     - clean
+     - match
+   * - nfet_w2_l015
+     - nfet_01v8 w=2 l=0.15 nf=1
+     - 1 device w=2 l=0.15
+     - clean
+     - match
+   * - nfet_dummies
+     - nfet_01v8 w=16 l=0.15 nf=4
+     - 4 devices w=4 and 4 dummies with all terminals on VSS
+     - clean
+     - match
+   * - pfet_w120_l015
+     - pfet_01v8 w=120 l=0.15 nf=30, body on VDD
+     - 30 devices w=4 l=0.15
+     - clean
+     - match
+   * - pfet_w30_l05
+     - pfet_01v8 w=30 l=0.5 nf=6, gates strapped at both ends
+     - 6 devices w=5 l=0.5
+     - clean
+     - match
+   * - nfet_pocket
+     - nfet_01v8 w=8 l=0.15 nf=1, body on source, ring on VDD
+     - 1 device w=8 l=0.15, body S
+     - clean
+     - match
+   * - nfet_moscap
+     - nfet_01v8 w=100 l=6 nf=20, drain, source and body on VSS
+     - 20 devices w=5 l=6
+     - clean
+     - match
+   * - res_w035_l50
+     - res_high_po w=0.35 l=50
+     - res_high_po_0p35 l=50
+     - clean
+     - match
+   * - res_w573_l93
+     - res_high_po w=5.73 l=9.3
+     - res_high_po_5p73 l=9.3
+     - clean
+     - match
+   * - res_w573_l081
+     - res_high_po w=5.73 l=0.81
+     - res_high_po_5p73 l=0.81
+     - clean
+     - match
+   * - mim_w50
+     - cap_mim_m3_1 w=50 l=50
+     - cap_mim_m3_1 w=50 l=50, TOP then BOT
+     - clean
+     - match
+   * - mim_w212
+     - cap_mim_m3_1 w=212 l=212
+     - cap_mim_m3_1 w=212 l=212, TOP then BOT
+     - clean
+     - match
+
+Magic extracts every finger as its own device, and netgen merges them. LVS
+was also run with the schematic of res_w573_l93 set to l=9.46 and with the
+plates of mim_w50 exchanged, and both failed as they should.
+
+3. MOS junctions
+================
+
+``junctions(w, nf, dummies)`` gives ad, as, pd and ps in um2 and um, the
+units that the PDK's ngspice models take. A strip's area is its drawn
+diffusion, and its perimeter is its whole outline, gate edges included.
+Inner strips are 0.28 um long (licon, and 0.055 um to each gate), and the
+two end strips 0.285 um (0.06 um of diffusion beyond the licon). Magic
+splits a shared strip between its two fingers, and the sum over the fingers
+of each net equals ``junctions()`` exactly for all six transistors above.
+
+The following table compares the drawn figures of the two inverter devices
+with those in ``circuit/allband_inv.spice``, which take 0.29 um for every
+strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Source of figures
+     - ad
+     - as
+     - pd
+     - ps
+   * - M3, w=160 nf=40
+     - drawn (extracted)
+     - 22.4
+     - 23.56
+     - 171.2
+     - 179.78
+   * - M3, w=160 nf=40
+     - circuit netlist
+     - 23.2
+     - 24.36
+     - 171.6
+     - 180.18
+   * - M4, w=120 nf=30
+     - drawn (extracted)
+     - 16.8
+     - 17.96
+     - 128.4
+     - 136.98
+   * - M4, w=120 nf=30
+     - circuit netlist
+     - 17.4
+     - 18.56
+     - 128.7
+     - 137.28
+
+With dummies the end source strips are shared with the dummies, and the
+active fingers get half of each. Where drain and source are on one net (the
+MOS capacitor) Magic lumps the whole node on one device and also gives every
+finger its drain share, so its sum (44.2 um2) counts the drains twice. The
+junctions are then shorted, so the figure does not matter.
+
+4. Resistor length and name
+===========================
+
+The body of a res_high_po is drawn as the poly-resistor marker (66/13),
+ending exactly at the edges of the contact slots. Magic reads the body as
+that marker less 0.08 um at each end, which the contact head claims, and
+reports l as its body plus 0.16 um. The extracted l is therefore the drawn
+marker length, and the rule for LVS is:
+
+.. code-block:: text
+
+   drawn marker length (66/13) = schematic l
+
+Magic writes the width-specific model (``sky130_fd_pr__res_high_po_5p73``,
+``sky130_fd_pr__res_high_po_0p35``) with l only, and signoff's lvs takes w
+from that name, so a schematic instance written with the generic name, such
+as ``xr1 VDD P VSS sky130_fd_pr__res_high_po w=5.73 l=9.3``, matches. The
+heads are 2.08 um of poly beyond the marker, holding licon slots of
+0.19 x 2.0 um (one slot at 0.35 um, eight at 5.73 um).
+
+5. MIM capacitor terminals
+==========================
+
+Magic's device record for cap_mim_m3_1 names the capm (top plate, reached
+by via3 from metal4) first and the metal3 bottom plate second. Signoff's lvs
+checks the order: with the plates exchanged in the schematic, it reports that
+TOP lacks a bottom plate. In ``xcin A RFIN sky130_fd_pr__cap_mim_m3_1 w=212
+l=212`` A is therefore the top plate (metal4) and RFIN the metal3 bottom
+plate. Note that the PDK's model places its series resistance (rm3 and the
+via3 term) at the second pin.
+
+Unrelated metal3 must keep 1.34 um from the capm edge (Magic's capm.11,
+which is 1.2 um from the bottom plate in the KLayout deck). Via3 on the top
+plate is drawn at its minimum pitch of 0.4 um. Magic then merges the cuts
+into one contact, and the 212 um capacitor extracts in 3 s, against 140 s
+with cuts at a 1 um pitch.
+
+6. Isolated p-well
+==================
+
+The pocket's n-well ring overlaps the deep n-well edge by 0.4 um outside and
+1.03 um inside, and its hole keeps 0.34 um from n-diffusion. The nfet's own
+tap contacts the isolated p-well. Magic extracts the nfet with its body on
+the p-well's net (the source here) and a capacitance of 2.7 fF from that net
+to the ring (VDD). As the extraction notes say, no sidewall junction of the
+p-well is extracted.
