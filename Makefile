@@ -30,7 +30,7 @@ $(VENV)/.installed: requirements.txt
 # ----------------------------------------------------------------------------
 generated: circuit/allband_decap.spice
 
-circuit/allband_decap.spice: circuit/decap.py
+circuit/allband_decap.spice: circuit/decap.py layout/devices.py | venv
 	python3 circuit/decap.py
 
 tables: venv generated

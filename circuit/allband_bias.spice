@@ -8,18 +8,18 @@
 * Reference mirror
 * ----------------------------------------------------------------------------
 * 100 uA at 10 uA/um, gm/ID 7, VGS 0.86 V
-xmn0   IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=10 l=1   nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
-xmn1   VBP    IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=10 l=1   nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16
+xmn0   IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=10 l=1   nf=2 ad=1.4 as=2.85 pd=10.56 ps=21.14
+xmn1   VBP    IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=10 l=1   nf=2 ad=1.4 as=2.85 pd=10.56 ps=21.14
 * 12 fingers of 5 um at 8.3 uA each; every pfet below copies this finger
-xmp0   VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.7   as=10.15 pd=63.48  ps=74.06
+xmp0   VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94
 
 * ----------------------------------------------------------------------------
 * Inverter bias: M3 replica, 1/20 of M3 at 233 uA
 * ----------------------------------------------------------------------------
 * M3 runs at VDS = X, about 0.1 V below the replica's VGS, so it carries about
 * 4.1 mA rather than twenty times 233 uA.
-xmp1   VBN    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
-xm3r   VBN    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8 w=8   l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
+xmp1   VBN    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=18 ad=12.6 as=14.05 pd=95.04 ps=105.62
+xm3r   VBN    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8 w=8   l=0.15 nf=2 ad=1.12 as=2.28 pd=8.56 ps=17.14
 * 2 pF on every bias line, top plate on the line
 xcbn   VBN    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
@@ -28,8 +28,8 @@ xcbn   VBN    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ----------------------------------------------------------------------------
 * M5r: 99 um over 45; its VDS is VGS, 0.4 V above M5's, which the narrow
 * finger offsets to about 5 % low at tt (4.26 mA)
-xmp2   VB5    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.7   as=10.15 pd=63.48  ps=74.06
-xm5r   VB5    VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=5.02 ps=5.02
+xmp2   VB5    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94
+xm5r   VB5    VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.627 as=0.627 pd=4.97 ps=4.97
 xcb5   VB5    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
@@ -41,10 +41,10 @@ xcb5   VB5    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * replica resistor is six series copies of the one it stands for, heads and
 * all, so the ratio holds at every resistor corner.
 * MP3: as MP0, 100 uA
-xmp3   VG1    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.7   as=10.15 pd=63.48  ps=74.06
+xmp3   VG1    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94
 * own isolated p-wells on D1RA and S1R
-xm2ra  VG1    VCAS   D1RA   D1RA   sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm1r   D1RA   VG1    S1R    S1R    sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm2ra  VG1    VCAS   D1RA   D1RA   sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.26 as=2.26 pd=17.13 ps=17.13
+xm1r   D1RA   VG1    S1R    S1R    sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 xrar1  S1R    ra1    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
 xrar2  ra1    ra2    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
 xrar3  ra2    ra3    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
@@ -66,9 +66,9 @@ xcg1   VG1    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * RC2 lifts the replica's source 0.38 V above AR, where M1's drain should sit.
 * Single scaled instances, because a few percent here moves only M1's drain.
 * MP4: 4 of MP0's 12 fingers, 33 uA
-xmp4   VCAS   VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=20  l=0.5 nf=4  ad=2.9   as=4.35  pd=21.16  ps=31.74
+xmp4   VCAS   VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=20  l=0.5 nf=4  ad=2.8 as=4.25 pd=21.12 ps=31.7
 * own isolated p-well on D1R, as M2's is on d1
-xm2r   VCAS   VCAS   D1R    D1R    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2r   VCAS   VCAS   D1R    D1R    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 xrc2   D1R    AR     VSS    sky130_fd_pr__res_high_po w=0.69 l=23.1
 xrc1   AR     VSS    VSS    sky130_fd_pr__res_high_po w=5.73 l=140.9
 xrcu   VDD    AR     VSS    sky130_fd_pr__res_high_po w=0.35 l=127.8

@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------------
 * M1's isolated p-well is tied to A and M2's to d1, so neither has body
 * effect. A's sidewall junction is in allband_wells at the level above.
-xm1   d1   g1   A    A    sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 nf=6  ad=0.70  as=0.93  pd=6.54  ps=8.72  $ 1 um fingers, the replica's own; (1 + A) gm1 + 1/R_th near 1/70 ohm
-xm2   B    VCAS d1   d1   sky130_fd_pr__nfet_01v8 w=72   l=0.15 nf=18 ad=10.44 as=11.6  pd=77.22 ps=85.8  $ 4 um fingers at 33 uA, moderate inversion for VCAS headroom
+xm1   d1   g1   A    A    sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 nf=6  ad=0.84 as=1.13 pd=7.68 ps=10.26  $ 1 um fingers, the replica's own; (1 + A) gm1 + 1/R_th near 1/70 ohm
+xm2   B    VCAS d1   d1   sky130_fd_pr__nfet_01v8 w=72   l=0.15 nf=18 ad=10.08 as=11.24 pd=77.04 ps=85.62  $ 4 um fingers at 33 uA, moderate inversion for VCAS headroom
 
 * ----------------------------------------------------------------------------
 * Input DC path and gate bias
@@ -35,6 +35,6 @@ xr1   VDD  P    VSS  sky130_fd_pr__res_high_po w=5.73 l=9.3   $ 600 ohm, A_CG of
 * in LG and sits behind R1b in HG. MODE has no pull-down in this block.
 xr1b  B    n1   VSS  sky130_fd_pr__res_high_po w=5.73 l=9.3   $ 600 ohm, equal to R1, sets the step near 6 dB
 xcs1  n1   n2   sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56    $ 10 pF, 0.4 dB LG rise at 50 MHz
-xs1   n2   MODE VSS  VSS  sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74 $ 40 ohm on, small off capacitance
+xs1   n2   MODE VSS  VSS  sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=4  ad=2.24 as=3.4 pd=17.12 ps=25.7 $ 40 ohm on, small off capacitance
 
 .ends allband_cg

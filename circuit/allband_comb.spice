@@ -15,15 +15,15 @@ xcg5b  N      G5B    sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xr5a   VB5    G5     VSS    sky130_fd_pr__res_high_po w=0.35 l=43
 xr5b   VB5    G5B    VSS    sky130_fd_pr__res_high_po w=0.35 l=43
 * gm/ID 7.3 at 2.17 mA, fT 63 GHz; width held down by the load on C
-xm5a   OUT    G5     VSS    VSS    sky130_fd_pr__nfet_01v8 w=49.5 l=0.15 nf=9 ad=7.975 as=7.975 pd=57.9 ps=57.9
-xm5b   OUT    G5B    VSS    VSS    sky130_fd_pr__nfet_01v8 w=49.5 l=0.15 nf=9 ad=7.975 as=7.975 pd=57.9 ps=57.9
+xm5a   OUT    G5     VSS    VSS    sky130_fd_pr__nfet_01v8 w=49.5 l=0.15 nf=9 ad=7.7275 as=7.7 pd=57.81 ps=57.8
+xm5b   OUT    G5B    VSS    VSS    sky130_fd_pr__nfet_01v8 w=49.5 l=0.15 nf=9 ad=7.7275 as=7.7 pd=57.81 ps=57.8
 
 * ----------------------------------------------------------------------------
 * Source follower
 * ----------------------------------------------------------------------------
 * gm/ID 6.9 at 4.33 mA, fT 75 GHz, sets k6 near 0.6
 * Isolated p-well tied to OUT removes the body effect from Vgs6.
-xm6    VDD    B      OUT    OUT    sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xm6    VDD    B      OUT    OUT    sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.2 as=12.65 pd=84.48 ps=95.06
 
 * ----------------------------------------------------------------------------
 * Mode switch
@@ -31,20 +31,20 @@ xm6    VDD    B      OUT    OUT    sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=
 * S2 sits at the C level (0.75 V) rather than at the gate bias (0.91 V),
 * which leaves it 0.2 V more overdrive. Isolated p-well tied to N.
 * 200 ohm at tt, 320 ohm at ss 1.71 V -20 C.
-xs2    C      MODE_B N      N      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs2    C      MODE_B N      N      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.28 as=2.28 pd=16.57 ps=16.57
 * LG hold, grounds N so C_G5B holds G5B at its bias
-xs4    N      MODE   VSS    VSS    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs4    N      MODE   VSS    VSS    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 * LG dummy on C in place of the M5b branch, so C sees the same load in
 * both modes. D floats in HG.
 xcd    C      D      sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xs3    D      MODE   VSS    VSS    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3    D      MODE   VSS    VSS    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.57 as=0.57 pd=4.57 ps=4.57
 
 * ----------------------------------------------------------------------------
 * Mode logic
 * ----------------------------------------------------------------------------
 * Pull-down biased from VB5, about 1.6 uA at every corner
-xpd    MODE   VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinvn  MODE_B MODE   VSS    VSS    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinvp  MODE_B MODE   VDD    VDD    sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd    MODE   VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xinvn  MODE_B MODE   VSS    VSS    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xinvp  MODE_B MODE   VDD    VDD    sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 
 .ends allband_comb

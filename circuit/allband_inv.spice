@@ -9,9 +9,9 @@
 * ----------------------------------------------------------------------------
 * M3 and its 8 um VBN replica share the 4 um finger and the wide model bin.
 * M3: 26 uA/um at 4.1 mA, gm/ID 10, fT 55 GHz, Cgg 122 fF
-xm3    X      g3     VSS    VSS    sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=34.8 as=35.96 pd=257.4 ps=266.0
+xm3    X      g3     VSS    VSS    sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=33.6 as=33.6 pd=256.8 ps=256.8
 * M4: 34 uA/um, gm/ID 4.2, fT 23 GHz, Cgg 119 fF, VSG 1.11 V
-xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=50 ad=29 as=30.16 pd=214.5 ps=223.08
+xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=50 ad=28 as=28 pd=214 ps=214
 
 * ----------------------------------------------------------------------------
 * Gate coupling

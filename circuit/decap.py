@@ -9,15 +9,17 @@ res_high_po, because one kit resistor cannot go below its 59 ohm contact head.
 32 branches of 118 ohm give 3.7 ohm, near sqrt(2 nH / 150 pF) for the two bond wires.
 """
 import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
+from devices import junctions  # noqa: E402
 
 BRANCHES = 32
 CAP_W, CAP_L, CAP_NF = 100.0, 6.0, 20
 RES_W, RES_L = 5.73, 0.81
 
-finger = CAP_W / CAP_NF
-drain_strips, source_strips = (CAP_NF + 1) // 2, (CAP_NF + 2) // 2
-ad, as_ = drain_strips * finger * 0.29, source_strips * finger * 0.29
-pd, ps = 2 * drain_strips * (finger + 0.29), 2 * source_strips * (finger + 0.29)
+drawn = junctions(CAP_W, CAP_NF)
+ad, as_, pd, ps = drawn["ad"], drawn["as"], drawn["pd"], drawn["ps"]
 
 lines = [
     "* " + "-" * 76,
