@@ -145,3 +145,94 @@ the corner named), and note 1.5 from the review run of section 3 of
    S-matrices were of high gain. The parameter is now ``mode_high``, which no
    node shares, and the stability post script prints the S21 step between
    the two matrices (``s21_step_db``) so the mode change shows in every run.
+
+5. Closing the corners
+======================
+
+The figures of this section come from ``signoff sim signoff/allband.toml
+BENCH --corner CORNER`` on the working tree between commits 4f72c9e and
+a09d4fa, with the sizes that each note names, unless a ``make`` target is
+named. The attempts on the noise figure at ff_hot are listed in 5.7.
+
+5.1 A longer M3 raised the noise
+   M3's flicker noise gave 0.30 of F - 1 at ff_hot, with its corner near
+   280 MHz. Lengthening M3 to cut it made the band-averaged figure worse,
+   because the kit's model loses more gm than flicker noise: 4.53 dB at
+   L = 0.18 um and 4.88 dB at L = 0.25 um, against 4.47 dB at L = 0.15 um
+   (M4 at 200 um in all three). M3 stays at 0.15 um and was widened to
+   240 um at the same current instead, which gave 4.15 dB before the match
+   was mended (5.6).
+
+5.2 A followed the resistor corner
+   With A set by I1 times R_A alone, A ran from 0.224 V at ff_cold to
+   0.320 V at ss_hot. res_high_po spreads by 15 % each way (325 plus or
+   minus 48 ohm per square in the kit), which is wider than A's window of
+   0.30 to 0.40 V. R_A is now the lower leg of a divider with a pull-up
+   R_AU to VDD, so 0.106 V of A comes from the supply's ratio and the rest
+   from I1 times their 421 ohm Thevenin resistance. A now lies from 0.300
+   to 0.360 V over the five corners (``make op``).
+
+5.3 One-finger M1 replica read 20 % low
+   The replica, one of M1's 1 um fingers at a sixth of I1, ran at
+   VDS = VGS near 1.1 V while M1 sits at 0.35 V, and the drain-induced
+   threshold shift at L = 0.15 um left I1 at 0.49 mA instead of 0.60 mA.
+   Three of M2's fingers (M2RA) now cascode the replica under VCAS, so its
+   drain sits where M1's does, and I1 is 0.53 to 0.56 mA over the corners.
+   M2 moved into its own p-well on its source d1 at the same time, to take
+   its body effect out of VCAS, which is 1.498 V at ss_cold in run a09d4fa,
+   inside its 1.51 V ceiling.
+
+5.4 LG compression over its margin at the slow corners
+   The compression row reads 0.75 dB at ss_cold and 0.88 dB at ss_hot,
+   against a 0.7 dB margin and the 1 dB limit. At ss_hot OUT sits at
+   0.384 V and M5a has 0.19 V of saturation margin, while the larger
+   inverter gain of 5.6 puts more of the LG output swing through M5a
+   alone. Setting R1b equal to R1, which deepens the LG step by 0.3 dB,
+   left it at 0.880 dB, and 17 % more I1 made it 0.928 dB. More combiner
+   current, or a lower M6 gate-source drop to lift OUT, is the next lever.
+   The row is met, and the margin stays open.
+
+5.5 VG1 over its ceiling at ss_hot
+   VG1 is 1.522 V at ss_hot against VDD - 0.2 V = 1.51 V, and 1.501 V at
+   ss_cold. M1 must keep its gm near 1.8 mS at I1 of about 0.53 mA, because
+   the boost supplies the rest of the input conductance, so its overdrive is
+   near 0.6 V whatever its width. 0.8 um fingers gave 1.559 V, and 1.2 um
+   fingers with a lower inverter gain gave 1.474 V but S11 of -9.0 dB at
+   ff_cold. MP3, which feeds VG1, has 12 fingers at 8.3 uA each, and keeps
+   64 mV of saturation margin at ss_cold but only 14 mV at ss_hot (MP4, which
+   feeds VCAS, 67 mV and 36 mV, against 3 mV at ss_cold before). The rule is
+   met at ss_cold, where the stack inequalities are set, and missed at
+   ss_hot, where the margin is too thin to carry into extraction.
+
+5.6 Input conductance too high after the inverter gained gm
+   The wider M4 and M3 raised the inverter's gain, and with it (1 + A) gm1,
+   so Rin fell to 48 to 58 ohm across the corners and S11 at 50 MHz, where
+   C_IN's reactance adds, reached -9.4 dB at ff_cold. M1 went to six 1 um
+   fingers and C_IN to 104 pF (228 um), which brought the worst S11 to
+   -10.44 dB. The larger C_IN adds 0.1 pF of bottom plate at RFIN, which is
+   carried in the wire-load estimate.
+
+5.7 HG noise figure at ff_hot over its 4.1 dB margin
+   Three attempts were recorded against the 4.67 dB of the previous
+   landing, each at ff_hot:
+
+   1. M4 widened from 120 to 200 um, moving gm toward the pfet, whose
+      flicker noise is negligible: 4.47 dB, with S11 at ff_cold of
+      -10.03 dB.
+   2. The inverter's load RL raised from 129 to 242 ohm with M1 narrowed to
+      hold the match, so that more of the gain runs through the CS path and
+      R1's share falls: 4.24 dB.
+   3. M3 widened from 160 to 240 um at the same current (5.1): 4.15 dB, and
+      4.25 dB once the match was mended (5.6) with RL at 158 ohm.
+
+   The best figure that keeps every other row is 4.25 dB (run a09d4fa),
+   inside the 4.5 dB limit and 0.15 dB over the margin. At tt the figure is
+   3.44 dB, inside its 3.5 dB margin. The band-averaged breakdown at ff_hot
+   (``make noise-breakdown``) shows M3 still first, so more inverter current
+   within the 2 mW left at tt is the next lever.
+
+5.8 Boost loop nearly undamped above the band
+   With 60 fF more on each of X and C at ff_cold, mu' fell to 1.019 at
+   8.9 GHz (``make stability-loaded``, commit a74dc43). A 186 ohm
+   res_high_po across L2, inside the core between X and C, brings it to
+   1.066 at 10 GHz and moves no in-band figure by more than 0.01 dB.

@@ -199,3 +199,131 @@ phase margin or more); the gm-boost loop (loop gain above 1 only below 26 to
 55 MHz, with more than 130 degrees of margin); mu, which is set at 10 MHz by
 the coupling capacitors; and the supply power, 17.3 mW at tt (22.6 mW at
 ff_cold, where the specification sets no limit).
+
+4. Findings on the first landing and the changed plan
+=====================================================
+
+The first landing was reviewed by simulation at the corners (findings 10 to
+15), and the changed plan for layout, stability and noise by reading against
+the kit's files (findings 16 to 20). The following table gives each finding
+with the fix taken and the run that covers it. Figures are from run
+a09d4fa (``make signoff`` on that commit) unless another run is named.
+Where the drawn core is needed, the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 4 38 24
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix and status
+     - Covered by
+   * - 10
+     - The gm-boost loop through X, L2 and C is nearly undamped above the
+       band. With 60 fF more on X and C at ff_cold, mu' fell to 1.019 at
+       8.9 GHz.
+     - B
+     - A 186 ohm res_high_po across L2, inside the core from X to C, damps
+       the loop. The stability bench prints mu and mu' of each mode with the
+       frequency of each minimum. The loaded run gives mu' 1.066 (HG) at
+       10 GHz, and the five corners 1.066 or more. The extracted rerun waits
+       for the layout.
+     - ``mu_high_gain`` and ``mu_low_gain`` at five corners; ``make
+       stability-loaded``
+   * - 11
+     - HG noise figure 4.67 dB at ff_hot against 4.5 dB.
+     - B
+     - M4 widened to 200 um, M3 to 240 um at the same current, RL raised
+       for more CS-path gain, A set by a divider. 4.25 dB at ff_hot and
+       3.44 dB at tt, so the row is met. The 4.1 dB design margin is missed
+       by 0.15 dB after three recorded attempts
+       (``doc/design_failures.rst``, note 5.7).
+     - ``nf_high_gain`` at five corners; ``make noise-breakdown`` at tt and
+       ff_hot
+   * - 12
+     - allband_core held the ideal wire-load capacitors, and Magic extracts
+       no isolated p-well sidewall, so the extracted runs would lose it.
+     - B
+     - allband_core holds kit devices only. The wire-load estimate is the
+       subcircuit ``allband_wires``, loaded by the configuration's
+       ``wire_load`` (``circuit/allband_wires.spice`` on the schematic,
+       ``circuit/allband_wires_none.spice`` once extracted). The p-well
+       sidewalls sit in ``allband_wells`` beside the core in every run,
+       reached as ``xcore.a``, ``xcore.out`` and ``xcore.xcomb.n``. The
+       same figures came out to the last digit before and after the move
+       (``make tt`` on commit 160f3c8).
+     - LVS of the drawn core (pending); every bench
+   * - 13
+     - Replicas did not share their devices' fingers, VCAS was 2 mV over its
+       ceiling at ss_cold with MP4 3 mV from saturation, and A fell below
+       0.30 V.
+     - M
+     - M1's replica is one of its six 1 um fingers, cascoded by three of
+       M2's fingers, on six series copies of R_A and R_AU. M2's replica is
+       one of its 18 fingers, and M3's two of its 60. Every bias pfet copies
+       MP0's 5 um finger. At ss_cold VCAS is 1.498 V and MP4 has 67 mV of
+       margin, and A lies from 0.300 to 0.360 V over the corners. Still open:
+       M5's replica is a 2.2 um finger against M5's 5.5 um, and VG1 is
+       12 mV over its ceiling at ss_hot (note 5.5).
+     - ``make op`` (``doc/operating_point.rst``, five corners)
+   * - 14
+     - HG S21 was taken against board ground, and the attenuator test ran
+       only at 290 K.
+     - m
+     - S21 is taken across the load. The 6 dB attenuator at 85 C reads
+       6.704 dB against 6.70 dB.
+     - sparam bench; ``tests/test_noise.py``
+   * - 15
+     - The README lacked the one-bench command, the corner table and the
+       inductors' realisation, and the device chart showed off-region
+       leakage.
+     - m
+     - README sections 2 and 5 carry them. The chart covers moderate and
+       strong inversion only and marks each main device's operating point.
+     - ``make tables`` (``devices/gmid.png``)
+   * - 16
+     - Replica bodies on their own sources need deep n-well pockets, and a
+       full explicit well junction would count Magic's area part twice.
+     - B
+     - M1R, M2RA and M2R each sit in a pocket on their own source. Only the
+       sidewall part stays explicit (``allband_wells``); the area part is in
+       the wire-load estimate for the schematic alone.
+     - LVS of the drawn core (pending)
+   * - 17
+     - Magic reports res_high_po as the drawn body plus 0.16 um, under
+       width-specific names.
+     - B
+     - Each width was pushed through ``signoff extract``. Magic names
+       ``res_high_po_5p73`` and the like, and reports the resistor-marker
+       length, so the marker is drawn exactly the schematic's l.
+     - ``doc/layout_devices.rst``; LVS of 13 one-device cells
+   * - 18
+     - The input's shunt capacitance exceeded its budget before wiring.
+     - B
+     - A's wiring budget is 40 fF. C_IN grew to 104 pF for the match at
+       50 MHz, and its plate is in the estimate. Worst S11 is -10.44 dB on
+       the schematic. Tracking after extraction waits for the layout.
+     - ``s11_high_gain``, ``s11_low_gain`` at five corners
+   * - 19
+     - The noise levers cost input capacitance, supply power and S2's
+       overdrive.
+     - B
+     - The levers taken are M4's and M3's width, RL, and A's divider, with
+       M1 and C_IN re-sized for the match. Supply power at tt is 18.0 mW.
+     - ``nf_high_gain``, ``s11`` rows, ``power_high_gain``
+   * - 20
+     - R1 and R1b drawn as series segments gain a contact head per segment
+       while LVS still passes.
+     - M
+     - The device module draws every resistor as one straight instance.
+       R1 and R1b are both 600 ohm single instances. M1's replica resistors
+       are six series copies in the schematic as well, so both views agree.
+     - LVS of the drawn core (pending)
+
+5. Review of the changed architecture
+=====================================
+
+The changed architecture (the damping resistor, the noise levers, A's
+divider, the cascoded replicas and the layout plan) has not had its own
+review yet. It stands in ``signoff/pending`` under ``review``.
