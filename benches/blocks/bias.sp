@@ -38,7 +38,9 @@ let vb5_below_limit_v = v(vdd) - 0.2 - v(vb5)
 let vbn_below_limit_v = v(vdd) - 0.2 - v(vbn)
 let vd1r_v = v(xdut.d1r)
 let var_v = v(xdut.ar)
-print vdd_v vg1_v vcas_v vb5_v vbn_v vd1r_v var_v
+let vs1r_v = v(xdut.s1r)
+let vd1ra_v = v(xdut.d1ra)
+print vdd_v vg1_v vcas_v vb5_v vbn_v vd1r_v var_v vs1r_v vd1ra_v
 print vg1_below_limit_v vcas_below_limit_v vb5_below_limit_v vbn_below_limit_v
 
 * replica currents
@@ -48,7 +50,9 @@ let i_mp2_ua = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let i_mp3_ua = abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let i_mp4_ua = abs(@m.xdut.xmp4.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let i_supply_ua = -vdd#branch * 1e6
-print i_mp0_ua i_mp1_ua i_mp2_ua i_mp3_ua i_mp4_ua i_supply_ua
+* M1 runs six of M1R's fingers
+let i1_replica_ma = 6 * @m.xdut.xm1r.msky130_fd_pr__nfet_01v8[id] * 1e3
+print i_mp0_ua i_mp1_ua i_mp2_ua i_mp3_ua i_mp4_ua i_supply_ua i1_replica_ma
 
 * saturation margins, |VDS| less |Vdsat|
 let margin_mn1_v = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
