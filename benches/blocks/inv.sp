@@ -12,34 +12,52 @@ allband_inv block testbench
 .param vsupply = 1.8
 
 .include circuit/allband_inv.spice
+.include circuit/allband_bias.spice
+.include circuit/allband_wires.spice
+.include circuit/allband.spice
 .option num_threads=1
 
 * ----------------------------------------------------------------------------
-* Supply and VBN replica
+* Supply and bias
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vsupply}
-iref   0      vbn    233u
-* 1/20 of M3 with the same 4 um finger
-xrep   vbn    vbn    0      0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xdec   vbn    0      sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+iref   vdd    iref   100u
+xbias  iref   vg1    vcas   vb5    vbn    vdd    0      allband_bias
 
 * ----------------------------------------------------------------------------
-* RF source, C_IN and R_A
+* RF source, C_IN, R_A and R_AU
 * ----------------------------------------------------------------------------
+* R_A and R_AU are allband_cg's own. M1 is left out, so A sits at the divider's
+* 0.11 V rather than 0.33 V, which the coupled gates do not see.
 vs     rf     0      dc 0 ac 1
 rs     rf     rfin   75
-xcin   rfin   a      sky130_fd_pr__cap_mim_m3_1 w=212 l=212
-xra    a      0      0      sky130_fd_pr__res_high_po w=5.73 l=7.55
+xcin   a      rfin   sky130_fd_pr__cap_mim_m3_1 w=228 l=228
+xra    a      0      0      sky130_fd_pr__res_high_po w=5.73 l=6.6
+xrau   vdd    a      0      sky130_fd_pr__res_high_po w=0.69 l=14
 * probe for the input admittance of the block
 vin    a      a_dut  0
 
 * ----------------------------------------------------------------------------
-* Device under test and L2 into node C
+* Device under test, L2 and RD into node C
 * ----------------------------------------------------------------------------
-xdut   a_dut  x      vbn    vdd    0      allband_inv
-l2     x      xl     2n
-rl2    xl     c      1.57
-xcl    c      0      sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+vdut   vdd    vddut  0
+xdut   a_dut  x      vbn    vddut  0      allband_inv
+* L2 comes from the top level's peaking cell, whose L1 idles here with both
+* ends grounded.
+xpeak  x      c      0      0      allband_peaking
+xrd    x      c      0      sky130_fd_pr__res_high_po w=5.73 l=2
+* 221 fF for the combiner's input in high gain, with B in antiphase, and
+* M1's gate behind C_G1
+xcl    c      0      sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36
+
+* ----------------------------------------------------------------------------
+* Plates, wells and wiring
+* ----------------------------------------------------------------------------
+* The amplifier's estimates on the nets of this bench. Nets of other blocks
+* are tied to ground.
+xwires rfin   a      x      c      0      0      0      vg1    vcas   vb5    vbn
++      0      xdut.g3 xdut.g4 0     0      0      vdd    0      allband_wires
+xwells a      0      0      vdd    allband_wells
 
 * ----------------------------------------------------------------------------
 * X hold for the g3 corner
@@ -51,11 +69,11 @@ xhold  x      0      sky130_fd_pr__cap_mim_m3_1 w={xhold_w} l={xhold_w}
 
 .control
 * operating point
-save v(a) v(x) v(vbn) v(xdut.g3) v(xdut.g4) vdd#branch
+save v(a) v(x) v(vbn) v(xdut.g3) v(xdut.g4) vdut#branch
 save @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[cgg] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vth]
 save @m.xdut.xm4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[cgg] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vth]
 op
-let id_inv_ma   = -vdd#branch*1e3
+let id_inv_ma   = vdut#branch*1e3
 let v_x         = v(x)
 let v_vbn       = v(vbn)
 let v_g3        = v(xdut.g3)
