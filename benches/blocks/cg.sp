@@ -13,76 +13,61 @@ allband_cg block testbench
 
 .include circuit/allband_cg.spice
 .include circuit/allband_inv.spice
+.include circuit/allband_comb.spice
+.include circuit/allband_bias.spice
+.include circuit/allband_wires.spice
+.include circuit/allband.spice
 .option num_threads=1
 
-.param iref1   = 63u
-.param vcasdc  = 1.46
-.param lpeak   = 42n
+* ----------------------------------------------------------------------------
+* Supplies, controls and bias
+* ----------------------------------------------------------------------------
+vdd    vdd    0      {vsupply}
+vmode  mode   0      0
+iref   vdd    iref   100u
+xbias  iref   vg1    vcas_bias     vb5    vbn    vdd    0      allband_bias
+
+* VCAS passes through a zero source, which the headroom sweep below steps to
+* move M2's gate alone. The replicas keep the bias block's VCAS.
+vcas   vcas   vcas_bias 0
 
 * ----------------------------------------------------------------------------
-* Supplies and controls
+* Source and C_IN
 * ----------------------------------------------------------------------------
-vdd    vdd  0    {vsupply}
-vss    vss  0    0
-vmode  mode 0    0
-vcas   vcas 0    {vcasdc}
+vsrc   src    0      dc 0 ac 1 sin(0 7.746m 500meg)
+rsrc   src    rfin   75
+xcin   a      rfin   sky130_fd_pr__cap_mim_m3_1 w=228 l=228
 
 * ----------------------------------------------------------------------------
-* Source and input loading
-* ----------------------------------------------------------------------------
-vsrc   src  0    dc 0 ac 1 sin(0 7.746m 500meg)
-rsrc   src  rfin 75
-xcin   rfin a    sky130_fd_pr__cap_mim_m3_1 w=212    l=212
-xcbot  a    vss  sky130_fd_pr__cap_mim_m3_1 w=17.17  l=17.17
-
-* M1 and M2 p-well to deep n-well, estimated 12 um x 10 um
-xdwa   a    vdd  sky130_fd_pr__model__parasitic__diode_pw2dn area=120 perim=44
-
-* ----------------------------------------------------------------------------
-* VG1 replica
-* ----------------------------------------------------------------------------
-* The replica is M1's width over ten, below the 2 um finger minimum.
-iref   vdd  vg1  {iref1}
-xmr    vg1  vg1  sr   sr   sky130_fd_pr__nfet_01v8 w=0.8 l=0.18 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xrr1   sr   rr1  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
-xrr2   rr1  rr2  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
-xrr3   rr2  rr3  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
-xrr4   rr3  rr4  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
-xrr5   rr4  rr5  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
-xrr6   rr5  rr6  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
-xrr7   rr6  rr7  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
-xrr8   rr7  rr8  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
-xrr9   rr8  rr9  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
-xrr10  rr9  vss  vss  sky130_fd_pr__res_high_po w=5.73 l=7.17
-xcvg   vg1  vss  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-
-* ----------------------------------------------------------------------------
-* Inverter and series peaking, as in the amplifier
+* Device under test, inverter and peaking
 * ----------------------------------------------------------------------------
 * The real inverter drives C through L2, so the gm boost and the inverter's
-* input load at A are those of the amplifier. VBN comes from its 1/20 replica.
-ivbn   vdd  vbn  233u
-xm3r   vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcvbn  vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xinv   a    x    vbn  vdd  vss  allband_inv
-l2     x    xl2  2n
-rl2    xl2  c    1.57
+* input load at A are those of the amplifier.
+xdut   a      c      vg1    vcas   b      p      mode   vdd    0      allband_cg
+xinv   a      x      vbn    vdd    0      allband_inv
+xpeak  x      c      b      p      allband_peaking
+xrd    x      c      0      sky130_fd_pr__res_high_po w=5.73 l=2
 
 * ----------------------------------------------------------------------------
-* Peaking inductor and next stage
+* Next stage and load
 * ----------------------------------------------------------------------------
-* Series resistance gives a Q of 8 at 1 GHz.
-lpk    p    pl   {lpeak}
-rpk    pl   b    {2*3.14159265*1e9*lpeak/8}
-xcb    b    vss  sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+* The combiner switches with MODE, as in the amplifier.
+xcomb  b      c      vb5    out    mode   vdd    0      allband_comb
+xcout  rfout  out    sky130_fd_pr__cap_mim_m3_1 w=212 l=212
+rload  rfout  0      75     noisy=0
 
-xdut   a c vg1 vcas b p mode vdd vss allband_cg
+* ----------------------------------------------------------------------------
+* Plates, wells and wiring
+* ----------------------------------------------------------------------------
+xwires rfin   a      x      c      b      p      out    vg1    vcas   vb5    vbn
++      xdut.n2 xinv.g3 xinv.g4 xcomb.g5 xcomb.g5b xcomb.n vdd 0     allband_wires
+xwells a      out    xcomb.n vdd    allband_wells
 
 .control
 * ----------------------------------------------------------------------------
 * Operating point, HG
 * ----------------------------------------------------------------------------
-save a b p vg1 vcas vdd xdut.d1 lpk#branch @lpk[inductance]
+save a b p vg1 vcas vdd xdut.d1 l.xpeak.l1#branch @l.xpeak.l1[inductance]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gmbs] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -93,9 +78,10 @@ let i1      = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]
 let vdsat1  = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat2  = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let i1_ma   = i1*1e3
-let ir1_ma  = lpk#branch*1e3
-let ra_ohm  = v(a)/i1
-let r1_ohm  = (v(vdd) - v(p))/lpk#branch
+let ir1_ma  = l.xpeak.l1#branch*1e3
+let ra_ohm  = @r.xdut.xra.rbody[resistance] + @r.xdut.xra.rhead[resistance]
+let rau_ohm = @r.xdut.xrau.rbody[resistance] + @r.xdut.xrau.rhead[resistance]
+let r1_ohm  = (v(vdd) - v(p))/l.xpeak.l1#branch
 let gm1_ms  = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]*1e3
 let gmb1_ms = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gmbs]*1e3
 let gds1_ms = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]*1e3
@@ -114,7 +100,7 @@ let vp      = v(p)
 let vg1     = v(vg1)
 let vcas    = v(vcas)
 let vdd_v   = v(vdd)
-let l1_nh   = @lpk[inductance]*1e9
+let l1_nh   = @l.xpeak.l1[inductance]*1e9
 echo "i1_ma = $&i1_ma"
 echo "ir1_ma = $&ir1_ma"
 echo "va_v = $&va"
@@ -138,26 +124,32 @@ echo "gm2_ms = $&gm2_ms"
 echo "gds2_ms = $&gds2_ms"
 echo "r1_ohm = $&r1_ohm"
 echo "ra_ohm = $&ra_ohm"
+echo "rau_ohm = $&rau_ohm"
 echo "l1_nh = $&l1_nh"
 set vdd_s = "$&vdd_v"
 
 * ----------------------------------------------------------------------------
 * VCAS range meeting both headroom rules
 * ----------------------------------------------------------------------------
+* The sweep steps the zero source in series with VCAS, so M2's gate moves
+* from 0.3 V below the bias block's level to 0.3 V above it.
 delete all
-save xdut.d1 a b vdd @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-dc vcas 1.2 1.8 0.002
+save xdut.d1 a b vdd vcas vcas_bias @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+dc vcas -0.3 0.3 0.002
 let room1 = v(xdut.d1) - v(a) - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] - 0.1
 let room2 = v(b) - v(xdut.d1) - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat] - 0.15
 let vcas_top = v(vdd)[0] - 0.2
-set vcas_top_s = "$&vcas_top"
-meas dc vcas_min_v when room1=0 rise=1
-meas dc b_room_at_top_v find room2 at=$vcas_top_s
+let step_top = vcas_top - v(vcas_bias)[0]
+set step_top_s = "$&step_top"
+meas dc vcas_min_v find v(vcas) when room1=0 rise=1
+meas dc b_room_at_top_v find room2 at=$step_top_s
 echo "vcas_max_v = $&vcas_top"
 
 * ----------------------------------------------------------------------------
 * Small signal, HG
 * ----------------------------------------------------------------------------
+* The board's bond wires are left out. The 1 nH in VSS lowers the whole
+* amplifier's S11 at 1.2 GHz by about 0.9 dB, so compare with the core alone.
 delete all
 save rfin a b
 ac lin 1 500meg 500meg
