@@ -14,24 +14,26 @@ allband_comb block testbench
 .option num_threads=1
 
 .include circuit/allband_comb.spice
+.include circuit/allband_bias.spice
+.include circuit/allband_wires.spice
+.include circuit/allband.spice
 
 * ----------------------------------------------------------------------------
-* Supply and VB5 replica
+* Supply and bias
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vsupply}
-iref   vdd    vb5    100u
-* 1/45 of M5a + M5b
-xrep   vb5    vb5    0      0      sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xcvb5  vb5    0      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+iref   vdd    iref   100u
+xbias  iref   vg1    vcas   vb5    vbn    vdd    0      allband_bias
 
 * ----------------------------------------------------------------------------
 * Sources on B and C
 * ----------------------------------------------------------------------------
-* The zero-volt sources measure the current into each pin.
-vsb    sb     0      dc 1.40 ac 0
+* DC levels are the amplifier's at tt. The zero-volt sources measure the
+* current into each pin.
+vsb    sb     0      dc 1.45 ac 0
 xrsb   sb     pb     0      sky130_fd_pr__res_high_po w=5.73 l=8.43
 vib    pb     b      0
-vsc    sc     0      dc 0.75 ac 0
+vsc    sc     0      dc 0.77 ac 0
 xrsc   sc     pc     0      sky130_fd_pr__res_high_po w=5.73 l=2.25
 vic    pc     c      0
 
@@ -44,25 +46,32 @@ vmode  md     0      0
 rmode  md     mode   1
 
 * ----------------------------------------------------------------------------
-* Device under test and M6 p-well diode
+* Device under test
 * ----------------------------------------------------------------------------
-* The S2 p-well sits on the internal node N, so its diode is left out here.
 vdut   vdd    vddut  0
 xdut   b      c      vb5    out    mode   vddut  0      allband_comb
-xdw6   out    vdd    sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=36
 
 * ----------------------------------------------------------------------------
 * Output coupling and load
 * ----------------------------------------------------------------------------
 iout   0      out    dc 0 ac 0
 viout  out    oc     0
-xcout  oc     load   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcout  load   oc     sky130_fd_pr__cap_mim_m3_1 w=212 l=212
 * 75 ohm as four 300 ohm strips
 xrl1   load   0      0      sky130_fd_pr__res_high_po w=5.73 l=4.01
 xrl2   load   0      0      sky130_fd_pr__res_high_po w=5.73 l=4.01
 xrl3   load   0      0      sky130_fd_pr__res_high_po w=5.73 l=4.01
 xrl4   load   0      0      sky130_fd_pr__res_high_po w=5.73 l=4.01
 xcl    load   0      sky130_fd_pr__cap_mim_m3_1 w=10 l=14.6
+
+* ----------------------------------------------------------------------------
+* Plates, wells and wiring
+* ----------------------------------------------------------------------------
+* The amplifier's estimates on the nets of this bench, with those of B and C
+* on the source side of the probes. Nets of other blocks are tied to ground.
+xwires 0      0      0      pc     pb     0      out    vg1    vcas   vb5    vbn
++      0      0      0      xdut.g5 xdut.g5b xdut.n vdd 0       allband_wires
+xwells 0      out    xdut.n vdd    allband_wells
 
 .control
 
