@@ -145,3 +145,13 @@ the corner named), and note 1.5 from the review run of section 3 of
    S-matrices were of high gain. The parameter is now ``mode_high``, which no
    node shares, and the stability post script prints the S21 step between
    the two matrices (``s21_step_db``) so the mode change shows in every run.
+
+4.4 Block benches out of step with the circuit
+   Run as ``ngspice -b benches/blocks/NAME.sp`` with no ``.spiceinit``, a
+   block bench missed the kit's ``ngbehavior=hsa``, which makes W the total
+   width of a multi-finger device. At tt the inverter bench then read
+   4.38 mA and a gain of 5.27 at 500 MHz instead of 4.33 mA and 5.49, and
+   the CG bench stopped on a BSIM4 parameter check. The benches also carried
+   their own bias replicas, which had fallen behind the circuit. They now
+   take their bias from ``allband_bias`` fed with 100 uA and are run by
+   ``make crossings``, which writes the kit's settings for every run.
