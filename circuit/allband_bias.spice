@@ -14,10 +14,10 @@ xmn1   VBP    IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=10 l=1   nf=2 ad=1.
 xmp0   VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94
 
 * ----------------------------------------------------------------------------
-* Inverter bias: M3 replica, 1/20 of M3 at 233 uA
+* Inverter bias: M3 replica, 2 of M3's 60 fingers at 150 uA
 * ----------------------------------------------------------------------------
 * M3 runs at VDS = X, about 0.1 V below the replica's VGS, so it carries about
-* 4.1 mA rather than twenty times 233 uA.
+* 4.3 mA rather than thirty times 150 uA.
 xmp1   VBN    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=18 ad=12.6 as=14.05 pd=95.04 ps=105.62
 xm3r   VBN    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8 w=8   l=0.15 nf=2 ad=1.12 as=2.28 pd=8.56 ps=17.14
 * 2 pF on every bias line, top plate on the line
@@ -37,7 +37,7 @@ xcb5   VB5    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ----------------------------------------------------------------------------
 * M1 is a degenerated mirror of this branch, so I1 is six times its current.
 * M2RA, three of M2's fingers under VCAS, holds M1R's drain where M1's sits,
-* because M1 at l = 0.18 carries 20 % less at 0.35 V than at its VGS. Each
+* because M1 at l = 0.15 carries 20 % less at 0.35 V than at its VGS. Each
 * replica resistor is six series copies of the one it stands for, heads and
 * all, so the ratio holds at every resistor corner.
 * MP3: as MP0, 100 uA

@@ -7,10 +7,12 @@
 * ----------------------------------------------------------------------------
 * Amplifying pair
 * ----------------------------------------------------------------------------
-* M3 and its 8 um VBN replica share the 4 um finger and the wide model bin.
-* M3: 26 uA/um at 4.1 mA, gm/ID 10, fT 55 GHz, Cgg 122 fF
+* M3 and its two-finger VBN replica share the 4 um finger. The width is
+* there for M3's flicker noise: a longer M3 lost more gm than noise.
+* M3: 18 uA/um at 4.3 mA, gm/ID 11.8, Cgg 178 fF
 xm3    X      g3     VSS    VSS    sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=33.6 as=33.6 pd=256.8 ps=256.8
-* M4: 34 uA/um, gm/ID 4.2, fT 23 GHz, Cgg 119 fF, VSG 1.11 V
+* M4: 22 uA/um, gm/ID 5.3, Cgg 195 fF; wide, because its flicker noise is
+* negligible
 xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=50 ad=28 as=28 pd=214 ps=214
 
 * ----------------------------------------------------------------------------
@@ -18,7 +20,7 @@ xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=50 ad
 * ----------------------------------------------------------------------------
 * 5 pF each, 25 times the gate load, so both gates get the whole of A.
 * Their bottom plates (39 fF each) face the gates and still load A through
-* the 5 pF, so the inverter's input is near 0.57 pF in all.
+* the 5 pF, so the inverter's input is near 0.87 pF in all.
 xca3   A      g3     sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xca4   A      g4     sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -33,7 +35,7 @@ xrb    X      g4     VSS    sky130_fd_pr__res_high_po w=0.35 l=50
 * ----------------------------------------------------------------------------
 * Gain-setting load
 * ----------------------------------------------------------------------------
-* The pair alone has a gain near 10. 129 ohm to AC ground sets A near 3.5
+* The pair alone has a gain near 10. 158 ohm to AC ground sets A near 5.5
 * with less noise than attenuating the gates, which would scale the devices'
 * noise up by the attenuation. The 34 pF MIM holds A within about 2 dB down
 * to 50 MHz. A MOS capacitor here left inversion at ss, cold, where X is

@@ -13,7 +13,7 @@
 * ----------------------------------------------------------------------------
 * MIM bottom plates
 * ----------------------------------------------------------------------------
-* C_IN, 245 x 245 um: 60025 um2 and 980 um of edge
+* C_IN, 228 x 228 um: 51984 um2 and 912 um of edge
 cplatein  RFIN  VSS  {(51984*12.4e-18 + 912*41e-18) * sw_cap_mim_ca / 2e-15}
 * C_OUT, 212 x 212 um: 44944 um2 and 848 um of edge
 cplateout OUT   VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}

@@ -9,8 +9,11 @@ allband design failure notes
 Each note gives what failed, its cause and the fix. The figures were read
 during design, on the netlists as they stood then, so no committed run
 reproduces them. Block-level figures (sections 1.1, 1.3, 2.1, 2.3, 2.4 and
-3.1 to 3.6) come from the block testbenches in ``benches/blocks/``, run as
-``ngspice -b benches/blocks/NAME.sp`` at the corner named. Whole-amplifier
+3.1 to 3.6) come from the block testbenches in ``benches/blocks/`` as they
+stood then, run as ``ngspice -b benches/blocks/NAME.sp`` at the corner named
+and without the kit's ``ngbehavior=hsa`` (note 4.4), so they are a few
+percent off the signoff runs. The benches are now run by ``make crossings``.
+Whole-amplifier
 figures come from ``signoff sim signoff/allband.toml BENCH --corner tt`` (or
 the corner named), and note 1.5 from the review run of section 3 of
 ``doc/design_review.rst``. Note 4.1 comes from one-off ngspice runs of the
@@ -145,6 +148,16 @@ the corner named), and note 1.5 from the review run of section 3 of
    S-matrices were of high gain. The parameter is now ``mode_high``, which no
    node shares, and the stability post script prints the S21 step between
    the two matrices (``s21_step_db``) so the mode change shows in every run.
+
+4.4 Block benches out of step with the circuit
+   Run as ``ngspice -b benches/blocks/NAME.sp`` with no ``.spiceinit``, a
+   block bench missed the kit's ``ngbehavior=hsa``, which makes W the total
+   width of a multi-finger device. At tt the inverter bench then read
+   4.38 mA and a gain of 5.27 at 500 MHz instead of 4.33 mA and 5.49, and
+   the CG bench stopped on a BSIM4 parameter check. The benches also carried
+   their own bias replicas, which had fallen behind the circuit. They now
+   take their bias from ``allband_bias`` fed with 100 uA and are run by
+   ``make crossings``, which writes the kit's settings for every run.
 
 5. Closing the corners
 ======================
