@@ -10,7 +10,7 @@ BENCHES := sparam stability noise compression function startup quiet cancel
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
+.PHONY: gds device-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
         mismatch crossings bench-times clean
 
 all: generated
@@ -37,9 +37,20 @@ tables: venv generated
 	$(PYTHON) devices/tables.py
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# The drawn cells go to build/gds/ and are never committed. Until the core's
+# blocks are drawn, these are the one-device cells that prove layout/devices.py.
+gds: venv
+	$(PYTHON) layout/device_cells.py
+
+device-cells: gds
+	signoff run tests/cases/layout/devices.toml --only drc,lvs
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: pytest signoff
+test: gds pytest signoff
 
 pytest: venv generated
 	$(PYTHON) -m pytest -q tests

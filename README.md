@@ -3,40 +3,42 @@
 allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive front end of a coax home-network and cable-modem chip, in SKY130 at 1.8 V. It is a noise-canceling, gm-boosted common-gate LNA with gain reuse, after Karami et al., *A 0.1–20.1-GHz Wideband Noise-Canceling gm-Boosted CMOS LNA With Gain-Reuse* (IEEE Transactions on Microwave Theory and Techniques, 2023), Section II. A current-reuse inverter senses the input node A and drives, through the series-peaking inductor L2, the gate of the common-gate device M1 (the gm boost) and the common-source half of the output combiner. The cascoded common-gate stage drives the source follower of the combiner, so the two signal paths add at the output while M1's channel noise cancels. A static MODE pin selects high gain (HG) or high linearity (LG), which halves both the common-gate load and the combiner's common-source width. Every bias current is mirrored from the 100 uA reference.
 
 ```
- RFIN ─┤C_IN 90p├─ A ──┬─────────── M1 ── M2 ── B ──┬── L1 42n ── R1 ── VDD
-                       │         gate ▲     ▲ VCAS   │    (LG: R1b, C_S1, S1 to VSS)
-                       ├─ R_A ─ VSS   │ C_G1, VG1    ▼
-                       └┤5p,5p├─ M3/M4 ─ X ─ L2 2n ─ C ─┤C_G5├─► M5a, M5b (VB5, S2) ─┐
-                            (RL 129 ohm to AC ground at X)                          ├─ OUT ─┤C_OUT 90p├─ RFOUT
- IREF ─► bias: replicas of M1 + R_A, M2, M3, M5 ─► VG1, VCAS, VB5, VBN    M6 (gate B)┘        75 ohm || 0.3 pF
+ RFIN ─┤C_IN 104p├─ A ──┬─────────── M1 ── M2 ── B ──┬── L1 42n ── R1 ── VDD
+                        │         gate ▲     ▲ VCAS   │    (LG: R1b, C_S1, S1 to VSS)
+                        ├─ R_A ─ VSS   │ C_G1, VG1    ▼
+                        ├─ R_AU ─ VDD  │
+                        └┤5p,5p├─ M3/M4 ─ X ─ L2 2n ─ C ─┤C_G5├─► M5a, M5b (VB5, S2) ─┐
+                             (RL 158 ohm to AC ground at X; RD 186 ohm across L2)    ├─ OUT ─┤C_OUT 90p├─ RFOUT
+ IREF ─► bias: replicas of M1 + R_A/R_AU, M2, M3, M5 ─► VG1, VCAS, VB5, VBN  M6 (gate B)┘        75 ohm || 0.3 pF
  MODE (weak pull-down) ─► S1, S4, S3 ; MODE_B ─► S2
 ```
 
 ## 1. Results
 
-The table gives every row of the specification as it stands. All figures are from the schematic with estimated wire loads (no layout exists yet). The tt column is run T, `make tt` on commit 02d1559; the worst-corner column is run S, `make signoff` (that is, `signoff run signoff/allband.toml`) on the same commit, over tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The table gives every row of the specification as it stands. No layout exists yet, so every figure is from the schematic with the estimated wire loads, and the extracted column is empty. The tt and worst-corner columns are run S, `make signoff` (that is, `signoff run` on each configuration in `signoff/`) on commit a09d4fa, over tt, ss_cold, ss_hot, ff_cold and ff_hot. The corners are defined in section 2, and every corner's figure is tabled in `doc/corners.rst`.
 
-| Row | Limit | tt (run T) | Worst corner (run S) | Status |
-|---|---|---|---|---|
-| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -13.3 dB | -10.6 dB (ff_cold) | met on the schematic |
-| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -13.3 dB | -10.6 dB (ff_cold) | met on the schematic |
-| Lowest HG S21 in the band | at least 12 dB | 16.6 dB | 14.8 dB (ff_hot) | met on the schematic |
-| Gain step at 500 MHz | 4 to 7 dB | 5.49 to 5.56 dB (20 mismatch samples) | 5.27 dB (ss_hot, no mismatch) | met on the schematic |
-| HG average noise figure | at most 4.5 dB | 3.74 dB | 4.67 dB (ff_hot) | **pending**: missed at ff_hot |
-| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.31 dB | 0.67 dB (ss_hot) | met on the schematic |
-| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.12 | 1.06 (ff_cold) | met on the schematic |
-| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.12 | 1.06 (ff_cold) | met on the schematic |
-| Supply power, HG / LG (tt only) | at most 20 mW | 17.3 / 17.3 mW | | met on the schematic |
-| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 17.2 dB | 15.0 dB (ff_hot) | met on the schematic |
-| Start-up to 1 % of supply current | at most 10 us | 4.0 us | 5.0 us (ss_cold) | met on the schematic |
-| Output ripple after a kick, no input | at most 1 mV | 0.0008 mV | 0.0015 mV (ss_hot) | met on the schematic |
-| Model against transistors, average NF | at most 0.5 dB | | | **pending**: no model yet |
-| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.74 dB (schematic) | | **pending**: missed, no layout |
-| Stretch: cancellation benefit to NF | at least 1 dB | 1.95 dB | 1.58 dB (ff_cold) | met on the schematic |
+| Row | Limit | tt (run S) | Worst corner (run S) | Extracted | Status |
+|---|---|---|---|---|---|
+| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -10.97 dB | -10.52 dB (ss_hot) | no layout yet | met on the schematic |
+| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.78 dB | -10.44 dB (ss_hot) | no layout yet | met on the schematic |
+| Lowest HG S21 in the band | at least 12 dB | 17.18 dB | 15.49 dB (ff_hot) | no layout yet | met on the schematic |
+| Gain step at 500 MHz | 4 to 7 dB | 5.87 to 5.92 dB (20 mismatch samples) | 6.12 dB (ff_cold, no mismatch) | no layout yet | met on the schematic |
+| HG average noise figure | at most 4.5 dB | 3.44 dB | 4.25 dB (ff_hot) | no layout yet | met on the schematic |
+| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.44 dB | 0.88 dB (ss_hot) | no layout yet | met on the schematic |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.122 | 1.063 (ff_cold) | no layout yet | met on the schematic |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.116 | 1.063 (ff_cold) | no layout yet | met on the schematic |
+| Supply power, HG / LG (tt only) | at most 20 mW | 18.0 / 18.0 mW | | no layout yet | met on the schematic |
+| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 17.87 dB | 15.77 dB (ff_hot) | no layout yet | met on the schematic |
+| Transient HG gain, drawn core alone (tt, ss_cold, ff_hot) | at least 12 dB | 17.87 dB | 15.77 dB (ff_hot) | no layout yet | **pending**: no layout |
+| Start-up to 1 % of supply current | at most 10 us | 3.70 us | 4.64 us (ss_cold) | no layout yet | met on the schematic |
+| Output ripple after a kick, no input | at most 1 mV | 0.0012 mV | 0.0017 mV (ss_hot) | no layout yet | met on the schematic |
+| Model against transistors, average NF | at most 0.5 dB | | | | **pending**: no model yet |
+| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.44 dB (schematic) | | no layout yet | **pending**: missed, no layout |
+| Stretch: cancellation benefit to NF | at least 1 dB | 2.04 dB | 1.73 dB (ff_cold) | no layout yet | met on the schematic |
 
-With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by less than 0.001 dB at every corner of run S, so the pull-down selects HG. The gain step at each corner of run S is 5.51 (tt), 5.35 (ss_cold), 5.27 (ss_hot), 5.75 (ff_cold) and 5.62 dB (ff_hot). Design tables behind these figures are in `doc/` (operating point, noise breakdown, bench run times, design review and design failure notes).
+With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by 0.009 dB or less at every corner of run S, so the pull-down selects HG. mu' (seen from the output) is 1.066 or more at every corner, and 1.066 at ff_cold with 60 fF more on each of X and C (`make stability-loaded`). The schematic is held to margins tighter than the limits so that extraction has room; three figures miss those margins while meeting their limits (`doc/corners.rst`, section 2). Design tables behind these figures are in `doc/` (corners, operating point, noise breakdown, mismatch, crossings, bench run times, design review and design failure notes).
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. Run S ends in `SIGNOFF OPEN`: everything that fails stands in `signoff/pending` with its reason, and nothing of this IP is signed off yet.
+Only a run whose last line is `SIGNOFF PASS` is signed off. Run S ends in `SIGNOFF OPEN` for both configurations: everything that fails stands in `signoff/pending` with its reason, and nothing of this IP is signed off yet.
 
 ## 2. Getting started
 
@@ -110,13 +112,15 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 | File | Contents |
 |---|---|
 | `circuit/allband_inv.spice` | current-reuse inverter M3/M4 with split, AC-coupled gates and its gain-setting load |
-| `circuit/allband_cg.spice` | cascoded common-gate stage M1/M2, R_A, R1 and the LG shunt R1b, C_S1, S1 |
+| `circuit/allband_cg.spice` | cascoded common-gate stage M1/M2, the input divider R_A and R_AU, R1 and the LG shunt R1b, C_S1, S1 |
 | `circuit/allband_comb.spice` | CS/SF combiner M5a, M5b, M6, the mode switches S2, S3, S4, the MODE inverter and pull-down |
 | `circuit/allband_bias.spice` | reference mirror and the replicas that set VG1, VCAS, VB5 and VBN |
-| `circuit/allband_core.spice` | the drawn core: the four blocks, C_IN, C_OUT, decoupling and the wire-load instance |
-| `circuit/allband_decap.spice` | MOS decoupling behind 3.7 ohm, 152 pF in a one-off AC run at tt; generated by `circuit/decap.py` |
-| `circuit/allband_wires.spice` | estimated wire loads, MIM bottom plates and well junctions, until the core is drawn |
-| `circuit/allband.spice` | top level: the core with the lumped L1 and L2 (Q of 8 at 1 GHz) |
+| `circuit/allband_core.spice` | the drawn core, kit devices only: the four blocks, C_IN, C_OUT, the boost-loop damping RD and the decoupling |
+| `circuit/allband_decap.spice` | MOS decoupling behind 3.7 ohm, 152 pF in a one-off AC run at tt; generated by `circuit/decap.py`, with the junctions of the drawn devices |
+| `circuit/allband_wires.spice` | the schematic's estimate of the wiring, MIM bottom plates and isolated p-well areas; the configurations load it through `wire_load` |
+| `circuit/allband_wires_none.spice` | the empty stand-in for `allband_wires`, for runs on the extracted core (`-D wire_load=circuit/allband_wires_none.spice`) |
+| `circuit/allband.spice` | top level: the core with the lumped L1 and L2 (`allband_peaking`, Q of 8 at 1 GHz) and the isolated p-wells' sidewall junctions (`allband_wells`), which Magic does not extract |
+| `layout/devices.py` | gdstk drawing of the kit's devices, pockets, vias and taps, with the junctions of each drawn transistor; proven cell by cell in `doc/layout_devices.rst` (`layout/device_cells.py`, `tests/cases/layout/devices.toml`) |
 | `devices/gmid.sp`, `devices/tables.py` | device sweeps; `devices/tables/*.csv` and `devices/gmid.png` are generated by `make tables` |
 
 ## 5. Benches
@@ -141,4 +145,4 @@ Block testbenches in `benches/blocks/` (inv, cg, comb and bias) print each block
 
 ## 6. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the HG noise figure at ff_hot, the model and its agreement row, the drawn and extracted core, the second circuit fault and the layout fault, the crossing runs outside the five corners, the datasheet, the stretch noise figure and the balun variant.
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the model and its agreement row, the drawn and extracted core (with the core's own function row), the second circuit fault and the layout fault, the one crossing that misses (M1's drain 17 mV short at ss with low R and C), the review of the changed architecture, the datasheet, the stretch noise figure and the balun variant. L1 and L2 stand for spiral inductors beside the drawn core and are lumped models in every run; the core's X, C, B and P pins reach them.
