@@ -10,7 +10,7 @@ allband bench run times
 ======
 
 The times below come from ``make signoff`` (``signoff run
-signoff/allband.toml``, the command that CI runs) on commit 02d1559, on the
+signoff/allband.toml``, the command that CI runs) on commit a09d4fa, on the
 8-core development machine, read afterwards by ``make bench-times``
 (``tools/bench_times.py``). A run's time is the span between the deck that
 signoff writes and the simulator's last log line. ngspice runs on one thread,
@@ -33,8 +33,8 @@ one run at one corner.
      - Budget (s)
    * - sparam
      - 25 (5 corners, 20 mismatch samples)
-     - 0.5
-     - 0.6
+     - 0.7
+     - 0.9
      - 10
    * - stability
      - 5
@@ -44,27 +44,27 @@ one run at one corner.
    * - noise
      - 5
      - 0.4
-     - 0.5
+     - 0.6
      - 10
    * - compression
      - 5
-     - 4.1
-     - 4.6
+     - 3.5
+     - 3.7
      - 60
    * - function
      - 5
-     - 2.0
-     - 2.3
+     - 2.2
+     - 2.6
      - 60
    * - startup
      - 5
-     - 16.9
-     - 17.5
+     - 19.1
+     - 20.3
      - 120
    * - quiet
      - 5
-     - 17.7
-     - 19.4
+     - 18.5
+     - 20.4
      - 60
    * - cancel
      - 5
@@ -72,5 +72,5 @@ one run at one corner.
      - 0.5
      - 10
 
-The whole ``make signoff`` took about one minute of wall time, the planted fault's rerun
-included. The model bench is not built yet and has no time.
+The whole ``make signoff`` took 45 s of wall time for both configurations, the
+planted fault's rerun included. The model bench is not built yet and has no time.
