@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# allband_cg.py    common-gate input stage block layout
+# ----------------------------------------------------------------------------
+"""Run from the project root: python3 layout/allband_cg.py
+
+Writes build/gds/allband_cg.gds. Sizes are read from circuit/allband_cg.spice.
+"""
+import pathlib
+import re
+import sys
+
+import gdstk
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import devices as dev  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "circuit" / "allband_cg.spice"
+
+# ----------------------------------------------------------------------------
+# Floorplan (um)
+# ----------------------------------------------------------------------------
+RES_GAP     = 0.60    # poly to poly in the resistor row, RPM merges
+RES_LEFT    = 1.00    # left poly edge of the row
+POCKET_GAP  = 5.60    # pocket extents, deep n-well spacing 6.3 less both rings
+CAP_LEFT    = 30.60   # left edge of both bottom plates
+CAP_GAP     = 2.10    # capm to capm
+STRAP       = 2.00    # width of the A strap on the left edge
+
+
+def parse(path):
+    """Instance parameters of a subcircuit, keyed by lower-case name."""
+    devices = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        fields = line.split()
+        params = {key.lower(): float(value) for key, value in
+                  (item.split("=") for item in fields if "=" in item)}
+        nodes = [item for item in fields[1:] if "=" not in item]
+        devices[fields[0].lower()] = {"nodes": nodes[:-1], "model": nodes[-1], **params}
+    return devices
+
+
+def rect(cell, layer, box):
+    box = tuple(dev.snap(value) for value in box)
+    cell.add(gdstk.rectangle(box[:2], box[2:], *dev.LAYERS[layer]))
+    return box
+
+
+def stack(cell, box, bottom, top):
+    return dev.via_stack(cell, tuple(dev.snap(value) for value in box), bottom, top)
+
+
+def centre_x(box):
+    return (box[0] + box[2]) / 2
+
+
+def head_box(head, low, high, half=0.25):
+    """Box on a resistor head, widened to hold a via1 column."""
+    middle = centre_x(head)
+    return (middle - half, low, middle + half, high)
+
+
+# ----------------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------------
+def allband_cg(library, name="allband_cg", netlist=NETLIST):
+    """Adds the block's cell to ``library``; returns the cell and its ports.
+
+    Ports map each schematic port to (layer, box) in the cell's coordinates.
+    """
+    sizes = parse(netlist)
+    cell = library.new_cell(name)
+    ports = {}
+
+    # capacitor column
+    cs1, cg1 = sizes["xcs1"], sizes["xcg1"]
+    capm_left = CAP_LEFT + dev.CAPM_MET3_ENC
+    cap_s1 = dev.cap_mim(cell, cs1["w"], cs1["l"], origin=(capm_left, dev.CAPM_MET3_ENC))
+    cg1_bottom = dev.CAPM_MET3_ENC + cs1["l"] + CAP_GAP
+    cap_g1 = dev.cap_mim(cell, cg1["w"], cg1["l"], origin=(capm_left, cg1_bottom))
+    height = cap_g1.extent[3]
+
+    # resistor row, all plus heads at the top
+    row = [("dummy_left", sizes["xra"]["w"], sizes["xra"]["l"]),
+           ("xra", sizes["xra"]["w"], sizes["xra"]["l"]),
+           ("xrau", sizes["xrau"]["w"], sizes["xrau"]["l"]),
+           ("xr1", sizes["xr1"]["w"], sizes["xr1"]["l"]),
+           ("xr1b", sizes["xr1b"]["w"], sizes["xr1b"]["l"]),
+           ("xrg1", sizes["xrg1"]["w"], sizes["xrg1"]["l"]),
+           ("dummy_right", sizes["xrg1"]["w"], sizes["xrg1"]["l"])]
+    body_top = height - (dev.RES_SLOT_LENGTH + dev.RES_SLOT_BORDER + dev.RES_RPM_ENC)
+    resistors = {}
+    x = RES_LEFT
+    for key, w, l in row:
+        resistors[key] = dev.res_high_po(cell, w, l, origin=(x, body_top - l))
+        x += w + RES_GAP
+    # RPM across each gap, because the narrow bodies leave gaps under rpm.2
+    keys = list(resistors)
+    for left, right in zip(keys, keys[1:]):
+        a, b = resistors[left].extent, resistors[right].extent
+        rect(cell, "rpm", (a[2] - 0.1, max(a[1], b[1]), b[0] + 0.1, min(a[3], b[3])))
+    plus = {key: drawn.terminals["plus"][1] for key, drawn in resistors.items()}
+    minus = {key: drawn.terminals["minus"][1] for key, drawn in resistors.items()}
+    row_bottom = min(drawn.extent[1] for key, drawn in resistors.items() if key not in ("xrg1", "dummy_right"))
+
+    # pockets for M1 and M2 below the short resistors
+    m1, m2 = sizes["xm1"], sizes["xm2"]
+    probe = gdstk.Cell("probe")
+    size1 = dev.pocket(probe, m1["w"], m1["l"], int(m1["nf"]), body_to_source=True).extent
+    size2 = dev.pocket(probe, m2["w"], m2["l"], int(m2["nf"]), body_to_source=True).extent
+    pocket_top = row_bottom - 1.5
+    origin1 = (STRAP + 0.5 - size1[0], pocket_top - size2[3])
+    pocket1 = dev.pocket(cell, m1["w"], m1["l"], int(m1["nf"]), origin=origin1, body_to_source=True)
+    origin2 = (pocket1.extent[2] + POCKET_GAP - size2[0], origin1[1])
+    pocket2 = dev.pocket(cell, m2["w"], m2["l"], int(m2["nf"]), origin=origin2, body_to_source=True)
+
+    # S1 at the foot of the row
+    s1 = sizes["xs1"]
+    switch = dev.mos(cell, "n", s1["w"], s1["l"], int(s1["nf"]), origin=(19.5, 3.0), body_to_source=True)
+
+    # A: both resistor feet and the M1 source, out to the left edge
+    source1 = pocket1.terminals["source"][1]
+    feet = minus["xrau"], minus["xra"]
+    spine = rect(cell, "met2", (0, source1[1], STRAP, feet[1][3]))
+    tap = stack(cell, (source1[0], source1[1], source1[0] + 1.2, source1[3]), "met1", "met2").extent
+    rect(cell, "met2", (0, tap[1], tap[2], tap[3]))
+    for foot in feet:
+        box = stack(cell, head_box(foot, foot[1] + 0.1, foot[3] - 0.1), "met1", "met2").extent
+        rect(cell, "met2", (0, box[1], box[2], box[3]))
+    ports["A"] = ("met2", spine)
+
+    # d1: M1 drain to the M2 source
+    drain1 = pocket1.terminals["drain"][1]
+    source2 = pocket2.terminals["source"][1]
+    lane = (pocket1.extent[2] + 1.0, pocket1.extent[2] + 1.6)
+    rect(cell, "met2", (drain1[0], drain1[1], lane[1], drain1[3]))
+    rect(cell, "met2", (lane[0], source2[1], lane[1], drain1[3]))
+    tap = stack(cell, (source2[0], source2[1], source2[0] + 1.2, source2[3]), "met1", "met2").extent
+    rect(cell, "met2", (lane[0], source2[1], tap[2], source2[3]))
+
+    # g1: R_G1 top head, the C_G1 top plate and the M1 gate, on metal4
+    gate1 = pocket1.terminals["gate"][1]
+    head = plus["xrg1"]
+    g1_head = stack(cell, head_box(head, head[1] + 0.05, head[1] + 1.15), "met1", "met4").extent
+    top_plate = cap_g1.terminals["top"][1]
+    rect(cell, "met4", (g1_head[0], g1_head[1], top_plate[0] + 1.0, g1_head[3]))
+    # land beside the row, because the drain strips rise on metal2 through the gate bar
+    g1_gate = stack(cell, (gate1[0] - 0.95, gate1[1], gate1[0] + 0.05, gate1[3]), "met1", "met4").extent
+    run = (g1_gate[0], g1_gate[0] + 1.0)
+    rect(cell, "met4", (run[0], g1_gate[1], run[1], g1_head[3]))
+    rect(cell, "met4", (run[0], g1_head[1], g1_head[2], g1_head[3]))
+
+    # VSS: dummy heads, R_A top, S1 source and body
+    spine_x = centre_x(plus["dummy_right"])
+    body = switch.terminals["body"][1]
+    vss_spine = rect(cell, "met1", (spine_x - 0.25, body[1], spine_x + 0.25, plus["dummy_right"][3]))
+    rect(cell, "met1", (body[0], body[1], vss_spine[2], body[3]))
+    left = plus["dummy_left"]
+    rect(cell, "met1", (left[0], minus["dummy_left"][1], left[0] + 0.5, left[3]))
+    rail = (height - 0.9, height - 0.35)
+    rect(cell, "met2", (left[0], rail[0], vss_spine[2], rail[1]))
+    for key in ("dummy_left", "xra"):
+        stack(cell, (plus[key][0], rail[0], plus[key][0] + 1.0, rail[1]), "met1", "met2")
+    stack(cell, (vss_spine[0], rail[0], vss_spine[2], rail[1]), "met1", "met2")
+    ports["VSS"] = ("met1", body)
+
+    # VDD: R_AU top, R1 foot and both pocket rings
+    head = plus["xrau"]
+    vdd_head = stack(cell, head_box(head, head[1] + 0.05, head[1] + 1.15), "met1", "met2").extent
+    foot = minus["xr1"]
+    vdd_foot = stack(cell, (foot[0] + 0.2, foot[1] + 0.1, foot[0] + 2.2, foot[3] - 0.1), "met1", "met2").extent
+    rect(cell, "met2", (vdd_head[0], vdd_foot[1], vdd_head[2], vdd_head[3]))
+    rect(cell, "met2", (vdd_head[0], vdd_foot[1], vdd_foot[2], vdd_foot[3]))
+    ring_top = pocket2.extent[3] - dev.NWELL_DIFF_ENC - dev.TAP / 2
+    lane = (foot[0] + 0.1, foot[0] + 1.1)
+    ring_box = (lane[0], ring_top - 0.25, lane[1], ring_top + 0.25)
+    stack(cell, ring_box, "met1", "met2")
+    vdd = rect(cell, "met2", (lane[0], ring_box[1], lane[1], vdd_foot[3]))
+    ring1, ring2 = pocket1.terminals["ring"][1], pocket2.terminals["ring"][1]
+    rect(cell, "met1", (ring1[2] - 1.0, ring1[1], ring2[0] + 1.0, ring1[3]))
+    ports["VDD"] = ("met2", vdd)
+
+    # B: M2 drain, R1b top head, top edge
+    drain2 = pocket2.terminals["drain"][1]
+    head = plus["xr1b"]
+    b_head = stack(cell, (head[0] + 0.2, head[1] + 0.05, head[0] + 1.7, head[1] + 1.15), "met1", "met2").extent
+    rect(cell, "met2", (b_head[0], drain2[1], b_head[2], b_head[3]))
+    rect(cell, "met2", (drain2[0], drain2[1], b_head[2], drain2[3]))
+    ports["B"] = ("met1", rect(cell, "met1", (head[0], head[1], head[2], height)))
+
+    # P: R1 top head to the top edge
+    head = plus["xr1"]
+    ports["P"] = ("met1", rect(cell, "met1", (head[0], head[1], head[2], height)))
+
+    # n1: R1b foot to the C_S1 top plate
+    foot = minus["xr1b"]
+    n1_foot = stack(cell, (foot[2] - 2.2, foot[1] + 0.1, foot[2] - 0.2, foot[3] - 0.1), "met1", "met3").extent
+    plate_top = cap_s1.terminals["top"][1][3]
+    landing = (n1_foot[0], plate_top - 3.0, n1_foot[2], plate_top - 1.0)
+    stack(cell, landing, "met3", "met4")
+    rect(cell, "met3", (n1_foot[0], landing[1], n1_foot[2], n1_foot[3]))
+    rect(cell, "met4", (landing[0], landing[1], capm_left + 1.0, landing[3]))
+
+    # n2: S1 drain to the C_S1 bottom plate
+    drain = switch.terminals["drain"][1]
+    n2 = (drain[0], drain[1], drain[2], drain[3] + 1.0)
+    rect(cell, "met2", n2)
+    stack(cell, n2, "met2", "met3")
+    rect(cell, "met3", (n2[0], n2[1], CAP_LEFT + 0.5, n2[3]))
+
+    # remaining ports
+    ports["C"] = ("met3", cap_g1.terminals["bottom"][1])
+    ports["VG1"] = ("met1", minus["xrg1"])
+    ports["VCAS"] = ("met1", pocket2.terminals["gate"][1])
+    ports["MODE"] = ("met1", switch.terminals["gate"][1])
+    for port, (layer, box) in ports.items():
+        if port in ("B", "P", "C"):
+            box = (box[0], box[3] - 1.0, box[2], box[3])
+        dev.label(cell, port, layer, box)
+    return cell, ports
+
+
+def main():
+    out = ROOT / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell, ports = allband_cg(library)
+    library.write_gds(out / "allband_cg.gds")
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    print(f"{out / 'allband_cg.gds'}  {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
