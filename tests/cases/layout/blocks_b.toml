@@ -6,6 +6,6 @@ kind = "analog"
 kit  = "sky130"
 
 [library]
-cells     = ["allband_cg"]
+cells     = ["allband_cg", "allband_comb"]
 layout    = "build/gds/{cell}.gds"
 schematic = "circuit/{cell}.spice"
