@@ -250,3 +250,118 @@ tap contacts the isolated p-well. Magic extracts the nfet with its body on
 the p-well's net (the source here) and a capacitance of 2.7 fF from that net
 to the ring (VDD). As the extraction notes say, no sidewall junction of the
 p-well is extracted.
+
+7. Blocks
+=========
+
+The common-gate stage and the combiner are drawn as sub-cells by
+``layout/allband_cg.py`` and ``layout/allband_comb.py``. Each has a function
+that adds its cell to a gdstk library and returns the cell with its port
+shapes, and a main that writes ``build/gds/CELL.gds``. Every w, l and nf is
+read from the block's schematic in ``circuit/``, so a change of size is
+redrawn on the next run. Both cells are checked with:
+
+.. code-block:: sh
+
+   build/venv/bin/python layout/allband_cg.py
+   build/venv/bin/python layout/allband_comb.py
+   signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
+
+The following table gives the size and the result of each block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - DRC (KLayout, Magic)
+     - LVS
+   * - allband_cg
+     - 101.44 x 111.54
+     - clean
+     - 10 devices and 9 ports match
+   * - allband_comb
+     - 54.47 x 55.78
+     - clean
+     - match
+
+7.1 Common-gate stage
+---------------------
+
+The two MIM capacitors form a column on the right, with C_G1 at the top so
+that its bottom plate (C) forms the top edge. The resistors stand in one row
+at the top left, all with the same orientation and their plus heads on
+top, between two dummies whose heads are tied to VSS. R_G1 runs down beside
+the capacitors, and the right dummy carries the VSS strap from the top row
+to S1 at the bottom. M1 and M2 sit below the short resistors in pockets of
+their own, 6.3 um apart at the deep n-well (dnwell.3). The narrow resistors
+leave gaps in RPM under 0.84 um (rpm.2), so RPM is drawn across every gap of
+the row.
+
+7.2 Combiner
+------------
+
+C_G5B and C_G5A are stacked at the left, with R5B and R5A beside them. M5a
+and M5b alternate finger by finger in one row, nine fingers on each side of
+a diffusion slot of 1.26 um that is kept for the VB5 replica finger. The a
+gates are strapped above the row and the b gates below, with drains on a
+metal2 bar at the top and sources on a metal2 bar at the bottom over a
+substrate tap. The strips on both sides of the slot are drains (OUT). The
+gate bars, both metal2 bars and the tap cross the slot, so the replica must
+take its gate and drain out on metal3 or above. M6 is in a pocket on the
+right edge, and the mode switches, the inverter and the pull-down fill the
+band below the pair.
+
+7.3 Ports
+---------
+
+Ports are labelled on the metal listed below, in the cell's own
+coordinates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Layer
+     - Place
+   * - allband_cg
+     - A
+     - metal2, 2 um wide
+     - left edge, y 84.9 to 102.7
+   * - allband_cg
+     - B, P
+     - metal1
+     - top edge, x 21.5 to 26.8 and 15.2 to 20.5
+   * - allband_cg
+     - C
+     - metal3 (C_G1 bottom plate)
+     - top edge, x 30.6 to 69.5
+   * - allband_cg
+     - VG1, VCAS, MODE
+     - metal1
+     - R_G1 foot, M2 gate bar, S1 gate bar
+   * - allband_cg
+     - VDD, VSS
+     - metal2, metal1
+     - M2 ring strap, S1 body
+   * - allband_comb
+     - OUT
+     - metal2
+     - right edge, y 32.5 to 33.4
+   * - allband_comb
+     - B
+     - metal3
+     - top edge, x 44.5 to 45.5
+   * - allband_comb
+     - C
+     - metal4 (C_G5A top plate)
+     - top edge, x 4.6 to 8.6
+   * - allband_comb
+     - VB5
+     - metal2
+     - left edge
+   * - allband_comb
+     - MODE, VDD, VSS
+     - metal1, metal2, metal1
+     - switch gates, M6 ring strap, pull-down body
