@@ -7,7 +7,6 @@
 Writes build/gds/allband_cg.gds. Sizes are read from circuit/allband_cg.spice.
 """
 import pathlib
-import re
 import sys
 
 import gdstk

@@ -128,14 +128,6 @@ def pair_row(cell, w, l, nf, origin=(0, 0)):
     return dev.finish(sketch, cell, origin, 0, False, terminals)
 
 
-def width(drawn):
-    return drawn.extent[2] - drawn.extent[0]
-
-
-def height(drawn):
-    return drawn.extent[3] - drawn.extent[1]
-
-
 # ----------------------------------------------------------------------------
 # Block
 # ----------------------------------------------------------------------------
