@@ -10,7 +10,7 @@ BENCHES := sparam stability noise compression function startup quiet cancel
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: gds device-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
+.PHONY: gds device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
         mismatch crossings bench-times clean
 
 all: generated
@@ -39,13 +39,19 @@ tables: venv generated
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-# The drawn cells go to build/gds/ and are never committed. Until the core's
-# blocks are drawn, these are the one-device cells that prove layout/devices.py.
+# The drawn cells go to build/gds/ and are never committed: the one-device
+# cells that prove layout/devices.py, and the blocks drawn so far.
+BLOCKS := allband_cg allband_comb
+
 gds: venv
 	$(PYTHON) layout/device_cells.py
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 device-cells: gds
 	signoff run tests/cases/layout/devices.toml --only drc,lvs
+
+block-cells: gds
+	signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
