@@ -324,6 +324,82 @@ Where the drawn core is needed, the item stands in ``signoff/pending``.
 5. Review of the changed architecture
 =====================================
 
-The changed architecture (the damping resistor, the noise levers, A's
-divider, the cascoded replicas and the layout plan) has not had its own
-review yet. It stands in ``signoff/pending`` under ``review``.
+The changed architecture (the damping resistor, the re-sized inverter, A's
+divider, the cascoded replicas and the layout plan) was reviewed once more by
+a reviewer who had only the specification, the plan and a summary of the
+changes, not the netlists. It ran small ngspice decks of its own on the kit's
+models with the plan's stated values, and read the kit's Magic technology
+file and netgen set-up. The following table lists its findings, numbered on
+from the plan's, with the disposition of each. Figures in the Fix column are
+from run a09d4fa unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix and status
+     - Covered by
+   * - 21
+     - Magic reports every res_high_po as its length plus 0.16 um, so a
+       marker drawn at the schematic's 2 um would extract at 2.16 um and
+       fail LVS on netgen's 1 % tolerance.
+     - B
+     - Not a fault. Magic measures the body as the resistor marker less
+       0.08 um at each end, then adds 0.16 um, so a marker drawn exactly the
+       schematic's l extracts at that l. The one-device cells (l = 0.81, 9.3
+       and 50 um) and the CG cell (l = 6.6, 9.3, 14 and 100 um) extract at
+       their schematic lengths and match.
+     - ``make device-cells``; ``make block-cells`` (``doc/layout_devices.rst``)
+   * - 22
+     - At -20 dBm in LG at ss_hot, M1 swings from 0.13 to 0.96 mA on about
+       0.52 mA of bias and leaves saturation at the current peak, which
+       explains the 0.88 dB compression.
+     - M
+     - Open. More I1 alone made compression worse (note 5.4 of
+       ``doc/design_failures.rst``), so the fix must raise M1's drain and I1
+       together, with VCAS's ceiling held. M1's DC margin in the operating
+       point is 0.104 V at ss_hot.
+     - ``compression_low_gain`` at five corners; ``make op``
+   * - 23
+     - VG1 is 1.522 V at ss_hot, over its 1.51 V ceiling, and MP3 there
+       gives 87 uA instead of 100 uA, so I1 follows the supply.
+     - M
+     - Open (note 5.5). The reviewer asks for a level shift so that MP3's
+       drain sits 0.3 V below VDD, or a reference diode at the same VSD.
+     - ``make op`` (VG1 and MP3 margin at five corners)
+   * - 24
+     - The shunt capacitance at A and RFIN is about 1.6 pF at ss against the
+       1.15 pF budget (inverter about 0.8 pF, C_IN's plate 0.68 pF), so about
+       0.2 pF of extraction excess would take S11 to -9.65 dB.
+     - M
+     - Open. C_IN rose to 104 pF for the match at 50 MHz (note 5.6), above
+       the plan's 90 pF. The budget is restated at the figures above, and the
+       extracted capacitance at A is to be tracked against its 40 fF wiring
+       budget when the core is drawn.
+     - ``s11_high_gain``, ``s11_low_gain``; extracted rerun (pending)
+   * - 25
+     - R_AU costs noise: the shunt share of F - 1 is 75 ohm over 421 ohm,
+       0.178, where R_A alone at 617 ohm for the same A gives 0.122, about
+       0.09 dB at ff_hot, and R_AU draws 0.24 mA.
+     - M
+     - Not taken. With R_A alone, A spans the resistor corner, 15 % each way,
+       and leaves its 0.30 to 0.40 V window at ff_cold (note 5.2). The
+       divider buys the window at the cost named.
+     - ``nf_high_gain``; ``make op`` (A at five corners)
+   * - 26
+     - Stability was shown with the inductor's allowance at ff_cold only.
+     - M
+     - The loaded stability bench was run at all five corners with 60 fF
+       more on X and C: mu' is 1.0595 or more (ss_cold, HG, at 9.4 GHz) and
+       mu 1.063 or more. The extracted rerun waits for the layout.
+     - ``signoff sim signoff/allband.toml stability_loaded --corner CORNER``
+       at five corners on commit 2ce5316; ``make stability-loaded``
+
+The reviewer checked and found sound the damping resistor's value (181 to
+186 ohm, 12 times L2's reactance at 1.2 GHz, parallel Q near 2 at 7 GHz),
+the MIM values, the inverter's current and gain at three corners, X's room
+for M3's swing at ss_cold, the divider's Thevenin figures, the decoupling's
+damping and the MIM and decoupling area of about 0.14 mm2.

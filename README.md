@@ -145,4 +145,4 @@ Block testbenches in `benches/blocks/` (inv, cg, comb and bias) print each block
 
 ## 6. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the model and its agreement row, the drawn and extracted core (with the core's own function row), the second circuit fault and the layout fault, the one crossing that misses (M1's drain 17 mV short at ss with low R and C), the review of the changed architecture, the datasheet, the stretch noise figure and the balun variant. L1 and L2 stand for spiral inductors beside the drawn core and are lumped models in every run; the core's X, C, B and P pins reach them.
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the model and its agreement row, the drawn and extracted core (with the core's own function row), the second circuit fault and the layout fault, the one crossing that misses (M1's drain 17 mV short at ss with low R and C), the open findings 22 to 24 of the latest design review, the datasheet, the stretch noise figure and the balun variant. L1 and L2 stand for spiral inductors beside the drawn core and are lumped models in every run; the core's X, C, B and P pins reach them.
