@@ -24,12 +24,14 @@ xm3r   VBN    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8 w=8   l=0.15 nf=2 ad=
 xcbn   VBN    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
-* Combiner bias: M5 replica, 1/45 of M5a + M5b at 100 uA
+* Combiner bias: M5 replica, one of M5a and M5b's 18 fingers
 * ----------------------------------------------------------------------------
-* M5r: 99 um over 45; its VDS is VGS, 0.4 V above M5's, which the narrow
-* finger offsets to about 5 % low at tt (4.26 mA)
-xmp2   VB5    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94
-xm5r   VB5    VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.627 as=0.627 pd=4.97 ps=4.97
+* M5R runs at VDS = VGS, 0.35 V above M5's drain at OUT, where the drain-
+* induced shift takes 15 % off M5's finger current. MP2 feeds it that much
+* more than a finger's share of 4.3 mA.
+* MP2: 35 of MP0's fingers, 292 uA
+xmp2   VB5    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=25.225 as=25.225 pd=190.09 ps=190.09
+xm5r   VB5    VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.5675 as=1.5675 pd=11.57 ps=11.57
 xcb5   VB5    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
