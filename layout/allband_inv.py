@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# allband_inv.py    current-reuse inverter block layout
+# ----------------------------------------------------------------------------
+"""Run from the project root: python3 layout/allband_inv.py
+
+Writes build/gds/allband_inv.gds. Sizes come from circuit/allband_inv.spice.
+"""
+import pathlib
+import sys
+
+import gdstk
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import devices as dev  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "circuit" / "allband_inv.spice"
+OUT = ROOT / "build" / "gds"
+
+# ----------------------------------------------------------------------------
+# Floorplan (um)
+# ----------------------------------------------------------------------------
+# Two dummies at each row end, because a lone dummy's poly contact pad is
+# wider than its gate and comes within poly.2 of the next gate at l=0.15.
+DUMMIES      = 2
+REPLICA_GAP  = 2.20    # diffusion gap left in M3's row for the VBN replica
+CAP_GAP      = 4.00    # between the two coupling capacitors
+CAP_SPACE    = 2.00    # between CL and the coupling capacitors
+STRAP_LENGTH = 1.00    # X straps between the drain bars
+ROW_CLEARANCE = 1.30   # coupling capacitor plates to M3's tap
+STACK        = 0.60    # side of a via stack on a gate bar end
+RISER        = 3.00    # width of the X riser on metal3
+SIDE_GAP     = 3.00    # coupling capacitors to the resistor column
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+def parse(path):
+    """Instances of the subcircuit as {name: (nodes, model, params)}."""
+    devices = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        params = {}
+        nodes = []
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                params[key.lower()] = float(value)
+            else:
+                nodes.append(word)
+        devices[words[0].lower()] = (nodes[:-1], nodes[-1], params)
+    return devices
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+def rect(cell, layer, box):
+    box = tuple(dev.snap(value) for value in box)
+    cell.add(gdstk.rectangle(box[:2], box[2:], *dev.LAYERS[layer]))
+    return box
+
+
+def centre_x(box):
+    return (box[0] + box[2]) / 2
+
+
+# ----------------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------------
+def draw(library, netlist=NETLIST, name="allband_inv"):
+    """Adds the inverter cell to ``library``; returns the cell and its ports.
+
+    Ports map each schematic port name to a (layer, box) pair. Note that the
+    replica slot is the box ``replica`` in the returned dict of slots.
+    """
+    devices = parse(netlist)
+    cell = library.new_cell(name)
+    m3, m4 = devices["xm3"][2], devices["xm4"][2]
+    ca3, ca4, cl = devices["xca3"][2], devices["xca4"][2], devices["xcl"][2]
+    rbn, rb, rl = devices["xrbn"][2], devices["xrb"][2], devices["xrl"][2]
+
+    # load capacitor at the bottom
+    cl_cap = dev.cap_mim(cell, cl["w"], cl["l"], origin=(0, 0))
+    cl_top = cl["l"]
+
+    # coupling capacitors side by side above it
+    cap_y = cl_top + CAP_SPACE
+    ca3_cap = dev.cap_mim(cell, ca3["w"], ca3["l"], origin=(0, cap_y))
+    ca4_x = ca3["w"] + CAP_GAP
+    ca4_cap = dev.cap_mim(cell, ca4["w"], ca4["l"], origin=(ca4_x, cap_y))
+    plate_top = max(ca3_cap.terminals["bottom"][1][3], ca4_cap.terminals["bottom"][1][3])
+    gap_x = ca3["w"] + CAP_GAP / 2
+
+    # amplifying pair, M3 split around the replica slot
+    half_left = 2 * (int(m3["nf"]) // 4)
+    half_right = int(m3["nf"]) - half_left
+    finger = m3["w"] / m3["nf"]
+    probe, _, _ = dev.mos_sketch("n", finger * half_left, m3["l"], half_left, DUMMIES, ("top",), True, True)
+    row_y = dev.snap(plate_top + ROW_CLEARANCE - probe.extent()[1])
+    left_x = dev.snap(gap_x - REPLICA_GAP / 2 - _diff_length(half_left, m3["l"], DUMMIES))
+    right_x = dev.snap(gap_x + REPLICA_GAP / 2)
+    m3_left = dev.mos(cell, "n", finger * half_left, m3["l"], half_left, origin=(left_x, row_y),
+                      dummies=DUMMIES, body_to_source=True)
+    m3_right = dev.mos(cell, "n", finger * half_right, m3["l"], half_right, origin=(right_x, row_y),
+                       dummies=DUMMIES, body_to_source=True)
+
+    drain_top = m3_left.terminals["drain"][1][3]
+    _, m4_local, _ = dev.mos_sketch("p", m4["w"], m4["l"], int(m4["nf"]), DUMMIES, ("top",), True, True)
+    m4_y = dev.snap(drain_top + STRAP_LENGTH + m4_local["drain"][1][3])
+    m4_x = dev.snap(gap_x - _diff_length(int(m4["nf"]), m4["l"], DUMMIES) / 2)
+    m4_row = dev.mos(cell, "p", m4["w"], m4["l"], int(m4["nf"]), origin=(m4_x, m4_y), mirror=True,
+                     dummies=DUMMIES, body_to_source=True)
+
+    # X straps between the facing drain bars
+    m4_drain = m4_row.terminals["drain"][1]
+    for strip in m4_row.strips["drain"]:
+        for half in (m3_left, m3_right):
+            bar = half.terminals["drain"][1]
+            if strip[0] >= bar[0] and strip[2] <= bar[2]:
+                rect(cell, "met2", (strip[0], bar[3], strip[2], m4_drain[1]))
+
+    # X riser to the top edge, over M3's left half
+    top = m4_row.extent[3]
+    left_bar = m3_left.terminals["drain"][1]
+    riser_x = dev.snap(left_bar[2] - 2.0 - RISER)
+    pad = rect(cell, "met2", (riser_x, left_bar[1], riser_x + RISER, m4_drain[3]))
+    riser = rect(cell, "met3", (riser_x, left_bar[3] + 0.2, riser_x + RISER, top))
+    _cuts(cell, "via2", (riser[0], riser[1], pad[2], pad[3]), dev.VIA2, dev.VIA2_SPACE, dev.VIA2_ENC)
+
+    # g3 across the replica slot on metal3, down to C_A3
+    gate_left, gate_right = m3_left.terminals["gate"][1], m3_right.terminals["gate"][1]
+    inner_left = (gate_left[2] - STACK, gate_left[1], gate_left[2], gate_left[3])
+    inner_right = (gate_right[0], gate_right[1], gate_right[0] + STACK, gate_right[3])
+    for box in (inner_left, inner_right):
+        dev.via_stack(cell, box, "met1", "met3")
+    rect(cell, "met3", (inner_left[0], inner_left[1], inner_right[2], inner_left[3]))
+    outer = (gate_left[0] - 1.2, gate_left[1], gate_left[0], gate_left[3])
+    rect(cell, "met1", (outer[0], outer[1], gate_left[0], outer[3]))
+    outer = (outer[0], outer[1], outer[0] + STACK, outer[3])
+    dev.via_stack(cell, outer, "met1", "met3")
+    rect(cell, "met3", (outer[0], plate_top - 1.0, outer[2], outer[3]))
+
+    # g4 from M4's gate bar down to C_A4
+    gate4 = m4_row.terminals["gate"][1]
+    rect(cell, "met1", (gate4[2], gate4[1], gate4[2] + 1.5, gate4[3]))
+    stack4 = (gate4[2] + 0.7, gate4[1], gate4[2] + 0.7 + STACK, gate4[3])
+    dev.via_stack(cell, stack4, "met1", "met3")
+    rect(cell, "met3", (stack4[0], plate_top - 1.0, stack4[2], stack4[3]))
+
+    # VSS: source bars joined under the slot, then down to CL's bottom plate
+    body_left, body_right = m3_left.terminals["body"][1], m3_right.terminals["body"][1]
+    rect(cell, "met1", (body_left[2], body_left[1], body_right[0], body_left[3]))
+    vss_stack = (gap_x - 0.6, body_left[1], gap_x + 0.6, body_left[3])
+    dev.via_stack(cell, vss_stack, "met1", "met3")
+    rect(cell, "met3", (vss_stack[0], cl_top, vss_stack[2], vss_stack[3]))
+
+    # A: join the top plates and reach the left edge
+    a3, a4 = ca3_cap.terminals["top"][1], ca4_cap.terminals["top"][1]
+    band = (a3[1] + a3[3]) / 2
+    rect(cell, "met4", (a3[2] - 1.0, band - 10, a4[0] + 1.0, band + 10))
+    left_edge = cl_cap.terminals["bottom"][1][0]
+    a_port = rect(cell, "met4", (left_edge, band - 10, a3[0] + 1.0, band + 10))
+
+    # resistor column right of C_A4
+    column_x = ca4_cap.terminals["bottom"][1][2] + SIDE_GAP
+    res_y = dev.snap(cap_y + 0.5)
+    rb_res = dev.res_high_po(cell, rb["w"], rb["l"], origin=(column_x, res_y))
+    rl_x = dev.snap(column_x + 5.0)
+    x_bar = m3_right.terminals["drain"][1]
+    rl_y = dev.snap(x_bar[1] - 0.6 - 2.08 - rl["l"])
+    rl_res = dev.res_high_po(cell, rl["w"], rl["l"], origin=(rl_x, rl_y))
+
+    # X along to RB and RL on metal2
+    x_run = rect(cell, "met2", (x_bar[2] - 0.5, x_bar[1], rl_x + rl["w"], x_bar[3] + 0.84))
+    for resistor in (rb_res, rl_res):
+        head = resistor.terminals["plus"][1]
+        stack = (head[0] - 0.1, head[1], head[2] + 0.1, head[3])
+        dev.via_stack(cell, stack, "met1", "met2")
+        rect(cell, "met2", (stack[0], stack[1], stack[2], x_run[3]))
+
+    # RB's far head to C_A4's plate
+    head = rb_res.terminals["minus"][1]
+    stack = (head[0] - 0.2, cl_top + 1.42, head[2] + 0.2, head[3])
+    dev.via_stack(cell, stack, "met1", "met3")
+    rect(cell, "met3", (ca4_cap.terminals["bottom"][1][2] - 1.0, stack[1], stack[2], stack[3]))
+
+    # xl from RL's far head down to CL's top plate
+    head = rl_res.terminals["minus"][1]
+    stack = (head[0], head[1], head[2], head[3])
+    dev.via_stack(cell, stack, "met1", "met4")
+    rect(cell, "met4", (stack[0], cl_cap.terminals["top"][1][3] - 2.0, stack[2], stack[3]))
+
+    # RBN under C_A3, VBN at the bottom head
+    rbn_x = 10.0
+    rbn_res = dev.res_high_po(cell, rbn["w"], rbn["l"], origin=(rbn_x, res_y))
+    head = rbn_res.terminals["plus"][1]
+    stack = (head[0] - 0.3, head[1], head[2] + 0.3, head[3])
+    dev.via_stack(cell, stack, "met1", "met3")
+    rect(cell, "met3", (stack[0], plate_top - 1.0, stack[2], stack[3]))
+    head = rbn_res.terminals["minus"][1]
+    vbn_port = rect(cell, "met1", (left_edge, head[1], head[2], head[3]))
+
+    # ports
+    ports = {
+        "A":   ("met4", a_port),
+        "X":   ("met3", (riser[0], top - 2.0, riser[2], top)),
+        "VBN": ("met1", vbn_port),
+        "VDD": m4_row.terminals["body"],
+        "VSS": m3_left.terminals["body"],
+    }
+    for port, (layer, box) in ports.items():
+        dev.label(cell, port, layer, box)
+    slots = {"replica": (dev.snap(gap_x - REPLICA_GAP / 2), row_y, dev.snap(gap_x + REPLICA_GAP / 2), row_y + finger)}
+    return cell, ports, slots
+
+
+def _diff_length(nf, l, dummies):
+    gates = nf + 2 * dummies
+    return dev.snap(2 * dev.SD_END + gates * l + (gates - 1) * dev.SD_STRIP)
+
+
+def _cuts(cell, layer, box, size, space, enclosure):
+    inner = dev.grow(box, -enclosure)
+    for x in dev.fit(inner[0], inner[2], size, space):
+        for y in dev.fit(inner[1], inner[3], size, space):
+            rect(cell, layer, (x, y, x + size, y + size))
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell, ports, _ = draw(library)
+    library.write_gds(OUT / "allband_inv.gds")
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    print(f"{OUT / 'allband_inv.gds'}  {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
