@@ -31,7 +31,9 @@ STRAP_LENGTH = 1.00    # X straps between the drain bars
 ROW_CLEARANCE = 1.30   # coupling capacitor plates to M3's tap
 STACK        = 0.60    # side of a via stack on a gate bar end
 RISER        = 3.00    # width of the X riser on metal3
-SIDE_GAP     = 3.00    # coupling capacitors to the resistor column
+SIDE_GAP     = 3.00    # C_A4 to the xl strap on metal4
+XL_WIDTH     = 4.00
+RES_CLEARANCE = 1.50   # resistors to M3's row and to each other
 
 
 # ----------------------------------------------------------------------------
@@ -166,34 +168,43 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
     left_edge = cl_cap.terminals["bottom"][1][0]
     a_port = rect(cell, "met4", (left_edge, band - 10, a3[0] + 1.0, band + 10))
 
-    # resistor column right of C_A4
-    column_x = ca4_cap.terminals["bottom"][1][2] + SIDE_GAP
+    # RB under C_A4, its X head just past M3's row
     res_y = dev.snap(cap_y + 0.5)
-    rb_res = dev.res_high_po(cell, rb["w"], rb["l"], origin=(column_x, res_y))
-    rl_x = dev.snap(column_x + 5.0)
+    row_end = m3_right.extent[2]
+    rb_x = dev.snap(row_end + RES_CLEARANCE)
+    rb_res = dev.res_high_po(cell, rb["w"], rb["l"], origin=(rb_x, res_y))
+
+    # RL across, beside the drain bar
+    head = dev.RES_SLOT_LENGTH + dev.RES_SLOT_BORDER
+    rl_x = dev.snap(rb_x + rb["w"] + RES_CLEARANCE + rl["l"] + head + dev.RES_RPM_ENC)
+    rl_y = dev.snap(plate_top + ROW_CLEARANCE + 1.5)
+    rl_res = dev.res_high_po(cell, rl["w"], rl["l"], origin=(rl_x, rl_y), rotation=90)
+
+    # X along to both resistors on metal2
     x_bar = m3_right.terminals["drain"][1]
-    rl_y = dev.snap(x_bar[1] - 0.6 - 2.08 - rl["l"])
-    rl_res = dev.res_high_po(cell, rl["w"], rl["l"], origin=(rl_x, rl_y))
+    plus = rl_res.terminals["plus"][1]
+    x_run = rect(cell, "met2", (x_bar[2] - 0.5, x_bar[1], plus[2], x_bar[3] + 0.84))
+    dev.via_stack(cell, plus, "met1", "met2")
+    rect(cell, "met2", (plus[0], plus[1], plus[2], x_run[3]))
+    plus = rb_res.terminals["plus"][1]
+    stack = (plus[0] - 0.1, plus[1], plus[2] + 0.1, plus[3])
+    dev.via_stack(cell, stack, "met1", "met2")
+    rect(cell, "met2", (stack[0], stack[1], stack[2], x_run[3]))
 
-    # X along to RB and RL on metal2
-    x_run = rect(cell, "met2", (x_bar[2] - 0.5, x_bar[1], rl_x + rl["w"], x_bar[3] + 0.84))
-    for resistor in (rb_res, rl_res):
-        head = resistor.terminals["plus"][1]
-        stack = (head[0] - 0.1, head[1], head[2] + 0.1, head[3])
-        dev.via_stack(cell, stack, "met1", "met2")
-        rect(cell, "met2", (stack[0], stack[1], stack[2], x_run[3]))
-
-    # RB's far head to C_A4's plate
-    head = rb_res.terminals["minus"][1]
-    stack = (head[0] - 0.2, cl_top + 1.42, head[2] + 0.2, head[3])
+    # RB's far head up into C_A4's plate, clear of the capm edge for via2
+    minus = rb_res.terminals["minus"][1]
+    plate4 = ca4_cap.terminals["bottom"][1]
+    stack = (minus[0] - 0.2, cl_top + dev.CAPM_MET3_SPACE + 0.06, minus[2] + 0.2,
+             cl_top + dev.CAPM_MET3_SPACE + 0.46)
     dev.via_stack(cell, stack, "met1", "met3")
-    rect(cell, "met3", (ca4_cap.terminals["bottom"][1][2] - 1.0, stack[1], stack[2], stack[3]))
+    rect(cell, "met3", (stack[0], stack[1], stack[2], plate4[1] + 0.5))
 
-    # xl from RL's far head down to CL's top plate
-    head = rl_res.terminals["minus"][1]
-    stack = (head[0], head[1], head[2], head[3])
-    dev.via_stack(cell, stack, "met1", "met4")
-    rect(cell, "met4", (stack[0], cl_cap.terminals["top"][1][3] - 2.0, stack[2], stack[3]))
+    # xl from RL's far head round C_A4 and down to CL's top plate
+    minus = rl_res.terminals["minus"][1]
+    dev.via_stack(cell, minus, "met1", "met4")
+    xl_x = dev.snap(plate4[2] + SIDE_GAP)
+    rect(cell, "met4", (minus[0], minus[1], xl_x + XL_WIDTH, minus[3]))
+    rect(cell, "met4", (xl_x, cl_cap.terminals["top"][1][3] - 2.0, xl_x + XL_WIDTH, minus[3]))
 
     # RBN under C_A3, VBN at the bottom head
     rbn_x = 10.0
