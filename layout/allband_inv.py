@@ -34,6 +34,7 @@ RISER        = 3.00    # width of the X riser on metal3
 SIDE_GAP     = 3.00    # C_A4 to the xl strap on metal4
 XL_WIDTH     = 4.00
 RES_CLEARANCE = 1.50   # resistors to M3's row and to each other
+HEAD_CLEARANCE = 0.50  # capm edge to the gate heads of RBN and RB
 
 
 # ----------------------------------------------------------------------------
@@ -169,10 +170,10 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
     a_port = rect(cell, "met4", (left_edge, band - 10, a3[0] + 1.0, band + 10))
 
     # RB under C_A4, its X head just past M3's row
-    res_y = dev.snap(cap_y + 0.5)
+    res_top = dev.snap(cap_y + max(ca3["l"], ca4["l"]) + HEAD_CLEARANCE)
     row_end = m3_right.extent[2]
     rb_x = dev.snap(row_end + RES_CLEARANCE)
-    rb_res = dev.res_high_po(cell, rb["w"], rb["l"], origin=(rb_x, res_y))
+    rb_res = dev.res_high_po(cell, rb["w"], rb["l"], origin=(rb_x, res_top - rb["l"]))
 
     # RL across, beside the drain bar
     head = dev.RES_SLOT_LENGTH + dev.RES_SLOT_BORDER
@@ -191,12 +192,13 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
     dev.via_stack(cell, stack, "met1", "met2")
     rect(cell, "met2", (stack[0], stack[1], stack[2], x_run[3]))
 
-    # RB's far head up into C_A4's plate, clear of the capm edge for via2
+    # RB's far head into C_A4's plate below its capm, where via2 may sit
     minus = rb_res.terminals["minus"][1]
     plate4 = ca4_cap.terminals["bottom"][1]
     stack = (minus[0] - 0.2, cl_top + dev.CAPM_MET3_SPACE + 0.06, minus[2] + 0.2,
              cl_top + dev.CAPM_MET3_SPACE + 0.46)
     dev.via_stack(cell, stack, "met1", "met3")
+    rect(cell, "met1", (minus[0], min(minus[1], stack[1]), minus[2], max(minus[3], stack[3])))
     rect(cell, "met3", (stack[0], stack[1], stack[2], plate4[1] + 0.5))
 
     # xl from RL's far head round C_A4 and down to CL's top plate
@@ -208,7 +210,7 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
 
     # RBN under C_A3, VBN at the bottom head
     rbn_x = 10.0
-    rbn_res = dev.res_high_po(cell, rbn["w"], rbn["l"], origin=(rbn_x, res_y))
+    rbn_res = dev.res_high_po(cell, rbn["w"], rbn["l"], origin=(rbn_x, res_top - rbn["l"]))
     head = rbn_res.terminals["plus"][1]
     stack = (head[0] - 0.3, head[1], head[2] + 0.3, head[3])
     dev.via_stack(cell, stack, "met1", "met3")
