@@ -23,18 +23,21 @@ OUT = ROOT / "build" / "gds"
 # ----------------------------------------------------------------------------
 # Two dummies at each row end, because a lone dummy's poly contact pad is
 # wider than its gate and comes within poly.2 of the next gate at l=0.15.
-DUMMIES      = 2
-REPLICA_GAP  = 2.20    # diffusion gap left in M3's row for the VBN replica
-CAP_GAP      = 4.00    # between the two coupling capacitors
-CAP_SPACE    = 2.00    # between CL and the coupling capacitors
-STRAP_LENGTH = 1.00    # X straps between the drain bars
-ROW_CLEARANCE = 1.30   # coupling capacitor plates to M3's tap
-STACK        = 0.60    # side of a via stack on a gate bar end
-RISER        = 3.00    # width of the X riser on metal3
-SIDE_GAP     = 3.00    # C_A4 to the xl strap on metal4
-XL_WIDTH     = 4.00
-RES_CLEARANCE = 1.50   # resistors to M3's row and to each other
-HEAD_CLEARANCE = 0.50  # capm edge to the gate heads of RBN and RB
+DUMMIES        = 2
+REPLICA_GAP    = 2.20    # diffusion gap left in M3's row for the VBN replica
+CAP_GAP        = 4.00    # between the two coupling capacitors
+CAP_SPACE      = 2.00    # between CL and the coupling capacitors
+STRAP_LENGTH   = 1.00    # X straps between the drain bars
+ROW_CLEARANCE  = 1.30    # coupling capacitor plates to M3's tap
+STACK          = 0.60    # via stack on a gate bar end
+RISER          = 3.00    # X riser on metal3
+GATE_STRAP     = 1.50    # g3 and g4 straps on metal3
+SIDE_GAP       = 3.00    # C_A4 to the xl strap on metal4
+XL_WIDTH       = 4.00    # xl strap on metal4
+RES_CLEARANCE  = 1.50    # resistors to M3's row and to each other
+HEAD_CLEARANCE = 0.50    # capm edge to the gate heads of RBN and RB
+RL_LIFT        = 1.50    # RL above the coupling capacitor plates
+RBN_X          = 10.00   # RBN under C_A3
 
 
 # ----------------------------------------------------------------------------
@@ -68,18 +71,14 @@ def rect(cell, layer, box):
     return box
 
 
-def centre_x(box):
-    return (box[0] + box[2]) / 2
-
-
 # ----------------------------------------------------------------------------
 # Block
 # ----------------------------------------------------------------------------
 def draw(library, netlist=NETLIST, name="allband_inv"):
-    """Adds the inverter cell to ``library``; returns the cell and its ports.
+    """Adds the inverter cell to ``library``.
 
-    Ports map each schematic port name to a (layer, box) pair. Note that the
-    replica slot is the box ``replica`` in the returned dict of slots.
+    Returns the cell, its ports as {name: (layer, box)} and the replica
+    slot, the diffusion box left free in the middle of M3's row.
     """
     devices = parse(netlist)
     cell = library.new_cell(name)
@@ -146,14 +145,14 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
     rect(cell, "met1", (outer[0], outer[1], gate_left[0], outer[3]))
     outer = (outer[0], outer[1], outer[0] + STACK, outer[3])
     dev.via_stack(cell, outer, "met1", "met3")
-    rect(cell, "met3", (outer[0], plate_top - 1.0, outer[2], outer[3]))
+    rect(cell, "met3", (outer[2] - GATE_STRAP, plate_top - 1.0, outer[2], outer[3]))
 
     # g4 from M4's gate bar down to C_A4
     gate4 = m4_row.terminals["gate"][1]
     rect(cell, "met1", (gate4[2], gate4[1], gate4[2] + 1.5, gate4[3]))
     stack4 = (gate4[2] + 0.7, gate4[1], gate4[2] + 0.7 + STACK, gate4[3])
     dev.via_stack(cell, stack4, "met1", "met3")
-    rect(cell, "met3", (stack4[0], plate_top - 1.0, stack4[2], stack4[3]))
+    rect(cell, "met3", (stack4[0], plate_top - 1.0, stack4[0] + GATE_STRAP, stack4[3]))
 
     # VSS: source bars joined under the slot, then down to CL's bottom plate
     body_left, body_right = m3_left.terminals["body"][1], m3_right.terminals["body"][1]
@@ -178,7 +177,7 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
     # RL across, beside the drain bar
     head = dev.RES_SLOT_LENGTH + dev.RES_SLOT_BORDER
     rl_x = dev.snap(rb_x + rb["w"] + RES_CLEARANCE + rl["l"] + head + dev.RES_RPM_ENC)
-    rl_y = dev.snap(plate_top + ROW_CLEARANCE + 1.5)
+    rl_y = dev.snap(plate_top + ROW_CLEARANCE + RL_LIFT)
     rl_res = dev.res_high_po(cell, rl["w"], rl["l"], origin=(rl_x, rl_y), rotation=90)
 
     # X along to both resistors on metal2
@@ -209,8 +208,7 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
     rect(cell, "met4", (xl_x, cl_cap.terminals["top"][1][3] - 2.0, xl_x + XL_WIDTH, minus[3]))
 
     # RBN under C_A3, VBN at the bottom head
-    rbn_x = 10.0
-    rbn_res = dev.res_high_po(cell, rbn["w"], rbn["l"], origin=(rbn_x, res_top - rbn["l"]))
+    rbn_res = dev.res_high_po(cell, rbn["w"], rbn["l"], origin=(RBN_X, res_top - rbn["l"]))
     head = rbn_res.terminals["plus"][1]
     stack = (head[0] - 0.3, head[1], head[2] + 0.3, head[3])
     dev.via_stack(cell, stack, "met1", "met3")
@@ -228,8 +226,8 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
     }
     for port, (layer, box) in ports.items():
         dev.label(cell, port, layer, box)
-    slots = {"replica": (dev.snap(gap_x - REPLICA_GAP / 2), row_y, dev.snap(gap_x + REPLICA_GAP / 2), row_y + finger)}
-    return cell, ports, slots
+    slot = (dev.snap(gap_x - REPLICA_GAP / 2), row_y, dev.snap(gap_x + REPLICA_GAP / 2), dev.snap(row_y + finger))
+    return cell, ports, slot
 
 
 def _diff_length(nf, l, dummies):
@@ -247,11 +245,13 @@ def _cuts(cell, layer, box, size, space, enclosure):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=5e-9)
-    cell, ports, _ = draw(library)
+    cell, ports, slot = draw(library)
     library.write_gds(OUT / "allband_inv.gds")
-    x0, y0 = cell.bounding_box()[0]
-    x1, y1 = cell.bounding_box()[1]
+    (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{OUT / 'allband_inv.gds'}  {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    for name, (layer, box) in ports.items():
+        print(f"  {name:4s} {layer}  {box}")
+    print(f"  replica slot  {slot}")
 
 
 if __name__ == "__main__":
