@@ -250,3 +250,112 @@ tap contacts the isolated p-well. Magic extracts the nfet with its body on
 the p-well's net (the source here) and a capacitance of 2.7 fF from that net
 to the ring (VDD). As the extraction notes say, no sidewall junction of the
 p-well is extracted.
+
+7. Inverter and decoupling blocks
+=================================
+
+``layout/allband_inv.py`` and ``layout/allband_decap.py`` draw the blocks
+``allband_inv`` and ``allband_decap`` from these devices. Each ``draw``
+function adds its cell to a gdstk library and returns the cell and its ports,
+and each file's main writes ``build/gds/CELL.gds``. Every size (w, l, nf, the
+MIM plates and the decap branch count) is parsed from the block's schematic
+in ``circuit/``, so a change of the netlist redraws the block.
+
+In ``allband_inv`` CL lies at the bottom, with C_A3 and C_A4 side by side
+above it and the amplifying pair on top. M4's row is mirrored above M3's, so
+the two drain bars face each other and X is a comb of 1 um metal2 straps
+between them, with a metal3 riser to the top edge. M3 is drawn as two half
+rows around a 2.2 um diffusion gap for the VBN replica, which is placed
+later with the bias block. Its halves are joined by a metal3 bridge on the
+gate bars and by a metal1 bar under the gap, and a metal3 strap from that bar
+down between the coupling capacitors ties CL's bottom plate to VSS. RBN lies
+under C_A3 and RB under C_A4, both with their gate heads just above the capm,
+and RL lies across beside M3's drain bar, so X stays within a few
+micrometres of the pair. The xl strap runs on metal4 round C_A4 to CL's top
+plate.
+
+Every row end carries two dummies. A single dummy at l=0.15 fails poly.2,
+because ``poly_contacts`` widens its strap to a full contact pad that reaches
+within 0.19 um of the next gate.
+
+``allband_decap`` stacks its branches in rows that alternate in mirror, so
+neighbouring rows share a tap or a drain bar. Each row's resistor lies in a
+column at its left, with its dcap head tied to the row's gate bar on metal1,
+and the resistor implants (RPM, PSDM, NPC) of two rows that share a tap are
+drawn merged across it. The VDD spine on metal2 runs over the resistor column
+and the VSS spine on metal2 at the rows' right ends joins every drain bar and
+tap.
+
+The following table gives the ports (coordinates in um, in the cell's own
+frame).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Layer
+     - Position
+   * - allband_inv
+     - A
+     - metal4
+     - left edge, x = -0.14, y = 147 to 167
+   * - allband_inv
+     - X
+     - metal3
+     - top edge, x = 44.6 to 47.6, y = 198.35
+   * - allband_inv
+     - VBN
+     - metal1
+     - left edge, x = -0.14, y = 130.4 to 132.5
+   * - allband_inv
+     - VDD
+     - metal1
+     - M4's tap bar, x = 40.2 to 63.8, y = 197.2 to 198.1
+   * - allband_inv
+     - VSS
+     - metal1
+     - M3's tap bar, x = 36.0 to 50.9, y = 183.6 to 184.6
+   * - allband_decap
+     - VDD
+     - metal2
+     - spine at the left, x = 0.2 to 5.53, full height
+   * - allband_decap
+     - VSS
+     - metal2
+     - spine at the right, x = 133.9 to 137.9, full height
+
+The blocks are checked by ``tests/cases/layout/blocks_a.toml``, a
+configuration of kind analog, with these commands:
+
+.. code-block:: sh
+
+   build/venv/bin/python layout/allband_inv.py
+   build/venv/bin/python layout/allband_decap.py
+   signoff run tests/cases/layout/blocks_a.toml --only drc,lvs -j 1
+
+The following table gives the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - DRC (KLayout, Magic)
+     - LVS
+   * - allband_inv
+     - 130.3 x 198.5
+     - 25,859
+     - clean
+     - match
+   * - allband_decap
+     - 138.1 x 230.9
+     - 31,892
+     - clean
+     - match
+
+The inverter was also drawn from a copy of its netlist with M3 at nf=66, RB
+and RBN at l=40, RL at l=2.2 and CL at 120 x 110 um, and passed both checks.
+LVS failed, as it should, with C_A3's plates exchanged in the schematic and
+with RL at l=1.6.
