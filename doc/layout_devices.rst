@@ -268,7 +268,12 @@ between them, with a metal3 riser to the top edge. M3 is drawn as two half
 rows around a 2.2 um diffusion gap for the VBN replica, which is placed
 later with the bias block. Its halves are joined by a metal3 bridge on the
 gate bars and by a metal1 bar under the gap, and a metal3 strap from that bar
-down between the coupling capacitors ties CL's bottom plate to VSS. RBN lies
+down between the coupling capacitors ties CL's bottom plate to VSS. The n
+and p implants are carried across the gap. A replica drawn by ``mos`` (nf=2,
+w=8, no dummies, body on source) and centred in the slot that ``draw``
+returns passes both DRC decks, with its source bar on the VSS bar. Its
+gate and drain can leave on metal3 over the gap, above the g3 bridge, and
+cross M4's row to the top edge. RBN lies
 under C_A3 and RB under C_A4, both with their gate heads just above the capm,
 and RL lies across beside M3's drain bar, so X stays within a few
 micrometres of the pair. The xl strap runs on metal4 round C_A4 to CL's top

@@ -111,6 +111,11 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
     m3_right = dev.mos(cell, "n", finger * half_right, m3["l"], half_right, origin=(right_x, row_y),
                        dummies=DUMMIES, body_to_source=True)
 
+    # implants carried across the slot, so that the replica's own merge with them
+    for layer in ("nsdm", "psdm"):
+        box = next(box for name, box in probe.shapes if name == layer)
+        rect(cell, layer, (left_x + box[2], row_y + box[1], right_x + box[0], row_y + box[3]))
+
     drain_top = m3_left.terminals["drain"][1][3]
     _, m4_local, _ = dev.mos_sketch("p", m4["w"], m4["l"], int(m4["nf"]), DUMMIES, ("top",), True, True)
     m4_y = dev.snap(drain_top + STRAP_LENGTH + m4_local["drain"][1][3])
