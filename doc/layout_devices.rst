@@ -364,3 +364,15 @@ The inverter was also drawn from a copy of its netlist with M3 at nf=66, RB
 and RBN at l=40, RL at l=2.2 and CL at 120 x 110 um, and passed both checks.
 LVS failed, as it should, with C_A3's plates exchanged in the schematic and
 with RL at l=1.6.
+The decoupling block was also drawn from a netlist of five branches
+(res_high_po 2.85 x 1.2, nfet 60 x 4 in 12 fingers) and passed both checks.
+
+Magic adds the metal4 over each MIM's plate as metal4-to-metal3 overlap
+(84 aF/um2) beside the device itself, which already holds that capacitance.
+The bare test cell mim_w50 shows it as 212 fF from TOP to BOT, and
+``allband_inv`` extracts 213 fF from A to g3 and to g4 and 1.45 pF from xl to
+VSS. The remaining wiring of the inverter is small. X carries 112 fF to
+other nets, of which about 103 fF is the rows' own strips (the same per
+finger as in nfet_w160_l015 and pfet_w120_l015) and about 9 fF the straps,
+the run to the resistors and RL. A carries 16 fF to nets other than the
+gates, mostly to VSS and xl.
