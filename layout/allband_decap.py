@@ -51,7 +51,6 @@ def draw(library, netlist=NETLIST, name="allband_decap"):
     tap = next(box for layer, box in sketch.shapes if layer == "tap")
     drain, gate, body = local["drain"][1], local["gate"][1], local["body"][1]
     tap_line = (tap[1] + tap[3]) / 2
-    drain_line = (drain[1] + drain[3]) / 2
     head = dev.RES_SLOT_LENGTH + dev.RES_SLOT_BORDER
     res_y = dev.snap(tap_line + RES_TO_TAP + head)
     res_x = 0.0
@@ -74,8 +73,8 @@ def draw(library, netlist=NETLIST, name="allband_decap"):
 
         dev.mos(cell, "n", cap["w"], cap["l"], int(cap["nf"]), origin=(row_x, origin), mirror=mirror,
                 body_to_source=True)
-        resistor = dev.res_high_po(cell, res["w"], res["l"], origin=(res_x, origin - res_y if mirror else origin + res_y),
-                                   mirror=mirror)
+        res_origin = (res_x, origin - res_y if mirror else origin + res_y)
+        resistor = dev.res_high_po(cell, res["w"], res["l"], origin=res_origin, mirror=mirror)
 
         # resistor implants merged across the shared tap
         poly_low = res_y - head
@@ -85,9 +84,8 @@ def draw(library, netlist=NETLIST, name="allband_decap"):
 
         # dcap head up to the gate bar
         plus = resistor.terminals["plus"][1]
-        width = plus[2] - plus[0]
-        rect(cell, "met1", place((plus[0] - res_x, res_y + res["l"], plus[0] - res_x + width, gate[3])))
-        rect(cell, "met1", place((plus[0] - res_x, gate[1], row_x, gate[3])))
+        rect(cell, "met1", place((plus[0], res_y + res["l"], plus[2], gate[3])))
+        rect(cell, "met1", place((plus[0], gate[1], row_x, gate[3])))
 
         # VSS: drain bar and source bar out to the spine
         rect(cell, "met2", place((row_x + drain[2], drain[1], spine[1], drain[3])))
