@@ -41,7 +41,7 @@ tables: venv generated
 # ----------------------------------------------------------------------------
 # The drawn cells go to build/gds/ and are never committed: the one-device
 # cells that prove layout/devices.py, and the blocks drawn so far.
-BLOCKS := allband_cg allband_comb
+BLOCKS := allband_inv allband_decap allband_cg allband_comb
 
 gds: venv
 	$(PYTHON) layout/device_cells.py
@@ -51,6 +51,7 @@ device-cells: gds
 	signoff run tests/cases/layout/devices.toml --only drc,lvs
 
 block-cells: gds
+	signoff run tests/cases/layout/blocks_a.toml --only drc,lvs
 	signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
 
 # ----------------------------------------------------------------------------
