@@ -10,7 +10,7 @@ BENCHES := sparam stability noise compression function startup quiet cancel
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: gds device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
+.PHONY: gds layout-png device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
         mismatch crossings bench-times clean
 
 all: generated
@@ -46,6 +46,11 @@ BLOCKS := allband_inv allband_decap allband_cg allband_comb
 gds: venv
 	$(PYTHON) layout/device_cells.py
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+
+# The plot needs the Python that carries the klayout module ($PYTHON_EXE).
+layout-png: gds
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE names no Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) tools/layout_png.py build/gds/allband_core.gds doc/layout.png
 
 device-cells: gds
 	signoff run tests/cases/layout/devices.toml --only drc,lvs
