@@ -21,9 +21,10 @@ xm5b   OUT    G5B    VSS    VSS    sky130_fd_pr__nfet_01v8 w=49.5 l=0.15 nf=9 ad
 * ----------------------------------------------------------------------------
 * Source follower
 * ----------------------------------------------------------------------------
-* gm/ID 6.9 at 4.33 mA, fT 75 GHz, sets k6 near 0.6
+* 5 um fingers at 4.3 mA. The width lowers VGS6, so OUT sits higher and M5a
+* keeps its headroom in LG at -20 dBm on the slow corners.
 * Isolated p-well tied to OUT removes the body effect from Vgs6.
-xm6    VDD    B      OUT    OUT    sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.2 as=12.65 pd=84.48 ps=95.06
+xm6    VDD    B      OUT    OUT    sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14 as=15.45 pd=105.6 ps=116.18
 
 * ----------------------------------------------------------------------------
 * Mode switch
