@@ -10,7 +10,7 @@ BENCHES := sparam stability noise compression function startup quiet cancel
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: gds layout-png device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
+.PHONY: views gds layout-png device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
         mismatch crossings bench-times clean
 
 all: generated
@@ -108,6 +108,9 @@ mismatch: venv generated
 
 crossings: venv
 	$(PYTHON) tools/crossings.py
+
+views: venv generated gds
+	$(PYTHON) tools/views.py
 
 clean:
 	rm -rf build
