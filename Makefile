@@ -28,10 +28,14 @@ $(VENV)/.installed: requirements.txt
 # ----------------------------------------------------------------------------
 # Generated sources
 # ----------------------------------------------------------------------------
-generated: circuit/allband_decap.spice
+generated: circuit/allband_decap.spice circuit/allband_wells.spice
 
 circuit/allband_decap.spice: circuit/decap.py layout/devices.py | venv
 	python3 circuit/decap.py
+
+circuit/allband_wells.spice: circuit/wells.py layout/devices.py circuit/allband_cg.spice circuit/allband_comb.spice \
+                             circuit/allband_bias.spice | venv
+	python3 circuit/wells.py
 
 tables: venv generated
 	$(PYTHON) devices/tables.py

@@ -8,7 +8,7 @@
 * bottom plate, 12.4 aF/um2 and 41 aF/um of perimeter to substrate, scaled
 * here with the kit's MIM capacitance corner.
 
-.subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN S1D G3 G4 G5 G5B S2N VDD VSS
+.subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN S1D G3 G4 G5 G5B S2N D1 S1R D1RA D1R VDD VSS
 
 * ----------------------------------------------------------------------------
 * MIM bottom plates
@@ -30,11 +30,9 @@ cplateg5b G5B   VSS  10f
 * ----------------------------------------------------------------------------
 * Isolated p-well areas
 * ----------------------------------------------------------------------------
-* The area part that Magic extracts, 120 aF/um2 to the deep n-well on VDD.
-* The sidewalls are in allband_wells, in every run.
-cwella    A     VDD  14.4f
-cwellout  OUT   VDD  9.6f
-cwelln    S2N   VDD  3.2f
+* The area part that Magic extracts, from circuit/allband_wells.spice. The
+* rest of each junction is in allband_wells, in every run.
+xareas    A     D1    OUT   S2N   S1R   D1RA  D1R   VDD   allband_well_areas
 
 * ----------------------------------------------------------------------------
 * Routing estimates

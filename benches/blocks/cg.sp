@@ -17,6 +17,7 @@ allband_cg block testbench
 .include circuit/allband_bias.spice
 .include circuit/allband_wires.spice
 .include circuit/allband.spice
+.include circuit/allband_wells.spice
 .option num_threads=1
 
 * ----------------------------------------------------------------------------
@@ -60,8 +61,9 @@ rload  rfout  0      75     noisy=0
 * Plates, wells and wiring
 * ----------------------------------------------------------------------------
 xwires rfin   a      x      c      b      p      out    vg1    vcas   vb5    vbn
-+      xdut.n2 xinv.g3 xinv.g4 xcomb.g5 xcomb.g5b xcomb.n vdd 0     allband_wires
-xwells a      out    xcomb.n vdd    allband_wells
++      xdut.n2 xinv.g3 xinv.g4 xcomb.g5 xcomb.g5b xcomb.n
++      xdut.d1 xbias.s1r xbias.d1ra xbias.d1r vdd 0 allband_wires
+xwells a      xdut.d1 out    xcomb.n xbias.s1r xbias.d1ra xbias.d1r vdd    allband_wells
 
 .control
 * ----------------------------------------------------------------------------

@@ -17,6 +17,7 @@ allband_comb block testbench
 .include circuit/allband_bias.spice
 .include circuit/allband_wires.spice
 .include circuit/allband.spice
+.include circuit/allband_wells.spice
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -70,8 +71,9 @@ xcl    load   0      sky130_fd_pr__cap_mim_m3_1 w=10 l=14.6
 * The amplifier's estimates on the nets of this bench, with those of B and C
 * on the source side of the probes. Nets of other blocks are tied to ground.
 xwires 0      0      0      pc     pb     0      out    vg1    vcas   vb5    vbn
-+      0      0      0      xdut.g5 xdut.g5b xdut.n vdd 0       allband_wires
-xwells 0      out    xdut.n vdd    allband_wells
++      0      0      0      xdut.g5 xdut.g5b xdut.n
++      0      xbias.s1r xbias.d1ra xbias.d1r vdd 0 allband_wires
+xwells 0      0      out    xdut.n xbias.s1r xbias.d1ra xbias.d1r vdd    allband_wells
 
 .control
 

@@ -15,6 +15,7 @@ allband_inv block testbench
 .include circuit/allband_bias.spice
 .include circuit/allband_wires.spice
 .include circuit/allband.spice
+.include circuit/allband_wells.spice
 .option num_threads=1
 
 * ----------------------------------------------------------------------------
@@ -56,8 +57,9 @@ xcl    c      0      sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36
 * The amplifier's estimates on the nets of this bench. Nets of other blocks
 * are tied to ground.
 xwires rfin   a      x      c      0      0      0      vg1    vcas   vb5    vbn
-+      0      xdut.g3 xdut.g4 0     0      0      vdd    0      allband_wires
-xwells a      0      0      vdd    allband_wells
++      0      xdut.g3 xdut.g4 0     0      0
++      0      xbias.s1r xbias.d1ra xbias.d1r vdd 0 allband_wires
+xwells a      0      0      0      xbias.s1r xbias.d1ra xbias.d1r vdd    allband_wells
 
 * ----------------------------------------------------------------------------
 * X hold for the g3 corner
