@@ -238,11 +238,19 @@ named. The attempts on the noise figure at ff_hot are listed in 5.7.
    3. M3 widened from 160 to 240 um at the same current (5.1): 4.15 dB, and
       4.25 dB once the match was mended (5.6) with RL at 158 ohm.
 
+   4. R1 and R1b raised from 600 to 750 ohm for more CG gain, with M6 at
+      120 um to hold OUT up and the inverter current raised by 11 % (MP1 at
+      20 fingers): 4.23 dB, but the worst S11 fell to -10.20 dB, LG
+      compression at ss_hot rose to 0.98 dB and tt power to 19.0 mW, so it
+      was not kept.
+
    The best figure that keeps every other row is 4.25 dB (run a09d4fa),
    inside the 4.5 dB limit and 0.15 dB over the margin. At tt the figure is
    3.44 dB, inside its 3.5 dB margin. The band-averaged breakdown at ff_hot
-   (``make noise-breakdown``) shows M3 still first, so more inverter current
-   within the 2 mW left at tt is the next lever.
+   (``make noise-breakdown``) shows M3 still first (0.56 of F - 1, 0.23 of
+   it flicker noise), then R1 (0.33) and R_A with R_AU (0.26). M6 was later
+   widened to 100 um for LG compression (0.77 dB at ss_hot), which costs
+   0.04 dB here.
 
 5.8 Boost loop nearly undamped above the band
    With 60 fF more on each of X and C at ff_cold, mu' fell to 1.019 at
