@@ -1,0 +1,80 @@
+* ----------------------------------------------------------------------------
+* allband_bias_slots.spice    bias block as drawn, without xm3r and xm5r
+* ----------------------------------------------------------------------------
+* xm3r and xm5r are drawn in the slots of the inverter's M3 row and the
+* combiner's M5 row, beside the fingers they copy, so the bias cell leaves
+* them out. VBN and VB5 still reach the cell's top edge for them.
+
+.subckt allband_bias IREF VG1 VCAS VB5 VBN VDD VSS
+
+* ----------------------------------------------------------------------------
+* Reference mirror
+* ----------------------------------------------------------------------------
+* 100 uA at 10 uA/um, gm/ID 7, VGS 0.86 V
+xmn0   IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=10 l=1   nf=2 ad=1.4 as=2.85 pd=10.56 ps=21.14
+xmn1   VBP    IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=10 l=1   nf=2 ad=1.4 as=2.85 pd=10.56 ps=21.14
+* 12 fingers of 5 um at 8.3 uA each; every pfet below copies this finger
+xmp0   VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94
+
+* ----------------------------------------------------------------------------
+* Inverter bias: M3 replica, 2 of M3's 60 fingers at 150 uA
+* ----------------------------------------------------------------------------
+* M3 runs at VDS = X, about 0.1 V below the replica's VGS, so it carries about
+* 4.3 mA rather than thirty times 150 uA.
+xmp1   VBN    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=18 ad=12.6 as=14.05 pd=95.04 ps=105.62
+* 2 pF on every bias line, top plate on the line
+xcbn   VBN    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ----------------------------------------------------------------------------
+* Combiner bias: M5 replica, one of M5a and M5b's 18 fingers
+* ----------------------------------------------------------------------------
+* M5R runs at VDS = VGS, 0.35 V above M5's drain at OUT, where the drain-
+* induced shift takes 15 % off M5's finger current. MP2 feeds it that much
+* more than a finger's share of 4.3 mA.
+* MP2: 35 of MP0's fingers, 292 uA
+xmp2   VB5    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=25.225 as=25.225 pd=190.09 ps=190.09
+xcb5   VB5    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ----------------------------------------------------------------------------
+* CG gate bias: one finger of M1 on a sixfold copy of its divider
+* ----------------------------------------------------------------------------
+* M1 is a degenerated mirror of this branch, so I1 is six times its current.
+* M2RA, three of M2's fingers under VCAS, holds M1R's drain where M1's sits,
+* because M1 at l = 0.15 carries 20 % less at 0.35 V than at its VGS. Each
+* replica resistor is six series copies of the one it stands for, heads and
+* all, so the ratio holds at every resistor corner.
+* MP3: as MP0, 100 uA
+xmp3   VG1    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94
+* own isolated p-wells on D1RA and S1R
+xm2ra  VG1    VCAS   D1RA   D1RA   sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.26 as=2.26 pd=17.13 ps=17.13
+xm1r   D1RA   VG1    S1R    S1R    sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
+xrar1  S1R    ra1    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
+xrar2  ra1    ra2    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
+xrar3  ra2    ra3    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
+xrar4  ra3    ra4    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
+xrar5  ra4    ra5    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
+xrar6  ra5    VSS    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
+xraur1 VDD    rau1   VSS    sky130_fd_pr__res_high_po w=0.69 l=14
+xraur2 rau1   rau2   VSS    sky130_fd_pr__res_high_po w=0.69 l=14
+xraur3 rau2   rau3   VSS    sky130_fd_pr__res_high_po w=0.69 l=14
+xraur4 rau3   rau4   VSS    sky130_fd_pr__res_high_po w=0.69 l=14
+xraur5 rau4   rau5   VSS    sky130_fd_pr__res_high_po w=0.69 l=14
+xraur6 rau5   S1R    VSS    sky130_fd_pr__res_high_po w=0.69 l=14
+xcg1   VG1    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ----------------------------------------------------------------------------
+* Cascode bias: one finger of M2 on a copy of A and M1's drain
+* ----------------------------------------------------------------------------
+* AR copies A at one eighteenth of I1, as M2R runs one of M2's 18 fingers.
+* RC2 lifts the replica's source 0.38 V above AR, where M1's drain should sit.
+* Single scaled instances, because a few percent here moves only M1's drain.
+* MP4: 4 of MP0's 12 fingers, 33 uA
+xmp4   VCAS   VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=20  l=0.5 nf=4  ad=2.8 as=4.25 pd=21.12 ps=31.7
+* own isolated p-well on D1R, as M2's is on d1
+xm2r   VCAS   VCAS   D1R    D1R    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
+xrc2   D1R    AR     VSS    sky130_fd_pr__res_high_po w=0.69 l=23.1
+xrc1   AR     VSS    VSS    sky130_fd_pr__res_high_po w=5.73 l=140.9
+xrcu   VDD    AR     VSS    sky130_fd_pr__res_high_po w=0.35 l=127.8
+xccas  VCAS   VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+.ends allband_bias
