@@ -25,6 +25,7 @@ OUT = ROOT / "build" / "gds"
 # ----------------------------------------------------------------------------
 EDGE         = 1.60    # left edge to the resistor band, room for the IREF drop
 RES_GAP      = 0.60    # poly to poly between resistors (poly.9 is 0.48)
+UPPER_OFFSET = 2.90    # upper resistor lines start past R_C1's left head
 ZONE         = 3.40    # resistor band to the device band, for S1R and D1R
 LANDING      = 1.00    # gate bar reach beyond a row, for a via stack
 ROW_GAP      = 2.40    # nfet mirror to the pfet row's n-well
@@ -54,12 +55,13 @@ def mirror_row(cell, kind, finger, l, groups, drains, origin=(0, 0), diodes=(), 
     net of the strip beside it on all its terminals, so that LVS drops it.
     ``diodes`` are drain nets tied to the gate bar, ``reach`` extends the
     gate bar beyond each end and ``extend`` carries a drain bar to one end.
+    A device of odd nf can only stand at an end, with its drain outermost.
     """
     owners = [name for name, count in groups for _ in range(count)]
-    nets = ["source"]
+    nets = [drains[owners[0]] if groups[0][1] % 2 else "source"]
     for index, owner in enumerate(owners):
         nets.append(drains[owner] if nets[-1] == "source" else "source")
-        if index and nets[index] != "source":
+        if nets[index] != "source" and index:
             assert drains[owners[index - 1]] == drains[owner] == nets[index], owners[index - 1:index + 1]
     nets = [nets[0]] + nets + [nets[-1]]
     gates = len(owners) + 2
@@ -140,6 +142,14 @@ def mirror_row(cell, kind, finger, l, groups, drains, origin=(0, 0), diodes=(), 
     return dev.finish(sketch, cell, origin, 0, False, terminals)
 
 
+def row_order(preferred, counts):
+    """``preferred`` with devices of odd nf moved to the row ends."""
+    odd = [key for key in preferred if counts[key] % 2]
+    assert len(odd) <= 2, f"{odd}: one row holds at most two devices of odd nf"
+    even = [key for key in preferred if not counts[key] % 2]
+    return odd[:-1] + even + odd[-1:]
+
+
 def lying(cell, w, l, left, bottom):
     """res_high_po along x with its poly from ``left``; plus head on the left."""
     head = dev.RES_SLOT_LENGTH + dev.RES_SLOT_BORDER
@@ -171,14 +181,16 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     line1 = dev.RES_RPM_ENC + 0.4
     line2 = line1 + rc1["w"] + RES_GAP
     line3 = line2 + rcu["w"] + RES_GAP
-    right = EDGE + rc1["l"] + 2 * head
-    chain_length = len(chain) * (rau["l"] + 2 * head + RES_GAP) + rc2["l"] + 2 * head
-    chain_left = right - chain_length
+    lengths = {"xrc1": rc1["l"] + 2 * head, "xrcu": rcu["l"] + 2 * head,
+               "chain": len(chain) * (rau["l"] + 2 * head + RES_GAP) + rc2["l"] + 2 * head}
+    upper_length = max(lengths["xrcu"], lengths["chain"])
+    right = max(EDGE + lengths["xrc1"], EDGE + UPPER_OFFSET + upper_length)
+    upper_left = right - upper_length
 
     res_c1, _ = lying(cell, rc1["w"], rc1["l"], EDGE, line1)
-    res_cu, cu_right = lying(cell, rcu["w"], rcu["l"], chain_left, line2)
+    res_cu, _ = lying(cell, rcu["w"], rcu["l"], upper_left, line2)
     upper = {}
-    x = chain_left
+    x = upper_left
     for key in chain:
         upper[key], x = lying(cell, sizes[key]["w"], sizes[key]["l"], x, line3)
         x += RES_GAP
@@ -197,10 +209,11 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
         a, b = upper[first].terminals["minus"][1], upper[second].terminals["plus"][1]
         rect(cell, "met1", (a[0], a[1], b[2], a[3]))
 
-    # AR: the right heads of all three lines
+    # AR: the right heads of all three lines, joined at the right end
     ar = [res_c1.terminals["minus"][1], res_cu.terminals["minus"][1], res_c2.terminals["minus"][1]]
     ar_x = (right - 1.2, right - 0.6)
-    rect(cell, "met1", (ar[1][0], ar[1][1], ar_x[1], ar[1][3]))
+    for box in ar:
+        rect(cell, "met1", (box[0], box[1], ar_x[1], box[3]))
     rect(cell, "met1", (ar_x[0], ar[0][1], ar_x[1], ar[2][3]))
 
     # VDD heads at the left of the upper lines
@@ -227,7 +240,8 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     base = sizes["xmp0"]
     p_finger = dev.snap(base["w"] / base["nf"])
     p_groups, p_drains = [], {}
-    for key in PFET_ORDER:
+    order = row_order(PFET_ORDER, {key: int(sizes[key]["nf"]) for key in PFET_ORDER})
+    for key in order:
         size = sizes[key]
         assert abs(size["w"] / size["nf"] - p_finger) < 1e-6 and size["l"] == base["l"], key
         p_groups.append((key, int(size["nf"])))
@@ -273,7 +287,7 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     # Capacitor row along the top
     # ------------------------------------------------------------------------
     track_base = band_high + 1.0
-    track_nets = ("VB5", "VCAS", "VG1")
+    track_nets = tuple(sizes[key]["nodes"][0] for key in reversed(CAP_ORDER))
     tracks = {net: (track_base + index * TRACK_PITCH, track_base + index * TRACK_PITCH + TRACK)
               for index, net in enumerate(track_nets)}
     via3_low = tracks[track_nets[-1]][1] + 0.8
@@ -307,40 +321,25 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     # ------------------------------------------------------------------------
     # Wiring
     # ------------------------------------------------------------------------
-    def drop(box, low, high, bottom="met2", top="met3"):
-        """Via stack centred on ``box`` across the riser width, between two levels."""
-        centre = middle(box)[0]
-        return stack(cell, (centre - RISER / 2, low, centre + RISER / 2, high), bottom, top).extent
+    vg1, vcas = sizes["xm2ra"]["nodes"][:2]
+    taps = {net: [] for net in track_nets}
+    left_spine = (n_row.extent[2] + 0.6, n_row.extent[2] + 0.6 + RISER)
 
     def tap_to_track(net, x, low):
         """Metal3 riser from ``low`` to a channel track, via2 onto the track."""
         track = tracks[net]
         rect(cell, "met3", (x, low, x + RISER, track[1]))
         stack(cell, (x, track[0], x + RISER, track[1]), "met2", "met3")
+        taps[net].append((x, x + RISER))
 
-    # pfet drains up to the channel, VBN straight to its capacitor
-    for key in PFET_ORDER:
+    # pfet drains up to the channel
+    for key in order:
         net = p_drains[key]
-        bar = p_row.terminals[net][1]
-        centre = middle(bar)[0]
         if net in tracks:
-            x = centre - RISER / 2
+            bar = p_row.terminals[net][1]
+            x = middle(bar)[0] - RISER / 2
             stack(cell, (x, bar[1], x + RISER, bar[3]), "met2", "met3")
             tap_to_track(net, x, bar[1])
-        elif net == sizes["xcbn"]["nodes"][0]:
-            x = centre - RISER / 2
-            stack(cell, (x, bar[1], x + RISER, bar[3]), "met2", "met3")
-            cap_riser("xcbn", x, bar[1])
-
-    # capacitor risers from the tracks
-    spans = {}
-    for key in CAP_ORDER[1:]:
-        net = sizes[key]["nodes"][0]
-        plate_left = caps[key].terminals["top"][1][0]
-        x = plate_left + 1.0
-        stack(cell, (x, tracks[net][0], x + RISER, tracks[net][1]), "met2", "met3")
-        cap_riser(key, x, tracks[net][0])
-        spans.setdefault(net, []).append(x + RISER)
 
     # pocket terminals
     m2ra, m1r, m2r = pockets["xm2ra"], pockets["xm1r"], pockets["xm2r"]
@@ -354,31 +353,38 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     drain = m2ra.terminals["drain"][1]
     x = drain[2] - RISER
     stack(cell, (x, drain[1], drain[2], drain[3]), "met2", "met3")
-    tap_to_track("VG1", x, drain[1])
-    spans["VG1"].append(drain[2])
+    tap_to_track(vg1, x, drain[1])
     land = gate_landing(m2ra)
-    tap_to_track("VCAS", land[0], land[1])
-    spans["VCAS"].append(land[0])
+    tap_to_track(vcas, land[0], land[1])
 
     # VG1 at M1R's gate
     land = gate_landing(m1r)
-    tap_to_track("VG1", land[0], land[1])
-    spans["VG1"].append(land[2])
+    tap_to_track(vg1, land[0], land[1])
 
     # VCAS at M2R's gate and drain
     land = gate_landing(m2r)
     drain = m2r.terminals["drain"][1]
     rect(cell, "met2", (land[0], drain[1], drain[2], drain[3]))
     rect(cell, "met2", (land[0], land[1], land[2], drain[3]))
-    tap_to_track("VCAS", land[0], land[1])
-    spans["VCAS"].append(drain[2])
+    tap_to_track(vcas, land[0], land[1])
+
+    # capacitor risers, each clear of every other riser through the channel
+    occupied = [span for spans in taps.values() for span in spans] + [left_spine, (width - RISER, width)]
+    for key in CAP_ORDER:
+        net = sizes[key]["nodes"][0]
+        top_plate = caps[key].terminals["top"][1]
+        x = top_plate[0] + 1.0
+        while any(x < high + 0.4 and x + RISER + 0.4 > low for low, high in occupied):
+            x += 0.2
+        assert x + RISER < top_plate[2] - 1.0, key
+        stack(cell, (x, tracks[net][0], x + RISER, tracks[net][1]), "met2", "met3")
+        cap_riser(key, x, tracks[net][0])
+        taps[net].append((x, x + RISER))
 
     # channel tracks
     for net in track_nets:
-        stubs = [middle(p_row.terminals[p_drains[key]][1])[0] - RISER / 2
-                 for key in PFET_ORDER if p_drains[key] == net]
-        low = min(stubs + spans[net])
-        rect(cell, "met2", (low, tracks[net][0], max(stubs + spans[net]) + RISER, tracks[net][1]))
+        low, high = min(span[0] for span in taps[net]), max(span[1] for span in taps[net])
+        rect(cell, "met2", (low, tracks[net][0], high, tracks[net][1]))
 
     # D1RA: M2RA source round to M1R's drain
     source = m2ra.terminals["source"][1]
@@ -452,7 +458,7 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     vss_head = res_c1.terminals["plus"][1]
     rect(cell, "met1", (vss_head[0], vss_head[1], vss_head[0] + 0.6, body[3]))
     rect(cell, "met1", (vss_head[0], body[1], body[2], body[3]))
-    spine = (n_row.extent[2] + 0.6, n_row.extent[2] + 0.6 + RISER)
+    spine = left_spine
     rect(cell, "met1", (body[0], body[1], spine[1], body[3]))
     stack(cell, (spine[0], body[1] - 0.25, spine[1], body[3] + 0.25), "met1", "met3")
     rect(cell, "met3", (spine[0], body[1], spine[1], plate[1] + 0.5))
