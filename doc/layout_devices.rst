@@ -491,3 +491,148 @@ other nets, of which about 103 fF is the rows' own strips (the same per
 finger as in nfet_w160_l015 and pfet_w120_l015) and about 9 fF the straps,
 the run to the resistors and RL. A carries 16 fF to nets other than the
 gates, mostly to VSS and xl.
+
+9. Bias generator block
+=======================
+
+``layout/allband_bias.py`` draws the block ``allband_bias``. Its ``draw``
+function adds the cell to a gdstk library and returns the cell and its ports,
+and its main writes ``build/gds/allband_bias.gds``. Every w, l, nf and MIM
+plate size is parsed from ``circuit/allband_bias.spice``. The replicas xm3r
+and xm5r are not part of the cell, because they are drawn in the slots of
+the inverter's M3 row and the combiner's M5 row beside the fingers they copy.
+The cell is therefore compared with
+``tests/cases/layout/allband_bias_slots.spice``, the same subcircuit without
+those two devices.
+
+9.1 Floorplan
+-------------
+
+The block is a wide strip for the bottom edge of the core, in three bands.
+The resistors lie along x at the bottom in three lines: R_C1 lowest, R_CU
+above it, and the six copies of R_AU followed by R_C2 on top. The AR heads
+of all three lines are joined at the right end, and the VDD heads of R_CU
+and the first R_AU copy at the left. One RPM, PSDM and NPC shape covers the
+whole band.
+
+The device band holds, from left to right, the nfet mirror, the pfet mirror,
+the pockets of M2RA, M1R and M2R, and a column of the six R_A copies, which
+stand side by side and are linked alternately at their top and bottom heads.
+MN0 and MN1 share one row with a dummy at each end, MN0 on the left. The pfet
+mirror is one row of 81 fingers (MP1, MP3, MP0, MP4, MP2) with one dummy at
+each end. All fingers of a row share one gate bar, every device has its own
+metal2 drain bar, and the diode devices (MN0, MP0) are tied by via1 where
+their drain strips cross the gate bar.
+
+The four decoupling capacitors form the top band (VBN, VG1, VCAS and VB5
+from the left, so that each line leaves toward its block). Their bottom
+plates are merged into one metal3 plate on VSS, and each top plate is carried
+on metal4 to the top edge. Between the device band and the capacitors a
+channel holds one metal2 track per bias line, and metal3 risers join the
+drain bars and pocket terminals to the tracks and the tracks to via3 under
+each capacitor.
+
+9.2 Traps and workarounds
+-------------------------
+
+A device of odd nf ends on its drain, so it can only stand at a row end.
+The row order puts at most two such devices at the ends, and the dummy beside
+that drain takes the drain net on all its terminals, which LVS drops as
+shorted. In the present netlist this is MP2 (35 fingers), whose dummy sits on
+VB5. Magic then lumps the whole VB5 drain junction on that dummy in the
+extracted netlist, which leaves the node total unchanged.
+
+A single dummy at l = 0.5 has its contact pad 0.10 um from the strips on
+either side, which both decks report as a metal1 notch. The pad is therefore
+filled across to both neighbouring strips.
+
+The heads of the 0.35 and 0.69 um resistors are too narrow for a via1 and
+its enclosure, so their metal1 is carried into the routing space above the
+band before it changes layer. The RPM of a narrow resistor lying along x is
+widened to 1.27 um and would leave notches in the band's RPM under rpm.2,
+so the band's RPM is drawn as the union of all resistor extents.
+
+The KLayout deck (capm.10) flags any diffusion, poly, li or metal1 under a
+capm, so nothing but the plates is placed under the capacitors. Each
+capacitor riser is placed clear of every other metal3 riser that crosses the
+channel.
+
+``devices.py`` has no row of several devices with separate drains, so the
+block file draws its mirror rows itself (``mirror_row``) from the same
+rules as ``mos``.
+
+9.3 Ports
+---------
+
+Ports are labelled on the metal listed below, in the cell's own coordinates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Position
+   * - IREF
+     - metal3
+     - bottom edge, x = 0 to 0.8, up to the nfet gate bar
+   * - VBN
+     - metal4 (C_BN top plate)
+     - top edge, x = 13.89 to 17.89
+   * - VG1
+     - metal4 (C_G1 top plate)
+     - top edge, x = 47.39 to 51.39
+   * - VCAS
+     - metal4 (C_CAS top plate)
+     - top edge, x = 80.89 to 84.89
+   * - VB5
+     - metal4 (C_B5 top plate)
+     - top edge, x = 114.39 to 118.39
+   * - VDD
+     - metal1
+     - pfet row tap, x = 14.1 to 78.9, y = 12.4 to 12.7
+   * - VSS
+     - metal1
+     - nfet mirror tap, x = 1.7 to 9.5, y = 12.4 to 12.6
+
+The merged bottom plate (metal3, x = 0 to 132.3, y = 31.1 to 62.9) is also
+VSS and is the larger target for the core's ground.
+
+9.4 Checks
+----------
+
+The block is checked by ``tests/cases/layout/blocks_c.toml`` with these
+commands:
+
+.. code-block:: sh
+
+   build/venv/bin/python layout/allband_bias.py
+   signoff run tests/cases/layout/blocks_c.toml --only drc,lvs -j 1
+   signoff extract tests/cases/layout/blocks_c.toml allband_bias
+
+The following table gives the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - DRC (KLayout, Magic)
+     - LVS
+   * - allband_bias
+     - 147.50 x 63.73
+     - 9,400
+     - clean
+     - 29 devices and 7 ports match
+
+In the extracted netlist M2RA, M1R and M2R have their bodies on their
+sources (d1ra, s1r and d1r), and every resistor has its schematic length
+(six at 14 um, six at 6.6 um, and 23.1, 127.8 and 140.9 um).
+
+The block was also drawn from a copy of its netlist with MP2 at nf=36, MP4
+at nf=7, M2RA at nf=4, MN0 and MN1 at w=12, R_C1 at l=120.5, R_CU at l=110,
+R_A at l=7.5, R_AU at l=12 and C_CAS at 28 x 30 um, and passed both checks.
+LVS failed, as it should, with C_G1's plates exchanged and with one R_A copy
+at l=7.5. Note that LVS merges the six copies into one string, so an error
+of under 1 % of the string in a single copy passes, and the copies' lengths
+are read from the extracted netlist instead.

@@ -229,9 +229,10 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     mn0, mn1 = sizes["xmn0"], sizes["xmn1"]
     assert (mn0["w"], mn0["l"], mn0["nf"]) == (mn1["w"], mn1["l"], mn1["nf"])
     n_groups = [("xmn0", int(mn0["nf"])), ("xmn1", int(mn1["nf"]))]
-    n_drains = {"xmn0": "IREF", "xmn1": "VBP"}
+    iref, vbp = mn0["nodes"][0], mn1["nodes"][0]
+    n_drains = {"xmn0": iref, "xmn1": vbp}
     n_finger = dev.snap(mn0["w"] / mn0["nf"])
-    n_options = dict(diodes=("IREF",), reach=(LANDING + 0.6, LANDING), extend={"VBP": "right"})
+    n_options = dict(diodes=(iref,), reach=(LANDING + 0.6, LANDING), extend={vbp: "right"})
     n_shape = mirror_row(probe, "n", n_finger, mn0["l"], n_groups, n_drains, **n_options).extent
     n_row = mirror_row(cell, "n", n_finger, mn0["l"], n_groups, n_drains,
                        origin=(-n_shape[0], row_bottom - n_shape[1]), **n_options)
@@ -246,7 +247,7 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
         assert abs(size["w"] / size["nf"] - p_finger) < 1e-6 and size["l"] == base["l"], key
         p_groups.append((key, int(size["nf"])))
         p_drains[key] = size["nodes"][0]
-    p_options = dict(diodes=(sizes["xmp0"]["nodes"][0],), reach=(LANDING, 0))
+    p_options = dict(diodes=(base["nodes"][0],), reach=(LANDING, 0))
     p_shape = mirror_row(probe, "p", p_finger, base["l"], p_groups, p_drains, **p_options).extent
     p_x = n_row.extent[2] + ROW_GAP - p_shape[0]
     p_row = mirror_row(cell, "p", p_finger, base["l"], p_groups, p_drains,
@@ -441,7 +442,7 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     ports["VDD"] = p_row.terminals["body"]
 
     # VBP: MN1's drain bar to the pfet gate bar
-    bar = n_row.terminals["VBP"][1]
+    bar = n_row.terminals[vbp][1]
     gate = p_row.terminals["gate"][1]
     landing = (gate[0], gate[1], gate[0] + 0.6, gate[3])
     stack(cell, landing, "met1", "met2")
