@@ -45,7 +45,7 @@ tables: venv generated
 # ----------------------------------------------------------------------------
 # The drawn cells go to build/gds/ and are never committed: the one-device
 # cells that prove layout/devices.py, and the blocks drawn so far.
-BLOCKS := allband_inv allband_decap allband_cg allband_comb
+BLOCKS := allband_inv allband_decap allband_cg allband_comb allband_bias
 
 gds: venv
 	$(PYTHON) layout/device_cells.py
@@ -62,6 +62,7 @@ device-cells: gds
 block-cells: gds
 	signoff run tests/cases/layout/blocks_a.toml --only drc,lvs
 	signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
+	signoff run tests/cases/layout/blocks_c.toml --only drc,lvs
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
