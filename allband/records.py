@@ -5,6 +5,7 @@ import math
 import pathlib
 import re
 import subprocess
+import sys
 
 from . import MeasurementError
 
@@ -117,3 +118,17 @@ def list_table(columns, rows):
 
 def number(value, decimals=3):
     return f"{value:.{decimals}f}"
+
+
+def write(document, lines):
+    """Write a generated document and say so."""
+    document.write_text("\n".join(lines).rstrip() + "\n")
+    print(f"wrote {document.relative_to(ROOT)}")
+
+
+def run(main):
+    """Run a record's main; a measurement error ends it with a message and exit 1."""
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"error: {error}")

@@ -13,7 +13,8 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
-from allband.records import ROOT, commit, header, list_table, paragraph, read_figures, section
+from allband.records import (ROOT, commit, header, list_table, paragraph, read_figures, section, write)
+from allband.records import run as run_record
 
 BLOCKS = ["inv", "cg", "comb", "bias"]
 OUT = ROOT / "build" / "records" / "crossings"
@@ -159,14 +160,10 @@ def main():
         lines += paragraph("The following errors were met, and the figures above that they touch "
                            "are not to be used.")
         lines += [f"- {failure}" for failure in failures] + [""]
-    DOC.write_text("\n".join(lines).rstrip() + "\n")
-    print(f"wrote {DOC.relative_to(ROOT)}")
+    write(DOC, lines)
     if failures:
         raise MeasurementError(f"{len(failures)} failures:\n  " + "\n  ".join(failures))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"error: {error}")
+    run_record(main)

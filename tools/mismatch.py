@@ -11,8 +11,8 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
-from allband.records import (ROOT, commit, header, list_table, number, paragraph, run_figures, section,
-                             spread)
+from allband.records import (ROOT, commit, header, list_table, number, paragraph, run, run_figures, section,
+                             spread, write)
 
 SAMPLES = 20
 BENCHES = {"noise": True, "sparam": False}
@@ -68,12 +68,8 @@ def main():
         "sample. A noise figure or S11 is worst at its highest, an S21 at its lowest, and any other "
         "figure at its farthest from the mean.")
     lines += list_table(["Figure", "Nominal", "Mean", "Sigma", "Worst", "Worst is"], rows)
-    DOC.write_text("\n".join(lines).rstrip() + "\n")
-    print(f"wrote {DOC.relative_to(ROOT)}")
+    write(DOC, lines)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"error: {error}")
+    run(main)

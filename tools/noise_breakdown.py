@@ -11,12 +11,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
 from allband.post import SHARE_FLOOR
-from allband.records import ROOT, commit, header, list_table, number, paragraph, require, run_figures, section
+from allband.records import (ROOT, commit, header, list_table, number, paragraph, require, run, run_figures,
+                             section, write)
 
 CORNERS = ["tt", "ff_hot"]
 OUT = "build/records/noise_breakdown"
 COMMAND = ["signoff", "sim", "signoff/allband.toml", "noise_breakdown", "--corner", ",".join(CORNERS),
-           "--schematic", "--out", OUT]
+           "--schematic", "-D", "wire_load=circuit/allband_wires.spice", "--out", OUT]
 DOC = ROOT / "doc" / "noise_breakdown.rst"
 
 
@@ -69,12 +70,8 @@ def main():
         f"decoupling array as one device. Devices under {SHARE_FLOOR} at a corner are summed in the "
         "row of other devices.")
     lines += list_table(columns, rows)
-    DOC.write_text("\n".join(lines).rstrip() + "\n")
-    print(f"wrote {DOC.relative_to(ROOT)}")
+    write(DOC, lines)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"error: {error}")
+    run(main)

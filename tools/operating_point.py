@@ -11,12 +11,13 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
-from allband.records import ROOT, commit, header, list_table, number, paragraph, require, run_figures, section
+from allband.records import (ROOT, commit, header, list_table, number, paragraph, require, run, run_figures,
+                             section, write)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 OUT = "build/records/op"
 COMMAND = ["signoff", "sim", "signoff/allband.toml", "op", "--corner", ",".join(CORNERS),
-           "--schematic", "--out", OUT]
+           "--schematic", "-D", "wire_load=circuit/allband_wires.spice", "--out", OUT]
 DOC = ROOT / "doc" / "operating_point.rst"
 SWITCHES = {"s2": "closed switch in high gain, in triode by design"}
 
@@ -129,13 +130,9 @@ def main():
     lines += paragraph("The following table gives the drain current of each device and the whole "
                        "supply current, bias and IREF included.")
     lines += list_table(["Branch"] + [f"{corner} (mA)" for corner in CORNERS], current_rows)
-    DOC.write_text("\n".join(lines).rstrip() + "\n")
-    print(f"wrote {DOC.relative_to(ROOT)}")
+    write(DOC, lines)
     print("misses: " + (", ".join(misses) if misses else "none"))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"error: {error}")
+    run(main)

@@ -10,7 +10,8 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
-from allband.records import ROOT, commit, header, list_table, number, paragraph, require, run_figures, section
+from allband.records import (ROOT, commit, header, list_table, number, paragraph, require, run, run_figures,
+                             section, write)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 VIEWS = {
@@ -80,13 +81,8 @@ def main():
     lines += paragraph("The following table gives each figure in both views at each corner, and the extracted "
                        "figure less the schematic one.")
     lines += list_table(["Figure", "Corner", "Schematic", "Extracted", "Difference"], rows)
-    DOC.write_text("\n".join(lines) + "\n")
-    print(f"wrote {DOC.relative_to(ROOT)}")
+    write(DOC, lines)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)
