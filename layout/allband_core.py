@@ -1,0 +1,537 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# allband_core.py    allband core placement and straps
+# ----------------------------------------------------------------------------
+"""Run from the project root: python3 layout/allband_core.py
+
+Writes build/gds/allband_core.gds from the drawn blocks, the coupling
+capacitors, the damping resistor and the two bias replicas.
+"""
+import math
+import pathlib
+import sys
+
+import gdstk
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import allband_cg  # noqa: E402
+import allband_comb  # noqa: E402
+import allband_decap  # noqa: E402
+import allband_inv  # noqa: E402
+import devices as dev  # noqa: E402
+
+try:
+    import allband_bias  # noqa: E402
+except ImportError:
+    allband_bias = None
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "circuit" / "allband_core.spice"
+OUT = ROOT / "build" / "gds"
+
+# ----------------------------------------------------------------------------
+# Upper metals (not in devices.py)
+# ----------------------------------------------------------------------------
+MET5       = (72, 20)
+VIA4_LAYER = (71, 44)
+MET5_LABEL = (72, 5)
+VIA4       = 0.80    # via4.1
+VIA4_SPACE = 0.80    # via4.2
+VIA4_ENC   = 0.19    # via4.4, met4 around via4
+MET5_ENC   = 0.31    # m5.3
+MET5_WIDTH = 1.60    # m5.1
+
+# ----------------------------------------------------------------------------
+# Floorplan (um)
+# ----------------------------------------------------------------------------
+EDGE       = 0.50    # core edge to the outer ring
+RING       = 3.00    # VSS (outer) and VDD (inner) rings on metal5
+RING_GAP   = 1.60
+MARGIN     = 9.60    # core edge to the blocks
+GAP_A      = 9.00    # C_IN to the inverter and CG columns
+GAP_B      = 7.00    # inverter to C_OUT
+GAP_ROWS   = 4.00    # inverter to CG stage
+COMB_GAP   = 5.00    # CG stage to combiner
+TOP_BAND   = 9.00    # RD and the leads above the CG stage
+BIAS_H     = 45.00   # bias strip along the bottom, until the bias block is drawn
+BIAS_GAP   = 4.50    # bias strip to the inverter
+PLATE_GAP  = 2.50    # combiner to C_OUT
+STRAP      = 3.00    # width of the supply risers on metal5
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+class Core:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, box):
+        box = tuple(dev.snap(value) for value in box)
+        assert box[2] > box[0] and box[3] > box[1], (layer, box)
+        spec = dev.LAYERS[layer] if isinstance(layer, str) else layer
+        self.cell.add(gdstk.rectangle(box[:2], box[2:], *spec))
+        return box
+
+    def cuts(self, layer, box, size, space):
+        for x in dev.fit(box[0], box[2], size, space):
+            for y in dev.fit(box[1], box[3], size, space):
+                self.rect(layer, (x, y, x + size, y + size))
+
+    def stack(self, box, bottom, top):
+        """Via stack over ``box``; metal5 is reached through via4."""
+        box = tuple(dev.snap(value) for value in box)
+        upper = "met4" if top == "met5" else top
+        if bottom != upper:
+            dev.via_stack(self.cell, box, bottom, upper)
+        if top == "met5":
+            if bottom == "met5":
+                return box
+            self.rect("met4", box)
+            self.cuts(VIA4_LAYER, dev.grow(box, -MET5_ENC), VIA4, VIA4_SPACE)
+            self.rect(MET5, box)
+        return box
+
+    def label(self, text, layer, box):
+        spec = MET5_LABEL if layer == "met5" else dev.LABELS[layer]
+        self.cell.add(gdstk.Label(text, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2),
+                                  layer=spec[0], texttype=spec[1]))
+
+
+def moved(box, origin, rotation=0):
+    """A block's box in core coordinates, after a turn by a multiple of 90 degrees."""
+    corners = []
+    for x, y in ((box[0], box[1]), (box[2], box[3])):
+        for _ in range((rotation // 90) % 4):
+            x, y = -y, x
+        corners.append((x + origin[0], y + origin[1]))
+    (xa, ya), (xb, yb) = corners
+    return tuple(dev.snap(v) for v in (min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb)))
+
+
+def place(core, block, origin, rotation=0):
+    core.cell.add(gdstk.Reference(block, origin, rotation=math.radians(rotation)))
+    (x0, y0), (x1, y1) = block.bounding_box()
+    return moved((x0, y0, x1, y1), origin, rotation)
+
+
+def core_sizes():
+    devices = allband_inv.parse(NETLIST)
+    return {key: params for key, (_, _, params) in devices.items()}
+
+
+def comb_slot():
+    """The replica slot and the pair row of the combiner, in its own frame.
+
+    allband_comb does not return them, so they are found again the way it
+    places the row.
+    """
+    sizes = allband_cg.parse(allband_comb.NETLIST)
+    probe = gdstk.Cell("probe")
+    ga, gb = sizes["xcg5a"], sizes["xcg5b"]
+    capm_left = allband_comb.CAP_LEFT + dev.CAPM_MET3_ENC
+    cap_b = dev.cap_mim(probe, gb["w"], gb["l"], origin=(capm_left, allband_comb.FOOT + dev.CAPM_MET3_ENC))
+    cap_a = dev.cap_mim(probe, ga["w"], ga["l"],
+                        origin=(capm_left, cap_b.extent[3] - dev.CAPM_MET3_ENC + allband_comb.CAP_GAP))
+    m5 = sizes["xm5a"]
+    shape = allband_comb.pair_row(probe, m5["w"], m5["l"], int(m5["nf"]))
+    row_x = cap_a.extent[2] + 1.6 - shape.extent[0]
+    middle = (cap_b.extent[3] + cap_a.extent[1]) / 2
+    row_y = middle - shape.terminals["gate_a"][1][1] + 0.3
+    row = allband_comb.pair_row(gdstk.Cell("probe_row"), m5["w"], m5["l"], int(m5["nf"]), origin=(row_x, row_y))
+    return row.terminals
+
+
+# ----------------------------------------------------------------------------
+# Replicas
+# ----------------------------------------------------------------------------
+def vbn_replica(core, slot, size, top):
+    """VBN replica centred in the inverter's slot, gate and drain up on metal3 to ``top``."""
+    nf = int(size["nf"])
+    probe = dev.mos_sketch("n", size["w"], size["l"], nf, tap=True, body_to_source=True)[0]
+    length = probe.extent()[2]
+    origin = (dev.snap((slot[0] + slot[2] - length) / 2), slot[1])
+    replica = dev.mos(core.cell, "n", size["w"], size["l"], nf, origin=origin, body_to_source=True)
+    gate, drain = replica.terminals["gate"][1], replica.terminals["drain"][1]
+    strip = replica.strips["drain"][0]
+    middle = (strip[0] + strip[2]) / 2
+
+    # gate to drain through via1 where the drain strip crosses the gate bar
+    via = (middle - dev.VIA1 / 2, gate[1] + 0.175, middle + dev.VIA1 / 2, gate[1] + 0.325)
+    core.rect("via1", via)
+
+    # drain up on metal3, clear of the g3 bridge below
+    pad = core.rect("met2", (middle - 0.3, drain[1], middle + 0.3, drain[3] + 0.45))
+    core.rect("via2", (middle - 0.1, pad[3] - 0.3, middle + 0.1, pad[3] - 0.1))
+    riser = core.rect("met3", (pad[0] - 0.1, pad[3] - 0.45, pad[2] + 0.1, top))
+    return riser
+
+
+def vb5_replica(core, origin, row, size):
+    """VB5 replica in the combiner's slot, drawn finger by finger.
+
+    The pair's gate bars, drain and source bars run across the slot, so the
+    gate poly leaves upwards past the drain bar to a contact of its own, and
+    the drain reaches it on metal3.
+    """
+    sketch = dev.Sketch()
+    slot = row["slot"][1]
+    l = size["l"]
+    finger = slot[3] - slot[1]
+    assert abs(finger - size["w"] / size["nf"]) < 1e-6
+    x0 = slot[0] + dev.DIFF_SPACE
+    length = 2 * dev.SD_END + l
+    diff = sketch.rect("diff", (x0, slot[1], x0 + length, slot[3]))
+    sketch.rect("nsdm", (slot[0], slot[1] - dev.IMPLANT_ENC, slot[2], slot[3] + dev.IMPLANT_ENC))
+
+    # strips
+    strips = []
+    for x in (x0 + dev.DIFF_LICON_END, x0 + dev.SD_END + l + dev.LICON_GATE_SPACE):
+        licons = sketch.cuts("licon", (x, diff[1] + dev.DIFF_LICON_END, x + dev.LICON, diff[3] - dev.DIFF_LICON_END),
+                             dev.LICON, dev.LICON_SPACE)
+        li = sketch.rect("li", dev.grow(dev.union_box(*licons), 0, dev.LI_LICON_ENC))
+        cover = dev.li_to_met1(sketch, li)
+        centre = (cover[0] + cover[2]) / 2
+        half = dev.VIA1 / 2 + dev.VIA1_ENC
+        strips.append(sketch.rect("met1", (centre - half, cover[1], centre + half, cover[3])))
+    source, drain = strips
+
+    # source down to the pair's source bar on metal2
+    bar = row["source"][1]
+    low = (source[0], source[1], source[2], source[1] + 1.2)
+    sketch.cuts("via1", dev.grow(low, -dev.VIA1_ENC, -dev.VIA1_END), dev.VIA1, dev.VIA1_SPACE)
+    sketch.rect("met2", (source[0], bar[1], source[2], low[3]))
+
+    # drain up on metal3 over the gate a bar and the drain bar
+    centre = (drain[0] + drain[2]) / 2
+    high = (drain[0], drain[3] - 1.2, drain[2], drain[3])
+    sketch.cuts("via1", dev.grow(high, -dev.VIA1_ENC, -dev.VIA1_END), dev.VIA1, dev.VIA1_SPACE)
+    pad = sketch.rect("met2", (centre - 0.185, high[1], centre + 0.185, high[3]))
+    sketch.rect("via2", (centre - 0.1, pad[3] - 0.285, centre + 0.1, pad[3] - 0.085))
+    top_bar = row["drain"][1]
+    contact_y = top_bar[3] + 0.6
+    riser = sketch.rect("met3", (centre - 0.2, pad[3] - 0.37, centre + 0.2, contact_y + 0.6))
+
+    # gate poly up past the drain bar to its contact
+    gate_x = x0 + dev.SD_END
+    sketch.rect("poly", (gate_x, slot[1] - dev.POLY_ENDCAP, gate_x + l, contact_y + dev.STRAP))
+    cover = dev.poly_contacts(sketch, (gate_x, contact_y, gate_x + l, contact_y + dev.STRAP))
+    link = sketch.rect("met1", (cover[0], cover[1], centre + 0.3, cover[3]))
+    hub = (centre - 0.2, link[1] - 0.05, centre + 0.3, link[3] + 0.3)
+    sketch.rect("met1", hub)
+    sketch.rect("met2", hub)
+    sketch.cuts("via1", dev.grow(hub, -dev.VIA1_END), dev.VIA1, dev.VIA1_SPACE)
+    sketch.rect("met3", (hub[0], riser[1], hub[2], hub[3]))
+    sketch.cuts("via2", dev.grow(hub, -dev.VIA2_ENC), dev.VIA2, dev.VIA2_SPACE)
+    move = sketch.place(core.cell, origin)
+    return move((hub[0], hub[1], hub[2], hub[3]))
+
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+def draw(library):
+    cell = library.new_cell("allband_core")
+    core = Core(cell)
+    sizes = core_sizes()
+
+    inv, inv_ports, inv_slot = allband_inv.draw(library)
+    cg, cg_ports = allband_cg.allband_cg(library)
+    comb, comb_ports = allband_comb.allband_comb(library)
+    decap, decap_ports = allband_decap.draw(library)
+
+    def size(block):
+        (x0, y0), (x1, y1) = block.bounding_box()
+        return x0, y0, x1, y1
+
+    inv_box, cg_box, comb_box, decap_box = size(inv), size(cg), size(comb), size(decap)
+    cin, cout = sizes["xcin"], sizes["xcout"]
+    enc = dev.CAPM_MET3_ENC
+
+    # columns
+    cin_x = MARGIN
+    middle_x = dev.snap(cin_x + cin["w"] + 2 * enc + GAP_A)
+    inv_y = MARGIN + BIAS_H + BIAS_GAP
+    cg_y = dev.snap(inv_y + inv_box[3] + GAP_ROWS)
+    band_y = dev.snap(cg_y + cg_box[3])
+    top = dev.snap(band_y + TOP_BAND)
+    decap_height = decap_box[2] - decap_box[0]
+    height = dev.snap(max(top, MARGIN + decap_height + 3.0 + cin["l"] + 2 * enc) + MARGIN)
+    top = height - MARGIN
+    band_y = dev.snap(top - TOP_BAND)
+    cg_y = dev.snap(band_y - cg_box[3])
+    cout_x = dev.snap(middle_x + inv_box[2] + GAP_B)
+    width = dev.snap(cout_x + cout["w"] + 2 * enc + MARGIN)
+
+    # blocks
+    place(core, inv, (middle_x, inv_y))
+    place(core, cg, (middle_x, cg_y))
+    comb_x = dev.snap(middle_x + cg_box[2] + COMB_GAP)
+    comb_y = dev.snap(band_y - comb_box[3])
+    place(core, comb, (comb_x, comb_y))
+    decap_origin = (dev.snap(MARGIN - decap_box[1]), dev.snap(MARGIN + decap_box[2]))
+    place(core, decap, decap_origin, rotation=270)
+
+    def port(ports, name, origin, rotation=0):
+        layer, box = ports[name]
+        return layer, moved(box, origin, rotation)
+
+    # coupling capacitors
+    cin_cap = dev.cap_mim(cell, cin["w"], cin["l"], origin=(cin_x + enc, top - enc - cin["l"]))
+    cout_y = dev.snap(comb_y + comb_box[1] - PLATE_GAP - enc - cout["l"])
+    cout_cap = dev.cap_mim(cell, cout["w"], cout["l"], origin=(cout_x + enc, cout_y))
+    cin_top, cin_bottom = cin_cap.terminals["top"][1], cin_cap.terminals["bottom"][1]
+    cout_top, cout_bottom = cout_cap.terminals["top"][1], cout_cap.terminals["bottom"][1]
+
+    # ------------------------------------------------------------------------
+    # Supply rings
+    # ------------------------------------------------------------------------
+    rings = {}
+    for net, inset in (("VSS", EDGE), ("VDD", EDGE + RING + RING_GAP)):
+        outer = (inset, inset, width - inset, height - inset)
+        inner = dev.grow(outer, -RING)
+        for box in ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+                    (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])):
+            core.rect(MET5, box)
+        rings[net] = (outer, inner)
+
+    def ring_band(net, side):
+        outer, inner = rings[net]
+        return {"bottom": (outer[1], inner[1]), "top": (inner[3], outer[3]),
+                "left": (outer[0], inner[0]), "right": (inner[2], outer[2])}[side]
+
+    def tie_vertical(net, x0, x1, y_from, side, layer):
+        """Strap on ``layer`` from y_from to the ring side, with a stack up to metal5 there."""
+        low, high = ring_band(net, side)
+        if side == "top":
+            core.rect(layer, (x0, y_from, x1, high))
+        else:
+            core.rect(layer, (x0, low, x1, y_from))
+        core.stack((x0, low, x1, high), layer, "met5")
+
+    def tie_horizontal(net, y0, y1, x_from, side, layer):
+        low, high = ring_band(net, side)
+        if side == "right":
+            core.rect(layer, (x_from, y0, high, y1))
+        else:
+            core.rect(layer, (low, y0, x_from, y1))
+        core.stack((low, y0, high, y1), layer, "met5")
+
+    # ------------------------------------------------------------------------
+    # Node A: C_IN top plate to the inverter and to M1's source
+    # ------------------------------------------------------------------------
+    _, inv_a = port(inv_ports, "A", (middle_x, inv_y))
+    core.rect("met4", (cin_top[2] - 2.0, inv_a[1], inv_a[2], inv_a[3]))
+    _, cg_a = port(cg_ports, "A", (middle_x, cg_y))
+    lane = (cin_bottom[2] + 1.3, cin_bottom[2] + 3.3)
+    a_stack = core.stack((lane[0], cg_a[1] + 4.0, lane[1], cg_a[3]), "met2", "met4")
+    core.rect("met2", (lane[0], a_stack[1], cg_a[2], a_stack[3]))
+    a_strap = core.rect("met4", (cin_top[2] - 2.0, a_stack[1], a_stack[2], a_stack[3]))
+    core.label("A", "met4", a_strap)
+
+    # RFIN on the bottom plate, out to the left edge
+    rfin = core.rect("met3", (0, cin_bottom[1] + 20.0, cin_bottom[0] + 1.0, cin_bottom[1] + 40.0))
+    core.label("RFIN", "met3", (0, rfin[1], 1.0, rfin[3]))
+
+    # ------------------------------------------------------------------------
+    # Top band: X, C, B, P and RD
+    # ------------------------------------------------------------------------
+    _, inv_x = port(inv_ports, "X", (middle_x, inv_y))
+    x_stack = core.stack((inv_x[0], inv_x[1], inv_x[2], inv_x[3]), "met3", "met5")
+    x_riser = core.rect(MET5, (inv_x[0], inv_x[1], inv_x[2], band_y + 5.6))
+    x_drop = core.stack((inv_x[0], band_y + 3.6, inv_x[2], band_y + 5.6), "met4", "met5")
+    x_lead = core.rect("met4", (inv_x[0], x_drop[1], inv_x[2], height))
+    core.label("X", "met4", (x_lead[0], height - 1.0, x_lead[2], height))
+
+    # RD across the band, plus head to X and minus head to C
+    rd = sizes["xrd"]
+    head = dev.RES_SLOT_LENGTH + dev.RES_SLOT_BORDER
+    rd_x = dev.snap(inv_x[2] + 1.2 + rd["l"] + head)
+    rd_res = dev.res_high_po(cell, rd["w"], rd["l"], origin=(rd_x, band_y + 1.6), rotation=90)
+    plus, minus = rd_res.terminals["plus"][1], rd_res.terminals["minus"][1]
+    x_foot = core.stack((plus[0], plus[1], plus[2], plus[3]), "met1", "met4")
+    core.rect("met4", (inv_x[0], x_foot[1], x_foot[2], x_foot[3]))
+
+    _, cg_c = port(cg_ports, "C", (middle_x, cg_y))
+    c_tab = core.rect("met3", (minus[0], cg_c[3] - 0.5, cg_c[2] - 1.0, height))
+    core.stack((minus[0], minus[1], minus[2], minus[3]), "met1", "met3")
+    core.label("C", "met3", (c_tab[0], height - 1.0, c_tab[2], height))
+    _, comb_c = port(comb_ports, "C", (comb_x, comb_y))
+    c_link = core.stack((c_tab[2] - 2.0, band_y + 5.2, c_tab[2], band_y + 7.0), "met3", "met4")
+    core.rect("met4", (c_link[0], c_link[1], comb_c[2], c_link[3]))
+    core.rect("met4", (comb_c[0], comb_c[1], comb_c[2], c_link[3]))
+
+    # P and B leave on metal2 above the CG stage's VSS rail
+    _, cg_p = port(cg_ports, "P", (middle_x, cg_y))
+    _, cg_b = port(cg_ports, "B", (middle_x, cg_y))
+    leads = {}
+    for name, box in (("P", cg_p), ("B", cg_b)):
+        core.rect("met1", (box[0], box[1], box[2], band_y + 1.3))
+        via = core.stack((box[0] + 0.5, band_y + 0.4, box[2] - 0.5, band_y + 1.3), "met1", "met2")
+        leads[name] = core.rect("met2", (box[0] + 0.5, via[1], box[2] - 0.5, height))
+        core.label(name, "met2", (leads[name][0], height - 1.0, leads[name][2], height))
+    _, comb_b = port(comb_ports, "B", (comb_x, comb_y))
+    b_run = core.rect("met2", (leads["B"][0], band_y + 0.4, comb_b[2] + 0.2, band_y + 1.3))
+    core.stack((comb_b[0], b_run[1], comb_b[2] + 0.2, b_run[3]), "met2", "met3")
+    core.rect("met3", (comb_b[0], comb_b[1], comb_b[2], b_run[3]))
+
+    # ------------------------------------------------------------------------
+    # OUT and RFOUT
+    # ------------------------------------------------------------------------
+    _, comb_out = port(comb_ports, "OUT", (comb_x, comb_y))
+    out_x = (comb_out[2] + 0.6, comb_out[2] + 2.4)
+    core.rect("met2", (comb_out[0], comb_out[1], out_x[1], comb_out[3]))
+    out_stack = core.stack((out_x[0], comb_out[1] - 0.5, out_x[1], comb_out[3]), "met2", "met3")
+    out_lead = core.rect("met3", (out_x[0], cout_bottom[3] - 1.0, out_x[1], out_stack[3]))
+    core.label("OUT", "met3", (out_lead[0], out_stack[1], out_lead[2], out_stack[3]))
+    rfout = core.rect("met4", (cout_top[2] - 2.0, cout_top[1] + 90.0, width, cout_top[1] + 110.0))
+    core.label("RFOUT", "met4", (width - 1.0, rfout[1], width, rfout[3]))
+
+    # ------------------------------------------------------------------------
+    # Supplies
+    # ------------------------------------------------------------------------
+    # inverter: VSS from M3's tap bar and VDD from M4's, up over the CG stage
+    _, inv_vss = port(inv_ports, "VSS", (middle_x, inv_y))
+    _, inv_vdd = port(inv_ports, "VDD", (middle_x, inv_y))
+    vss_x = (inv_vss[0] + 1.0, inv_vss[0] + 1.0 + STRAP)
+    core.stack((vss_x[0], inv_vss[1], vss_x[1], inv_vss[3]), "met1", "met4")
+    vss_pad = core.rect("met4", (vss_x[0], inv_vss[1] - 0.25, vss_x[1], inv_vss[3] + 0.25))
+    core.stack(vss_pad, "met4", "met5")
+    vdd_x = (inv_vdd[2] - 1.0 - STRAP, inv_vdd[2] - 1.0)
+    core.stack((vdd_x[0], inv_vdd[1], vdd_x[1], inv_vdd[3]), "met1", "met4")
+    vdd_pad = core.rect("met4", (vdd_x[0], inv_vdd[1], vdd_x[1], inv_vdd[1] + 2.2))
+    core.stack((vdd_x[0], vdd_pad[3] - 1.6, vdd_x[1], vdd_pad[3]), "met4", "met5")
+
+    vdd_low, vdd_high = ring_band("VDD", "top")
+    vss_low, vss_high = ring_band("VSS", "top")
+    core.rect(MET5, (vdd_x[0], vdd_pad[3] - 1.6, vdd_x[1], vdd_high))
+    core.rect(MET5, (vss_x[0], vss_pad[1], vss_x[1], vdd_low - 2.0))
+    core.stack((vss_x[0], vdd_low - 3.6, vss_x[1], vdd_low - 2.0), "met4", "met5")
+    core.rect("met4", (vss_x[0], vdd_low - 3.6, vss_x[1], vss_high))
+    core.stack((vss_x[0], vss_low, vss_x[1], vss_high), "met4", "met5")
+
+    # CG stage: VSS down into the row gap to the inverter's riser, VDD up to the ring
+    _, cg_vss = port(cg_ports, "VSS", (middle_x, cg_y))
+    spine = (cg_vss[2] + 6.9, cg_vss[2] + 7.4)
+    gap_y = (cg_y - GAP_ROWS + 1.0, cg_y - GAP_ROWS + 2.6)
+    core.rect("met1", (spine[0], gap_y[0], spine[1], cg_vss[3]))
+    core.rect("met1", (spine[0], gap_y[0], vss_x[1], gap_y[1]))
+    core.stack((vss_x[0], gap_y[0], vss_x[1], gap_y[1]), "met1", "met5")
+
+    _, cg_vdd = port(cg_ports, "VDD", (middle_x, cg_y))
+    core.stack((cg_vdd[0], cg_vdd[1], cg_vdd[2], cg_vdd[1] + 1.0), "met2", "met3")
+    core.rect("met3", (cg_vdd[0], cg_vdd[1], cg_vdd[2], vdd_low))
+    core.stack((cg_vdd[0] - 0.4, vdd_low, cg_vdd[2] + 0.4, vdd_high), "met3", "met5")
+
+    # combiner: VDD up to the ring, VSS across to the right side of the ring
+    _, comb_vdd = port(comb_ports, "VDD", (comb_x, comb_y))
+    core.stack(comb_vdd, "met2", "met3")
+    core.rect("met3", (comb_vdd[0], comb_vdd[1], comb_vdd[0] + 1.2, vdd_low))
+    core.stack((comb_vdd[0] - 0.2, vdd_low, comb_vdd[0] + 1.4, vdd_high), "met3", "met5")
+    _, comb_vss = port(comb_ports, "VSS", (comb_x, comb_y))
+    vss_pad_x = dev.snap(out_x[1] + 3.0)
+    core.rect("met1", (comb_vss[2] - 1.0, comb_vss[1], vss_pad_x + STRAP, comb_vss[3]))
+    pad = core.stack((vss_pad_x, comb_vss[1], vss_pad_x + STRAP, comb_vss[1] + 2.0), "met1", "met5")
+    right_low, right_high = ring_band("VDD", "right")
+    core.rect(MET5, (pad[0], pad[1], right_low - 2.0, pad[3]))
+    core.stack((right_low - 3.6, pad[1], right_low - 2.0, pad[3]), "met4", "met5")
+    tie_horizontal("VSS", pad[1], pad[3], right_low - 3.6, "right", "met4")
+
+    # decoupling: VSS spine to the bottom of the ring, VDD spine to its left side
+    _, decap_vss = port(decap_ports, "VSS", decap_origin, 270)
+    _, decap_vdd = port(decap_ports, "VDD", decap_origin, 270)
+    step = (decap_vss[2] - decap_vss[0] - 8.0) / 5
+    for index in range(6):
+        x = dev.snap(decap_vss[0] + 2.0 + index * step)
+        tie_vertical("VSS", x, x + 4.0, decap_vss[1], "bottom", "met2")
+    tie_horizontal("VDD", decap_vdd[1], decap_vdd[3], decap_vdd[0], "left", "met2")
+
+    # ------------------------------------------------------------------------
+    # Bias replicas
+    # ------------------------------------------------------------------------
+    slot = moved(inv_slot, (middle_x, inv_y))
+    vbn_top = dev.snap(inv_y + inv_box[3] + 2.4)
+    vbn_riser = vbn_replica(core, slot, sizes_of("xm3r"), vbn_top)
+    channel = dev.snap(middle_x + inv_box[2])
+    vbn_run = core.rect("met3", (vbn_riser[0], vbn_top - 1.0, channel + 2.2, vbn_top))
+    vbn_down = core.rect("met3", (channel + 1.4, MARGIN + BIAS_H - 1.0, channel + 2.2, vbn_run[3]))
+
+    comb_row = comb_slot()
+    hub = vb5_replica(core, (comb_x, comb_y), comb_row, sizes_of("xm5r"))
+    vb5_stack = core.stack((hub[0] - 0.6, hub[3] + 1.0, hub[0] + 1.0, hub[3] + 2.6), "met3", "met5")
+    core.rect("met3", (hub[0], hub[1], hub[2], vb5_stack[3]))
+    _, comb_vb5 = port(comb_ports, "VB5", (comb_x, comb_y))
+    vb5_left = core.stack((comb_x - 2.8, vb5_stack[1], comb_x - 1.2, vb5_stack[3]), "met2", "met5")
+    core.rect(MET5, (vb5_left[0], vb5_stack[1], vb5_stack[2], vb5_stack[3]))
+    vb5_spine = core.rect("met2", (comb_x - 2.8, comb_vb5[1], comb_vb5[2], comb_vb5[1] + 1.0))
+    core.rect("met2", (comb_x - 2.8, vb5_spine[1], comb_x - 2.2, vb5_left[3]))
+    vb5_drop = core.rect("met2", (comb_x - 2.8, cg_y - 2.0, comb_x - 2.2, vb5_spine[3]))
+    core.rect("met2", (vb5_drop[0], cg_y - 2.0, channel + 3.6, cg_y - 1.4))
+    core.rect("met2", (channel + 3.0, MARGIN + BIAS_H + 3.2, channel + 3.6, cg_y - 1.4))
+
+    # ------------------------------------------------------------------------
+    # MODE: CG stage's S1 gate and the combiner's switch gates, to the bottom edge
+    # ------------------------------------------------------------------------
+    _, comb_mode = port(comb_ports, "MODE", (comb_x, comb_y))
+    mode_pad = core.rect("met1", (comb_mode[2] - 0.5, comb_mode[1], out_x[1] + 2.6, comb_mode[3]))
+    mode_stack = core.stack((out_x[1] + 1.0, comb_mode[1] - 0.6, out_x[1] + 2.6, comb_mode[3] + 1.1),
+                            "met1", "met5")
+    mode_x = (channel + 4.6, channel + 6.2)
+    core.rect(MET5, (mode_x[0], mode_stack[1], mode_stack[2], mode_stack[3]))
+    core.rect(MET5, (mode_x[0], MARGIN + BIAS_H - 1.0, mode_x[1], mode_stack[3]))
+    mode_foot = core.stack((mode_x[0], MARGIN + BIAS_H - 2.6, mode_x[1], MARGIN + BIAS_H - 1.0), "met2", "met5")
+
+    _, cg_mode = port(cg_ports, "MODE", (middle_x, cg_y))
+    decap_end = moved(decap_box, decap_origin, 270)[2]
+    mode_lane = (decap_end + 0.8, decap_end + 1.4)
+    core.rect("met1", (cg_mode[0] - 2.5, cg_mode[1], cg_mode[0] + 0.3, cg_mode[3]))
+    stub = core.stack((cg_mode[0] - 2.5, cg_mode[1] - 0.1, cg_mode[0] - 1.7, cg_mode[3] + 0.1), "met1", "met2")
+    core.rect("met2", (mode_lane[0], stub[1], stub[2], stub[3]))
+    mode_bus = (MARGIN + BIAS_H + 0.4, MARGIN + BIAS_H + 1.0)
+    core.rect("met2", (mode_lane[0], 0, mode_lane[1], stub[3]))
+    core.rect("met2", (mode_lane[0], mode_bus[0], mode_foot[2], mode_bus[1]))
+    core.rect("met2", (mode_foot[0], mode_foot[1], mode_foot[2], mode_bus[1]))
+    core.label("MODE", "met2", (mode_lane[0], 0, mode_lane[1], 1.0))
+
+    # VBN: the inverter's port joins the replica's run along the top of the bias strip
+    _, inv_vbn = port(inv_ports, "VBN", (middle_x, inv_y))
+    vbn_lane = (mode_lane[1] + 1.0, mode_lane[1] + 2.0)
+    vbn_tap = core.stack((inv_vbn[0], inv_vbn[1] + 0.1, inv_vbn[0] + 0.8, inv_vbn[1] + 1.0), "met1", "met2")
+    core.rect("met2", (vbn_lane[0], vbn_tap[1], vbn_tap[2], vbn_tap[3]))
+    vbn_bus = (MARGIN + BIAS_H + 1.6, MARGIN + BIAS_H + 2.6)
+    core.rect("met2", (vbn_lane[0], vbn_bus[0], vbn_lane[1], vbn_tap[3]))
+    core.stack((vbn_lane[0], vbn_bus[0], vbn_lane[1], vbn_bus[1]), "met2", "met3")
+    core.rect("met3", (vbn_lane[0], vbn_bus[0], vbn_down[2], vbn_bus[1]))
+    core.label("VBN", "met3", (vbn_lane[0], vbn_bus[0], vbn_lane[1], vbn_bus[1]))
+
+    # IREF until the bias block is placed
+    iref = core.rect("met2", (vbn_lane[1] + 2.0, 0, vbn_lane[1] + 3.0, MARGIN + 2.0))
+    core.label("IREF", "met2", (iref[0], 0, iref[2], 1.0))
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+    core.label("VSS", "met5", (0.5, 0.5, width - 0.5, 3.5))
+    core.label("VDD", "met5", (5.1, 5.1, width - 5.1, 8.1))
+    core.label("OUT", "met3", out_lead)
+    return cell, (width, height)
+
+
+SIZES = None
+
+
+def sizes_of(name):
+    devices = allband_inv.parse(ROOT / "circuit" / "allband_bias.spice")
+    return devices[name][2]
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell, (width, height) = draw(library)
+    library.write_gds(OUT / "allband_core.gds")
+    print(f"{OUT / 'allband_core.gds'}  {width:.2f} x {height:.2f} um, {width * height / 1e6:.4f} mm2")
+
+
+if __name__ == "__main__":
+    main()
