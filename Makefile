@@ -40,12 +40,13 @@ tables: venv generated
 # Layout
 # ----------------------------------------------------------------------------
 # The drawn cells go to build/gds/ and are never committed: the one-device
-# cells that prove layout/devices.py, and the blocks drawn so far.
+# cells that prove layout/devices.py, the blocks and the core placed from them.
 BLOCKS := allband_inv allband_decap allband_cg allband_comb
 
 gds: venv
 	$(PYTHON) layout/device_cells.py
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+	$(PYTHON) layout/allband_core.py
 
 device-cells: gds
 	signoff run tests/cases/layout/devices.toml --only drc,lvs
