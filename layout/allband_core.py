@@ -476,7 +476,7 @@ def draw(library):
     mode_pad = core.rect("met1", (comb_mode[2] - 0.5, comb_mode[1], out_x[1] + 2.6, comb_mode[3]))
     mode_stack = core.stack((out_x[1] + 1.0, comb_mode[1] - 0.6, out_x[1] + 2.6, comb_mode[3] + 1.1),
                             "met1", "met5")
-    mode_x = (channel + 4.6, channel + 6.2)
+    mode_x = (channel + 3.8, channel + 5.4)
     core.rect(MET5, (mode_x[0], mode_stack[1], mode_stack[2], mode_stack[3]))
     core.rect(MET5, (mode_x[0], MARGIN + BIAS_H - 1.0, mode_x[1], mode_stack[3]))
     mode_foot = core.stack((mode_x[0], MARGIN + BIAS_H - 2.6, mode_x[1], MARGIN + BIAS_H - 1.0), "met2", "met5")
@@ -504,9 +504,44 @@ def draw(library):
     core.rect("met3", (vbn_lane[0], vbn_bus[0], vbn_down[2], vbn_bus[1]))
     core.label("VBN", "met3", (vbn_lane[0], vbn_bus[0], vbn_lane[1], vbn_bus[1]))
 
-    # IREF until the bias block is placed
-    iref = core.rect("met2", (vbn_lane[1] + 2.0, 0, vbn_lane[1] + 3.0, MARGIN + 2.0))
-    core.label("IREF", "met2", (iref[0], 0, iref[2], 1.0))
+    # ------------------------------------------------------------------------
+    # Bias generator under C_OUT
+    # ------------------------------------------------------------------------
+    if allband_bias is None:
+        iref = core.rect("met2", (vbn_lane[1] + 2.0, 0, vbn_lane[1] + 3.0, MARGIN + 2.0))
+        core.label("IREF", "met2", (iref[0], 0, iref[2], 1.0))
+    else:
+        bias, bias_ports = allband_bias.draw(library)
+        bias_box = size(bias)
+        bias_origin = (cout_x, MARGIN - bias_box[1])
+        bias_extent = place(core, bias, bias_origin)
+
+        # VB5 on metal3 to its line in the channel, VBN on metal4 to the riser
+        _, bias_vb5 = port(bias_ports, "VB5", bias_origin)
+        vb5_y = (bias_extent[3] + 2.0, bias_extent[3] + 3.0)
+        core.rect("met4", (bias_vb5[0], bias_vb5[1], bias_vb5[2], vb5_y[1]))
+        core.stack((bias_vb5[0], vb5_y[0], bias_vb5[2], vb5_y[1]), "met3", "met4")
+        core.rect("met3", (channel + 3.0, vb5_y[0], bias_vb5[2], vb5_y[1]))
+        core.stack((channel + 3.0, vb5_y[0], channel + 3.6, vb5_y[1]), "met2", "met3")
+        core.rect("met2", (channel + 3.0, MARGIN + BIAS_H + 3.2, channel + 3.6, vb5_y[1]))
+
+        _, bias_vbn = port(bias_ports, "VBN", bias_origin)
+        vbn_y = (bias_extent[3] + 5.0, bias_extent[3] + 6.5)
+        core.rect("met4", (bias_vbn[0], bias_vbn[1], bias_vbn[2], vbn_y[1]))
+        core.rect("met4", (vbn_down[0], vbn_y[0], bias_vbn[2], vbn_y[1]))
+        core.stack((vbn_down[0], vbn_y[0], vbn_down[2], vbn_y[1]), "met3", "met4")
+
+        # IREF straight down to the bottom edge
+        _, bias_iref = port(bias_ports, "IREF", bias_origin)
+        iref = core.rect("met3", (bias_iref[0], 0, bias_iref[2], bias_iref[1] + 1.0))
+        core.label("IREF", "met3", (iref[0], 0, iref[2], 1.0))
+
+        # VSS on the merged capacitor plate, across to the right side of the ring
+        plate_y = (bias_origin[1] + 40.0, bias_origin[1] + 50.0)
+        right_low, _ = ring_band("VDD", "right")
+        core.rect("met3", (bias_extent[2] - 16.0, plate_y[0], right_low - 3.6, plate_y[1]))
+        core.stack((right_low - 3.6, plate_y[0], right_low - 2.0, plate_y[1]), "met3", "met4")
+        tie_horizontal("VSS", plate_y[0], plate_y[1], right_low - 3.6, "right", "met4")
 
     # ------------------------------------------------------------------------
     # Ports
