@@ -636,3 +636,124 @@ LVS failed, as it should, with C_G1's plates exchanged and with one R_A copy
 at l=7.5. Note that LVS merges the six copies into one string, so an error
 of under 1 % of the string in a single copy passes, and the copies' lengths
 are read from the extracted netlist instead.
+
+10. Core placement
+==================
+
+``layout/allband_core.py`` draws the cell ``allband_core`` from the five
+blocks, C_IN, C_OUT, RD and the two bias replicas, and writes
+``build/gds/allband_core.gds`` (``make gds`` runs it). The blocks are placed
+as sub-cells, and only straps, via stacks and the supply rings are drawn at
+the top level. The core measures 605.9 x 391.6 um (0.237 mm2).
+
+10.1 Floorplan
+--------------
+
+C_IN fills the upper left, with the decoupling block turned by 270 degrees
+below it, so that its VSS spine runs along the bottom edge and its VDD spine
+under C_IN. The CG stage sits right of C_IN at the top, with the inverter
+below it, and both A ports face C_IN's top plate across a 9 um channel. The
+combiner sits right of the CG stage at the top, with C_OUT below it and the
+bias generator below C_OUT along the bottom edge. A band of 9 um above the
+CG stage holds RD and the leads of X, C, B and P.
+
+The following table gives the nets that are strapped at the top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Drawing
+   * - A
+     - metal4 from C_IN's top plate to the inverter's A band, and through a
+       metal2 to metal4 stack in the channel to M1's source spine
+   * - X
+     - metal5 riser from the inverter's X port over the CG stage, metal4
+       lead to the top edge and to RD's plus head
+   * - C
+     - metal3 tab on C_G1's bottom plate to the top edge and RD's minus
+       head, metal4 to the combiner's C_G5A plate
+   * - B, P
+     - metal2 leads to the top edge, B along the band to M6's gate
+   * - OUT
+     - metal2 from the combiner's right edge, metal3 down onto C_OUT's
+       bottom plate
+   * - VBN
+     - replica riser on metal3 over M4's row to the right channel, the
+       inverter's port through the left channel, both joined on metal3
+       under the inverter and at the bias block's C_BN plate
+   * - VB5
+     - replica hub up on metal3, metal5 over C_G5A to the combiner's VB5
+       spine, metal2 down the right channel to the bias block's C_B5 plate
+   * - MODE
+     - metal2 from S1's gate bar down the left channel to the bottom edge,
+       metal5 from the switch gates down the right channel, joined under the
+       inverter
+
+VDD (inner) and VSS (outer) are 3 um rings on metal5. The inverter's tap
+bars and the CG stage's S1 tap reach the top of the rings through metal5
+risers over the CG stage, and VSS dips to metal4 under the VDD ring.
+
+10.2 Replicas
+-------------
+
+The VBN replica is drawn by ``mos`` (nf=2, body on source) in the slot of
+M3's row, with its gate bar tied to its drain strip by via1. Its drain rises
+on metal2 just above its drain bar, because the g3 bridge runs on metal3 at
+the gate bars, and continues on metal3 past M4's drain bar.
+
+``allband_comb`` does not return its slot, so the placement script rebuilds
+the pair row with the block's own functions to find it. The VB5 replica is
+drawn finger by finger in the slot. Its source reaches the pair's source bar
+on metal2, its drain rises on metal3, and its gate poly runs up past the
+pair's drain bar to a contact of its own, where the drain meets it.
+
+10.3 Checks
+-----------
+
+The core is checked with:
+
+.. code-block:: sh
+
+   make gds
+   signoff run signoff/allband_core.toml --only drc,lvs -j 1
+
+Magic's full rules and the PDK's KLayout deck are clean. LVS does not match
+yet, because VG1 and VCAS run from the bias block to the CG stage and are not
+strapped, and the bias block's VDD tap is not joined to the ring. With the
+bias block left out and its schematic replaced by the two replicas, the core
+matched the schematic, and its extraction gave the capacitances in the
+following table (fF). The MIM columns hold Magic's metal4-over-plate
+overlap, which the device model already contains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - MIM overlap
+     - Main other terms
+   * - A
+     - 4883
+     - 4806 (C_IN, C_A3, C_A4)
+     - VSS 53, VDD 14
+   * - X
+     - 168
+     - 0
+     - VSS 64, VDD 43, n1 26, g1 14
+   * - C
+     - 241
+     - 168 (C_G1, C_G5A)
+     - VSS 41, VB5 6, VDD 5
+   * - B
+     - 55
+     - 0
+     - VSS 20, d1 15, VDD 7
+   * - P
+     - 9
+     - 0
+     - VSS 6, VDD 3
+   * - OUT
+     - 4451
+     - 3786 (C_OUT)
+     - VSS 623 (C_OUT's bottom plate), VDD 30
