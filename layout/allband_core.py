@@ -337,7 +337,7 @@ def draw(library):
     # Top band: X, C, B, P and RD
     # ------------------------------------------------------------------------
     _, inv_x = port(inv_ports, "X", (middle_x, inv_y))
-    x_stack = core.stack((inv_x[0], inv_x[1], inv_x[2], inv_x[3]), "met3", "met5")
+    core.stack((inv_x[0], inv_x[1], inv_x[2], inv_x[3]), "met3", "met5")
     x_riser = core.rect(MET5, (inv_x[0], inv_x[1], inv_x[2], band_y + 5.6))
     x_drop = core.stack((inv_x[0], band_y + 3.6, inv_x[2], band_y + 5.6), "met4", "met5")
     x_lead = core.rect("met4", (inv_x[0], x_drop[1], inv_x[2], height))
@@ -552,7 +552,6 @@ def draw(library):
     return cell, (width, height)
 
 
-SIZES = None
 
 
 def sizes_of(name):
