@@ -10,7 +10,7 @@ BENCHES := sparam stability noise compression function startup quiet cancel
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: gds device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
+.PHONY: views gds layout-png device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
         mismatch crossings bench-times clean
 
 all: generated
@@ -28,10 +28,14 @@ $(VENV)/.installed: requirements.txt
 # ----------------------------------------------------------------------------
 # Generated sources
 # ----------------------------------------------------------------------------
-generated: circuit/allband_decap.spice
+generated: circuit/allband_decap.spice circuit/allband_wells.spice
 
 circuit/allband_decap.spice: circuit/decap.py layout/devices.py | venv
 	python3 circuit/decap.py
+
+circuit/allband_wells.spice: circuit/wells.py layout/devices.py circuit/allband_cg.spice circuit/allband_comb.spice \
+                             circuit/allband_bias.spice | venv
+	python3 circuit/wells.py
 
 tables: venv generated
 	$(PYTHON) devices/tables.py
@@ -41,12 +45,17 @@ tables: venv generated
 # ----------------------------------------------------------------------------
 # The drawn cells go to build/gds/ and are never committed: the one-device
 # cells that prove layout/devices.py, the blocks and the core placed from them.
-BLOCKS := allband_inv allband_decap allband_cg allband_comb
+BLOCKS := allband_inv allband_decap allband_cg allband_comb allband_bias
 
 gds: venv
 	$(PYTHON) layout/device_cells.py
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 	$(PYTHON) layout/allband_core.py
+
+# The plot needs the Python that carries the klayout module ($PYTHON_EXE).
+layout-png: gds
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE names no Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) tools/layout_png.py build/gds/allband_core.gds doc/layout.png
 
 device-cells: gds
 	signoff run tests/cases/layout/devices.toml --only drc,lvs
@@ -54,6 +63,7 @@ device-cells: gds
 block-cells: gds
 	signoff run tests/cases/layout/blocks_a.toml --only drc,lvs
 	signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
+	signoff run tests/cases/layout/blocks_c.toml --only drc,lvs
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -104,6 +114,9 @@ mismatch: venv generated
 
 crossings: venv
 	$(PYTHON) tools/crossings.py
+
+views: venv generated gds
+	$(PYTHON) tools/views.py
 
 clean:
 	rm -rf build
