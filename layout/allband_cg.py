@@ -211,10 +211,18 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     stack(cell, n2, "met2", "met3")
     rect(cell, "met3", (n2[0], n2[1], CAP_LEFT + 0.5, n2[3]))
 
+    # VG1: R_G1 foot down to the bottom edge on metal2
+    foot = minus["xrg1"]
+    vg1_foot = stack(cell, head_box(foot, foot[1] + 0.1, foot[3] - 0.1), "met1", "met2").extent
+    ports["VG1"] = ("met2", rect(cell, "met2", (vg1_foot[0], 0, vg1_foot[2], vg1_foot[3])))
+
+    # VCAS: land beside M2's gate bar and leave the pocket on metal3 to the left edge
+    gate2 = pocket2.terminals["gate"][1]
+    landing = stack(cell, (gate2[0] - 0.95, gate2[1], gate2[0] + 0.05, gate2[3]), "met1", "met3").extent
+    ports["VCAS"] = ("met3", rect(cell, "met3", (0, landing[1], landing[2], landing[3])))
+
     # remaining ports
     ports["C"] = ("met3", cap_g1.terminals["bottom"][1])
-    ports["VG1"] = ("met1", minus["xrg1"])
-    ports["VCAS"] = ("met1", pocket2.terminals["gate"][1])
     ports["MODE"] = ("met1", switch.terminals["gate"][1])
     for port, (layer, box) in ports.items():
         if port in ("B", "P", "C"):
