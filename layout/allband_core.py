@@ -336,10 +336,16 @@ def draw(library):
     # ------------------------------------------------------------------------
     # Top band: X, C, B, P and RD
     # ------------------------------------------------------------------------
+    # The riser climbs over the CG stage's left side, clear of the MIM top plates
+    # (n1, g1) and of the B and P resistors.
     _, inv_x = port(inv_ports, "X", (middle_x, inv_y))
-    core.stack((inv_x[0], inv_x[1], inv_x[2], inv_x[3]), "met3", "met5")
-    x_riser = core.rect(MET5, (inv_x[0], inv_x[1], inv_x[2], band_y + 5.6))
-    x_drop = core.stack((inv_x[0], band_y + 3.6, inv_x[2], band_y + 5.6), "met4", "met5")
+    riser_x = (middle_x + 11.2, middle_x + 11.2 + MET5_WIDTH)
+    core.stack(inv_x, "met3", "met4")
+    core.rect("met4", (riser_x[0], inv_x[1], inv_x[2], inv_x[3]))
+    core.stack((riser_x[0], inv_x[1], riser_x[1], inv_x[3]), "met4", "met5")
+    core.rect(MET5, (riser_x[0], inv_x[1], riser_x[1], band_y + 5.6))
+    x_drop = core.stack((riser_x[0], band_y + 3.6, riser_x[1], band_y + 5.6), "met4", "met5")
+    core.rect("met4", (riser_x[0], x_drop[1], inv_x[2], x_drop[3]))
     x_lead = core.rect("met4", (inv_x[0], x_drop[1], inv_x[2], height))
     core.label("X", "met4", (x_lead[0], height - 1.0, x_lead[2], height))
 
