@@ -98,6 +98,39 @@ class Core:
                                   layer=spec[0], texttype=spec[1]))
 
 
+def tie_ring(core, outer, openings=()):
+    """p-tap ring inside ``outer``, strapped on metal1 except over the x ranges
+    in ``openings``, where leads on metal1 cross its top side."""
+    x0, y0, x1, y1 = outer
+    width = dev.TAP
+    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+    for index, side in enumerate(sides):
+        core.rect("tap", side)
+        core.rect("psdm", dev.grow(side, dev.IMPLANT_ENC))
+        core.rect("li", side)
+
+        # cuts on the upright sides stop short of the corners
+        inner = dev.grow(side, -dev.TAP_LICON_ENC)
+        if index >= 2:
+            inner = (inner[0], y0 + width + dev.LICON_SPACE, inner[2], y1 - width - dev.LICON_SPACE)
+        core.cuts("licon", inner, dev.LICON, dev.LICON_SPACE)
+
+        pieces = [side]
+        if index == 1:
+            pieces, start = [], x0
+            for low, high in sorted(openings):
+                pieces.append((start, side[1], low, side[3]))
+                start = high
+            pieces.append((start, side[1], x1, side[3]))
+        for piece in pieces:
+            core.rect("met1", piece)
+            cover = dev.grow(piece, -dev.TAP_LICON_ENC)
+            if index >= 2:
+                cover = (cover[0], y0 + width + dev.MCON_SPACE, cover[2], y1 - width - dev.MCON_SPACE)
+            core.cuts("mcon", cover, dev.MCON, dev.MCON_SPACE)
+
+
 def moved(box, origin, rotation=0):
     """A block's box in core coordinates, after a turn by a multiple of 90 degrees."""
     corners = []
@@ -451,6 +484,16 @@ def draw(library):
         x = dev.snap(decap_vss[0] + 2.0 + index * step)
         tie_vertical("VSS", x, x + 4.0, decap_vss[1], "bottom", "met2")
     tie_horizontal("VDD", decap_vdd[1], decap_vdd[3], decap_vdd[0], "left", "met2")
+
+    # ------------------------------------------------------------------------
+    # Substrate ties round the inverter and the CG stage
+    # ------------------------------------------------------------------------
+    # Both rings reach VSS through the CG stage's spine in the row gap.
+    inv_extent = moved(inv_box, (middle_x, inv_y))
+    tie_ring(core, (inv_extent[0] - 0.9, inv_extent[1] - 0.9, inv_extent[2] + 0.9, inv_extent[3] + 1.015))
+    cg_extent = moved(cg_box, (middle_x, cg_y))
+    crossings = [(lead[0] - 0.3 - 0.5, lead[2] + 0.3 + 0.5) for lead in (leads["P"], leads["B"])]
+    tie_ring(core, (cg_extent[0] - 0.9, cg_extent[1] - 0.9, cg_extent[2] + 0.9, cg_extent[3] + 0.91), crossings)
 
     # ------------------------------------------------------------------------
     # Bias replicas
