@@ -123,6 +123,7 @@ def tie_ring(core, outer, openings=()):
                 pieces.append((start, side[1], low, side[3]))
                 start = high
             pieces.append((start, side[1], x1, side[3]))
+            pieces = [piece for piece in pieces if piece[2] - piece[0] > 1.0]
         for piece in pieces:
             core.rect("met1", piece)
             cover = dev.grow(piece, -dev.TAP_LICON_ENC)
@@ -488,12 +489,15 @@ def draw(library):
     # ------------------------------------------------------------------------
     # Substrate ties round the inverter and the CG stage
     # ------------------------------------------------------------------------
-    # Both rings reach VSS through the CG stage's spine in the row gap.
+    # Both rings reach VSS through the CG stage's spine in the row gap. The CG
+    # ring's top side has no metal1 from the B lead on, because the B run lies
+    # right over it and would gain about 7 fF.
     inv_extent = moved(inv_box, (middle_x, inv_y))
     tie_ring(core, (inv_extent[0] - 0.9, inv_extent[1] - 0.9, inv_extent[2] + 0.9, inv_extent[3] + 1.015))
     cg_extent = moved(cg_box, (middle_x, cg_y))
-    crossings = [(lead[0] - 0.3 - 0.5, lead[2] + 0.3 + 0.5) for lead in (leads["P"], leads["B"])]
-    tie_ring(core, (cg_extent[0] - 0.9, cg_extent[1] - 0.9, cg_extent[2] + 0.9, cg_extent[3] + 0.91), crossings)
+    cg_ring = (cg_extent[0] - 0.9, cg_extent[1] - 0.9, cg_extent[2] + 0.9, cg_extent[3] + 0.91)
+    crossings = [(leads["P"][0] - 0.8, leads["P"][2] + 0.8), (leads["B"][0] - 0.8, cg_ring[2])]
+    tie_ring(core, cg_ring, crossings)
 
     # ------------------------------------------------------------------------
     # Bias replicas
