@@ -216,10 +216,15 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     vg1_foot = stack(cell, head_box(foot, foot[1] + 0.1, foot[3] - 0.1), "met1", "met2").extent
     ports["VG1"] = ("met2", rect(cell, "met2", (vg1_foot[0], 0, vg1_foot[2], vg1_foot[3])))
 
-    # VCAS: land beside M2's gate bar and leave the pocket on metal3 to the left edge
+    # VCAS: land beside M2's gate bar, leave the pocket on metal3 and pass below
+    # M1's pocket to the left edge, clear of the A spine
     gate2 = pocket2.terminals["gate"][1]
     landing = stack(cell, (gate2[0] - 0.95, gate2[1], gate2[0] + 0.05, gate2[3]), "met1", "met3").extent
-    ports["VCAS"] = ("met3", rect(cell, "met3", (0, landing[1], landing[2], landing[3])))
+    lane = (pocket1.extent[2] + 3.0, pocket1.extent[2] + 3.5)
+    exit_y = (pocket1.extent[1] - 3.0, pocket1.extent[1] - 2.5)
+    rect(cell, "met3", (lane[0], landing[1], landing[2], landing[3]))
+    rect(cell, "met3", (lane[0], exit_y[0], lane[1], landing[3]))
+    ports["VCAS"] = ("met3", rect(cell, "met3", (0, exit_y[0], lane[1], exit_y[1])))
 
     # remaining ports
     ports["C"] = ("met3", cap_g1.terminals["bottom"][1])

@@ -584,18 +584,19 @@ def draw(library):
         core.rect("met4", (vbn_down[0], vbn_y[0], bias_vbn[2], vbn_y[1]))
         core.stack((vbn_down[0], vbn_y[0], vbn_down[2], vbn_y[1]), "met3", "met4")
 
-        # VG1 from the R_G1 foot along the row gap on metal4 and down the right channel
-        right_lane = (cout_x - 1.3, cout_x - 0.3)
+        # VG1 from the R_G1 foot along the row gap on metal4 and down the right channel,
+        # away from C_OUT's bottom plate (OUT)
         gap_track = (cg_y - 1.1, cg_y - 0.2)
         _, cg_vg1 = port(cg_ports, "VG1", (middle_x, cg_y))
         vg1_x = ((cg_vg1[0] + cg_vg1[2]) / 2 - 0.5, (cg_vg1[0] + cg_vg1[2]) / 2 + 0.5)
         core.rect("met2", (cg_vg1[0], gap_track[0], cg_vg1[2], cg_vg1[1] + 0.5))
         core.stack((vg1_x[0], gap_track[0], vg1_x[1], gap_track[1]), "met2", "met4")
-        core.rect("met4", (vg1_x[0], gap_track[0], right_lane[1], gap_track[1]))
+        vg1_lane = (channel + 2.3, channel + 3.3)
+        core.rect("met4", (vg1_x[0], gap_track[0], vg1_lane[1], gap_track[1]))
         _, bias_vg1 = port(bias_ports, "VG1", bias_origin)
         vg1_y = (bias_extent[3] + 7.2, bias_extent[3] + 8.2)
-        core.rect("met4", (right_lane[0], vg1_y[0], right_lane[1], gap_track[1]))
-        core.rect("met4", (right_lane[0], vg1_y[0], bias_vg1[2], vg1_y[1]))
+        core.rect("met4", (vg1_lane[0], vg1_y[0], vg1_lane[1], gap_track[1]))
+        core.rect("met4", (vg1_lane[0], vg1_y[0], bias_vg1[2], vg1_y[1]))
         core.rect("met4", (bias_vg1[0], bias_vg1[1], bias_vg1[2], vg1_y[1]))
 
         # VCAS from the M2 landing down the left channel, under the inverter and up the right
@@ -603,9 +604,19 @@ def draw(library):
         # metal3 1.2 um from a foreign MIM bottom plate.
         _, cg_vcas = port(cg_ports, "VCAS", (middle_x, cg_y))
         left_lane = (middle_x - 2.58, middle_x - 1.58)
-        core.rect("met3", (left_lane[0], cg_vcas[1], cg_vcas[0] + 1.0, cg_vcas[3]))
+        right_lane = (cout_x - 1.3, cout_x - 0.3)
         turn_y = vbn_bus[1] + 0.4
-        core.rect("met3", (left_lane[0], turn_y, left_lane[1], cg_vcas[3]))
+        core.rect("met3", (left_lane[0], cg_vcas[1], cg_vcas[0] + 1.0, cg_vcas[3]))
+
+        # cross the inverter's A strap on metal2
+        under_a = (inv_a[1] - 6.0, inv_a[3] + 6.0)
+        core.rect("met3", (left_lane[0], under_a[1] - 1.0, left_lane[1], cg_vcas[3]))
+        core.stack((left_lane[0], under_a[1] - 1.0, left_lane[1], under_a[1]), "met2", "met3")
+        core.rect("met2", (left_lane[0], under_a[0], left_lane[1], under_a[1]))
+        core.stack((left_lane[0], under_a[0], left_lane[1], under_a[0] + 1.0), "met2", "met3")
+        core.rect("met3", (left_lane[0], turn_y, left_lane[1], under_a[0] + 1.0))
+
+        # under the inverter on metal4, up the right channel on metal2
         core.stack((left_lane[0], turn_y, left_lane[1], turn_y + 1.0), "met3", "met4")
         under = (bias_origin[1] + 26.4, bias_origin[1] + 27.4)
         core.rect("met4", (left_lane[0], under[0], left_lane[1], turn_y + 1.0))
