@@ -643,8 +643,9 @@ are read from the extracted netlist instead.
 ``layout/allband_core.py`` draws the cell ``allband_core`` from the five
 blocks, C_IN, C_OUT, RD and the two bias replicas, and writes
 ``build/gds/allband_core.gds`` (``make gds`` runs it). The blocks are placed
-as sub-cells, and only straps, via stacks and the supply rings are drawn at
-the top level. The core measures 605.9 x 391.6 um (0.237 mm2).
+as sub-cells, and only straps, via stacks, the supply rings and the
+substrate tie rings are drawn at the top level. The core measures
+605.9 x 391.6 um (0.237 mm2).
 
 10.1 Floorplan
 --------------
@@ -668,8 +669,9 @@ The following table gives the nets that are strapped at the top level.
      - metal4 from C_IN's top plate to the inverter's A band, and through a
        metal2 to metal4 stack in the channel to M1's source spine
    * - X
-     - metal5 riser from the inverter's X port over the CG stage, metal4
-       lead to the top edge and to RD's plus head
+     - metal4 from the inverter's X port to a metal5 riser over the CG
+       stage's left side, metal4 across the band to the top edge and to RD's
+       plus head
    * - C
      - metal3 tab on C_G1's bottom plate to the top edge and RD's minus
        head, metal4 to the combiner's C_G5A plate
@@ -689,10 +691,34 @@ The following table gives the nets that are strapped at the top level.
      - metal2 from S1's gate bar down the left channel to the bottom edge,
        metal5 from the switch gates down the right channel, joined under the
        inverter
+   * - VG1
+     - metal4 from the CG stage's port along the row gap and down the right
+       channel, across to the bias block's C_G1 plate
+   * - VCAS
+     - metal3 from the CG stage's port down the left channel (metal2 under
+       the inverter's A strap), metal4 under the inverter, metal2 up the
+       right channel to the bias block's C_CAS plate
+
+The CG stage's VG1 port is a metal2 lead from the R_G1 foot to the block's
+bottom edge. Its VCAS port is a metal3 lead from a via stack beside M2's gate
+bar, which leaves the pocket and passes below M1's pocket to the block's left
+edge. The drain strips rise on metal2 through M2's gate bar, so the gate bar
+itself cannot take a via.
+
+The X riser stands on the CG stage's empty left side, between M1's pocket and
+M2's, and is kept off the MIM top plates of C_S1 (n1) and C_G1 (g1).
 
 VDD (inner) and VSS (outer) are 3 um rings on metal5. The inverter's tap
 bars and the CG stage's S1 tap reach the top of the rings through metal5
-risers over the CG stage, and VSS dips to metal4 under the VDD ring.
+risers over the CG stage, and VSS dips to metal4 under the VDD ring. The bias
+block's pfet tap is joined to the bottom of the VDD ring by three metal2
+straps.
+
+The inverter and the CG stage are each enclosed by a p-tap ring on li and
+metal1, about 0.5 um outside the block. Both rings reach VSS through the CG
+stage's VSS spine in the row gap. The top side of the CG ring has no metal1
+where P and B cross it and under the B run, which lies right over it, so only
+its tap and li are closed there.
 
 10.2 Replicas
 -------------
@@ -717,14 +743,13 @@ The core is checked with:
 
    make gds
    signoff run signoff/allband_core.toml --only drc,lvs -j 1
+   signoff extract signoff/allband_core.toml allband_core
 
-Magic's full rules and the PDK's KLayout deck are clean. LVS does not match
-yet, because VG1 and VCAS run from the bias block to the CG stage and are not
-strapped, and the bias block's VDD tap is not joined to the ring. With the
-bias block left out and its schematic replaced by the two replicas, the core
-matched the schematic, and its extraction gave the capacitances in the
-following table (fF). The MIM columns hold Magic's metal4-over-plate
-overlap, which the device model already contains.
+Magic's full rules and the PDK's KLayout deck are clean, and LVS matches the
+schematic (65 nets). The extraction gives the capacitances in the following
+table (fF). The MIM column holds Magic's metal4-over-plate overlap, which the
+device model already contains. The wiring column is the total less that
+overlap, and for X also less the 103 fF of the inverter rows' own strips.
 
 .. list-table::
    :header-rows: 1
@@ -732,28 +757,61 @@ overlap, which the device model already contains.
    * - Net
      - Total
      - MIM overlap
+     - Wiring
+     - Budget
      - Main other terms
    * - A
-     - 4883
+     - 4887
      - 4806 (C_IN, C_A3, C_A4)
-     - VSS 53, VDD 14
+     - 81
+     - 40
+     - VSS 56, VDD 14, xl 5
    * - X
-     - 168
+     - 143
      - 0
-     - VSS 64, VDD 43, n1 26, g1 14
+     - 40
+     - 60
+     - VSS 75, VDD 44, g3 9, g4 9
    * - C
      - 241
      - 168 (C_G1, C_G5A)
-     - VSS 41, VB5 6, VDD 5
+     - 73
+     - 60
+     - VSS 42, VB5 6, VDD 5, B 5
    * - B
-     - 55
+     - 58
      - 0
-     - VSS 20, d1 15, VDD 7
+     - 58
+     - 40
+     - VSS 21, d1 15, VDD 7, C 5, OUT 3, VCAS 3
    * - P
-     - 9
+     - 10
      - 0
+     - 10
+     - not set
      - VSS 6, VDD 3
    * - OUT
-     - 4451
+     - 4457
      - 3786 (C_OUT)
-     - VSS 623 (C_OUT's bottom plate), VDD 30
+     - 671
+     - not set
+     - VSS 623 (C_OUT's bottom plate), VDD 36
+
+A, C and B remain over their budgets. With the X riser over the MIM plates,
+X carried a further 25 fF to n1 and 13 fF to g1.
+
+The function bench on the extracted core (``signoff run
+signoff/allband_core.toml``) gives the following high-gain transient gain at
+500 MHz from a -40 dBm tone, against a limit of at least 12 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+   * - tt
+     - 16.1
+   * - ss_cold
+     - 17.3
+   * - ff_hot
+     - 14.3
