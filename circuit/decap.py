@@ -6,6 +6,9 @@
 
 The bank is 32 branches, each an nfet_01v8 MOS capacitor behind its own
 res_high_po, because one kit resistor cannot go below its 59 ohm contact head.
+Each capacitor is ten 12 um fingers rather than twenty 6 um ones: Magic
+extracts every finger as a device, and 640 of them made the extracted
+transients four times slower, for the same gate area and footprint.
 32 branches of 118 ohm give 3.7 ohm, near sqrt(2 nH / 150 pF) for the two bond wires.
 """
 import pathlib
@@ -15,7 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"
 from devices import junctions  # noqa: E402
 
 BRANCHES = 32
-CAP_W, CAP_L, CAP_NF = 100.0, 6.0, 20
+CAP_W, CAP_L, CAP_NF = 50.0, 12.0, 10
 RES_W, RES_L = 5.73, 0.81
 
 drawn = junctions(CAP_W, CAP_NF)
