@@ -10,7 +10,7 @@ BENCHES := sparam stability noise compression function startup quiet cancel
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: views gds layout-png device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
+.PHONY: views net-caps gds layout-png device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
         mismatch crossings bench-times clean
 
 all: generated
@@ -117,6 +117,9 @@ crossings: venv
 
 views: venv generated gds
 	$(PYTHON) tools/views.py
+
+net-caps: venv gds
+	$(PYTHON) tools/net_caps.py
 
 clean:
 	rm -rf build

@@ -18,7 +18,6 @@ from allband_cg import parse, rect, stack  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuit" / "allband_bias.spice"
-OUT = ROOT / "build" / "gds"
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -484,12 +483,7 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
 
 
 def main():
-    OUT.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    cell, ports = draw(library)
-    library.write_gds(OUT / "allband_bias.gds")
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{OUT / 'allband_bias.gds'}  {x1 - x0:.2f} x {y1 - y0:.2f} um  from ({x0:.2f}, {y0:.2f})")
+    _, ports = dev.write_cell(draw, "allband_bias")
     for name, (layer, box) in ports.items():
         print(f"  {name:5s} {layer}  {box}")
 

@@ -237,14 +237,7 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
 
 
 def main():
-    out = ROOT / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    cell, ports = allband_cg(library)
-    library.write_gds(out / "allband_cg.gds")
-    x0, y0 = cell.bounding_box()[0]
-    x1, y1 = cell.bounding_box()[1]
-    print(f"{out / 'allband_cg.gds'}  {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    dev.write_cell(allband_cg, "allband_cg")
 
 
 if __name__ == "__main__":

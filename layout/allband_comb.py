@@ -363,13 +363,7 @@ def allband_comb(library, name="allband_comb", netlist=NETLIST):
 
 
 def main():
-    out = ROOT / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    cell, ports = allband_comb(library)
-    library.write_gds(out / "allband_comb.gds")
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{out / 'allband_comb.gds'}  {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    dev.write_cell(allband_comb, "allband_comb")
 
 
 if __name__ == "__main__":

@@ -27,7 +27,6 @@ except ImportError:
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuit" / "allband_core.spice"
-OUT = ROOT / "build" / "gds"
 
 # ----------------------------------------------------------------------------
 # Upper metals (not in devices.py)
@@ -665,11 +664,7 @@ def sizes_of(name):
 
 
 def main():
-    OUT.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    cell, (width, height) = draw(library)
-    library.write_gds(OUT / "allband_core.gds")
-    print(f"{OUT / 'allband_core.gds'}  {width:.2f} x {height:.2f} um, {width * height / 1e6:.4f} mm2")
+    dev.write_cell(draw, "allband_core")
 
 
 if __name__ == "__main__":

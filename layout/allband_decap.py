@@ -10,7 +10,6 @@ circuit/allband_decap.spice.
 import pathlib
 import sys
 
-import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import devices as dev  # noqa: E402
@@ -18,7 +17,6 @@ from allband_inv import parse, rect  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuit" / "allband_decap.spice"
-OUT = ROOT / "build" / "gds"
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -111,12 +109,7 @@ def draw(library, netlist=NETLIST, name="allband_decap"):
 
 
 def main():
-    OUT.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    cell, _ = draw(library)
-    library.write_gds(OUT / "allband_decap.gds")
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{OUT / 'allband_decap.gds'}  {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    dev.write_cell(draw, "allband_decap")
 
 
 if __name__ == "__main__":

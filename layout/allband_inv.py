@@ -16,7 +16,6 @@ import devices as dev  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuit" / "allband_inv.spice"
-OUT = ROOT / "build" / "gds"
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -248,12 +247,7 @@ def _cuts(cell, layer, box, size, space, enclosure):
 
 
 def main():
-    OUT.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    cell, ports, slot = draw(library)
-    library.write_gds(OUT / "allband_inv.gds")
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{OUT / 'allband_inv.gds'}  {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    _, ports, slot = dev.write_cell(draw, "allband_inv")
     for name, (layer, box) in ports.items():
         print(f"  {name:4s} {layer}  {box}")
     print(f"  replica slot  {slot}")

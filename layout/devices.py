@@ -14,6 +14,7 @@ Layer numbers are the GDS numbers of the kit's Magic technology file
 file and the kit's KLayout deck, named after their rule in comments.
 """
 import math
+import pathlib
 from dataclasses import dataclass, field
 
 import gdstk
@@ -523,3 +524,23 @@ def cap_mim(cell, w, l, origin=(0, 0), rotation=0, mirror=False, via_pitch=VIA3 
     top = sketch.rect("met4", grow(capm, MET4_VIA3_ENC - CAPM_VIA3_ENC))
     sketch.cuts("via3", grow(capm, -CAPM_VIA3_ENC), VIA3, via_pitch - VIA3)
     return finish(sketch, cell, origin, rotation, mirror, {"top": ("met4", top), "bottom": ("met3", bottom)})
+
+
+# ----------------------------------------------------------------------------
+# Writing a cell
+# ----------------------------------------------------------------------------
+GDS = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds"
+
+
+def write_cell(draw, name):
+    """Draw one cell into a library of its own, write build/gds/NAME.gds and print its size.
+
+    Returns what draw returned, the cell first.
+    """
+    GDS.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    drawn = draw(library)
+    library.write_gds(GDS / f"{name}.gds")
+    (x0, y0), (x1, y1) = drawn[0].bounding_box()
+    print(f"{GDS / (name + '.gds')}  {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0) / 1e6:.4f} mm2")
+    return drawn
