@@ -88,7 +88,7 @@ bench-times:
 # ----------------------------------------------------------------------------
 # Whole amplifier at the typical corner
 # ----------------------------------------------------------------------------
-tt: venv generated
+tt: venv generated gds
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/tt-$$bench.log 2>&1 || { cat build/tt-$$bench.log; exit 1; }; \
 	done
@@ -96,7 +96,7 @@ tt: venv generated
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/allband.sim.$$bench/spec/table.md; done
 
-stability-loaded: venv generated
+stability-loaded: venv generated gds
 	signoff sim $(CONFIG) stability_loaded --corner ff_cold
 
 # ----------------------------------------------------------------------------
@@ -109,7 +109,7 @@ op: venv generated
 noise-breakdown: venv generated
 	$(PYTHON) tools/noise_breakdown.py
 
-mismatch: venv generated
+mismatch: venv generated gds
 	$(PYTHON) tools/mismatch.py
 
 crossings: venv

@@ -58,7 +58,9 @@ def main():
     lines += section(1, "Run")
     lines += paragraph(
         f"The record was made by ``make mismatch`` on commit {revision}, which runs ``{' '.join(COMMAND)}`` "
-        f"on the schematic at tt (1.80~V, 27~C). signoff draws each of the {SAMPLES} samples with its own "
+        "on the extracted core at tt (1.80~V, 27~C): Magic's capacitance extraction of "
+        "``build/gds/allband_core.gds`` (``make gds``) with the isolated p-wells' sidewall junctions, "
+        f"and no wire-load estimate. signoff draws each of the {SAMPLES} samples with its own "
         "fixed seed from the kit's mismatch models, so a rerun on the same netlist gives the same "
         "figures. The run is kept out of CI for its length.")
     lines += section(2, "Figures")
