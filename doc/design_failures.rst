@@ -217,6 +217,21 @@ named. The attempts on the noise figure at ff_hot are listed in 5.7.
    met at ss_cold, where the stack inequalities are set, and missed at
    ss_hot, where the margin is too thin to carry into extraction.
 
+   A third attempt on the present circuit (commit 692cc01, with the drawn
+   core's inverter, match and decoupling) widened M1's six fingers and its
+   replica's one finger from 1.0 to 1.2 um at the same finger current. On
+   the schematic with the wire-load estimate (``signoff sim
+   signoff/allband.toml op --corner ss_hot,ss_cold,ff_cold,ff_hot
+   --schematic -D wire_load=circuit/allband_wires.spice`` and the same for
+   sparam at the five corners), VG1 fell to 1.474 V at ss_hot and MP3's
+   saturation margin rose to 61 mV, and at the ss crossing with low R and C
+   M1's drain came within 4.6 mV of its rule instead of 17 mV. But the
+   higher gm1 lowered the input resistance, and the worst S11 fell from
+   -10.66 to -9.60 dB (ff_cold) on the schematic, where the extracted core
+   already reads -9.87 dB at ff_hot with the 1 um fingers. It was not kept.
+   With three attempts recorded, VG1's ceiling at ss_hot stays open with
+   its best figure, 1.522 V on the kept circuit (``make op``).
+
 5.6 Input conductance too high after the inverter gained gm
    The wider M4 and M3 raised the inverter's gain, and with it (1 + A) gm1,
    so Rin fell to 48 to 58 ohm across the corners and S11 at 50 MHz, where

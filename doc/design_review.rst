@@ -156,7 +156,8 @@ following table lists the findings.
      - A 34 pF MIM (130 x 130 um) with its bottom plate on VSS replaces the
        MOS capacitor. S11 at ss_cold went from -10.4 to -12.4 dB.
      - ``s11_high_gain``, ``s11_low_gain`` at every corner; the crossing at
-       ss, low R and C (``crossings`` in ``signoff/pending``)
+       ss, low R and C (``make crossings``; its one miss is
+       ``crossing-ss_low_rc`` in ``signoff/pending``)
    * - R2
      - The high-gain noise figure is 4.67 dB at ff_hot. The inverter
        contributes 0.94 to F - 1 there, 0.29 of it M3's flicker noise,
@@ -165,7 +166,8 @@ following table lists the findings.
      - B
      - Open with the corners: more gate area for M3, or more of the
        inverter's gm from M4, whose flicker share is 0.0006.
-     - ``nf_high_gain`` (pending)
+     - ``nf_high_gain``, met at five corners on the schematic (run a09d4fa)
+       and on the extracted core (run E); see finding 11
    * - R3
      - The inverter's input is 0.55 to 0.59 pF against the plan's 0.35 pF,
        75 fF of it the coupling capacitors' bottom plates, which reach A
@@ -207,8 +209,10 @@ The first landing was reviewed by simulation at the corners (findings 10 to
 15), and the changed plan for layout, stability and noise by reading against
 the kit's files (findings 16 to 20). The following table gives each finding
 with the fix taken and the run that covers it. Figures are from run
-a09d4fa (``make signoff`` on that commit) unless another run is named.
-Where the drawn core is needed, the item stands in ``signoff/pending``.
+a09d4fa (``make signoff`` on that commit, on the schematic) unless another
+run is named. Run E is ``make test`` on commit 692cc01, which builds the
+drawn core and runs ``signoff run`` on both configurations on its
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -227,10 +231,14 @@ Where the drawn core is needed, the item stands in ``signoff/pending``.
      - A 186 ohm res_high_po across L2, inside the core from X to C, damps
        the loop. The stability bench prints mu and mu' of each mode with the
        frequency of each minimum. The loaded run gives mu' 1.066 (HG) at
-       10 GHz, and the five corners 1.066 or more. The extracted rerun waits
-       for the layout.
+       10 GHz, and the five corners 1.066 or more. On the extracted core the
+       loaded run gives mu' 1.0638 or more (ss_cold, HG, 8.4 GHz) and mu
+       1.0672 or more (ff_cold, HG, 10 MHz) at all five corners, and 1.0647
+       and 1.0672 at ff_cold (commit 78374b3).
      - ``mu_high_gain`` and ``mu_low_gain`` at five corners; ``make
-       stability-loaded``
+       stability-loaded``; ``signoff sim signoff/allband.toml
+       stability_loaded --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out
+       build/records/stability_loaded``
    * - 11
      - HG noise figure 4.67 dB at ff_hot against 4.5 dB.
      - B
@@ -238,7 +246,8 @@ Where the drawn core is needed, the item stands in ``signoff/pending``.
        for more CS-path gain, A set by a divider. 4.25 dB at ff_hot and
        3.44 dB at tt, so the row is met. The 4.1 dB design margin is missed
        by 0.15 dB after three recorded attempts
-       (``doc/design_failures.rst``, note 5.7).
+       (``doc/design_failures.rst``, note 5.7). On the extracted core (run
+       E) it is 3.55 dB at tt and 4.40 dB at ff_hot, inside the limit.
      - ``nf_high_gain`` at five corners; ``make noise-breakdown`` at tt and
        ff_hot
    * - 12
@@ -253,7 +262,8 @@ Where the drawn core is needed, the item stands in ``signoff/pending``.
        reached as ``xcore.a``, ``xcore.out`` and ``xcore.xcomb.n``. The
        same figures came out to the last digit before and after the move
        (``make tt`` on commit 160f3c8).
-     - LVS of the drawn core (pending); every bench
+     - LVS of the drawn core (run E: 130 devices and 10 ports match); every
+       bench
    * - 13
      - Replicas did not share their devices' fingers, VCAS was 2 mV over its
        ceiling at ss_cold with MP4 3 mV from saturation, and A fell below
@@ -289,7 +299,7 @@ Where the drawn core is needed, the item stands in ``signoff/pending``.
      - M1R, M2RA and M2R each sit in a pocket on their own source. Only the
        sidewall part stays explicit (``allband_wells``); the area part is in
        the wire-load estimate for the schematic alone.
-     - LVS of the drawn core (pending)
+     - LVS of the drawn core (run E)
    * - 17
      - Magic reports res_high_po as the drawn body plus 0.16 um, under
        width-specific names.
@@ -303,7 +313,9 @@ Where the drawn core is needed, the item stands in ``signoff/pending``.
      - B
      - A's wiring budget is 40 fF. C_IN grew to 104 pF for the match at
        50 MHz, and its plate is in the estimate. Worst S11 is -10.44 dB on
-       the schematic. Tracking after extraction waits for the layout.
+       the schematic. On the extracted core (run E) the worst S11 is
+       -9.87 dB (HG) and -9.84 dB (LG), both at ff_hot, and A carries 19 fF
+       of top-level wiring against its 40 fF budget (``make net-caps``).
      - ``s11_high_gain``, ``s11_low_gain`` at five corners
    * - 19
      - The noise levers cost input capacitance, supply power and S2's
@@ -319,7 +331,7 @@ Where the drawn core is needed, the item stands in ``signoff/pending``.
      - The device module draws every resistor as one straight instance.
        R1 and R1b are both 600 ohm single instances. M1's replica resistors
        are six series copies in the schematic as well, so both views agree.
-     - LVS of the drawn core (pending)
+     - LVS of the drawn core (run E)
 
 5. Review of the changed architecture
 =====================================
@@ -358,28 +370,39 @@ from run a09d4fa unless another run is named.
        0.52 mA of bias and leaves saturation at the current peak, which
        explains the 0.88 dB compression.
      - M
-     - Open. More I1 alone made compression worse (note 5.4 of
-       ``doc/design_failures.rst``), so the fix must raise M1's drain and I1
-       together, with VCAS's ceiling held. M1's DC margin in the operating
-       point is 0.104 V at ss_hot.
+     - Open after three recorded attempts (note 5.4 of
+       ``doc/design_failures.rst``): R1b equal to R1 (0.880 dB), 17 % more
+       I1 (0.928 dB), and M6 widened to 100 um (0.77 dB, kept). A fix must
+       raise M1's drain and I1 together, with VCAS's ceiling held. M1's DC
+       margin in the operating point is 0.104 V at ss_hot. The row is met:
+       0.75 dB at ss_hot on the extracted core (run E). M1's current swing
+       at the peak was not simulated again.
      - ``compression_low_gain`` at five corners; ``make op``
    * - 23
      - VG1 is 1.522 V at ss_hot, over its 1.51 V ceiling, and MP3 there
        gives 87 uA instead of 100 uA, so I1 follows the supply.
      - M
-     - Open (note 5.5). The reviewer asks for a level shift so that MP3's
-       drain sits 0.3 V below VDD, or a reference diode at the same VSD.
+     - Open after three recorded attempts (note 5.5): M1's fingers at
+       0.8 um, at 1.2 um with a lower inverter gain, and at 1.2 um on the
+       present circuit. Each wider finger lowers VG1 (1.474 V at ss_hot) but
+       raises gm1 and costs S11 at ff_cold (-9.60 dB on the schematic), so
+       none was kept. The reviewer's other levers, a level shift so that
+       MP3's drain sits 0.3 V below VDD or a reference diode at the same
+       VSD, were not tried. No row depends on it; I1 at ss_hot is 0.527 mA
+       (``make op``).
      - ``make op`` (VG1 and MP3 margin at five corners)
    * - 24
      - The shunt capacitance at A and RFIN is about 1.6 pF at ss against the
        1.15 pF budget (inverter about 0.8 pF, C_IN's plate 0.68 pF), so about
        0.2 pF of extraction excess would take S11 to -9.65 dB.
      - M
-     - Open. C_IN rose to 104 pF for the match at 50 MHz (note 5.6), above
-       the plan's 90 pF. The budget is restated at the figures above, and the
-       extracted capacitance at A is to be tracked against its 40 fF wiring
-       budget when the core is drawn.
-     - ``s11_high_gain``, ``s11_low_gain``; extracted rerun (pending)
+     - Closed by the extracted runs. C_IN rose to 104 pF for the match at
+       50 MHz (note 5.6), above the plan's 90 pF, and the budget is restated
+       at the figures above. The drawn core puts 19 fF of top-level wiring
+       on A against its 40 fF budget (``make net-caps``), and the worst S11
+       on the extracted core is -9.87 dB (HG, ff_hot), inside the -9 dB
+       limit at every corner (run E).
+     - ``s11_high_gain``, ``s11_low_gain`` at five corners, extracted
    * - 25
      - R_AU costs noise: the shunt share of F - 1 is 75 ohm over 421 ohm,
        0.178, where R_A alone at 617 ohm for the same A gives 0.122, about
@@ -394,12 +417,65 @@ from run a09d4fa unless another run is named.
      - M
      - The loaded stability bench was run at all five corners with 60 fF
        more on X and C: mu' is 1.0595 or more (ss_cold, HG, at 9.4 GHz) and
-       mu 1.063 or more. The extracted rerun waits for the layout.
+       mu 1.063 or more. On the extracted core, mu' is 1.0638 or more
+       (ss_cold, HG, 8.4 GHz) and mu 1.0672 or more (commit 78374b3).
      - ``signoff sim signoff/allband.toml stability_loaded --corner CORNER``
-       at five corners on commit 2ce5316; ``make stability-loaded``
+       at five corners on commit 2ce5316 (schematic); the same with all five
+       corners and ``--out build/records/stability_loaded`` on commit
+       78374b3 (extracted); ``make stability-loaded``
 
 The reviewer checked and found sound the damping resistor's value (181 to
 186 ohm, 12 times L2's reactance at 1.2 GHz, parallel Q near 2 at 7 GHz),
 the MIM values, the inverter's current and gain at three corners, X's room
 for M3's swing at ss_cold, the divider's Thevenin figures, the decoupling's
 damping and the MIM and decoupling area of about 0.14 mm2.
+
+6. Findings on the drawn core
+=============================
+
+The drawn core was reviewed by reading its extraction
+(``build/extracted/allband_core.spice`` from ``make net-caps``) against the
+blocks extracted alone, and by removing groups of extracted capacitors from
+a copy of run E's sparam deck at tt and running it again with ngspice, with
+nodes probed at 50 MHz, 500 MHz and 1.2 GHz. The copies and their results
+are not committed; the figures are quoted here. The following table gives
+the findings, numbered on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix and status
+     - Covered by
+   * - 27
+     - The plan draws M1 and its VG1 replica side by side. M1R is drawn with
+       M1's finger shape, but in the bias block at the bottom edge, far
+       from M1 in the CG stage, so a gradient across the core moves I1.
+     - m
+     - Open. The mismatch samples hold no gradient, so no run shows its
+       size. Moving M1R and its M2RA cascode into the CG stage's row gap
+       beside M1 is the fix, with its R_A and R_AU copies left where they
+       are.
+     - ``doc/layout.rst``, section 3
+   * - 28
+     - HG S21 on the extracted core falls from 17.94 to 17.14 dB at 500 MHz
+       and from 17.14 to 15.17 dB at 1.2 GHz against the schematic (tt). The
+       loss is at B (gain from the source to B 7.16 against 5.14 at
+       1.2 GHz), not at A, X or C. In HG the LG shunt branch still hangs on
+       B: R1b in series with C_S1, whose two plates are one node at RF, and
+       that node carries about 160 fF once drawn, against the 73 fF plate of
+       the estimate. 55 fF of it comes from the top level: the inverter's
+       VDD and VSS risers, two 3 um metal5 straps that cross the whole of
+       C_S1's top plate, and the VG1 run beside it. Removing those
+       55 fF from the extracted deck gives 15.85 dB at 1.2 GHz; removing all
+       capacitance of the branch node gives 18.0 dB.
+     - M
+     - Open; every row is met on the extracted core (lowest HG S21 13.49 dB
+       at ff_hot against 12 dB, run E). The levers, in order of size: put
+       the mode switch between B and R1b as a pfet driven by MODE_B, so that
+       the branch is cut off from B in HG and C_S1's bottom plate can sit on
+       VSS; or move the supply risers off C_S1's top plate.
+     - ``s21_high_gain``; ``make views`` (``doc/views.rst``)
