@@ -210,3 +210,13 @@ a74dc43) gave mu' of 1.019 at 8.9 GHz.
 
 The block testbenches at the crossings outside the five corners are in
 ``doc/crossings.rst``, made by ``make crossings``.
+
+5. Extracted core
+=================
+
+The figures above are the schematic's, from run a09d4fa, before the core
+was drawn. The figures of the present circuit at the five corners, on the
+schematic with its estimate and on the extracted core, are tabled in
+``doc/views.rst`` (``make views``) and summarised in ``doc/layout.rst``,
+section 6. Every row is met on the extracted core at all five corners in
+run E (``make test`` on commit 692cc01).

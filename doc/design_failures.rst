@@ -272,3 +272,39 @@ named. The attempts on the noise figure at ff_hot are listed in 5.7.
    8.9 GHz (``make stability-loaded``, commit a74dc43). A 186 ohm
    res_high_po across L2, inside the core between X and C, brings it to
    1.066 at 10 GHz and moves no in-band figure by more than 0.01 dB.
+
+6. The drawn core
+=================
+
+Run E is ``make test`` on commit 692cc01; run V is ``make views`` on commit
+ed45c36, with the same circuit.
+
+6.1 Extracted runs timed out
+   The first run of the models configuration on the extracted core timed
+   out in startup and quiet at signoff's 10 minutes. Magic's netlist holds
+   each finger as its own device, and the decoupling bank's 32 MOS
+   capacitors of twenty 6 um fingers (w = 100 um) made 640 of them. The
+   capacitors were redrawn as ten 12 um fingers (w = 50 um, l = 12 um),
+   the same gate area and footprint, and both benches were given 20
+   minutes (``minutes = 20`` in ``signoff/allband.toml``). In run
+   E they take 340 and 334 s at most, over the plan's CPU budget
+   (``doc/cpu_times.rst``).
+
+6.2 HG S21 about 2 dB lower once extracted
+   Lowest HG S21 fell from 17.14 dB on the schematic to 15.17 dB on the
+   extracted core at tt, and to 13.49 dB at ff_hot (run V). Probing a copy
+   of run E's deck showed the loss at B, from the LG shunt branch, whose
+   node carries about 160 fF in HG against the 73 fF plate that the
+   estimate gave it, 55 fF of it from two supply risers across C_S1's top
+   plate (finding 28 of ``doc/design_review.rst``). Not mended: the row
+   holds 1.49 dB of margin, and the fix, a pfet mode switch between B and
+   R1b, changes the CG block and its layout. It stays open in
+   ``signoff/pending`` with the figures above.
+
+6.3 Wiring counted with the plates
+   The first capacitance table of the drawn core gave A 81 fF, B 58 fF and
+   C 66 fF of wiring against budgets of 40, 40 and 60 fF. It counted the
+   substrate capacitance of C_IN's top plate and the metal inside the
+   blocks as wiring. ``make net-caps`` now splits them, from the two
+   one-device MIM cells and the blocks extracted alone, and the top-level
+   wiring is 19, 24 and 28 fF (``doc/net_caps.rst``).

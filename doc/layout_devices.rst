@@ -338,9 +338,17 @@ coordinates.
      - metal3 (C_G1 bottom plate)
      - top edge, x 30.6 to 69.5
    * - allband_cg
-     - VG1, VCAS, MODE
+     - VG1
+     - metal2
+     - bottom edge, x 27.5 to 28.0, from the R_G1 foot
+   * - allband_cg
+     - VCAS
+     - metal3
+     - left edge, y 79.7 to 80.2, from M2's gate bar
+   * - allband_cg
+     - MODE
      - metal1
-     - R_G1 foot, M2 gate bar, S1 gate bar
+     - S1 gate bar
    * - allband_cg
      - VDD, VSS
      - metal2, metal1
@@ -745,64 +753,25 @@ The core is checked with:
    signoff run signoff/allband_core.toml --only drc,lvs -j 1
    signoff extract signoff/allband_core.toml allband_core
 
-Magic's full rules and the PDK's KLayout deck are clean, and LVS matches the
-schematic (65 nets). The extraction gives the capacitances in the following
-table (fF). The MIM column holds Magic's metal4-over-plate overlap, which the
-device model already contains. The wiring column is the total less that
-overlap, and for X also less the 103 fF of the inverter rows' own strips.
+Magic's full rules and the kit's KLayout deck are clean, and LVS matches
+the schematic (130 devices and 10 ports, run E: ``make test`` on commit
+692cc01). The extracted capacitance of each RF net, split into the MIM
+overlap, the top-level plates, the metal inside the blocks and the
+top-level wiring against its budget, is tabled in ``doc/net_caps.rst``
+(``make net-caps``), and the figures of every row on the schematic and on
+the extracted core at the five corners in ``doc/views.rst`` (``make
+views``). ``doc/layout.rst`` summarises both with the floorplan, the
+matching and the checks. An earlier version of this section gave a wiring
+column that was the total less the MIM overlap alone; it counted C_IN's
+and C_OUT's plates and the metal inside the blocks as wiring, and is
+replaced by that split.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Net
-     - Total
-     - MIM overlap
-     - Wiring
-     - Budget
-     - Main other terms
-   * - A
-     - 4887
-     - 4806 (C_IN, C_A3, C_A4)
-     - 81
-     - 40
-     - VSS 56, VDD 14, xl 5
-   * - X
-     - 143
-     - 0
-     - 40
-     - 60
-     - VSS 75, VDD 44, g3 9, g4 9
-   * - C
-     - 241
-     - 168 (C_G1, C_G5A)
-     - 73
-     - 60
-     - VSS 42, VB5 6, VDD 5, B 5
-   * - B
-     - 58
-     - 0
-     - 58
-     - 40
-     - VSS 21, d1 15, VDD 7, C 5, OUT 3, VCAS 3
-   * - P
-     - 10
-     - 0
-     - 10
-     - not set
-     - VSS 6, VDD 3
-   * - OUT
-     - 4457
-     - 3786 (C_OUT)
-     - 671
-     - not set
-     - VSS 623 (C_OUT's bottom plate), VDD 36
-
-A, C and B remain over their budgets. With the X riser over the MIM plates,
-X carried a further 25 fF to n1 and 13 fF to g1.
+With the X riser over the MIM plates, X carried a further 25 fF to n1 and
+13 fF to g1, so the riser stands clear of them.
 
 The function bench on the extracted core (``signoff run
-signoff/allband_core.toml``) gives the following high-gain transient gain at
-500 MHz from a -40 dBm tone, against a limit of at least 12 dB.
+signoff/allband_core.toml``, run E) gives the following high-gain transient
+gain at 500 MHz from a -40 dBm tone, against a limit of at least 12 dB.
 
 .. list-table::
    :header-rows: 1
@@ -810,8 +779,8 @@ signoff/allband_core.toml``) gives the following high-gain transient gain at
    * - Corner
      - Gain (dB)
    * - tt
-     - 16.1
+     - 17.04
    * - ss_cold
-     - 17.3
+     - 18.19
    * - ff_hot
-     - 14.3
+     - 15.10

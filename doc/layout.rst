@@ -1,0 +1,320 @@
+.. ---------------------------------------------------------------------------
+.. layout.rst    the drawn allband core: floorplan, matching, checks, parasitics
+.. ---------------------------------------------------------------------------
+
+=====================
+allband core layout
+=====================
+
+1. Cell
+=======
+
+The drawn cell is ``allband_core``: the inverter, the common-gate stage, the
+combiner, the bias generator and the decoupling as sub-cells, with C_IN,
+C_OUT and the damping resistor RD placed at the top level. L1 and L2 are not
+drawn; the core's X, C, B and P pins reach them, and every run models them
+as lumped inductors with a Q of 8 at 1 GHz.
+
+``make gds`` draws it with gdstk and writes ``build/gds/allband_core.gds``,
+which is never committed. The scripts are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Draws
+   * - ``layout/devices.py``
+     - the kit's devices (nfet and pfet rows with taps and dummies,
+       res_high_po, cap_mim_m3_1, deep n-well pockets, via stacks), and the
+       junction areas of each drawn transistor for the netlists
+   * - ``layout/allband_inv.py``, ``allband_cg.py``, ``allband_comb.py``,
+       ``allband_bias.py``, ``allband_decap.py``
+     - one block each, with every size read from the block's netlist in
+       ``circuit/``
+   * - ``layout/allband_core.py``
+     - the placement of the blocks, C_IN, C_OUT, RD and the two replicas
+       drawn in the slots of M3's and M5's rows, the straps, the supply rings
+       and the substrate tie rings
+
+The devices and blocks are proven cell by cell in
+``doc/layout_devices.rst``, which also gives each block's floorplan, ports
+and traps.
+
+The core measures 605.9 x 391.6 um, 0.237 mm2, against the 0.25 mm2
+budget. ``signoff run signoff/allband_core.toml`` records the same area
+(``allband_core.area_um2`` = 237261 um2).
+
+2. Floorplan
+============
+
+.. image:: layout.png
+   :alt: allband_core, all layers
+
+The plot is made by ``make layout-png`` (``tools/layout_png.py``, run by the
+Python that carries the klayout module, ``$PYTHON_EXE``).
+
+The signal runs from left to right. RFIN enters on the left edge into C_IN,
+which fills the upper left. The decoupling block lies below C_IN, turned so
+that its VSS spine runs along the bottom edge. The CG stage sits right of
+C_IN at the top, with the inverter below it; both face C_IN's top plate (A)
+across a 9 um channel. The combiner sits right of the CG stage at the top,
+with C_OUT below it and RFOUT on the right edge. The bias generator lies
+along the bottom edge under C_OUT, with IREF and MODE. A band of 9 um above
+the CG stage holds RD and the leads of X, C, B and P to the top edge, toward
+L2 and L1.
+
+VDD (inner) and VSS (outer) are 3 um rings on metal5. The inverter and the
+CG stage are each enclosed by a p-tap ring. Every isolated p-well (M1, M2,
+M6, S2 and the replicas M1R, M2RA and M2R) sits in its own deep n-well
+pocket with an n-well ring on VDD.
+
+3. Matching
+===========
+
+The following table gives each matched group of the plan's layout section,
+as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Drawn
+   * - M3 and its VBN replica
+     - one row: M3's two half rows of 4 um fingers around a 2.2 um slot,
+       with the replica's two fingers of the same shape centred in the slot
+   * - M3 and M4
+     - M4's row mirrored above M3's, drain bars facing, so X is a comb of
+       1 um metal2 straps between the rows
+   * - M5a, M5b and the VB5 replica
+     - one row, M5a and M5b alternating finger by finger, nine fingers on
+       each side of a slot that holds the replica's finger of the same
+       5.5 um shape
+   * - R1 and R1b
+     - single straight instances side by side, same orientation, plus heads
+       on top, in one row between two dummies tied to VSS
+   * - M1 and its VG1 replica
+     - the same 1 um finger, but not side by side, as the plan asks: M1 is
+       in the CG stage at the top, and M1R in its own pocket in the bias
+       block at the bottom edge, next to the copies of R_A and R_AU that
+       set its source. A gradient across the core therefore moves I1, and
+       the mismatch samples, which hold no gradient, do not show it.
+   * - Mirror pfets MP0 to MP4
+     - one row of 81 fingers of 5 um with one dummy at each end, every
+       device copying MP0's finger
+   * - MN0 and MN1
+     - one row with a dummy at each end
+
+Every matched row ends in dummies. Each resistor is drawn as the one
+straight instance that it is in the schematic, so no contact head is added
+between segments. M1's replica resistors are six series copies in the
+schematic and in the layout.
+
+4. Checks
+=========
+
+``signoff run signoff/allband_core.toml`` on commit 692cc01 (run E below)
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Magic DRC (full rules) and the kit's KLayout deck
+     - no violation; density and antenna rules not run
+   * - netgen LVS against ``circuit/allband_core.spice`` and its blocks
+     - 130 devices and 10 ports match
+   * - Extraction (capacitance only)
+     - 16.2 pF of wiring and plate capacitance, no wire resistance
+   * - Function row on the extracted core (transient HG gain at 500 MHz,
+       -40 dBm, at least 12 dB)
+     - 17.04 dB at tt, 18.19 dB at ss_cold, 15.10 dB at ff_hot
+   * - Layout fault ``tests/faults/s2_gate_via_missing.patch`` (the via
+       from S2's gate to MODE_B left out)
+     - caught by LVS: 66 nets in the layout against 65 in the schematic
+
+The verdict was SIGNOFF PASS. Run E is ``make test`` on commit 692cc01,
+which builds the GDS and runs ``signoff run`` on both configurations.
+
+Extraction is capacitance only, so wire resistance is not in any extracted
+run. Magic extracts the area part of each isolated p-well's junction with
+its deep n-well but no sidewall; the sidewall remainder is in
+``allband_wells`` beside the core in every run, on nets labelled in the
+layout. The netlists' ad, as, pd and ps are those of the drawn rows
+(``tests/test_junctions.py``).
+
+5. RF net capacitance
+=====================
+
+``make net-caps`` (``tools/net_caps.py``) on commit ed45c36 extracts the
+core, the two one-device MIM cells and the inverter, CG and combiner blocks
+alone, and splits each RF net's capacitance outside the MIM overlap into
+the substrate capacitance of the top-level plates (C_IN's top plate on A,
+C_OUT's bottom plate on OUT), what the net carries inside the blocks (device
+strips, leads and the block capacitors' plates), and the top-level wiring,
+which is the remainder. Its full record, with the method, the plate terms
+and the largest coupling terms, is ``doc/net_caps.rst``; the following
+table (fF) is copied from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Rest (fF)
+     - Top-level plates
+     - Inside the blocks
+     - Top-level wiring
+     - Estimate
+     - Budget
+   * - A
+     - 80.8
+     - 32.7
+     - 28.8
+     - 19.3
+     - 30
+     - 40
+   * - X
+     - 143.3
+     - 0.0
+     - 112.5
+     - 30.9
+     - 15
+     - 60
+   * - C
+     - 66.0
+     - 0.0
+     - 37.6
+     - 28.3
+     - 20
+     - 60
+   * - B
+     - 58.3
+     - 0.0
+     - 33.9
+     - 24.5
+     - 15
+     - 40
+   * - P
+     - 10.3
+     - 0.0
+     - 3.0
+     - 7.3
+     - 10
+     - 40
+   * - OUT
+     - 671.8
+     - 592.4
+     - 66.7
+     - 12.6
+     - 612
+     - 60
+
+The top-level wiring of every RF net is within its budget (A 19 fF of 40,
+X 31 of 60, C 28 of 60, B 24 of 40, P 7 of 40, OUT 13 of 60). The split
+is an estimate, since a block extracted alone has no top-level metal over
+it. The metal inside the blocks was not in the schematic's estimate: it is
+largest on X (112 fF, the comb of drain straps between M3's and M4's rows)
+and on OUT (67 fF), and it lowers HG S21 on the extracted core together
+with the LG shunt branch's node (finding 28 of ``doc/design_review.rst``).
+
+6. Schematic against extracted
+==============================
+
+``make views`` (``tools/views.py``) on commit ed45c36 runs every row's
+bench at the five corners twice: on the schematic with the wire-load
+estimate, and on the extracted core with the p-well sidewall junctions and
+no estimate. Mismatch samples are left out. Its full record, with every
+figure at every corner and the difference, is ``doc/views.rst``; the
+following table is read from it. Worst is the direction in which the
+figure nears its limit; for the gain step both ends are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt
+     - Extracted, tt
+     - Schematic, worst corner
+     - Extracted, worst corner
+   * - Worst S11, HG (dB)
+     - -11.09
+     - -10.74
+     - -10.67 (ss_hot)
+     - -9.87 (ff_hot)
+   * - Worst S11, LG (dB)
+     - -10.99
+     - -10.73
+     - -10.66 (ss_hot)
+     - -9.84 (ff_hot)
+   * - Lowest HG S21 (dB)
+     - 17.14
+     - 15.17
+     - 15.51 (ff_hot)
+     - 13.49 (ff_hot)
+   * - Gain step (dB)
+     - 5.87
+     - 5.21
+     - 5.65 (ss_hot) to 6.11 (ff_cold)
+     - 4.84 (ss_hot) to 5.63 (ff_cold)
+   * - HG average NF (dB)
+     - 3.46
+     - 3.55
+     - 4.28 (ff_hot)
+     - 4.40 (ff_hot)
+   * - LG average NF (dB)
+     - 4.31
+     - 4.41
+     - 5.37 (ff_hot)
+     - 5.49 (ff_hot)
+   * - LG compression (dB)
+     - 0.43
+     - 0.42
+     - 0.78 (ss_hot)
+     - 0.75 (ss_hot)
+   * - Lowest mu, HG
+     - 1.108
+     - 1.115
+     - 1.062 (ff_cold)
+     - 1.067 (ff_cold)
+   * - Lowest mu', HG
+     - 1.075
+     - 1.068
+     - 1.069 (ss_cold)
+     - 1.067 (ss_cold)
+   * - Lowest mu, LG
+     - 1.108
+     - 1.108
+     - 1.063 (ff_cold)
+     - 1.067 (ff_cold)
+   * - Lowest mu', LG
+     - 1.078
+     - 1.069
+     - 1.073 (ss_hot)
+     - 1.068 (ss_hot)
+   * - Transient HG gain (dB)
+     - 17.86
+     - 17.04
+     - 15.78 (ff_hot)
+     - 15.10 (ff_hot)
+   * - Start-up (us)
+     - 3.69
+     - 3.83
+     - 4.63 (ss_cold)
+     - 4.79 (ss_cold)
+   * - Output ripple (mV), as ``doc/views.rst`` rounds it
+     - 0.001
+     - 0.001
+     - 0.002 (ss_hot)
+     - 0.002 (ss_hot)
+   * - Cancellation benefit (dB)
+     - 1.98
+     - 2.38
+     - 1.66 (ff_cold)
+     - 1.94 (ff_cold)
+
+Supply power in HG at tt is 18.41 mW on the schematic and 18.41 mW
+extracted. Every row is met on the extracted core at all five corners; the
+full ``signoff run`` of run E, with the gain step's 20 mismatch samples
+(5.17 to 5.24 dB at tt), agrees with these figures. The largest changes
+are HG S21, about 2 dB lower at the band edge (finding 28), S11, 1.1 dB
+nearer its limit at ff_hot, and the HG noise figure, 0.1 dB higher.

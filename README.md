@@ -15,38 +15,48 @@ allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive fro
 
 ## 1. Results
 
-The table gives every row of the specification as it stands. No layout exists yet, so every figure is from the schematic with the estimated wire loads, and the extracted column is empty. The tt and worst-corner columns are run S, `make signoff` (that is, `signoff run` on each configuration in `signoff/`) on commit a09d4fa, over tt, ss_cold, ss_hot, ff_cold and ff_hot. The corners are defined in section 2, and every corner's figure is tabled in `doc/corners.rst`.
+The table gives every row of the specification. Each figure names its run:
 
-| Row | Limit | tt (run S) | Worst corner (run S) | Extracted | Status |
-|---|---|---|---|---|---|
-| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -10.97 dB | -10.52 dB (ss_hot) | no layout yet | met on the schematic |
-| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.78 dB | -10.44 dB (ss_hot) | no layout yet | met on the schematic |
-| Lowest HG S21 in the band | at least 12 dB | 17.18 dB | 15.49 dB (ff_hot) | no layout yet | met on the schematic |
-| Gain step at 500 MHz | 4 to 7 dB | 5.87 to 5.92 dB (20 mismatch samples) | 6.12 dB (ff_cold, no mismatch) | no layout yet | met on the schematic |
-| HG average noise figure | at most 4.5 dB | 3.44 dB | 4.25 dB (ff_hot) | no layout yet | met on the schematic |
-| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.44 dB | 0.88 dB (ss_hot) | no layout yet | met on the schematic |
-| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.122 | 1.063 (ff_cold) | no layout yet | met on the schematic |
-| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.116 | 1.063 (ff_cold) | no layout yet | met on the schematic |
-| Supply power, HG / LG (tt only) | at most 20 mW | 18.0 / 18.0 mW | | no layout yet | met on the schematic |
-| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 17.87 dB | 15.77 dB (ff_hot) | no layout yet | met on the schematic |
-| Transient HG gain, drawn core alone (tt, ss_cold, ff_hot) | at least 12 dB | 17.87 dB | 15.77 dB (ff_hot) | no layout yet | **pending**: no layout |
-| Start-up to 1 % of supply current | at most 10 us | 3.70 us | 4.64 us (ss_cold) | no layout yet | met on the schematic |
-| Output ripple after a kick, no input | at most 1 mV | 0.0012 mV | 0.0017 mV (ss_hot) | no layout yet | met on the schematic |
-| Model against transistors, average NF | at most 0.5 dB | | | | **pending**: no model yet |
-| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.44 dB (schematic) | | no layout yet | **pending**: missed, no layout |
-| Stretch: cancellation benefit to NF | at least 1 dB | 2.04 dB | 1.73 dB (ff_cold) | no layout yet | met on the schematic |
+- run E: `make test` on commit 692cc01, which draws the core (`make gds`), runs the measurement tests and `signoff run` on both configurations. The rows of `signoff/allband.toml` run on the extracted core (Magic's capacitance extraction of the drawn `allband_core`, with the isolated p-wells' sidewall junctions beside it and no wire-load estimate).
+- run V: `make views` on commit ed45c36, the same benches at the five corners on the schematic with its wire-load estimate, and again on the extracted core (`doc/views.rst`). The circuit is the same as in run E.
 
-With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by 0.009 dB or less at every corner of run S, so the pull-down selects HG. mu' (seen from the output) is 1.066 or more at every corner, and 1.066 at ff_cold with 60 fF more on each of X and C (`make stability-loaded`). The schematic is held to margins tighter than the limits so that extraction has room; three figures miss those margins while meeting their limits (`doc/corners.rst`, section 2). Design tables behind these figures are in `doc/` (corners, operating point, noise breakdown, mismatch, crossings, bench run times, design review and design failure notes).
+| Row | Limit | Schematic, tt (run V) | Schematic, worst corner (run V) | Extracted, tt (run E) | Extracted, worst corner (run E) | Status |
+|---|---|---|---|---|---|---|
+| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -11.09 dB | -10.67 dB (ss_hot) | -10.74 dB | -9.87 dB (ff_hot) | met |
+| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.99 dB | -10.66 dB (ss_hot) | -10.73 dB | -9.84 dB (ff_hot) | met |
+| Lowest HG S21 in the band | at least 12 dB | 17.14 dB | 15.51 dB (ff_hot) | 15.17 dB | 13.49 dB (ff_hot) | met |
+| Gain step at 500 MHz | 4 to 7 dB | 5.87 dB | 5.65 to 6.11 dB | 5.17 to 5.24 dB (20 mismatch samples) | 4.84 to 5.63 dB (run V, no mismatch) | met |
+| HG average noise figure | at most 4.5 dB | 3.46 dB | 4.28 dB (ff_hot) | 3.55 dB | 4.40 dB (ff_hot) | met |
+| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.43 dB | 0.78 dB (ss_hot) | 0.42 dB | 0.75 dB (ss_hot) | met |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.108 | 1.062 (ff_cold) | 1.115 | 1.067 (ff_cold) | met |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.108 | 1.063 (ff_cold) | 1.108 | 1.068 (ff_cold) | met |
+| Supply power, HG / LG (tt only) | at most 20 mW | 18.41 mW (HG) | | 18.41 / 18.42 mW | | met |
+| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 17.86 dB | 15.78 dB (ff_hot) | 17.04 dB | 15.10 dB (ff_hot) | met |
+| Transient HG gain, drawn core alone (`signoff/allband_core.toml`: tt, ss_cold, ff_hot) | at least 12 dB | | | 17.04 dB | 15.10 dB (ff_hot) | met; SIGNOFF PASS |
+| Start-up to 1 % of supply current | at most 10 us | 3.69 us | 4.63 us (ss_cold) | 3.83 us | 4.79 us (ss_cold) | met |
+| Output ripple after a kick, no input | at most 1 mV | 0.001 mV | 0.002 mV (ss_hot) | 0.0012 mV | 0.0017 mV (ss_hot) | met |
+| Model against transistors, average NF | at most 0.5 dB | | | | | **pending**: no model yet |
+| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.46 dB | | 3.55 dB | | **missed** (stretch row, gates nothing) |
+| Stretch: cancellation benefit to NF | at least 1 dB | 1.98 dB | 1.66 dB (ff_cold) | 2.38 dB | 1.94 dB (ff_cold) | met |
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. Run S ends in `SIGNOFF OPEN` for both configurations: everything that fails stands in `signoff/pending` with its reason, and nothing of this IP is signed off yet.
+The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, matches its schematic in LVS (130 devices, 10 ports), and measures 605.9 x 391.6 um (0.237 mm2); its planted layout fault, S2's gate via left out, is caught by LVS (run E). `signoff run signoff/allband_core.toml` ends in `SIGNOFF PASS`. `signoff run signoff/allband.toml` ends in `SIGNOFF OPEN`: every binding row is met on the extracted core at all five corners, its planted fault (R1b's length with its digits swapped) is caught by the gain step, and only the model's agreement row stays open, in `signoff/pending`.
+
+With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by 0.0102 dB or less at every corner on the extracted core (run V, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. mu' (seen from the output) is 1.067 or more at every corner on the extracted core, and 1.0638 or more with 60 fF more on each of X and C for L2's leads (finding 10 of `doc/design_review.rst`). Design tables behind these figures are in `doc/` (layout, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, bench run times, design review and design failure notes).
+
+![allband_core as drawn](doc/layout.png)
+
+The drawn core, all layers (`make layout-png`). C_IN fills the upper left, with the decoupling below it; the CG stage, the inverter below it and the combiner sit in the middle and at the top right; C_OUT fills the right, with the bias generator along the bottom edge. `doc/layout.rst` gives the floorplan, the matching, the checks and the tables of extracted capacitance and of schematic against extracted figures.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn core's configuration is signed off; the amplifier's ends in `SIGNOFF OPEN` until the model exists, so allband as a whole is not signed off yet.
 
 ## 2. Getting started
 
 On a fresh machine, from the root of a clone:
 
 ```
-make tt      # the whole amplifier on transistors at tt, printing the table of rows
-make test    # the measurement tests, then signoff run on each configuration in signoff/
+make gds     # draw the core and its cells into build/gds/ (never committed)
+make tt      # the whole amplifier, extracted core, at tt, printing the table of rows
+make test    # the GDS, the measurement tests, then signoff run on each configuration in signoff/
 ```
 
 `bash .ci/run` does what CI does: it installs what is missing, runs `make test`, and prints the bench run times, `signoff/pending` and its own wall time.
@@ -57,7 +67,7 @@ One whole-amplifier bench runs at one corner with
 signoff sim signoff/allband.toml BENCH --corner tt
 ```
 
-where BENCH is a name from section 5. Benches that probe devices by their `@m` name (op, noise_breakdown) need `--schematic` as well. Several corners are given with commas between them (`--corner tt,ff_hot`), and `--samples 20` adds the mismatch samples of the rows that have any. The printed figures are in each run's `run.log` and, for a bench with a post script, `post.log`, under `build/signoff/allband.sim.BENCH/spec/BENCH/CORNER/`.
+where BENCH is a name from section 5. It runs on the extracted core, so `make gds` must have drawn it; `--schematic -D wire_load=circuit/allband_wires.spice` runs the schematic with its wire-load estimate instead. Benches that probe devices by their `@m` name (op, noise_breakdown) need `--schematic` as well. Several corners are given with commas between them (`--corner tt,ff_hot`), and `--samples 20` adds the mismatch samples of the rows that have any. The printed figures are in each run's `run.log` and, for a bench with a post script, `post.log`, under `build/signoff/allband.sim.BENCH/spec/BENCH/CORNER/`.
 
 The five corners of the specification are listed in the following table.
 
@@ -77,8 +87,12 @@ The design records are made by the following targets. Each one that writes a doc
 |---|---|---|---|
 | `make op` | op at the five corners, schematic | `doc/operating_point.rst` | no |
 | `make noise-breakdown` | noise_breakdown at tt and ff_hot, schematic | `doc/noise_breakdown.rst` | no |
-| `make stability-loaded` | stability_loaded at ff_cold | prints mu and mu' | no |
-| `make mismatch` | noise and sparam at tt with 20 mismatch samples | `doc/mismatch.rst` | no |
+| `make stability-loaded` | stability_loaded at ff_cold, extracted | prints mu and mu' | no |
+| `make mismatch` | noise and sparam at tt with 20 mismatch samples, extracted | `doc/mismatch.rst` | no |
+| `make views` | every row's bench at the five corners, on the schematic and on the extracted core | `doc/views.rst` | no |
+| `make net-caps` | Magic extraction of the core, two MIM cells and three blocks | `doc/net_caps.rst` | no |
+| `make layout-png` | draws the GDS and plots it with KLayout's Python module (`$PYTHON_EXE`) | `doc/layout.png` | no |
+| `make device-cells`, `make block-cells` | DRC and LVS of the one-device cells and of each block | prints the verdicts | no |
 | `make crossings` | each block testbench at four corner crossings and tt | `doc/crossings.rst` | no |
 | `make tables` | device sweeps and op at tt | `devices/tables/*.csv`, `devices/gmid.png` | no |
 | `make bench-times` | nothing; reads the last `make signoff` | prints the run time of each bench | yes |
@@ -90,7 +104,8 @@ The following tools are needed.
 | `signoff` | the project's sign-off command; it runs the benches at every corner and holds each figure to the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 | every bench and the device sweeps |
 | SKY130 PDK at `$PDK_ROOT` (sky130A) | device models |
-| Python 3.11 with venv, and GNU make | measurement code, post scripts, tests; `make venv` installs numpy, scipy, scikit-rf, matplotlib and pytest from `requirements.txt` into `build/venv` |
+| Python 3.11 with venv, and GNU make | measurement code, post scripts, tests and the layout scripts; `make venv` installs numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from `requirements.txt` into `build/venv` |
+| Magic, netgen and KLayout | DRC, LVS and extraction, run by `signoff`; `$PYTHON_EXE`, a Python with the klayout module, for `make layout-png` |
 
 ## 3. Pins
 
@@ -116,11 +131,14 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 | `circuit/allband_comb.spice` | CS/SF combiner M5a, M5b, M6, the mode switches S2, S3, S4, the MODE inverter and pull-down |
 | `circuit/allband_bias.spice` | reference mirror and the replicas that set VG1, VCAS, VB5 and VBN |
 | `circuit/allband_core.spice` | the drawn core, kit devices only: the four blocks, C_IN, C_OUT, the boost-loop damping RD and the decoupling |
-| `circuit/allband_decap.spice` | MOS decoupling behind 3.7 ohm, 152 pF in a one-off AC run at tt; generated by `circuit/decap.py`, with the junctions of the drawn devices |
+| `circuit/allband_decap.spice` | MOS decoupling, 32 branches of a 118 ohm res_high_po and a 50/12 um nfet MOS capacitor, about 150 pF behind 3.7 ohm; generated by `circuit/decap.py`, with the junctions of the drawn devices |
 | `circuit/allband_wires.spice` | the schematic's estimate of the wiring, MIM bottom plates and isolated p-well areas; the configurations load it through `wire_load` |
 | `circuit/allband_wires_none.spice` | the empty stand-in for `allband_wires`, for runs on the extracted core (`-D wire_load=circuit/allband_wires_none.spice`) |
 | `circuit/allband.spice` | top level: the core with the lumped L1 and L2 (`allband_peaking`, Q of 8 at 1 GHz) and the isolated p-wells' sidewall junctions (`allband_wells`), which Magic does not extract |
+| `circuit/allband_wells.spice` | the isolated p-wells' junctions less the area part that Magic extracts (`allband_wells`, every run), and that area part for the schematic's estimate (`allband_well_areas`); generated by `circuit/wells.py` from the pocket geometry of `layout/devices.py` |
 | `layout/devices.py` | gdstk drawing of the kit's devices, pockets, vias and taps, with the junctions of each drawn transistor; proven cell by cell in `doc/layout_devices.rst` (`layout/device_cells.py`, `tests/cases/layout/devices.toml`) |
+| `layout/allband_inv.py`, `allband_cg.py`, `allband_comb.py`, `allband_bias.py`, `allband_decap.py` | one block each, every size read from the block's netlist; checked by `make block-cells` |
+| `layout/allband_core.py` | the placement of the drawn core with its straps, supply rings and tie rings; `make gds` writes `build/gds/allband_core.gds` (`doc/layout.rst`) |
 | `devices/gmid.sp`, `devices/tables.py` | device sweeps; `devices/tables/*.csv` and `devices/gmid.png` are generated by `make tables` |
 
 ## 5. Benches
@@ -145,4 +163,6 @@ Block testbenches in `benches/blocks/` (inv, cg, comb and bias) print each block
 
 ## 6. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the model and its agreement row, the drawn and extracted core (with the core's own function row), the second circuit fault and the layout fault, the one crossing that misses (M1's drain 17 mV short at ss with low R and C), the open findings 22 to 24 of the latest design review, the datasheet, the stretch noise figure and the balun variant. L1 and L2 stand for spiral inductors beside the drawn core and are lumped models in every run; the core's X, C, B and P pins reach them.
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the model and its agreement row, the second circuit fault (which must move a model figure), the datasheet, the stretch noise figure (3.55 dB extracted against 3.3 dB), the balun variant, the one crossing that misses (M1's drain 17 mV short of its rule at ss with low R and C), and the open findings 22, 23, 27 and 28 of the design review: M1's saturation at the LG compression peak and VG1's ceiling at ss_hot (three recorded attempts each), M1's replica not drawn beside M1, and the LG shunt branch's node capacitance, which costs HG S21 at the band edge. No binding row fails.
+
+L1 and L2 stand for spiral inductors beside the drawn core and are lumped models in every run; the core's X, C, B and P pins reach them. Extraction is capacitance only, so no run holds wire resistance.
