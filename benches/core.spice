@@ -16,6 +16,6 @@ xwells xcore.a xcore.xcg.d1 xcore.out xcore.xcomb.n xcore.xbias.s1r xcore.xbias.
 +      vdd_pin allband_wells
 xwires rfin   xcore.a x     c      b      p      xcore.out
 +      xcore.vg1 xcore.vcas xcore.vb5 xcore.vbn
-+      xcore.xcg.n2 xcore.xinv.g3 xcore.xinv.g4 xcore.xcomb.g5 xcore.xcomb.g5b xcore.xcomb.n
++      xcore.xcg.n1 xcore.xinv.g3 xcore.xinv.g4 xcore.xcomb.g5 xcore.xcomb.g5b xcore.xcomb.n
 +      xcore.xcg.d1 xcore.xbias.s1r xcore.xbias.d1ra xcore.xbias.d1r
 +      vdd_pin vss_pin allband_wires

@@ -21,7 +21,6 @@ cplateout OUT   VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
 * Plates of the blocks' own MIM capacitors, on the nets that their bottom
 * plates face. The level above reaches the inner ones by hierarchical name.
 cplateg1  C     VSS  25f
-cplates1  S1D   VSS  73f
 cplatea3  G3    VSS  39f
 cplatea4  G4    VSS  39f
 cplateg5a G5    VSS  10f
@@ -42,6 +41,7 @@ cwirex    X     VSS  15f
 cwirec    C     VSS  20f
 cwireb    B     VSS  15f
 cwirep    P     VSS  10f
+cwires1d  S1D   VSS  5f     $ n1, S1's drain and R1b's foot
 cwireout  OUT   VSS  20f
 cwirevg1  VG1   VSS  5f
 cwirevcas VCAS  VSS  5f

@@ -288,15 +288,23 @@ The following table gives the size and the result of each block.
 7.1 Common-gate stage
 ---------------------
 
-The two MIM capacitors form a column on the right, with C_G1 at the top so
-that its bottom plate (C) forms the top edge. The resistors stand in one row
-at the top left, all with the same orientation and their plus heads on
-top, between two dummies whose heads are tied to VSS. R_G1 runs down beside
-the capacitors, and the right dummy carries the VSS strap from the top row
-to S1 at the bottom. M1 and M2 sit below the short resistors in pockets of
-their own, 6.3 um apart at the deep n-well (dnwell.3). The narrow resistors
-leave gaps in RPM under 0.84 um (rpm.2), so RPM is drawn across every gap of
-the row.
+C_G1 sits at the top right, so that its bottom plate (C) forms the top
+edge; the band below it is empty, and the core keeps the block's 101.44 um
+column. The resistors stand in one row at the top left, all with the same
+orientation and their plus heads on top, between two dummies whose heads are
+tied to VSS. R_G1 runs down beside C_G1, and the right dummy carries the VSS
+strap from the top row to the foot of the block. M1 and M2 sit below the
+short resistors in pockets of their own, 6.3 um apart at the deep n-well
+(dnwell.3). The narrow resistors leave gaps in RPM under 0.84 um (rpm.2), so
+RPM is drawn across every gap of the row.
+
+The LG switch S1, a 60 um pfet, lies below the pockets under R1b's foot,
+which reaches its drain bar on metal3. Its gate inverter stands at the foot
+of the block, the pfet left of the nfet, so that MODE is taken from the
+left, and the inverter's output climbs on metal3 beside S1 to S1's gate bar,
+which takes its via beyond the row's end because the drain strips rise
+through it. VDD comes down the free left side on metal3 from the lower side
+of M2's pocket ring to both pfets.
 
 7.2 Combiner
 ------------
@@ -348,7 +356,7 @@ coordinates.
    * - allband_cg
      - MODE
      - metal1
-     - S1 gate bar
+     - gate bar of S1's inverter pfet, x 17.5 to 18.7
    * - allband_cg
      - VDD, VSS
      - metal2, metal1
@@ -696,7 +704,8 @@ The following table gives the nets that are strapped at the top level.
      - replica hub up on metal3, metal5 over C_G5A to the combiner's VB5
        spine, metal2 down the right channel to the bias block's C_B5 plate
    * - MODE
-     - metal2 from S1's gate bar down the left channel to the bottom edge,
+     - metal2 from the gate bar of S1's inverter down the left channel to
+       the bottom edge,
        metal5 from the switch gates down the right channel, joined under the
        inverter
    * - VG1
@@ -714,7 +723,7 @@ edge. The drain strips rise on metal2 through M2's gate bar, so the gate bar
 itself cannot take a via.
 
 The X riser stands on the CG stage's empty left side, between M1's pocket and
-M2's, and is kept off the MIM top plates of C_S1 (n1) and C_G1 (g1).
+M2's, and is kept off the MIM top plate of C_G1 (g1).
 
 VDD (inner) and VSS (outer) are 3 um rings on metal5. The inverter's tap
 bars and the CG stage's S1 tap reach the top of the rings through metal5

@@ -23,8 +23,8 @@ NETLIST = ROOT / "circuit" / "allband_cg.spice"
 RES_GAP     = 0.60    # poly to poly in the resistor row, RPM merges
 RES_LEFT    = 1.00    # left poly edge of the row
 POCKET_GAP  = 5.60    # pocket extents, deep n-well spacing 6.3 less both rings
-CAP_LEFT    = 30.60   # left edge of both bottom plates
-CAP_GAP     = 2.10    # capm to capm
+CAP_LEFT    = 30.60   # left edge of C_G1's bottom plate
+CAP_BOTTOM  = 72.80   # C_G1's capm bottom edge; S1 and its inverter sit below on the left
 STRAP       = 2.00    # width of the A strap on the left edge
 
 
@@ -75,12 +75,10 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     cell = library.new_cell(name)
     ports = {}
 
-    # capacitor column
-    cs1, cg1 = sizes["xcs1"], sizes["xcg1"]
+    # C_G1 at the top right; its bottom plate (C) forms the top edge
+    cg1 = sizes["xcg1"]
     capm_left = CAP_LEFT + dev.CAPM_MET3_ENC
-    cap_s1 = dev.cap_mim(cell, cs1["w"], cs1["l"], origin=(capm_left, dev.CAPM_MET3_ENC))
-    cg1_bottom = dev.CAPM_MET3_ENC + cs1["l"] + CAP_GAP
-    cap_g1 = dev.cap_mim(cell, cg1["w"], cg1["l"], origin=(capm_left, cg1_bottom))
+    cap_g1 = dev.cap_mim(cell, cg1["w"], cg1["l"], origin=(capm_left, CAP_BOTTOM))
     height = cap_g1.extent[3]
 
     # resistor row, all plus heads at the top
@@ -117,9 +115,12 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     origin2 = (pocket1.extent[2] + POCKET_GAP - size2[0], origin1[1])
     pocket2 = dev.pocket(cell, m2["w"], m2["l"], int(m2["nf"]), origin=origin2, body_to_source=True)
 
-    # S1 at the foot of the row
-    s1 = sizes["xs1"]
-    switch = dev.mos(cell, "n", s1["w"], s1["l"], int(s1["nf"]), origin=(19.5, 3.0), body_to_source=True)
+    # S1 below the pockets, under R1b's foot; its gate inverter at the foot
+    # of the row, the pfet on the left so that MODE is reached from the left
+    s1, s1n, s1p = sizes["xs1"], sizes["xs1n"], sizes["xs1p"]
+    switch = dev.mos(cell, "p", s1["w"], s1["l"], int(s1["nf"]), origin=(20.5, 55.0), body_to_source=True)
+    inv_n = dev.mos(cell, "n", s1n["w"], s1n["l"], int(s1n["nf"]), origin=(19.5, 3.0), body_to_source=True)
+    inv_p = dev.mos(cell, "p", s1p["w"], s1p["l"], int(s1p["nf"]), origin=(17.5, 3.0), body_to_source=True)
 
     # A: both resistor feet and the M1 source, out to the left edge
     source1 = pocket1.terminals["source"][1]
@@ -153,9 +154,9 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     rect(cell, "met4", (run[0], g1_gate[1], run[1], g1_head[3]))
     rect(cell, "met4", (run[0], g1_head[1], g1_head[2], g1_head[3]))
 
-    # VSS: dummy heads, R_A top, S1 source and body
+    # VSS: dummy heads, R_A top, the inverter nfet's source and body
     spine_x = centre_x(plus["dummy_right"])
-    body = switch.terminals["body"][1]
+    body = inv_n.terminals["body"][1]
     vss_spine = rect(cell, "met1", (spine_x - 0.25, body[1], spine_x + 0.25, plus["dummy_right"][3]))
     rect(cell, "met1", (body[0], body[1], vss_spine[2], body[3]))
     left = plus["dummy_left"]
@@ -165,7 +166,7 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     for key in ("dummy_left", "xra"):
         stack(cell, (plus[key][0], rail[0], plus[key][0] + 1.0, rail[1]), "met1", "met2")
     stack(cell, (vss_spine[0], rail[0], vss_spine[2], rail[1]), "met1", "met2")
-    ports["VSS"] = ("met1", body)
+    ports["VSS"] = ("met1", (body[0], body[1], body[0] + 2.01, body[3]))
 
     # VDD: R_AU top, R1 foot and both pocket rings
     head = plus["xrau"]
@@ -195,21 +196,42 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     head = plus["xr1"]
     ports["P"] = ("met1", rect(cell, "met1", (head[0], head[1], head[2], height)))
 
-    # n1: R1b foot to the C_S1 top plate
+    # n1: R1b foot down on metal3 to S1's drain bar
     foot = minus["xr1b"]
     n1_foot = stack(cell, (foot[2] - 2.2, foot[1] + 0.1, foot[2] - 0.2, foot[3] - 0.1), "met1", "met3").extent
-    plate_top = cap_s1.terminals["top"][1][3]
-    landing = (n1_foot[0], plate_top - 3.0, n1_foot[2], plate_top - 1.0)
-    stack(cell, landing, "met3", "met4")
-    rect(cell, "met3", (n1_foot[0], landing[1], n1_foot[2], n1_foot[3]))
-    rect(cell, "met4", (landing[0], landing[1], capm_left + 1.0, landing[3]))
-
-    # n2: S1 drain to the C_S1 bottom plate
     drain = switch.terminals["drain"][1]
-    n2 = (drain[0], drain[1], drain[2], drain[3] + 1.0)
-    rect(cell, "met2", n2)
-    stack(cell, n2, "met2", "met3")
-    rect(cell, "met3", (n2[0], n2[1], CAP_LEFT + 0.5, n2[3]))
+    n1_run = (n1_foot[0], n1_foot[0] + 1.0)
+    stack(cell, (n1_run[0], drain[1], n1_run[1], drain[3]), "met2", "met3")
+    rect(cell, "met3", (n1_run[0], drain[1], n1_run[1], n1_foot[3]))
+
+    # S1G: both inverter drains, on metal2, then up on metal3 beside S1 to its
+    # gate bar, which takes the via beyond the row's end
+    s1g_x = (26.8, 27.3)
+    drain_n, drain_p = inv_n.terminals["drain"][1], inv_p.terminals["drain"][1]
+    rect(cell, "met2", (drain_p[0], drain_n[1], s1g_x[1], drain_n[3]))
+    stack(cell, (s1g_x[0], drain_n[1], s1g_x[1], drain_n[3]), "met2", "met3")
+    gate_s1 = switch.terminals["gate"][1]
+    rect(cell, "met1", (gate_s1[2] - 0.5, gate_s1[1], s1g_x[1], gate_s1[3]))
+    stack(cell, (s1g_x[0], gate_s1[1], s1g_x[1], gate_s1[3]), "met1", "met3")
+    rect(cell, "met3", (s1g_x[0], drain_n[1], s1g_x[1], gate_s1[3]))
+
+    # MODE: the two inverter gates joined on metal1
+    gate_n, gate_p = inv_n.terminals["gate"][1], inv_p.terminals["gate"][1]
+    rect(cell, "met1", (gate_p[0], gate_p[1], gate_n[2], gate_p[3]))
+
+    # VDD to the three pfets: metal3 from the M2 pocket ring's lower side down
+    # the free left side, onto S1's source bar and the inverter pfet's
+    vdd_run = (15.25, 16.25)
+    ring_low = pocket2.terminals["ring"][1]
+    ring_mid = (ring_low[1] + ring_low[3]) / 2
+    stack(cell, (vdd_run[0], ring_mid - 0.25, vdd_run[1], ring_mid + 0.25), "met1", "met3")
+    body_p = inv_p.terminals["body"][1]
+    body_s1 = switch.terminals["body"][1]
+    rect(cell, "met3", (vdd_run[0], body_p[1], vdd_run[1], ring_mid + 0.25))
+    rect(cell, "met1", (vdd_run[0], body_s1[1], body_s1[0] + 0.5, body_s1[3]))
+    stack(cell, (vdd_run[0], body_s1[1], vdd_run[1], body_s1[3]), "met1", "met3")
+    rect(cell, "met3", (vdd_run[0], body_p[1], body_p[2] - 0.1, body_p[3]))
+    stack(cell, (body_p[0] + 0.1, body_p[1], body_p[2] - 0.1, body_p[3]), "met1", "met3")
 
     # VG1: R_G1 foot down to the bottom edge on metal2
     foot = minus["xrg1"]
@@ -228,7 +250,7 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
 
     # remaining ports
     ports["C"] = ("met3", cap_g1.terminals["bottom"][1])
-    ports["MODE"] = ("met1", switch.terminals["gate"][1])
+    ports["MODE"] = ("met1", gate_p)
     for port, (layer, box) in ports.items():
         if port in ("B", "P", "C"):
             box = (box[0], box[3] - 1.0, box[2], box[3])

@@ -51,6 +51,7 @@ GAP_A      = 9.00    # C_IN to the inverter and CG columns
 GAP_B      = 7.00    # inverter to C_OUT
 GAP_ROWS   = 4.00    # inverter to CG stage
 COMB_GAP   = 5.00    # CG stage to combiner
+CG_SLOT_WIDTH = 101.44  # the CG stage's column, from the left of its cell
 TOP_BAND   = 9.00    # RD and the leads above the CG stage
 BIAS_H     = 45.00   # bias strip along the bottom, until the bias block is drawn
 BIAS_GAP   = 4.50    # bias strip to the inverter
@@ -278,6 +279,9 @@ def draw(library):
         return x0, y0, x1, y1
 
     inv_box, cg_box, comb_box, decap_box = size(inv), size(cg), size(comb), size(decap)
+    # The CG stage's slot is wider than its cell, whose lower right under C_G1
+    # is empty; the tie ring and the combiner are placed from the slot.
+    cg_box = (cg_box[0], cg_box[1], max(cg_box[2], CG_SLOT_WIDTH), cg_box[3])
     cin, cout = sizes["xcin"], sizes["xcout"]
     enc = dev.CAPM_MET3_ENC
 

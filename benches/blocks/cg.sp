@@ -61,7 +61,7 @@ rload  rfout  0      75     noisy=0
 * Plates, wells and wiring
 * ----------------------------------------------------------------------------
 xwires rfin   a      x      c      b      p      out    vg1    vcas   vb5    vbn
-+      xdut.n2 xinv.g3 xinv.g4 xcomb.g5 xcomb.g5b xcomb.n
++      xdut.n1 xinv.g3 xinv.g4 xcomb.g5 xcomb.g5b xcomb.n
 +      xdut.d1 xbias.s1r xbias.d1ra xbias.d1r vdd 0 allband_wires
 xwells a      xdut.d1 out    xcomb.n xbias.s1r xbias.d1ra xbias.d1r vdd    allband_wells
 
@@ -193,9 +193,9 @@ echo "noise_b_total_nv = $&n_all"
 * ----------------------------------------------------------------------------
 alter vmode dc = $vdd_s
 delete all
-save @m.xdut.xs1.msky130_fd_pr__nfet_01v8[gds] b
+save @m.xdut.xs1.msky130_fd_pr__pfet_01v8[gds] b
 op
-let s1_ron = 1/@m.xdut.xs1.msky130_fd_pr__nfet_01v8[gds]
+let s1_ron = 1/@m.xdut.xs1.msky130_fd_pr__pfet_01v8[gds]
 let vb_lg = v(b)
 echo "s1_ron_ohm = $&s1_ron"
 echo "vb_lg_v = $&vb_lg"

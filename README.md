@@ -4,7 +4,7 @@ allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive fro
 
 ```
  RFIN ─┤C_IN 104p├─ A ──┬─────────── M1 ── M2 ── B ──┬── L1 42n ── R1 ── VDD
-                        │         gate ▲     ▲ VCAS   │    (LG: R1b, C_S1, S1 to VSS)
+                        │         gate ▲     ▲ VCAS   │    (LG: R1b, S1 to VDD)
                         ├─ R_A ─ VSS   │ C_G1, VG1    ▼
                         ├─ R_AU ─ VDD  │
                         └┤5p,5p├─ M3/M4 ─ X ─ L2 2n ─ C ─┤C_G5├─► M5a, M5b (VB5, S2) ─┐
@@ -127,7 +127,7 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 | File | Contents |
 |---|---|
 | `circuit/allband_inv.spice` | current-reuse inverter M3/M4 with split, AC-coupled gates and its gain-setting load |
-| `circuit/allband_cg.spice` | cascoded common-gate stage M1/M2, the input divider R_A and R_AU, R1 and the LG shunt R1b, C_S1, S1 |
+| `circuit/allband_cg.spice` | cascoded common-gate stage M1/M2, the input divider R_A and R_AU, R1, and the LG shunt R1b with its pfet switch S1 to VDD and S1's gate inverter |
 | `circuit/allband_comb.spice` | CS/SF combiner M5a, M5b, M6, the mode switches S2, S3, S4, the MODE inverter and pull-down |
 | `circuit/allband_bias.spice` | reference mirror and the replicas that set VG1, VCAS, VB5 and VBN |
 | `circuit/allband_core.spice` | the drawn core, kit devices only: the four blocks, C_IN, C_OUT, the boost-loop damping RD and the decoupling |
