@@ -276,8 +276,9 @@ named. The attempts on the noise figure at ff_hot are listed in 5.7.
 6. The drawn core
 =================
 
-Run E is ``make test`` on commit 692cc01; run V is ``make views`` on commit
-ed45c36, with the same circuit.
+Run E is ``make test`` on commit 692cc01, and run V ``make views`` on
+commit ed45c36, with the same circuit. Run E2 is ``make test`` on commit
+a2887cb, after the change of note 6.2.
 
 6.1 Extracted runs timed out
    The first run of the models configuration on the extracted core timed
@@ -292,14 +293,26 @@ ed45c36, with the same circuit.
 
 6.2 HG S21 about 2 dB lower once extracted
    Lowest HG S21 fell from 17.14 dB on the schematic to 15.17 dB on the
-   extracted core at tt, and to 13.49 dB at ff_hot (run V). Probing a copy
-   of run E's deck showed the loss at B, from the LG shunt branch, whose
-   node carries about 160 fF in HG against the 73 fF plate that the
-   estimate gave it, 55 fF of it from two supply risers across C_S1's top
-   plate (finding 28 of ``doc/design_review.rst``). Not mended: the row
-   holds 1.49 dB of margin, and the fix, a pfet mode switch between B and
-   R1b, changes the CG block and its layout. It stays open in
-   ``signoff/pending`` with the figures above.
+   extracted core at tt, and to 13.49 dB at ff_hot (run V on commit
+   ed45c36). Probing a copy of run E's sparam deck at tt, with groups of
+   extracted capacitors removed, put the loss at B, from the LG shunt
+   branch: in HG R1b still hung on B in series with C_S1, whose two plates
+   are one node at RF, and that node carried about 160 fF once drawn
+   against the 73 fF plate of the estimate, 55 fF of it from two supply
+   risers across C_S1's top plate (finding 28 of
+   ``doc/design_review.rst``). Removing all of that node's capacitance gave
+   18.0 dB at 1.2 GHz.
+
+   The fix removes the node: S1 is now a 60 um pfet from R1b's foot to VDD,
+   driven by a local inverter from MODE, and C_S1 is gone. In HG the branch
+   leaves only S1's drain, about 40 fF, behind R1b; in LG R1b joins B to VDD
+   beside L1 and R1, with no DC block, and B sits 0.17 V higher. A first try
+   hung R1b from P instead of B, so that the switch sat behind L1: on the
+   schematic the LG mu fell to 0.84 at 2.5 GHz at ss_cold, because B lost
+   the damping that R1b gives it in LG, and it was not kept. With R1b on B
+   the schematic keeps every row, the gain step is 5.58 to 5.90 dB with R1b
+   still equal to R1, and LG compression at ss_hot falls from 0.78 to
+   0.59 dB. The extracted figures are in run E2 (README, section 1).
 
 6.3 Wiring counted with the plates
    The first capacitance table of the drawn core gave A 81 fF, B 58 fF and
