@@ -9,7 +9,7 @@ allband bench run times
 1. Run
 ======
 
-The times below come from run E: ``make test`` on commit 692cc01, whose
+The times below come from run E2: ``make test`` on commit a2887cb, whose
 ``make signoff`` runs ``signoff run`` on both configurations, the command
 that CI runs, on the 8-core development machine. They were read afterwards
 by ``make bench-times`` (``tools/bench_times.py``). A run's time is the
@@ -18,10 +18,10 @@ line. ngspice runs on one thread, so this is its CPU time give or take the
 machine's load; signoff ran up to eight runs at once. ``.ci/run`` prints the
 same table for every CI run.
 
-Every row of ``signoff/allband.toml`` now runs on the extracted core:
-Magic's netlist holds 687 devices, with each finger of a multi-finger
-device and each decoupling branch as its own instance, and 314 wiring
-capacitors, against 130 kit device instances in the schematic's netlists.
+Every row of ``signoff/allband.toml`` runs on the extracted core: Magic's
+netlist holds 696 devices, with each finger of a multi-finger device and
+each decoupling branch as its own instance, and 305 wiring capacitors,
+against 131 kit device instances in the schematic's netlists.
 
 2. Times
 ========
@@ -40,58 +40,60 @@ one run at one corner.
      - Against budget
    * - sparam
      - 25 (5 corners, 20 mismatch samples)
-     - 1.9
-     - 2.7
+     - 2.8
+     - 4.5
      - 10
      - within
    * - stability
      - 5
-     - 1.8
-     - 2.1
+     - 2.6
+     - 3.8
      - 10
      - within
    * - noise
      - 5
-     - 1.7
-     - 2.0
+     - 2.8
+     - 3.1
      - 10
      - within
    * - compression
      - 5
-     - 56.1
-     - 60.8
+     - 89.0
+     - 96.0
      - 60
      - over
    * - function
      - 5
-     - 34.5
-     - 39.5
+     - 46.5
+     - 50.5
      - 60
      - within
    * - startup
      - 5
-     - 339.6
-     - 352.6
+     - 443.9
+     - 464.7
      - 120
      - over
    * - quiet
      - 5
-     - 334.4
-     - 354.3
+     - 405.5
+     - 426.6
      - 60
      - over
    * - cancel
      - 5
-     - 2.0
-     - 2.4
+     - 2.9
+     - 3.4
      - 10
      - within
 
-startup and quiet are over their budgets by five and six times, and
-compression's longest run is 0.8 s over, because of the extracted netlist's
-size: on the schematic (run a09d4fa) they took 20, 20 and 3.7 s. The
-budgets are the plan's, not limits of the specification, and the benches
-were not shortened to meet them. The whole ``make test`` of run E, the
-Python environment's installation and the GDS build included, took 15 min
-44 s of wall time (71 min of CPU), under the 30 min that the plan allows a
-CI run on 8 cores. The model bench is not built yet and has no time.
+startup, quiet and compression are over their budgets, by four, seven and
+1.6 times at their longest, because of the extracted netlist's size: on the
+schematic (run a09d4fa) they took 20, 20 and 3.7 s. The budgets are the
+plan's, not limits of the specification, and the benches were not
+shortened to meet them. The whole ``make test`` of run E2, the Python
+environment's installation excluded and the GDS build included, took
+18 min 30 s of wall time (90 min of CPU), under the 30 min that the plan
+allows a CI run on 8 cores. An earlier run on commit 692cc01, with the
+environment's installation, took 15 min 44 s. The model bench is not built
+yet and has no time.

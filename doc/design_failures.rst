@@ -217,8 +217,8 @@ named. The attempts on the noise figure at ff_hot are listed in 5.7.
    met at ss_cold, where the stack inequalities are set, and missed at
    ss_hot, where the margin is too thin to carry into extraction.
 
-   A third attempt on the present circuit (commit 692cc01, with the drawn
-   core's inverter, match and decoupling) widened M1's six fingers and its
+   A third attempt on the circuit of commit 692cc01, with the drawn core's
+   inverter, match and decoupling, widened M1's six fingers and its
    replica's one finger from 1.0 to 1.2 um at the same finger current. On
    the schematic with the wire-load estimate (``signoff sim
    signoff/allband.toml op --corner ss_hot,ss_cold,ff_cold,ff_hot
@@ -288,7 +288,7 @@ a2887cb, after the change of note 6.2.
    capacitors were redrawn as ten 12 um fingers (w = 50 um, l = 12 um),
    the same gate area and footprint, and both benches were given 20
    minutes (``minutes = 20`` in ``signoff/allband.toml``). In run
-   E they take 340 and 334 s at most, over the plan's CPU budget
+   E2 they take 465 and 427 s at most, over the plan's CPU budget
    (``doc/cpu_times.rst``).
 
 6.2 HG S21 about 2 dB lower once extracted
@@ -312,7 +312,8 @@ a2887cb, after the change of note 6.2.
    the damping that R1b gives it in LG, and it was not kept. With R1b on B
    the schematic keeps every row, the gain step is 5.58 to 5.90 dB with R1b
    still equal to R1, and LG compression at ss_hot falls from 0.78 to
-   0.59 dB. The extracted figures are in run E2 (README, section 1).
+   0.59 dB. On the extracted core (run E2) the lowest HG S21 is 17.39 dB
+   at tt and 15.70 dB at ff_hot, against 15.17 and 13.49 dB before.
 
 6.3 Wiring counted with the plates
    The first capacitance table of the drawn core gave A 81 fF, B 58 fF and

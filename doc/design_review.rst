@@ -167,7 +167,7 @@ following table lists the findings.
      - Open with the corners: more gate area for M3, or more of the
        inverter's gm from M4, whose flicker share is 0.0006.
      - ``nf_high_gain``, met at five corners on the schematic (run a09d4fa)
-       and on the extracted core (run E); see finding 11
+       and on the extracted core (run E2); see finding 11
    * - R3
      - The inverter's input is 0.55 to 0.59 pF against the plan's 0.35 pF,
        75 fF of it the coupling capacitors' bottom plates, which reach A
@@ -210,7 +210,7 @@ The first landing was reviewed by simulation at the corners (findings 10 to
 the kit's files (findings 16 to 20). The following table gives each finding
 with the fix taken and the run that covers it. Figures are from run
 a09d4fa (``make signoff`` on that commit, on the schematic) unless another
-run is named. Run E is ``make test`` on commit 692cc01, which builds the
+run is named. Run E2 is ``make test`` on commit a2887cb, which builds the
 drawn core and runs ``signoff run`` on both configurations on its
 extraction.
 
@@ -232,9 +232,9 @@ extraction.
        the loop. The stability bench prints mu and mu' of each mode with the
        frequency of each minimum. The loaded run gives mu' 1.066 (HG) at
        10 GHz, and the five corners 1.066 or more. On the extracted core the
-       loaded run gives mu' 1.0638 or more (ss_cold, HG, 8.4 GHz) and mu
-       1.0672 or more (ff_cold, HG, 10 MHz) at all five corners, and 1.0647
-       and 1.0672 at ff_cold (commit 78374b3).
+       loaded run gives mu' 1.0637 or more (ss_cold, HG, 8.4 GHz) and mu
+       1.0672 or more (ff_cold, HG, 10 MHz) at all five corners, and 1.0649
+       and 1.0672 at ff_cold (commit 7b2b4cd).
      - ``mu_high_gain`` and ``mu_low_gain`` at five corners; ``make
        stability-loaded``; ``signoff sim signoff/allband.toml
        stability_loaded --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out
@@ -247,7 +247,7 @@ extraction.
        3.44 dB at tt, so the row is met. The 4.1 dB design margin is missed
        by 0.15 dB after three recorded attempts
        (``doc/design_failures.rst``, note 5.7). On the extracted core (run
-       E) it is 3.55 dB at tt and 4.40 dB at ff_hot, inside the limit.
+       E2) it is 3.53 dB at tt and 4.38 dB at ff_hot, inside the limit.
      - ``nf_high_gain`` at five corners; ``make noise-breakdown`` at tt and
        ff_hot
    * - 12
@@ -262,7 +262,7 @@ extraction.
        reached as ``xcore.a``, ``xcore.out`` and ``xcore.xcomb.n``. The
        same figures came out to the last digit before and after the move
        (``make tt`` on commit 160f3c8).
-     - LVS of the drawn core (run E: 130 devices and 10 ports match); every
+     - LVS of the drawn core (run E2: 131 devices and 10 ports match); every
        bench
    * - 13
      - Replicas did not share their devices' fingers, VCAS was 2 mV over its
@@ -299,7 +299,7 @@ extraction.
      - M1R, M2RA and M2R each sit in a pocket on their own source. Only the
        sidewall part stays explicit (``allband_wells``); the area part is in
        the wire-load estimate for the schematic alone.
-     - LVS of the drawn core (run E)
+     - LVS of the drawn core (run E2)
    * - 17
      - Magic reports res_high_po as the drawn body plus 0.16 um, under
        width-specific names.
@@ -313,8 +313,8 @@ extraction.
      - B
      - A's wiring budget is 40 fF. C_IN grew to 104 pF for the match at
        50 MHz, and its plate is in the estimate. Worst S11 is -10.44 dB on
-       the schematic. On the extracted core (run E) the worst S11 is
-       -9.87 dB (HG) and -9.84 dB (LG), both at ff_hot, and A carries 19 fF
+       the schematic. On the extracted core (run E2) the worst S11 is
+       -10.01 dB (HG) and -9.89 dB (LG), both at ff_hot, and A carries 19 fF
        of top-level wiring against its 40 fF budget (``make net-caps``).
      - ``s11_high_gain``, ``s11_low_gain`` at five corners
    * - 19
@@ -331,7 +331,7 @@ extraction.
      - The device module draws every resistor as one straight instance.
        R1 and R1b are both 600 ohm single instances. M1's replica resistors
        are six series copies in the schematic as well, so both views agree.
-     - LVS of the drawn core (run E)
+     - LVS of the drawn core (run E2)
 
 5. Review of the changed architecture
 =====================================
@@ -375,7 +375,8 @@ from run a09d4fa unless another run is named.
        I1 (0.928 dB), and M6 widened to 100 um (0.77 dB, kept). A fix must
        raise M1's drain and I1 together, with VCAS's ceiling held. M1's DC
        margin in the operating point is 0.104 V at ss_hot. The row is met:
-       0.75 dB at ss_hot on the extracted core (run E). M1's current swing
+       0.59 dB at ss_hot on the extracted core (run E2), since the LG switch
+       moved to VDD and B sits 0.17 V higher in LG. M1's current swing
        at the peak was not simulated again.
      - ``compression_low_gain`` at five corners; ``make op``
    * - 23
@@ -384,8 +385,9 @@ from run a09d4fa unless another run is named.
      - M
      - Open after three recorded attempts (note 5.5): M1's fingers at
        0.8 um, at 1.2 um with a lower inverter gain, and at 1.2 um on the
-       present circuit. Each wider finger lowers VG1 (1.474 V at ss_hot) but
-       raises gm1 and costs S11 at ff_cold (-9.60 dB on the schematic), so
+       circuit of commit 692cc01. Each wider finger lowers VG1 (1.474 V at
+       ss_hot) but raises gm1 and costs S11 at ff_cold (-9.60 dB on the
+       schematic), so
        none was kept. The reviewer's other levers, a level shift so that
        MP3's drain sits 0.3 V below VDD or a reference diode at the same
        VSD, were not tried. No row depends on it; I1 at ss_hot is 0.527 mA
@@ -400,8 +402,8 @@ from run a09d4fa unless another run is named.
        50 MHz (note 5.6), above the plan's 90 pF, and the budget is restated
        at the figures above. The drawn core puts 19 fF of top-level wiring
        on A against its 40 fF budget (``make net-caps``), and the worst S11
-       on the extracted core is -9.87 dB (HG, ff_hot), inside the -9 dB
-       limit at every corner (run E).
+       on the extracted core is -10.01 dB (HG) and -9.89 dB (LG), both at
+       ff_hot, inside the -9 dB limit at every corner (run E2).
      - ``s11_high_gain``, ``s11_low_gain`` at five corners, extracted
    * - 25
      - R_AU costs noise: the shunt share of F - 1 is 75 ohm over 421 ohm,
@@ -417,12 +419,12 @@ from run a09d4fa unless another run is named.
      - M
      - The loaded stability bench was run at all five corners with 60 fF
        more on X and C: mu' is 1.0595 or more (ss_cold, HG, at 9.4 GHz) and
-       mu 1.063 or more. On the extracted core, mu' is 1.0638 or more
-       (ss_cold, HG, 8.4 GHz) and mu 1.0672 or more (commit 78374b3).
+       mu 1.063 or more. On the extracted core, mu' is 1.0637 or more
+       (ss_cold, HG, 8.4 GHz) and mu 1.0672 or more (commit 7b2b4cd).
      - ``signoff sim signoff/allband.toml stability_loaded --corner CORNER``
        at five corners on commit 2ce5316 (schematic); the same with all five
        corners and ``--out build/records/stability_loaded`` on commit
-       78374b3 (extracted); ``make stability-loaded``
+       7b2b4cd (extracted); ``make stability-loaded``
 
 The reviewer checked and found sound the damping resistor's value (181 to
 186 ohm, 12 times L2's reactance at 1.2 GHz, parallel Q near 2 at 7 GHz),
@@ -436,7 +438,8 @@ damping and the MIM and decoupling area of about 0.14 mm2.
 The drawn core was reviewed by reading its extraction
 (``build/extracted/allband_core.spice`` from ``make net-caps``) against the
 blocks extracted alone, and by removing groups of extracted capacitors from
-a copy of run E's sparam deck at tt and running it again with ngspice, with
+a copy of the sparam deck of run E (``make test`` on commit 692cc01, before
+the LG switch moved) at tt and running it again with ngspice, with
 nodes probed at 50 MHz, 500 MHz and 1.2 GHz. The copies and their results
 are not committed; the figures are quoted here. The following table gives
 the findings, numbered on.
@@ -473,9 +476,10 @@ the findings, numbered on.
        55 fF from the extracted deck gives 15.85 dB at 1.2 GHz; removing all
        capacitance of the branch node gives 18.0 dB.
      - M
-     - Open; every row is met on the extracted core (lowest HG S21 13.49 dB
-       at ff_hot against 12 dB, run E). The levers, in order of size: put
-       the mode switch between B and R1b as a pfet driven by MODE_B, so that
-       the branch is cut off from B in HG and C_S1's bottom plate can sit on
-       VSS; or move the supply risers off C_S1's top plate.
+     - Fixed. S1 is now a 60 um pfet from R1b's foot to VDD, driven by a
+       local inverter from MODE, and C_S1 is gone, so in HG only S1's drain,
+       about 40 fF, hangs behind R1b (``doc/design_failures.rst``, note
+       6.2). The extracted lowest HG S21 is 17.39 dB at tt and 15.70 dB at
+       ff_hot (run E2), 0.53 and 0.07 dB under the schematic (run V2,
+       ``make views`` on commit 7b2b4cd).
      - ``s21_high_gain``; ``make views`` (``doc/views.rst``)

@@ -61,7 +61,9 @@ across a 9 um channel. The combiner sits right of the CG stage at the top,
 with C_OUT below it and RFOUT on the right edge. The bias generator lies
 along the bottom edge under C_OUT, with IREF and MODE. A band of 9 um above
 the CG stage holds RD and the leads of X, C, B and P to the top edge, toward
-L2 and L1.
+L2 and L1. The CG stage's column is 101.44 um wide, and the lower right of
+it, under C_G1, is empty: the LG switch S1 and its inverter sit on the
+stage's left side.
 
 VDD (inner) and VSS (outer) are 3 um rings on metal5. The inverter and the
 CG stage are each enclosed by a p-tap ring. Every isolated p-well (M1, M2,
@@ -112,8 +114,7 @@ schematic and in the layout.
 4. Checks
 =========
 
-``signoff run signoff/allband_core.toml`` on commit 692cc01 (run E below)
-gave:
+``signoff run signoff/allband_core.toml`` in run E2 gave:
 
 .. list-table::
    :header-rows: 1
@@ -123,17 +124,17 @@ gave:
    * - Magic DRC (full rules) and the kit's KLayout deck
      - no violation; density and antenna rules not run
    * - netgen LVS against ``circuit/allband_core.spice`` and its blocks
-     - 130 devices and 10 ports match
+     - 131 devices and 10 ports match
    * - Extraction (capacitance only)
-     - 16.2 pF of wiring and plate capacitance, no wire resistance
+     - 15.7 pF of wiring and plate capacitance, no wire resistance
    * - Function row on the extracted core (transient HG gain at 500 MHz,
        -40 dBm, at least 12 dB)
-     - 17.04 dB at tt, 18.19 dB at ss_cold, 15.10 dB at ff_hot
+     - 17.86 dB at tt, 19.18 dB at ss_cold, 15.74 dB at ff_hot
    * - Layout fault ``tests/faults/s2_gate_via_missing.patch`` (the via
        from S2's gate to MODE_B left out)
      - caught by LVS: 66 nets in the layout against 65 in the schematic
 
-The verdict was SIGNOFF PASS. Run E is ``make test`` on commit 692cc01,
+The verdict was SIGNOFF PASS. Run E2 is ``make test`` on commit a2887cb,
 which builds the GDS and runs ``signoff run`` on both configurations.
 
 Extraction is capacitance only, so wire resistance is not in any extracted
@@ -146,7 +147,7 @@ layout. The netlists' ad, as, pd and ps are those of the drawn rows
 5. RF net capacitance
 =====================
 
-``make net-caps`` (``tools/net_caps.py``) on commit ed45c36 extracts the
+``make net-caps`` (``tools/net_caps.py``) on commit 7b2b4cd extracts the
 core, the two one-device MIM cells and the inverter, CG and combiner blocks
 alone, and splits each RF net's capacitance outside the MIM overlap into
 the substrate capacitance of the top-level plates (C_IN's top plate on A,
@@ -160,7 +161,7 @@ table (fF) is copied from it.
    :header-rows: 1
 
    * - Net
-     - Rest (fF)
+     - Rest
      - Top-level plates
      - Inside the blocks
      - Top-level wiring
@@ -174,23 +175,23 @@ table (fF) is copied from it.
      - 30
      - 40
    * - X
-     - 143.3
+     - 143.9
      - 0.0
      - 112.5
-     - 30.9
+     - 31.4
      - 15
      - 60
    * - C
-     - 66.0
+     - 65.9
      - 0.0
-     - 37.6
-     - 28.3
+     - 37.4
+     - 28.4
      - 20
      - 60
    * - B
      - 58.3
      - 0.0
-     - 33.9
+     - 33.8
      - 24.5
      - 15
      - 40
@@ -209,18 +210,16 @@ table (fF) is copied from it.
      - 612
      - 60
 
-The top-level wiring of every RF net is within its budget (A 19 fF of 40,
-X 31 of 60, C 28 of 60, B 24 of 40, P 7 of 40, OUT 13 of 60). The split
-is an estimate, since a block extracted alone has no top-level metal over
-it. The metal inside the blocks was not in the schematic's estimate: it is
-largest on X (112 fF, the comb of drain straps between M3's and M4's rows)
-and on OUT (67 fF), and it lowers HG S21 on the extracted core together
-with the LG shunt branch's node (finding 28 of ``doc/design_review.rst``).
+The top-level wiring of every RF net is within its budget (A 19 fF of 40, X 31 fF of 60, C 28 fF of 60, B 24 fF of 40, P 7 fF of 40, OUT 13 fF of 60).
+The split is an estimate, since a block extracted alone has no top-level
+metal over it. The metal inside the blocks was not in the schematic's
+estimate: it is largest on X (112 fF, the comb of drain straps between M3's
+and M4's rows) and on OUT (67 fF).
 
 6. Schematic against extracted
 ==============================
 
-``make views`` (``tools/views.py``) on commit ed45c36 runs every row's
+``make views`` (``tools/views.py``) on commit 7b2b4cd runs every row's
 bench at the five corners twice: on the schematic with the wire-load
 estimate, and on the extracted core with the p-well sidewall junctions and
 no estimate. Mismatch samples are left out. Its full record, with every
@@ -237,43 +236,43 @@ figure nears its limit; for the gain step both ends are given.
      - Schematic, worst corner
      - Extracted, worst corner
    * - Worst S11, HG (dB)
-     - -11.09
-     - -10.74
-     - -10.67 (ss_hot)
-     - -9.87 (ff_hot)
+     - -11.51
+     - -10.94
+     - -10.87 (ff_cold)
+     - -10.01 (ff_hot)
    * - Worst S11, LG (dB)
-     - -10.99
-     - -10.73
-     - -10.66 (ss_hot)
-     - -9.84 (ff_hot)
+     - -10.96
+     - -10.76
+     - -10.68 (ss_hot)
+     - -9.89 (ff_hot)
    * - Lowest HG S21 (dB)
-     - 17.14
-     - 15.17
-     - 15.51 (ff_hot)
-     - 13.49 (ff_hot)
+     - 17.92
+     - 17.39
+     - 15.77 (ff_hot)
+     - 15.70 (ff_hot)
    * - Gain step (dB)
-     - 5.87
-     - 5.21
-     - 5.65 (ss_hot) to 6.11 (ff_cold)
-     - 4.84 (ss_hot) to 5.63 (ff_cold)
+     - 5.82
+     - 5.73
+     - 5.58 (ss_hot) to 5.90 (ff_cold)
+     - 5.45 (ss_hot) to 5.86 (ff_cold)
    * - HG average NF (dB)
      - 3.46
-     - 3.55
+     - 3.53
      - 4.28 (ff_hot)
-     - 4.40 (ff_hot)
+     - 4.38 (ff_hot)
    * - LG average NF (dB)
-     - 4.31
-     - 4.41
-     - 5.37 (ff_hot)
-     - 5.49 (ff_hot)
+     - 4.24
+     - 4.33
+     - 5.28 (ff_hot)
+     - 5.39 (ff_hot)
    * - LG compression (dB)
-     - 0.43
-     - 0.42
-     - 0.78 (ss_hot)
-     - 0.75 (ss_hot)
+     - 0.41
+     - 0.40
+     - 0.59 (ss_hot)
+     - 0.59 (ss_hot)
    * - Lowest mu, HG
      - 1.108
-     - 1.115
+     - 1.114
      - 1.062 (ff_cold)
      - 1.067 (ff_cold)
    * - Lowest mu', HG
@@ -282,20 +281,20 @@ figure nears its limit; for the gain step both ends are given.
      - 1.069 (ss_cold)
      - 1.067 (ss_cold)
    * - Lowest mu, LG
-     - 1.108
+     - 1.107
      - 1.108
      - 1.063 (ff_cold)
-     - 1.067 (ff_cold)
+     - 1.068 (ff_cold)
    * - Lowest mu', LG
-     - 1.078
+     - 1.071
      - 1.069
-     - 1.073 (ss_hot)
+     - 1.067 (ss_cold)
      - 1.068 (ss_hot)
    * - Transient HG gain (dB)
+     - 18.09
      - 17.86
-     - 17.04
-     - 15.78 (ff_hot)
-     - 15.10 (ff_hot)
+     - 15.93 (ff_hot)
+     - 15.74 (ff_hot)
    * - Start-up (us)
      - 3.69
      - 3.83
@@ -307,14 +306,16 @@ figure nears its limit; for the gain step both ends are given.
      - 0.002 (ss_hot)
      - 0.002 (ss_hot)
    * - Cancellation benefit (dB)
-     - 1.98
-     - 2.38
-     - 1.66 (ff_cold)
-     - 1.94 (ff_cold)
+     - 1.90
+     - 2.11
+     - 1.60 (ff_cold)
+     - 1.75 (ff_cold)
 
 Supply power in HG at tt is 18.41 mW on the schematic and 18.41 mW
-extracted. Every row is met on the extracted core at all five corners; the
-full ``signoff run`` of run E, with the gain step's 20 mismatch samples
-(5.17 to 5.24 dB at tt), agrees with these figures. The largest changes
-are HG S21, about 2 dB lower at the band edge (finding 28), S11, 1.1 dB
-nearer its limit at ff_hot, and the HG noise figure, 0.1 dB higher.
+extracted. Every row is met on the extracted core at all five corners, and
+the full ``signoff run`` of run E2, with the gain step's 20 mismatch
+samples (5.67 to 5.78 dB at tt), agrees with these figures. Extraction
+lowers the lowest HG S21 by 0.53 dB at tt and 0.07 dB at ff_hot, and brings
+S11 up to 1 dB nearer its limit at ff_hot. Before the LG shunt was switched to VDD
+(``doc/design_failures.rst``, note 6.2), extraction took 2 dB off HG S21 at
+the band edge.

@@ -763,8 +763,8 @@ The core is checked with:
    signoff extract signoff/allband_core.toml allband_core
 
 Magic's full rules and the kit's KLayout deck are clean, and LVS matches
-the schematic (130 devices and 10 ports, run E: ``make test`` on commit
-692cc01). The extracted capacitance of each RF net, split into the MIM
+the schematic (131 devices and 10 ports, run E2: ``make test`` on commit
+a2887cb). The extracted capacitance of each RF net, split into the MIM
 overlap, the top-level plates, the metal inside the blocks and the
 top-level wiring against its budget, is tabled in ``doc/net_caps.rst``
 (``make net-caps``), and the figures of every row on the schematic and on
@@ -779,7 +779,7 @@ With the X riser over the MIM plates, X carried a further 25 fF to n1 and
 13 fF to g1, so the riser stands clear of them.
 
 The function bench on the extracted core (``signoff run
-signoff/allband_core.toml``, run E) gives the following high-gain transient
+signoff/allband_core.toml``, run E2) gives the following high-gain transient
 gain at 500 MHz from a -40 dBm tone, against a limit of at least 12 dB.
 
 .. list-table::
@@ -788,8 +788,8 @@ gain at 500 MHz from a -40 dBm tone, against a limit of at least 12 dB.
    * - Corner
      - Gain (dB)
    * - tt
-     - 17.04
+     - 17.86
    * - ss_cold
-     - 18.19
+     - 19.18
    * - ff_hot
-     - 15.10
+     - 15.74

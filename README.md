@@ -17,31 +17,31 @@ allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive fro
 
 The table gives every row of the specification. Each figure names its run:
 
-- run E: `make test` on commit 692cc01, which draws the core (`make gds`), runs the measurement tests and `signoff run` on both configurations. The rows of `signoff/allband.toml` run on the extracted core (Magic's capacitance extraction of the drawn `allband_core`, with the isolated p-wells' sidewall junctions beside it and no wire-load estimate).
-- run V: `make views` on commit ed45c36, the same benches at the five corners on the schematic with its wire-load estimate, and again on the extracted core (`doc/views.rst`). The circuit is the same as in run E.
+- run E2: `make test` on commit a2887cb, which draws the core (`make gds`), runs the measurement tests and `signoff run` on both configurations. The rows of `signoff/allband.toml` run on the extracted core (Magic's capacitance extraction of the drawn `allband_core`, with the isolated p-wells' sidewall junctions beside it and no wire-load estimate).
+- run V2: `make views` on commit 7b2b4cd, the same benches at the five corners on the schematic with its wire-load estimate, and again on the extracted core (`doc/views.rst`). The circuit is the same as in run E2.
 
-| Row | Limit | Schematic, tt (run V) | Schematic, worst corner (run V) | Extracted, tt (run E) | Extracted, worst corner (run E) | Status |
+| Row | Limit | Schematic, tt (run V2) | Schematic, worst corner (run V2) | Extracted, tt (run E2) | Extracted, worst corner (run E2) | Status |
 |---|---|---|---|---|---|---|
-| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -11.09 dB | -10.67 dB (ss_hot) | -10.74 dB | -9.87 dB (ff_hot) | met |
-| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.99 dB | -10.66 dB (ss_hot) | -10.73 dB | -9.84 dB (ff_hot) | met |
-| Lowest HG S21 in the band | at least 12 dB | 17.14 dB | 15.51 dB (ff_hot) | 15.17 dB | 13.49 dB (ff_hot) | met |
-| Gain step at 500 MHz | 4 to 7 dB | 5.87 dB | 5.65 to 6.11 dB | 5.17 to 5.24 dB (20 mismatch samples) | 4.84 to 5.63 dB (run V, no mismatch) | met |
-| HG average noise figure | at most 4.5 dB | 3.46 dB | 4.28 dB (ff_hot) | 3.55 dB | 4.40 dB (ff_hot) | met |
-| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.43 dB | 0.78 dB (ss_hot) | 0.42 dB | 0.75 dB (ss_hot) | met |
-| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.108 | 1.062 (ff_cold) | 1.115 | 1.067 (ff_cold) | met |
-| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.108 | 1.063 (ff_cold) | 1.108 | 1.068 (ff_cold) | met |
-| Supply power, HG / LG (tt only) | at most 20 mW | 18.41 mW (HG) | | 18.41 / 18.42 mW | | met |
-| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 17.86 dB | 15.78 dB (ff_hot) | 17.04 dB | 15.10 dB (ff_hot) | met |
-| Transient HG gain, drawn core alone (`signoff/allband_core.toml`: tt, ss_cold, ff_hot) | at least 12 dB | | | 17.04 dB | 15.10 dB (ff_hot) | met; SIGNOFF PASS |
+| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -11.51 dB | -10.87 dB (ff_cold) | -10.94 dB | -10.01 dB (ff_hot) | met |
+| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.96 dB | -10.68 dB (ss_hot) | -10.76 dB | -9.89 dB (ff_hot) | met |
+| Lowest HG S21 in the band | at least 12 dB | 17.92 dB | 15.77 dB (ff_hot) | 17.39 dB | 15.70 dB (ff_hot) | met |
+| Gain step at 500 MHz | 4 to 7 dB | 5.82 dB | 5.58 to 5.90 dB | 5.67 to 5.78 dB (20 mismatch samples) | 5.45 to 5.86 dB (run V2, no mismatch) | met |
+| HG average noise figure | at most 4.5 dB | 3.46 dB | 4.28 dB (ff_hot) | 3.53 dB | 4.38 dB (ff_hot) | met |
+| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.41 dB | 0.59 dB (ss_hot) | 0.40 dB | 0.59 dB (ss_hot) | met |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.108 | 1.062 (ff_cold) | 1.114 | 1.067 (ff_cold) | met |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.107 | 1.063 (ff_cold) | 1.108 | 1.068 (ff_cold) | met |
+| Supply power, HG / LG (tt only) | at most 20 mW | 18.41 mW (HG) | | 18.41 / 19.02 mW | | met |
+| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 18.09 dB | 15.93 dB (ff_hot) | 17.86 dB | 15.74 dB (ff_hot) | met |
+| Transient HG gain, drawn core alone (`signoff/allband_core.toml`: tt, ss_cold, ff_hot) | at least 12 dB | | | 17.86 dB | 15.74 dB (ff_hot) | met; SIGNOFF PASS |
 | Start-up to 1 % of supply current | at most 10 us | 3.69 us | 4.63 us (ss_cold) | 3.83 us | 4.79 us (ss_cold) | met |
 | Output ripple after a kick, no input | at most 1 mV | 0.001 mV | 0.002 mV (ss_hot) | 0.0012 mV | 0.0017 mV (ss_hot) | met |
 | Model against transistors, average NF | at most 0.5 dB | | | | | **pending**: no model yet |
-| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.46 dB | | 3.55 dB | | **missed** (stretch row, gates nothing) |
-| Stretch: cancellation benefit to NF | at least 1 dB | 1.98 dB | 1.66 dB (ff_cold) | 2.38 dB | 1.94 dB (ff_cold) | met |
+| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.46 dB | | 3.53 dB | | **missed** (stretch row, gates nothing) |
+| Stretch: cancellation benefit to NF | at least 1 dB | 1.90 dB | 1.60 dB (ff_cold) | 2.11 dB | 1.75 dB (ff_cold) | met |
 
-The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, matches its schematic in LVS (130 devices, 10 ports), and measures 605.9 x 391.6 um (0.237 mm2); its planted layout fault, S2's gate via left out, is caught by LVS (run E). `signoff run signoff/allband_core.toml` ends in `SIGNOFF PASS`. `signoff run signoff/allband.toml` ends in `SIGNOFF OPEN`: every binding row is met on the extracted core at all five corners, its planted fault (R1b's length with its digits swapped) is caught by the gain step, and only the model's agreement row stays open, in `signoff/pending`.
+The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, matches its schematic in LVS (131 devices, 10 ports), and measures 605.9 x 391.6 um (0.237 mm2); its planted layout fault, S2's gate via left out, is caught by LVS (run E2). `signoff run signoff/allband_core.toml` ends in `SIGNOFF PASS`. `signoff run signoff/allband.toml` ends in `SIGNOFF OPEN`: every binding row is met on the extracted core at all five corners, its planted fault (R1b's length with its digits swapped) is caught by the gain step (7.42 to 7.52 dB), and only the model's agreement row stays open, in `signoff/pending`.
 
-With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by 0.0102 dB or less at every corner on the extracted core (run V, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. mu' (seen from the output) is 1.067 or more at every corner on the extracted core, and 1.0638 or more with 60 fF more on each of X and C for L2's leads (finding 10 of `doc/design_review.rst`). Design tables behind these figures are in `doc/` (layout, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, bench run times, design review and design failure notes).
+With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by 0.0004 dB or less at every corner on the extracted core (run V2, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. mu' (seen from the output) is 1.067 or more at every corner on the extracted core, and 1.0637 or more with 60 fF more on each of X and C for L2's leads (finding 10 of `doc/design_review.rst`). Design tables behind these figures are in `doc/` (layout, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, bench run times, design review and design failure notes).
 
 ![allband_core as drawn](doc/layout.png)
 
@@ -163,6 +163,6 @@ Block testbenches in `benches/blocks/` (inv, cg, comb and bias) print each block
 
 ## 6. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the model and its agreement row, the second circuit fault (which must move a model figure), the datasheet, the stretch noise figure (3.55 dB extracted against 3.3 dB), the balun variant, the one crossing that misses (M1's drain 17 mV short of its rule at ss with low R and C), and the open findings 22, 23, 27 and 28 of the design review: M1's saturation at the LG compression peak and VG1's ceiling at ss_hot (three recorded attempts each), M1's replica not drawn beside M1, and the LG shunt branch's node capacitance, which costs HG S21 at the band edge. No binding row fails.
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the model and its agreement row, the second circuit fault (which must move a model figure), the datasheet, the stretch noise figure (3.53 dB extracted against 3.3 dB), the balun variant, the one crossing that misses (M1's drain 17 mV short of its rule at ss with low R and C), and the open findings 22, 23 and 27 of the design review: M1's saturation at the LG compression peak and VG1's ceiling at ss_hot (three recorded attempts each), and M1's replica not drawn beside M1. No binding row fails.
 
 L1 and L2 stand for spiral inductors beside the drawn core and are lumped models in every run; the core's X, C, B and P pins reach them. Extraction is capacitance only, so no run holds wire resistance.
