@@ -33,13 +33,13 @@ xr1   VDD  P    VSS  sky130_fd_pr__res_high_po w=5.73 l=9.3   $ 600 ohm, A_CG of
 * ----------------------------------------------------------------------------
 * In LG S1 joins R1b from B to VDD, beside L1 and R1, and the load falls to
 * about R1 || R1b with no DC block; B then sits 0.17 V higher. In HG S1 is
-* off and R1b hangs from B on S1's drain alone, about 40 fF, where a branch
-* through a series capacitor to VSS would leave its plates on B at RF. n1
-* takes its DC level from B. S1's gate comes from a local inverter, because
-* MODE is high in LG.
+* off and R1b hangs from B on S1's off drain alone, where a branch through a
+* series capacitor to VSS would leave its plates on B at RF. n1 takes its DC
+* level from B. S1's gate comes from a local inverter, because MODE is high
+* in LG.
 xr1b  B    n1   VSS  sky130_fd_pr__res_high_po w=5.73 l=9.3   $ 600 ohm, equal to R1, sets the step near 6 dB
-xs1   n1   S1G  VDD  VDD  sky130_fd_pr__pfet_01v8 w=60   l=0.15 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94 $ full VDD on its gate, 42 to 58 ohm over the corners
-xs1n  S1G  MODE VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.57 as=0.57 pd=4.57 ps=4.57    $ MODE's inverter for S1's gate
-xs1p  S1G  MODE VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.57 as=0.57 pd=4.57 ps=4.57
+xs1   n1   S1G  VDD  VDD  sky130_fd_pr__pfet_01v8 w=60   l=0.15 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94 $ full VDD on its gate: 42 to 58 ohm over the corners, under a tenth of R1b
+xs1n  S1G  MODE VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.57 as=0.57 pd=4.57 ps=4.57    $ MODE's inverter for S1's gate: a static level, so small;
+xs1p  S1G  MODE VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.57 as=0.57 pd=4.57 ps=4.57    $ fingers as tall as the nfet's, so both gate bars meet on one line
 
 .ends allband_cg

@@ -26,6 +26,11 @@ POCKET_GAP  = 5.60    # pocket extents, deep n-well spacing 6.3 less both rings
 CAP_LEFT    = 30.60   # left edge of C_G1's bottom plate
 CAP_BOTTOM  = 72.80   # C_G1's capm bottom edge; S1 and its inverter sit below on the left
 STRAP       = 2.00    # width of the A strap on the left edge
+S1_ORIGIN   = (20.50, 55.00)   # S1 below M2's pocket, its drain bar under R1b's foot
+INV_N_ORIGIN = (19.50, 3.00)   # S1's gate inverter at the foot of the block
+INV_P_ORIGIN = (17.50, 3.00)   # its pfet on the left, so that MODE is taken from the left edge
+S1G_RUN     = (26.80, 27.30)   # S1's gate lead on metal3, between S1 and R_G1
+VDD_RUN     = (15.25, 16.25)   # VDD on metal3 down the free left side to the pfets
 
 
 def parse(path):
@@ -118,9 +123,9 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     # S1 below the pockets, under R1b's foot; its gate inverter at the foot
     # of the row, the pfet on the left so that MODE is reached from the left
     s1, s1n, s1p = sizes["xs1"], sizes["xs1n"], sizes["xs1p"]
-    switch = dev.mos(cell, "p", s1["w"], s1["l"], int(s1["nf"]), origin=(20.5, 55.0), body_to_source=True)
-    inv_n = dev.mos(cell, "n", s1n["w"], s1n["l"], int(s1n["nf"]), origin=(19.5, 3.0), body_to_source=True)
-    inv_p = dev.mos(cell, "p", s1p["w"], s1p["l"], int(s1p["nf"]), origin=(17.5, 3.0), body_to_source=True)
+    switch = dev.mos(cell, "p", s1["w"], s1["l"], int(s1["nf"]), origin=S1_ORIGIN, body_to_source=True)
+    inv_n = dev.mos(cell, "n", s1n["w"], s1n["l"], int(s1n["nf"]), origin=INV_N_ORIGIN, body_to_source=True)
+    inv_p = dev.mos(cell, "p", s1p["w"], s1p["l"], int(s1p["nf"]), origin=INV_P_ORIGIN, body_to_source=True)
 
     # A: both resistor feet and the M1 source, out to the left edge
     source1 = pocket1.terminals["source"][1]
@@ -158,7 +163,7 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     spine_x = centre_x(plus["dummy_right"])
     body = inv_n.terminals["body"][1]
     vss_spine = rect(cell, "met1", (spine_x - 0.25, body[1], spine_x + 0.25, plus["dummy_right"][3]))
-    rect(cell, "met1", (body[0], body[1], vss_spine[2], body[3]))
+    vss_strap = rect(cell, "met1", (body[0], body[1], vss_spine[2], body[3]))
     left = plus["dummy_left"]
     rect(cell, "met1", (left[0], minus["dummy_left"][1], left[0] + 0.5, left[3]))
     rail = (height - 0.9, height - 0.35)
@@ -166,7 +171,7 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     for key in ("dummy_left", "xra"):
         stack(cell, (plus[key][0], rail[0], plus[key][0] + 1.0, rail[1]), "met1", "met2")
     stack(cell, (vss_spine[0], rail[0], vss_spine[2], rail[1]), "met1", "met2")
-    ports["VSS"] = ("met1", (body[0], body[1], body[0] + 2.01, body[3]))
+    ports["VSS"] = ("met1", vss_strap)
 
     # VDD: R_AU top, R1 foot and both pocket rings
     head = plus["xrau"]
@@ -206,7 +211,7 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
 
     # S1G: both inverter drains, on metal2, then up on metal3 beside S1 to its
     # gate bar, which takes the via beyond the row's end
-    s1g_x = (26.8, 27.3)
+    s1g_x = S1G_RUN
     drain_n, drain_p = inv_n.terminals["drain"][1], inv_p.terminals["drain"][1]
     rect(cell, "met2", (drain_p[0], drain_n[1], s1g_x[1], drain_n[3]))
     stack(cell, (s1g_x[0], drain_n[1], s1g_x[1], drain_n[3]), "met2", "met3")
@@ -221,7 +226,7 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
 
     # VDD to the three pfets: metal3 from the M2 pocket ring's lower side down
     # the free left side, onto S1's source bar and the inverter pfet's
-    vdd_run = (15.25, 16.25)
+    vdd_run = VDD_RUN
     ring_low = pocket2.terminals["ring"][1]
     ring_mid = (ring_low[1] + ring_low[3]) / 2
     stack(cell, (vdd_run[0], ring_mid - 0.25, vdd_run[1], ring_mid + 0.25), "met1", "met3")

@@ -373,8 +373,8 @@ def draw(library):
     # ------------------------------------------------------------------------
     # Top band: X, C, B, P and RD
     # ------------------------------------------------------------------------
-    # The riser climbs over the CG stage's left side, clear of the MIM top plates
-    # (n1, g1) and of the B and P resistors.
+    # The riser climbs over the CG stage's left side, clear of C_G1's top plate
+    # (g1) and of the B and P resistors.
     _, inv_x = port(inv_ports, "X", (middle_x, inv_y))
     riser_x = (middle_x + 11.2, middle_x + 11.2 + MET5_WIDTH)
     core.stack(inv_x, "met3", "met4")
@@ -453,9 +453,10 @@ def draw(library):
     core.rect("met4", (vss_x[0], vdd_low - 3.6, vss_x[1], vss_high))
     core.stack((vss_x[0], vss_low, vss_x[1], vss_high), "met4", "met5")
 
-    # CG stage: VSS down into the row gap to the inverter's riser, VDD up to the ring
+    # CG stage: VSS down into the row gap to the inverter's riser, from the
+    # spine end of the block's VSS strap; VDD up to the ring
     _, cg_vss = port(cg_ports, "VSS", (middle_x, cg_y))
-    spine = (cg_vss[2] + 6.9, cg_vss[2] + 7.4)
+    spine = (cg_vss[2] - 0.5, cg_vss[2])
     gap_y = (cg_y - GAP_ROWS + 1.0, cg_y - GAP_ROWS + 2.6)
     core.rect("met1", (spine[0], gap_y[0], spine[1], cg_vss[3]))
     core.rect("met1", (spine[0], gap_y[0], vss_x[1], gap_y[1]))
