@@ -305,7 +305,7 @@ a2887cb, after the change of note 6.2.
 
    The fix removes the node: S1 is now a 60 um pfet from R1b's foot to VDD,
    driven by a local inverter from MODE, and C_S1 is gone. In HG the branch
-   leaves only S1's drain, about 40 fF, behind R1b; in LG R1b joins B to VDD
+   leaves only S1's off drain behind R1b; in LG R1b joins B to VDD
    beside L1 and R1, with no DC block, and B sits 0.17 V higher. A first try
    hung R1b from P instead of B, so that the switch sat behind L1: on the
    schematic the LG mu fell to 0.84 at 2.5 GHz at ss_cold, because B lost

@@ -477,8 +477,8 @@ the findings, numbered on.
        capacitance of the branch node gives 18.0 dB.
      - M
      - Fixed. S1 is now a 60 um pfet from R1b's foot to VDD, driven by a
-       local inverter from MODE, and C_S1 is gone, so in HG only S1's drain,
-       about 40 fF, hangs behind R1b (``doc/design_failures.rst``, note
+       local inverter from MODE, and C_S1 is gone, so in HG only S1's off
+       drain hangs behind R1b (``doc/design_failures.rst``, note
        6.2). The extracted lowest HG S21 is 17.39 dB at tt and 15.70 dB at
        ff_hot (run E2), 0.53 and 0.07 dB under the schematic (run V2,
        ``make views`` on commit 7b2b4cd).

@@ -42,7 +42,7 @@ and traps.
 
 The core measures 605.9 x 391.6 um, 0.237 mm2, against the 0.25 mm2
 budget. ``signoff run signoff/allband_core.toml`` records the same area
-(``allband_core.area_um2`` = 237261 um2).
+(``allband_core.area_um2`` = 237261 um2, run E2).
 
 2. Floorplan
 ============
@@ -136,6 +136,13 @@ schematic and in the layout.
 
 The verdict was SIGNOFF PASS. Run E2 is ``make test`` on commit a2887cb,
 which builds the GDS and runs ``signoff run`` on both configurations.
+
+Commit fc8df29 takes the CG stage's VSS port as its whole metal1 strap, and
+the core's row-gap lead now meets the strap's spine end, 75 nm from where it
+was. ``signoff extract signoff/allband_core.toml allband_core`` before and
+after differs in two capacitors only: X to VSS by 0.3 aF and VG1 to VSS by
+10 aF. The figures of run E2 were not rerun for it apart from the CI run of
+that commit, and DRC and LVS of the core are clean on it.
 
 Extraction is capacitance only, so wire resistance is not in any extracted
 run. Magic extracts the area part of each isolated p-well's junction with

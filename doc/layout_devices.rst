@@ -267,7 +267,8 @@ redrawn on the next run. Both cells are checked with:
    build/venv/bin/python layout/allband_comb.py
    signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
 
-The following table gives the size and the result of each block.
+The following table gives the size and the result of each block, from
+those commands on commit fc8df29.
 
 .. list-table::
    :header-rows: 1
@@ -277,13 +278,13 @@ The following table gives the size and the result of each block.
      - DRC (KLayout, Magic)
      - LVS
    * - allband_cg
-     - 101.44 x 111.54
+     - 69.48 x 111.54 (in a 101.44 um column of the core)
      - clean
-     - 10 devices and 9 ports match
+     - 11 devices and 9 ports match
    * - allband_comb
-     - 54.47 x 55.78
+     - 56.15 x 55.78
      - clean
-     - match
+     - 14 devices and 7 ports match
 
 7.1 Common-gate stage
 ---------------------
@@ -360,7 +361,8 @@ coordinates.
    * - allband_cg
      - VDD, VSS
      - metal2, metal1
-     - M2 ring strap, S1 body
+     - M2 ring strap; the metal1 strap from the inverter nfet's body to
+       the VSS spine, whose spine end the core's row-gap lead meets
    * - allband_comb
      - OUT
      - metal2
