@@ -5,13 +5,13 @@
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/allband.toml
-BENCHES := sparam stability noise compression function startup quiet cancel
+BENCHES := sparam stability noise compression function startup quiet cancel model
 
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: views net-caps gds layout-png device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
-        mismatch crossings bench-times clean
+        mismatch crossings bench-times touchstone datasheet clean
 
 all: generated
 
@@ -120,6 +120,20 @@ views: venv generated gds
 
 net-caps: venv gds
 	$(PYTHON) tools/net_caps.py
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# Touchstone files go to build/touchstone/ and are never committed.
+touchstone: venv generated gds
+	$(PYTHON) tools/touchstone.py
+
+# RUN names the sign-off run in build/signoff/allband, as in
+# make datasheet RUN="E3: make test on commit abc1234".
+datasheet: venv generated gds touchstone
+	@test -n "$(RUN)" || { echo "error: RUN names no sign-off run"; exit 1; }
+	$(PYTHON) tools/datasheet.py --run "$(RUN)"
+	$(PYTHON) tools/datasheet_plots.py --run "$(RUN)"
 
 clean:
 	rm -rf build
