@@ -14,11 +14,11 @@ rsrc   sig    rfin    75
 .csparam mode_high = {vdd}
 
 .control
-save v(rfout) v(sig)
+save v(rfout) v(vss_pin) v(sig)
 alter vmode dc = mode_high
 tran 5p 60n 0 5p
 set wr_singlescale
 set wr_vecnames
-wrdata compression.dat v(rfout) v(sig)
+wrdata compression.dat v(rfout)-v(vss_pin) v(sig)
 .endc
 .end

@@ -273,6 +273,44 @@ named. The attempts on the noise figure at ff_hot are listed in 5.7.
    res_high_po across L2, inside the core between X and C, brings it to
    1.066 at 10 GHz and moves no in-band figure by more than 0.01 dB.
 
+5.9 M1's drain under its rule at ss with low R and C
+   At the crossing of ss transistors with low R and C, -20 C and 1.71 V,
+   the CG block bench put M1's drain 17.5 mV under A + Vdsat1 + 0.1 V, with
+   VCAS at 1.367 V against the 1.387 V it needed. The replica built the
+   lift from A to M1's drain out of resistance alone, so it fell with the
+   sheet resistance while Vdsat1 did not, and VCAS had only 10 to 12 mV
+   left under its ceiling at ss_cold and ss_hot to lift it everywhere.
+   Note 5.5 gives the first attempt, with 1.2 um M1 fingers.
+
+   The second attempt shortened RCU from 127.8 to 60 um and RC2 from 23.1
+   to 17.8 um, so AR takes 0.21 V from the supply ratio at tt against A's
+   0.106 V, and the part of M1's drain lift that follows the resistor
+   corner falls from 0.35 to 0.26 V. The block benches at the crossings,
+   run as ``make crossings`` runs them, give M1's drain 9.6 mV over its
+   rule at ss with low R and C (VCAS 1.394 V against 1.383 V). On the
+   schematic with the wire-load estimate (``signoff sim
+   signoff/allband.toml op sparam noise compression stability function
+   startup quiet cancel --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+   --schematic -D wire_load=circuit/allband_wires.spice``), VCAS at ss_hot
+   moves by 0.5 mV and VG1 there by less than 0.1 mV, while VCAS at
+   ss_cold rises from 1.498 to 1.504 V, 5.8 mV under its ceiling, and
+   MP4's margin there falls from 67 to 61 mV. Every row holds at the five
+   corners. On the extracted core (``make gds``, then the first five
+   benches without ``--schematic``) the worst S11 improves from -10.01 to
+   -10.12 dB in HG and from -9.89 to -9.97 dB in LG, both at ff_hot, and
+   no other row moves by more than 0.04 dB. The change was kept.
+
+   The third attempt, on the circuit before the divider change, widened
+   M2 from 18 to 30 fingers of 4 um and M2RA from 3 to 5, with M2R left at
+   one finger. M2 then runs 18 uA a finger against M2R's 30 uA, so its
+   lower VGS lifts M1's drain by about 30 mV with VCAS unchanged. At the
+   crossing M1's drain cleared its rule by 11.8 mV, and on the schematic
+   every row held and VG1 at ss_hot fell by 3 mV, while the worst S11 rose
+   by 0.16 dB (HG, ff_cold) and HG S21 at ss_hot fell by 0.17 dB. But the
+   CG cell, drawn from the netlist, failed DRC and LVS with the longer M2
+   row in its floorplan (``make gds``, then ``signoff run
+   tests/cases/layout/blocks_b.toml --only drc,lvs``), so it was not kept.
+
 6. The drawn core
 =================
 
@@ -322,3 +360,32 @@ a2887cb, after the change of note 6.2.
    blocks as wiring. ``make net-caps`` now splits them, from the two
    one-device MIM cells and the blocks extracted alone, and the top-level
    wiring is 19, 24 and 28 fF (``doc/net_caps.rst``).
+
+7. The model and its fault
+==========================
+
+The model (``allband/model``) is fitted at each corner to the extracted
+blocks, so its failures were in the fitting and in the planted fault that
+must move it.
+
+7.1 Operating point warnings taken as failures
+   The first model run on the faulted copy at ff_hot stopped at the
+   amplifier's operating point, because the run counted every "singular
+   matrix" warning as a failure. ngspice had printed them during gmin and
+   source stepping and then found the point by its transient start, and its
+   values were right. The run now fails on an error line, a non-zero exit
+   or a missing raw file, and passes the stepping warnings.
+
+7.2 A slip in C_A3 broke the drawn inverter
+   The first model-moving fault typed C_A3 as 5 um wide, then 5 um long,
+   in place of 50 um. On the schematic it raised the HG noise figure to
+   6.2 dB at ff_hot, but the drawn inverter does not follow such a change:
+   at 5 um wide ``layout/allband_inv.py`` stopped on a metal4 assertion,
+   and at 5 um long it drew the cell, but the extracted inverter lost its
+   g3 label and the model could not find M3, which is a crash and not a
+   catch. The fault now sits in the peaking inductors beside the core: L2's
+   loss typed 157 ohm for 1.57 ohm. On the extracted core at ff_hot it
+   raises the HG noise figure to 4.58 dB on the transistors and in the
+   model alike, over the 4.5 dB limit. L1's loss typed 330 ohm for 33 ohm
+   was tried first, but it lowered the noise figure (4.32 dB at ff_hot on
+   the extracted core), so no row could catch it.

@@ -156,8 +156,7 @@ following table lists the findings.
      - A 34 pF MIM (130 x 130 um) with its bottom plate on VSS replaces the
        MOS capacitor. S11 at ss_cold went from -10.4 to -12.4 dB.
      - ``s11_high_gain``, ``s11_low_gain`` at every corner; the crossing at
-       ss, low R and C (``make crossings``; its one miss is
-       ``crossing-ss_low_rc`` in ``signoff/pending``)
+       ss, low R and C (``make crossings``)
    * - R2
      - The high-gain noise figure is 4.67 dB at ff_hot. The inverter
        contributes 0.94 to F - 1 there, 0.29 of it M3's flicker noise,
@@ -272,7 +271,7 @@ extraction.
      - M1's replica is one of its six 1 um fingers, cascoded by three of
        M2's fingers, on six series copies of R_A and R_AU. M2's replica is
        one of its 18 fingers, and M3's two of its 60. Every bias pfet copies
-       MP0's 5 um finger. At ss_cold VCAS is 1.498 V and MP4 has 67 mV of
+       MP0's 5 um finger. At ss_cold VCAS is 1.504 V and MP4 has 61 mV of
        margin, and A lies from 0.300 to 0.360 V over the corners. Still open:
        M5's replica is a 2.2 um finger against M5's 5.5 um, and VG1 is
        12 mV over its ceiling at ss_hot (note 5.5).

@@ -308,9 +308,13 @@ def main():
                 worst_channel = int(np.argmax(result[name]))
                 _print(f"{name}_{mode}_dbc", result[name][worst_channel])
                 _print(f"{name}_{mode}_at_mhz", result["carriers"][worst_channel] / 1e6)
+            # Taylor terms of each drain current in its own VGS; a negative gm3 compresses
             for device, (k1, k2, k3) in sorted(result["taylor"].items()):
-                _print(f"gm_{device}_{mode}_ms", k1 * 1e3)
-                _print(f"gm3_{device}_{mode}_ma_per_v3", k3 * 1e3)
+                sign = math.copysign(1.0, k1)
+                name = device.lower()
+                _print(f"gm_{name}_{mode}_ms", abs(k1) * 1e3)
+                _print(f"gm2_{name}_{mode}_ma_per_v2", sign * k2 * 1e3)
+                _print(f"gm3_{name}_{mode}_ma_per_v3", sign * k3 * 1e3)
         count = results["hg"]["carriers"].size
         _print("cable_channels", count)
         _print("cable_channel_dbm", results["hg"]["channel_dbm"])

@@ -63,18 +63,22 @@ xraur6 rau5   S1R    VSS    sky130_fd_pr__res_high_po w=0.69 l=14
 xcg1   VG1    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
-* Cascode bias: one finger of M2 on a copy of A and M1's drain
+* Cascode bias: one finger of M2 on a copy of M1's drain
 * ----------------------------------------------------------------------------
-* AR copies A at one eighteenth of I1, as M2R runs one of M2's 18 fingers.
-* RC2 lifts the replica's source 0.38 V above AR, where M1's drain should sit.
-* Single scaled instances, because a few percent here moves only M1's drain.
+* M2R runs one of M2's 18 fingers at one eighteenth of I1, with its source
+* D1R where M1's drain should sit, about 0.36 V above A at tt. RCU pulls AR
+* to twice the supply share that R_AU gives A, so 0.1 V of that lift is a
+* supply ratio that does not follow the resistor corner, as Vdsat1 does not.
+* Built from resistance alone, the lift left M1's drain 17 mV under its rule
+* at ss with low R and C. Single scaled instances, because a few percent
+* here moves only M1's drain.
 * MP4: 4 of MP0's 12 fingers, 33 uA
 xmp4   VCAS   VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=20  l=0.5 nf=4  ad=2.8 as=4.25 pd=21.12 ps=31.7
 * own isolated p-well on D1R, as M2's is on d1
 xm2r   VCAS   VCAS   D1R    D1R    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
-xrc2   D1R    AR     VSS    sky130_fd_pr__res_high_po w=0.69 l=23.1
+xrc2   D1R    AR     VSS    sky130_fd_pr__res_high_po w=0.69 l=17.8
 xrc1   AR     VSS    VSS    sky130_fd_pr__res_high_po w=5.73 l=140.9
-xrcu   VDD    AR     VSS    sky130_fd_pr__res_high_po w=0.35 l=127.8
+xrcu   VDD    AR     VSS    sky130_fd_pr__res_high_po w=0.35 l=60
 xccas  VCAS   VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .ends allband_bias

@@ -163,6 +163,6 @@ Block testbenches in `benches/blocks/` (inv, cg, comb and bias) print each block
 
 ## 6. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the model and its agreement row, the second circuit fault (which must move a model figure), the datasheet, the stretch noise figure (3.53 dB extracted against 3.3 dB), the balun variant, the one crossing that misses (M1's drain 17 mV short of its rule at ss with low R and C), and the open findings 22, 23 and 27 of the design review: M1's saturation at the LG compression peak and VG1's ceiling at ss_hot (three recorded attempts each), and M1's replica not drawn beside M1. No binding row fails.
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the model and its agreement row, the second circuit fault (which must move a model figure), the datasheet, the stretch noise figure (3.53 dB extracted against 3.3 dB), the balun variant, and the open findings 22, 23 and 27 of the design review: M1's saturation at the LG compression peak and VG1's ceiling at ss_hot (three recorded attempts each), and M1's replica not drawn beside M1. No binding row fails.
 
 L1 and L2 stand for spiral inductors beside the drawn core and are lumped models in every run; the core's X, C, B and P pins reach them. Extraction is capacitance only, so no run holds wire resistance.
