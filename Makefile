@@ -11,7 +11,7 @@ BENCHES := sparam stability noise compression function startup quiet cancel mode
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: views net-caps gds layout-png device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
-        mismatch crossings bench-times touchstone datasheet clean
+        mismatch crossings bench-times touchstone datasheet two-tone clean
 
 all: generated
 
@@ -121,6 +121,11 @@ views: venv generated gds
 net-caps: venv gds
 	$(PYTHON) tools/net_caps.py
 
+# MODEL names the model bench's command.log at tt, for the comparison at 500 MHz,
+# as in make two-tone MODEL=build/signoff/allband/spec/model/tt/command.log.
+two-tone: venv generated gds
+	$(PYTHON) tools/two_tone.py $(MODEL)
+
 # ----------------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------------
@@ -133,6 +138,7 @@ touchstone: venv generated gds
 datasheet: venv generated gds touchstone
 	@test -n "$(RUN)" || { echo "error: RUN names no sign-off run"; exit 1; }
 	$(PYTHON) tools/datasheet.py --run "$(RUN)"
+	$(PYTHON) tools/model_tables.py --run "$(RUN)"
 	$(PYTHON) tools/datasheet_plots.py --run "$(RUN)"
 
 clean:

@@ -9,6 +9,7 @@ Each bench writes its records into its run folder; this prints the figures as
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -17,7 +18,7 @@ from . import MeasurementError
 from .noise import average_noise_figure_db, band_shares
 from .spicedata import read_table
 from .stability import worst_mu, worst_mu_prime
-from .tone import tone_amplitude
+from .tone import tone_amplitude, two_tone_figures
 from .touchstone import read_two_port
 
 SOURCE_OHMS = 75.0
@@ -98,6 +99,56 @@ def compression(folder):
     _print("gain_small_lg_db", small)
     _print("gain_large_lg_db", large)
     _print("compression_lg_db", small - large)
+
+
+def two_tone(folder):
+    """IM3 and IIP3 in each mode, over the first window and one 400 ns later.
+
+    Every window is the 1 us common period of the tones at 500 and 501 MHz and of the
+    products at 499 and 502 MHz. ngspice prints its analysis time, the CPU time of all
+    runs so far, after each "analysis NAME" line of the deck's log.
+    """
+    tones, period, settle, late = (500e6, 501e6), 1e-6, 100e-9, 500e-9
+
+    # analysis time of each run
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such log")
+    seconds, name, total = {}, None, 0.0
+    for line in log.read_text(errors="replace").splitlines():
+        label = re.match(r"analysis (\w+)\s*$", line)
+        spent = re.match(r"Total analysis time \(seconds\) = (\S+)", line)
+        if label:
+            name = label.group(1)
+        elif spent and name:
+            try:
+                running = float(spent.group(1))
+            except ValueError:
+                raise MeasurementError(f"{log}: unparsed analysis time {line.strip()!r}") from None
+            seconds[name], total, name = running - total, running, None
+
+    for mode in ("hg", "lg"):
+        if f"two_tone_{mode}" not in seconds:
+            raise MeasurementError(f"{log}: no analysis time for two_tone_{mode}")
+        table = read_table(folder / f"two_tone_{mode}.dat", ["time", "out", "vss", "source"])
+        record = (table["time"], table["out"] - table["vss"], table["source"])
+        first = two_tone_figures(*record, tones, settle, period, SOURCE_OHMS)
+        later = two_tone_figures(*record, tones, late, period, SOURCE_OHMS)
+
+        _print(f"pin_{mode}_dbm", first["pin_dbm"])
+        _print(f"fund_{mode}_dbm", first["fund_dbm"])
+        _print(f"im3_lower_{mode}_dbm", first["lower_dbm"])
+        _print(f"im3_upper_{mode}_dbm", first["upper_dbm"])
+        _print(f"im3_{mode}_dbc", first["im3_dbc"])
+        _print(f"iip3_{mode}_dbm", first["iip3_dbm"])
+        _print(f"gain_{mode}_db", first["gain_db"])
+
+        # window 400 ns later
+        _print(f"im3_{mode}_late_dbc", later["im3_dbc"])
+        _print(f"iip3_{mode}_late_dbm", later["iip3_dbm"])
+        _print(f"gain_{mode}_late_db", later["gain_db"])
+
+        _print(f"cpu_{mode}_s", seconds[f"two_tone_{mode}"])
 
 
 def _settling(path, supply_volts):
@@ -228,7 +279,7 @@ def breakdown(folder):
 
 
 BENCHES = {"noise": noise, "cancel": cancel, "stability": stability, "function": function,
-           "compression": compression, "startup": startup, "breakdown": breakdown}
+           "compression": compression, "startup": startup, "breakdown": breakdown, "two_tone": two_tone}
 
 
 def main(arguments):
