@@ -12,10 +12,10 @@
 
 xcore  rfin   rfout  mode   iref_pin x    c      b      p      vdd_pin vss_pin allband_core
 xpeak  x      c      b      p                                                 allband_peaking
-xwells xcore.a xcore.xcg.d1 xcore.out xcore.xcomb.n xcore.xbias.s1r xcore.xbias.d1ra xcore.xbias.d1r
+xwells xcore.a xcore.xcg.d1 xcore.out xcore.xcomb.n xcore.s1r xcore.xcg.d1ra xcore.xbias.d1r
 +      vdd_pin allband_wells
 xwires rfin   xcore.a x     c      b      p      xcore.out
-+      xcore.vg1 xcore.vcas xcore.vb5 xcore.vbn
++      xcore.vg1 xcore.vcas xcore.vb5 xcore.vbn xcore.s1r
 +      xcore.xcg.n1 xcore.xinv.g3 xcore.xinv.g4 xcore.xcomb.g5 xcore.xcomb.g5b xcore.xcomb.n
-+      xcore.xcg.d1 xcore.xbias.s1r xcore.xbias.d1ra xcore.xbias.d1r
++      xcore.xcg.d1 xcore.xcg.d1ra xcore.xbias.d1r
 +      vdd_pin vss_pin allband_wires

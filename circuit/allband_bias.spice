@@ -2,7 +2,7 @@
 * allband_bias.spice    replica bias generator mirrored from IREF
 * ----------------------------------------------------------------------------
 
-.subckt allband_bias IREF VG1 VCAS VB5 VBN VDD VSS
+.subckt allband_bias IREF VG1 VCAS VB5 VBN S1R VDD VSS
 
 * ----------------------------------------------------------------------------
 * Reference mirror
@@ -35,18 +35,14 @@ xm5r   VB5    VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=
 xcb5   VB5    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
-* CG gate bias: one finger of M1 on a sixfold copy of its divider
+* CG gate bias: MP3 and a sixfold copy of M1's divider
 * ----------------------------------------------------------------------------
-* M1 is a degenerated mirror of this branch, so I1 is six times its current.
-* M2RA, three of M2's fingers under VCAS, holds M1R's drain where M1's sits,
-* because M1 at l = 0.15 carries 20 % less at 0.35 V than at its VGS. Each
-* replica resistor is six series copies of the one it stands for, heads and
-* all, so the ratio holds at every resistor corner.
+* MP3 feeds the VG1 replica, M1R on its cascode M2RA, which allband_cg draws
+* beside M1. M1R's source returns here on S1R. Each replica resistor is six
+* series copies of the one it stands for, heads and all, so the ratio holds at
+* every resistor corner.
 * MP3: as MP0, 100 uA
 xmp3   VG1    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94
-* own isolated p-wells on D1RA and S1R
-xm2ra  VG1    VCAS   D1RA   D1RA   sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.26 as=2.26 pd=17.13 ps=17.13
-xm1r   D1RA   VG1    S1R    S1R    sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 xrar1  S1R    ra1    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
 xrar2  ra1    ra2    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6
 xrar3  ra2    ra3    VSS    sky130_fd_pr__res_high_po w=5.73 l=6.6

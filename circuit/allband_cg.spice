@@ -2,7 +2,7 @@
 * allband_cg.spice    cascoded common-gate input stage
 * ----------------------------------------------------------------------------
 
-.subckt allband_cg A C VG1 VCAS B P MODE VDD VSS
+.subckt allband_cg A C VG1 VCAS S1R B P MODE VDD VSS
 
 * ----------------------------------------------------------------------------
 * Common-gate pair
@@ -11,6 +11,19 @@
 * effect. A's sidewall junction is in allband_wells at the level above.
 xm1   d1   g1   A    A    sky130_fd_pr__nfet_01v8 w=6.0  l=0.15 nf=6  ad=0.84 as=1.13 pd=7.68 ps=10.26  $ 1 um fingers, the replica's own; (1 + A) gm1 + 1/R_th near 1/70 ohm
 xm2   B    VCAS d1   d1   sky130_fd_pr__nfet_01v8 w=72   l=0.15 nf=18 ad=10.08 as=11.24 pd=77.04 ps=85.62  $ 4 um fingers at 33 uA, moderate inversion for VCAS headroom
+
+* ----------------------------------------------------------------------------
+* VG1 replica
+* ----------------------------------------------------------------------------
+* M1R is one of M1's fingers, on the sixfold copy of M1's divider in
+* allband_bias, which it meets at S1R. M1 is a degenerated mirror of this
+* branch, so I1 is six times MP3's current. M2RA, three of M2's fingers under
+* VCAS, holds M1R's drain where M1's sits, because M1 at l = 0.15 carries 20 %
+* less at 0.35 V than at its VGS. Both are drawn under M1, each in its own
+* isolated p-well on its source, so that a gradient across the core does not
+* reach I1.
+xm2ra VG1  VCAS D1RA D1RA sky130_fd_pr__nfet_01v8 w=12   l=0.15 nf=3  ad=2.26 as=2.26 pd=17.13 ps=17.13
+xm1r  D1RA VG1  S1R  S1R  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 nf=1  ad=0.285 as=0.285 pd=2.57 ps=2.57
 
 * ----------------------------------------------------------------------------
 * Input DC path and gate bias

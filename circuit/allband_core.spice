@@ -9,10 +9,10 @@
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-xinv   A      X      VBN    VDD    VSS                      allband_inv
-xcg    A      C      VG1    VCAS   B      P   MODE VDD VSS  allband_cg
-xcomb  B      C      VB5    OUT    MODE   VDD VSS           allband_comb
-xbias  IREF   VG1    VCAS   VB5    VBN    VDD VSS           allband_bias
+xinv   A      X      VBN    VDD    VSS                             allband_inv
+xcg    A      C      VG1    VCAS   S1R    B      P   MODE VDD VSS  allband_cg
+xcomb  B      C      VB5    OUT    MODE   VDD VSS                  allband_comb
+xbias  IREF   VG1    VCAS   VB5    VBN    S1R    VDD VSS           allband_bias
 
 * ----------------------------------------------------------------------------
 * Boost-loop damping

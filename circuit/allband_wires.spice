@@ -8,7 +8,7 @@
 * bottom plate, 12.4 aF/um2 and 41 aF/um of perimeter to substrate, scaled
 * here with the kit's MIM capacitance corner.
 
-.subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN S1D G3 G4 G5 G5B S2N D1 S1R D1RA D1R VDD VSS
+.subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN S1R S1D G3 G4 G5 G5B S2N D1 D1RA D1R VDD VSS
 
 * ----------------------------------------------------------------------------
 * MIM bottom plates
@@ -47,5 +47,6 @@ cwirevg1  VG1   VSS  5f
 cwirevcas VCAS  VSS  5f
 cwirevb5  VB5   VSS  5f
 cwirevbn  VBN   VSS  5f
+cwires1r  S1R   VSS  90f    $ M1R's source, 0.5 mm from the CG stage to the bias block
 
 .ends allband_wires

@@ -3,5 +3,5 @@
 * ----------------------------------------------------------------------------
 * The extracted netlist carries the wiring and the MIM bottom plates.
 
-.subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN S1D G3 G4 G5 G5B S2N D1 S1R D1RA D1R VDD VSS
+.subckt allband_wires RFIN A X C B P OUT VG1 VCAS VB5 VBN S1R S1D G3 G4 G5 G5B S2N D1 D1RA D1R VDD VSS
 .ends allband_wires

@@ -33,7 +33,7 @@ VDD = 1.80
 # well net, its port name, the block and how the level above reaches it
 PORTS = [("A", "A", "allband_cg", "xcore.a"), ("d1", "D1", "allband_cg", "xcore.xcg.d1"),
          ("OUT", "OUT", "allband_comb", "xcore.out"), ("N", "N", "allband_comb", "xcore.xcomb.n"),
-         ("S1R", "S1R", "allband_bias", "xcore.xbias.s1r"), ("D1RA", "D1RA", "allband_bias", "xcore.xbias.d1ra"),
+         ("S1R", "S1R", "allband_cg", "xcore.s1r"), ("D1RA", "D1RA", "allband_cg", "xcore.xcg.d1ra"),
          ("D1R", "D1R", "allband_bias", "xcore.xbias.d1r")]
 
 

@@ -457,11 +457,14 @@ the findings, numbered on.
        M1's finger shape, but in the bias block at the bottom edge, far
        from M1 in the CG stage, so a gradient across the core moves I1.
      - m
-     - Open. The mismatch samples hold no gradient, so no run shows its
-       size. Moving M1R and its M2RA cascode into the CG stage's row gap
-       beside M1 is the fix, with its R_A and R_AU copies left where they
-       are.
-     - ``doc/layout.rst``, section 3
+     - Fixed. M1R and its M2RA cascode are drawn in the CG stage, M1R in
+       its own pocket directly below M1's, centred on M1's fingers, and
+       M2RA below it. The R_A and R_AU copies stay in the bias block, and
+       S1R, M1R's source, is routed between the two blocks. The circuit is
+       unchanged, and the operating point at ss_hot and ss_cold is the
+       same to every printed digit.
+     - ``doc/layout.rst``, section 3; ``make block-cells``; LVS of the
+       drawn core
    * - 28
      - HG S21 on the extracted core falls from 17.94 to 17.14 dB at 500 MHz
        and from 17.14 to 15.17 dB at 1.2 GHz against the schematic (tt). The

@@ -95,11 +95,11 @@ as drawn.
      - single straight instances side by side, same orientation, plus heads
        on top, in one row between two dummies tied to VSS
    * - M1 and its VG1 replica
-     - the same 1 um finger, but not side by side, as the plan asks: M1 is
-       in the CG stage at the top, and M1R in its own pocket in the bias
-       block at the bottom edge, next to the copies of R_A and R_AU that
-       set its source. A gradient across the core therefore moves I1, and
-       the mismatch samples, which hold no gradient, do not show it.
+     - the same 1 um finger in the same orientation. M1R sits in its own
+       pocket directly below M1's in the CG stage, centred on M1's fingers
+       and 11.4 um from them, with its cascode M2RA below it. The copies of
+       R_A and R_AU that set its source stay in the bias block, which the
+       core net S1R reaches.
    * - Mirror pfets MP0 to MP4
      - one row of 81 fingers of 5 um with one dummy at each end, every
        device copying MP0's finger
@@ -110,6 +110,12 @@ Every matched row ends in dummies. Each resistor is drawn as the one
 straight instance that it is in the schematic, so no contact head is added
 between segments. M1's replica resistors are six series copies in the
 schematic and in the layout.
+
+M1R was first drawn in the bias block, about 395 um from M1, where a
+gradient across the core would move I1 while the mismatch samples, which
+hold no gradient, could not show it (finding 27 of
+``doc/design_review.rst``). M1R and M2RA now belong to ``allband_cg``, and
+S1R, M1R's source, is a port of both the CG stage and the bias block.
 
 4. Checks
 =========
@@ -136,6 +142,14 @@ schematic and in the layout.
 
 The verdict was SIGNOFF PASS. Run E2 is ``make test`` on commit a2887cb,
 which builds the GDS and runs ``signoff run`` on both configurations.
+
+The replicas M1R and M2RA moved into the CG stage after run E2. On the moved
+layout the core is clean in both decks and matches its schematic (131
+devices and 10 ports), and the rows of S11, HG S21, HG noise figure, LG
+compression and mu on the extracted core at the five corners (``signoff sim``
+without mismatch samples) differ from run E2's by 0.005 dB and 0.0001 or
+less. In extraction A loses 0.18 fF and X gains 0.38 fF, and 4.5 fF of A's
+capacitance that went to VSS now goes to S1R.
 
 Commit fc8df29 takes the CG stage's VSS port as its whole metal1 strap, and
 the core's row-gap lead now meets the strap's spine end, 75 nm from where it

@@ -268,7 +268,8 @@ redrawn on the next run. Both cells are checked with:
    signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
 
 The following table gives the size and the result of each block, from
-those commands on commit fc8df29.
+those commands on commit fc8df29, and for allband_cg again once M1R and
+M2RA were drawn in it.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +281,7 @@ those commands on commit fc8df29.
    * - allband_cg
      - 69.48 x 111.54 (in a 101.44 um column of the core)
      - clean
-     - 11 devices and 9 ports match
+     - 13 devices and 10 ports match
    * - allband_comb
      - 56.15 x 55.78
      - clean
@@ -306,6 +307,17 @@ left, and the inverter's output climbs on metal3 beside S1 to S1's gate bar,
 which takes its via beyond the row's end because the drain strips rise
 through it. VDD comes down the free left side on metal3 from the lower side
 of M2's pocket ring to both pfets.
+
+M1's VG1 replica M1R stands in its own pocket directly below M1's, centred
+on M1's fingers and in the same orientation, so the two fingers are 11.4 um
+apart. Its cascode M2RA stands in a third pocket below it. The pockets keep
+the same 6.3 um deep n-well spacing, and both replica rings hang from M1's
+ring on metal1 links. Their wiring runs on the left side of the column,
+away from the core's X riser: VG1 comes from the R_G1 foot along the bottom
+edge on metal4 and up on metal3, D1RA loops on metal2 from M2RA's source over
+the top of M1R's pocket to its drain, and VCAS drops on metal3 from the exit
+run to M2RA's gate. M2RA's drain bar is taken 0.3 um above its own level,
+clear of the VCAS landing below it.
 
 7.2 Combiner
 ------------
@@ -354,6 +366,10 @@ coordinates.
      - VCAS
      - metal3
      - left edge, y 79.7 to 80.2, from M2's gate bar
+   * - allband_cg
+     - S1R
+     - metal4, 1 um wide
+     - left edge, y 73.0 to 74.0, from M1R's source
    * - allband_cg
      - MODE
      - metal1
@@ -534,7 +550,7 @@ and the first R_AU copy at the left. One RPM, PSDM and NPC shape covers the
 whole band.
 
 The device band holds, from left to right, the nfet mirror, the pfet mirror,
-the pockets of M2RA, M1R and M2R, and a column of the six R_A copies, which
+the pocket of M2R, and a column of the six R_A copies, which
 stand side by side and are linked alternately at their top and bottom heads.
 MN0 and MN1 share one row with a dummy at each end, MN0 on the left. The pfet
 mirror is one row of 81 fingers (MP1, MP3, MP0, MP4, MP2) with one dummy at
@@ -611,6 +627,9 @@ Ports are labelled on the metal listed below, in the cell's own coordinates.
    * - VSS
      - metal1
      - nfet mirror tap, x = 1.7 to 9.5, y = 12.4 to 12.6
+   * - S1R
+     - metal3, 1.8 um high
+     - over the S1R and D1R tracks, x = 1.2 to 118.5, y = 9.47 to 11.27
 
 The merged bottom plate (metal3, x = 0 to 132.3, y = 31.1 to 62.9) is also
 VSS and is the larger target for the core's ground.
@@ -638,14 +657,15 @@ The following table gives the result.
      - DRC (KLayout, Magic)
      - LVS
    * - allband_bias
-     - 147.50 x 63.73
-     - 9,400
+     - 146.86 x 63.73
+     - 9,359
      - clean
-     - 29 devices and 7 ports match
+     - 27 devices and 8 ports match
 
-In the extracted netlist M2RA, M1R and M2R have their bodies on their
-sources (d1ra, s1r and d1r), and every resistor has its schematic length
-(six at 14 um, six at 6.6 um, and 23.1, 127.8 and 140.9 um).
+In the extracted netlist M2R has its body on its source (d1r), and every
+resistor has its schematic length (six at 14 um, six at 6.6 um, and 17.8,
+60 and 140.9 um). In that of allband_cg, M1R and M2RA have theirs on s1r
+and d1ra.
 
 The block was also drawn from a copy of its netlist with MP2 at nf=36, MP4
 at nf=7, M2RA at nf=4, MN0 and MN1 at w=12, R_C1 at l=120.5, R_CU at l=110,
@@ -717,12 +737,18 @@ The following table gives the nets that are strapped at the top level.
      - metal3 from the CG stage's port down the left channel (metal2 under
        the inverter's A strap), metal4 under the inverter, metal2 up the
        right channel to the bias block's C_CAS plate
+   * - S1R
+     - metal4, 1.8 um wide, from the CG stage's port down the left channel
+       beside VCAS (metal2 under the inverter's A strap), along the foot of
+       the core and onto the bias block's metal3 port
 
 The CG stage's VG1 port is a metal2 lead from the R_G1 foot to the block's
 bottom edge. Its VCAS port is a metal3 lead from a via stack beside M2's gate
 bar, which leaves the pocket and passes below M1's pocket to the block's left
 edge. The drain strips rise on metal2 through M2's gate bar, so the gate bar
-itself cannot take a via.
+itself cannot take a via. Its S1R port is a metal4 lead from M1R's source bar
+to the left edge, below the VCAS lead. M1R's current returns on S1R to the
+replica resistors, so the core's run is 1.8 um wide.
 
 The X riser stands on the CG stage's empty left side, between M1's pocket and
 M2's, and is kept off the MIM top plate of C_G1 (g1).

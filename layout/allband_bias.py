@@ -29,7 +29,6 @@ ZONE         = 3.40    # resistor band to the device band, for S1R and D1R
 LANDING      = 1.00    # gate bar reach beyond a row, for a via stack
 ROW_GAP      = 2.40    # nfet mirror to the pfet row's n-well
 WELL_GAP     = 4.30    # pfet n-well to a pocket (nwell.7 is 4.5 from its deep n-well)
-POCKET_GAP   = 5.60    # pocket extents, deep n-well spacing 6.3 less both rings
 RES_MARGIN   = 1.60    # pocket ring to the R_A column
 TRACK        = 0.60    # channel tracks on metal2
 TRACK_PITCH  = 1.10
@@ -252,21 +251,17 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     p_row = mirror_row(cell, "p", p_finger, base["l"], p_groups, p_drains,
                        origin=(p_x, row_bottom - p_shape[1]), **p_options)
 
-    # pockets: M2RA, M1R, M2R
-    pockets = {}
-    x = p_row.extent[2] + WELL_GAP
-    for key in ("xm2ra", "xm1r", "xm2r"):
-        size = sizes[key]
-        shape = dev.pocket(probe, size["w"], size["l"], int(size["nf"]), body_to_source=True).extent
-        pockets[key] = dev.pocket(cell, size["w"], size["l"], int(size["nf"]),
-                                  origin=(x - shape[0], row_bottom - shape[1]), body_to_source=True)
-        x = pockets[key].extent[2] + POCKET_GAP
+    # M2R's pocket (M1R and M2RA are drawn beside M1 in allband_cg)
+    m2r_size = sizes["xm2r"]
+    shape = dev.pocket(probe, m2r_size["w"], m2r_size["l"], int(m2r_size["nf"]), body_to_source=True).extent
+    m2r = dev.pocket(cell, m2r_size["w"], m2r_size["l"], int(m2r_size["nf"]),
+                     origin=(p_row.extent[2] + WELL_GAP - shape[0], row_bottom - shape[1]), body_to_source=True)
 
     # R_A column, the six copies side by side
     column = [key for key in sorted(sizes) if key.startswith("xrar")]
     ra = sizes[column[0]]
     res_a = {}
-    x = pockets["xm2r"].extent[2] + RES_MARGIN
+    x = m2r.extent[2] + RES_MARGIN
     body = row_bottom + dev.RES_RPM_ENC + head
     for key in column:
         res_a[key] = dev.res_high_po(cell, sizes[key]["w"], sizes[key]["l"], origin=(x, body))
@@ -281,7 +276,7 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
         rect(cell, "met1", (a[0], a[1], b[2], a[3]))
     width = last[2]
 
-    band_high = max(n_row.extent[3], p_row.extent[3], last[3], *(pocket.extent[3] for pocket in pockets.values()))
+    band_high = max(n_row.extent[3], p_row.extent[3], last[3], m2r.extent[3])
 
     # ------------------------------------------------------------------------
     # Capacitor row along the top
@@ -321,7 +316,7 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     # ------------------------------------------------------------------------
     # Wiring
     # ------------------------------------------------------------------------
-    vg1, vcas = sizes["xm2ra"]["nodes"][:2]
+    vcas = sizes["xm2r"]["nodes"][1]
     taps = {net: [] for net in track_nets}
     left_spine = (n_row.extent[2] + 0.6, n_row.extent[2] + 0.6 + RISER)
 
@@ -342,24 +337,10 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
             tap_to_track(net, x, bar[1])
 
     # pocket terminals
-    m2ra, m1r, m2r = pockets["xm2ra"], pockets["xm1r"], pockets["xm2r"]
-
     def gate_landing(pocket):
         gate = pocket.terminals["gate"][1]
         rect(cell, "met1", (gate[0] - 0.95, gate[1], gate[0] + 0.1, gate[3]))
         return stack(cell, (gate[0] - 0.95, gate[1], gate[0] + 0.05, gate[3]), "met1", "met3").extent
-
-    # VG1 at M2RA's drain, VCAS at its gate
-    drain = m2ra.terminals["drain"][1]
-    x = drain[2] - RISER
-    stack(cell, (x, drain[1], drain[2], drain[3]), "met2", "met3")
-    tap_to_track(vg1, x, drain[1])
-    land = gate_landing(m2ra)
-    tap_to_track(vcas, land[0], land[1])
-
-    # VG1 at M1R's gate
-    land = gate_landing(m1r)
-    tap_to_track(vg1, land[0], land[1])
 
     # VCAS at M2R's gate and drain
     land = gate_landing(m2r)
@@ -386,17 +367,7 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
         low, high = min(span[0] for span in taps[net]), max(span[1] for span in taps[net])
         rect(cell, "met2", (low, tracks[net][0], high, tracks[net][1]))
 
-    # D1RA: M2RA source round to M1R's drain
-    source = m2ra.terminals["source"][1]
-    drain = m1r.terminals["drain"][1]
-    lane = (m2ra.extent[2] + 2.4, m2ra.extent[2] + 2.4 + RISER)
-    low = stack(cell, (source[2] - 1.2, source[1], source[2] - 0.4, source[3]), "met1", "met3").extent
-    rect(cell, "met3", (low[0], low[1], lane[1], low[3]))
-    rect(cell, "met3", (lane[0], low[1], lane[1], drain[3]))
-    stack(cell, (lane[0], drain[1], lane[1], drain[3]), "met2", "met3")
-    rect(cell, "met2", (lane[0], drain[1], drain[2], drain[3]))
-
-    # S1R: M1R source, the chain's last head and R_A's first
+    # S1R: the chain's last head and R_A's first
     zone = (band_top + dev.RES_RPM_ENC + 0.4, row_bottom - 0.4)
     s1r_track = (zone[0] + 0.3, zone[0] + 0.3 + TRACK)
     d1r_track = (s1r_track[1] + 0.6, s1r_track[1] + 0.6 + TRACK)
@@ -404,15 +375,11 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     ra_head = res_a[column[0]].terminals["minus"][1]
     link = (s1r_head[2] - 0.8, s1r_head[2] - 0.3)
     rect(cell, "met1", (link[0], s1r_head[1], link[1], s1r_track[1]))
-    stack(cell, (link[0], s1r_track[0], link[1], s1r_track[1]), "met1", "met2")
+    stack(cell, (link[0], s1r_track[0], link[1], s1r_track[1]), "met1", "met3")
     ra_link = (ra_head[0] + 0.3, ra_head[0] + 0.8)
     rect(cell, "met1", (ra_link[0], s1r_track[0], ra_link[1], ra_head[3]))
     stack(cell, (ra_link[0], s1r_track[0], ra_link[1], s1r_track[1]), "met1", "met2")
-    source = m1r.terminals["source"][1]
-    rise = (source[0] - 0.2, source[0] + 0.6)
-    stack(cell, (rise[0], source[1], rise[1], source[3]), "met1", "met2")
-    rect(cell, "met2", (rise[0], s1r_track[0], rise[1], source[3]))
-    rect(cell, "met2", (rise[0], s1r_track[0], max(link[1], ra_link[1]), s1r_track[1]))
+    rect(cell, "met2", (min(link[0], ra_link[0]), s1r_track[0], max(link[1], ra_link[1]), s1r_track[1]))
 
     # D1R: M2R source to R_C2's left head
     d1r_head = res_c2.terminals["plus"][1]
@@ -425,13 +392,10 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     rect(cell, "met1", (down[0], d1r_head[1], down[1], d1r_track[1]))
     stack(cell, (down[0], d1r_track[0], down[1], d1r_track[1]), "met1", "met2")
 
-    # VDD: pfet tap, pocket rings and the upper resistor heads
+    # VDD: pfet tap, pocket ring and the upper resistor heads
     body = p_row.terminals["body"][1]
-    for pocket in pockets.values():
-        ring = pocket.terminals["ring"][1]
-        rect(cell, "met1", (body[2] - 0.5, ring[1], ring[0] + 0.5, ring[3]))
-        body = ring
-    body = p_row.terminals["body"][1]
+    ring = m2r.terminals["ring"][1]
+    rect(cell, "met1", (body[2] - 0.5, ring[1], ring[0] + 0.5, ring[3]))
     vdd_x = (vdd_heads[1][0], vdd_heads[1][0] + 0.6)
     rect(cell, "met1", (vdd_x[0], vdd_heads[1][1], vdd_x[1], s1r_track[1]))
     stack(cell, (vdd_x[0], s1r_track[0], vdd_x[1], s1r_track[1]), "met1", "met2")
@@ -452,6 +416,9 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     gate = n_row.terminals["gate"][1]
     iref = stack(cell, (gate[0], gate[1], gate[0] + RISER, gate[3]), "met1", "met3").extent
     ports["IREF"] = ("met3", rect(cell, "met3", (iref[0], 0, iref[2], iref[3])))
+
+    # S1R: from the chain's end on metal3 over both tracks, up to the IREF drop
+    ports["S1R"] = ("met3", rect(cell, "met3", (iref[2] + 0.4, s1r_track[0], link[1], d1r_track[1])))
 
     # VSS: mirror tap to R_C1's left head, and up to the capacitor plates
     body = n_row.terminals["body"][1]

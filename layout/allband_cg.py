@@ -120,6 +120,16 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     origin2 = (pocket1.extent[2] + POCKET_GAP - size2[0], origin1[1])
     pocket2 = dev.pocket(cell, m2["w"], m2["l"], int(m2["nf"]), origin=origin2, body_to_source=True)
 
+    # VG1 replica under M1: M1R centred on M1's fingers, its cascode M2RA below
+    m1r, m2ra = sizes["xm1r"], sizes["xm2ra"]
+    shape_r = dev.pocket(probe, m1r["w"], m1r["l"], int(m1r["nf"]), body_to_source=True)
+    shape_ra = dev.pocket(probe, m2ra["w"], m2ra["l"], int(m2ra["nf"]), body_to_source=True).extent
+    origin_r = (centre_x(pocket1.terminals["gate"][1]) - centre_x(shape_r.terminals["gate"][1]),
+                pocket1.extent[1] - POCKET_GAP - shape_r.extent[3])
+    replica = dev.pocket(cell, m1r["w"], m1r["l"], int(m1r["nf"]), origin=origin_r, body_to_source=True)
+    origin_ra = (pocket1.extent[0] - shape_ra[0], replica.extent[1] - POCKET_GAP - shape_ra[3])
+    cascode = dev.pocket(cell, m2ra["w"], m2ra["l"], int(m2ra["nf"]), origin=origin_ra, body_to_source=True)
+
     # S1 below the pockets, under R1b's foot; its gate inverter at the foot
     # of the row, the pfet on the left so that MODE is reached from the left
     s1, s1n, s1p = sizes["xs1"], sizes["xs1n"], sizes["xs1p"]
@@ -252,6 +262,55 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     rect(cell, "met3", (lane[0], landing[1], landing[2], landing[3]))
     rect(cell, "met3", (lane[0], exit_y[0], lane[1], landing[3]))
     ports["VCAS"] = ("met3", rect(cell, "met3", (0, exit_y[0], lane[1], exit_y[1])))
+
+    # VCAS to M2RA's gate, up the replicas' left side into the exit run
+    gate_ra = cascode.terminals["gate"][1]
+    rect(cell, "met1", (gate_ra[0] - 0.95, gate_ra[1], gate_ra[0] + 0.1, gate_ra[3]))
+    landing = stack(cell, (gate_ra[0] - 0.95, gate_ra[1], gate_ra[0] + 0.05, gate_ra[3]), "met1", "met3").extent
+    rect(cell, "met3", (landing[0], landing[1], landing[0] + 0.5, exit_y[1]))
+
+    # VG1: from R_G1's foot along the bottom edge on metal4, then up the
+    # replicas' left side on metal3, far from X's metal5 riser in the core
+    lanes = pocket1.extent[0]
+    vg1_lane = (lanes - 1.2, lanes - 0.4)
+    d1ra_lane = (lanes - 2.2, lanes - 1.6)
+    lead = ports["VG1"][1]
+    start = stack(cell, (lead[0], 0.5, lead[2], 1.5), "met2", "met4").extent
+    rect(cell, "met4", (vg1_lane[0], start[1], start[2], start[3]))
+    stack(cell, (vg1_lane[0], start[1], vg1_lane[1], start[3]), "met3", "met4")
+    gate_r = replica.terminals["gate"][1]
+    rect(cell, "met3", (vg1_lane[0], start[1], vg1_lane[1], gate_r[3]))
+    stack(cell, (vg1_lane[0], gate_r[1], vg1_lane[1], gate_r[3]), "met3", "met4")
+    g1r = stack(cell, (gate_r[0] - 0.95, gate_r[1], gate_r[0] + 0.05, gate_r[3]), "met1", "met4").extent
+    rect(cell, "met4", (vg1_lane[0], gate_r[1], g1r[2], gate_r[3]))
+
+    # M2RA's drain bar is taken 0.3 um high, clear of the VCAS landing below it
+    drain_ra = cascode.terminals["drain"][1]
+    tab = (drain_ra[1] + 0.3, drain_ra[3] + 0.3)
+    rect(cell, "met2", (vg1_lane[0], tab[0], drain_ra[2], tab[1]))
+    stack(cell, (vg1_lane[0], tab[0], vg1_lane[1], tab[1]), "met2", "met3")
+
+    # D1RA on metal2: M2RA's source out to the left edge, up, and over the top
+    # of M1R's pocket down onto its drain bar
+    source_ra = cascode.terminals["source"][1]
+    foot = stack(cell, (source_ra[2] - 1.2, source_ra[1], source_ra[2] - 0.4, source_ra[3]), "met1", "met2").extent
+    drain_r = replica.terminals["drain"][1]
+    over = (replica.extent[3] + 0.6, replica.extent[3] + 1.2)
+    rect(cell, "met2", (d1ra_lane[0], foot[1], foot[2], foot[3]))
+    rect(cell, "met2", (d1ra_lane[0], foot[1], d1ra_lane[1], over[1]))
+    rect(cell, "met2", (d1ra_lane[0], over[0], drain_r[0] + 0.5, over[1]))
+    rect(cell, "met2", (drain_r[0], drain_r[1], drain_r[0] + 0.5, over[1]))
+
+    # S1R: M1R's source out to the left edge on metal4
+    source_r = replica.terminals["source"][1]
+    stack(cell, source_r, "met1", "met4")
+    ports["S1R"] = ("met4", rect(cell, "met4", (0, source_r[3] - 1.0, source_r[2], source_r[3])))
+
+    # VDD: the replica rings hang from M1's on metal1 links between the pockets
+    link = (centre_x(gate_r) - 0.3, centre_x(gate_r) + 0.3)
+    for lower, upper in ((cascode, replica), (replica, pocket1)):
+        top_side = lower.extent[3] - dev.NWELL_DIFF_ENC - 0.3
+        rect(cell, "met1", (link[0], top_side, link[1], upper.terminals["ring"][1][3]))
 
     # remaining ports
     ports["C"] = ("met3", cap_g1.terminals["bottom"][1])

@@ -633,6 +633,21 @@ def draw(library):
         core.stack((bias_vcas[0], vcas_y[0], bias_vcas[2], vcas_y[1]), "met2", "met4")
         core.rect("met4", (bias_vcas[0], bias_vcas[1], bias_vcas[2], vcas_y[1]))
 
+        # S1R from the CG stage down the left channel, on metal2 under the inverter's
+        # A strap as VCAS, and along the foot of the core to the bias block. The run
+        # is 1.8 um wide, because M1R's current returns in it.
+        _, cg_s1r = port(cg_ports, "S1R", (middle_x, cg_y))
+        _, bias_s1r = port(bias_ports, "S1R", bias_origin)
+        s1r_lane = (mode_lane[1] + 0.15, mode_lane[1] + 1.95)
+        core.rect("met4", (s1r_lane[0], cg_s1r[1], cg_s1r[0] + 1.0, cg_s1r[3]))
+        core.rect("met4", (s1r_lane[0], under_a[1] - 1.0, s1r_lane[1], cg_s1r[3]))
+        core.stack((s1r_lane[0], under_a[1] - 1.0, s1r_lane[1], under_a[1]), "met2", "met4")
+        core.rect("met2", (s1r_lane[0], under_a[0], s1r_lane[1], under_a[1]))
+        core.stack((s1r_lane[0], under_a[0], s1r_lane[1], under_a[0] + 1.0), "met2", "met4")
+        core.rect("met4", (s1r_lane[0], bias_s1r[1], s1r_lane[1], under_a[0] + 1.0))
+        core.rect("met4", (s1r_lane[0], bias_s1r[1], bias_s1r[0] + 2.0, bias_s1r[3]))
+        core.stack((bias_s1r[0], bias_s1r[1], bias_s1r[0] + 2.0, bias_s1r[3]), "met3", "met4")
+
         # VDD: pfet row tap down to the ring
         _, bias_vdd = port(bias_ports, "VDD", bias_origin)
         for index in range(3):

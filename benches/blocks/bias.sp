@@ -12,16 +12,22 @@ allband_bias block testbench
 .param vsupply = 1.8
 
 .include circuit/allband_bias.spice
+.include circuit/allband_cg.spice
 .option num_threads=1
 
 * ----------------------------------------------------------------------------
 * Supply, reference and device under test
 * ----------------------------------------------------------------------------
-* The bias lines drive only gates and MIM capacitors in the amplifier, so
-* they are left unloaded here.
+* Apart from the VG1 replica, the bias lines drive only gates and MIM
+* capacitors in the amplifier. The replica, M1R on its cascode M2RA, is drawn
+* beside M1 in allband_cg, so the CG stage closes VG1's loop here, in HG with
+* B joined to P (L1 at DC) and C grounded, as C_G1 alone faces it. The stage
+* has its own zero source, which keeps it out of the supply current.
 vdd    vdd    0      {vsupply}
 iref   vdd    iref   100u
-xdut   iref   vg1    vcas   vb5    vbn    vdd    0      allband_bias
+xdut   iref   vg1    vcas   vb5    vbn    s1r    vdd    0      allband_bias
+vcg    vdd    vddcg  0
+xcg    a      0      vg1    vcas   s1r    b      b      0      vddcg  0      allband_cg
 
 .control
 op
@@ -38,8 +44,8 @@ let vb5_below_limit_v = v(vdd) - 0.2 - v(vb5)
 let vbn_below_limit_v = v(vdd) - 0.2 - v(vbn)
 let vd1r_v = v(xdut.d1r)
 let var_v = v(xdut.ar)
-let vs1r_v = v(xdut.s1r)
-let vd1ra_v = v(xdut.d1ra)
+let vs1r_v = v(s1r)
+let vd1ra_v = v(xcg.d1ra)
 print vdd_v vg1_v vcas_v vb5_v vbn_v vd1r_v var_v vs1r_v vd1ra_v
 print vg1_below_limit_v vcas_below_limit_v vb5_below_limit_v vbn_below_limit_v
 
@@ -49,9 +55,9 @@ let i_mp1_ua = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let i_mp2_ua = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let i_mp3_ua = abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let i_mp4_ua = abs(@m.xdut.xmp4.msky130_fd_pr__pfet_01v8[id]) * 1e6
-let i_supply_ua = -vdd#branch * 1e6
+let i_supply_ua = (-vdd#branch - vcg#branch) * 1e6
 * M1 runs six of M1R's fingers
-let i1_replica_ma = 6 * @m.xdut.xm1r.msky130_fd_pr__nfet_01v8[id] * 1e3
+let i1_replica_ma = 6 * @m.xcg.xm1r.msky130_fd_pr__nfet_01v8[id] * 1e3
 print i_mp0_ua i_mp1_ua i_mp2_ua i_mp3_ua i_mp4_ua i_supply_ua i1_replica_ma
 
 * saturation margins, |VDS| less |Vdsat|

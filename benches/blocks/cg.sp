@@ -26,10 +26,11 @@ allband_cg block testbench
 vdd    vdd    0      {vsupply}
 vmode  mode   0      0
 iref   vdd    iref   100u
-xbias  iref   vg1    vcas_bias     vb5    vbn    vdd    0      allband_bias
+xbias  iref   vg1    vcas_bias     vb5    vbn    s1r    vdd    0      allband_bias
 
 * VCAS passes through a zero source, which the headroom sweep below steps to
-* move M2's gate alone. The replicas keep the bias block's VCAS.
+* move M2's gate. M2R keeps the bias block's VCAS, but M2RA, drawn beside M1,
+* shares the CG stage's VCAS port and moves with M2.
 vcas   vcas   vcas_bias 0
 
 * ----------------------------------------------------------------------------
@@ -44,7 +45,7 @@ xcin   a      rfin   sky130_fd_pr__cap_mim_m3_1 w=228 l=228
 * ----------------------------------------------------------------------------
 * The real inverter drives C through L2, so the gm boost and the inverter's
 * input load at A are those of the amplifier.
-xdut   a      c      vg1    vcas   b      p      mode   vdd    0      allband_cg
+xdut   a      c      vg1    vcas   s1r    b      p      mode   vdd    0      allband_cg
 xinv   a      x      vbn    vdd    0      allband_inv
 xpeak  x      c      b      p      allband_peaking
 xrd    x      c      0      sky130_fd_pr__res_high_po w=5.73 l=2
@@ -60,10 +61,10 @@ rload  rfout  0      75     noisy=0
 * ----------------------------------------------------------------------------
 * Plates, wells and wiring
 * ----------------------------------------------------------------------------
-xwires rfin   a      x      c      b      p      out    vg1    vcas   vb5    vbn
+xwires rfin   a      x      c      b      p      out    vg1    vcas   vb5    vbn    s1r
 +      xdut.n1 xinv.g3 xinv.g4 xcomb.g5 xcomb.g5b xcomb.n
-+      xdut.d1 xbias.s1r xbias.d1ra xbias.d1r vdd 0 allband_wires
-xwells a      xdut.d1 out    xcomb.n xbias.s1r xbias.d1ra xbias.d1r vdd    allband_wells
++      xdut.d1 xdut.d1ra xbias.d1r vdd 0 allband_wires
+xwells a      xdut.d1 out    xcomb.n s1r    xdut.d1ra xbias.d1r vdd    allband_wells
 
 .control
 * ----------------------------------------------------------------------------

@@ -24,7 +24,9 @@ allband_comb block testbench
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vsupply}
 iref   vdd    iref   100u
-xbias  iref   vg1    vcas   vb5    vbn    vdd    0      allband_bias
+* VG1's replica is in allband_cg, so VG1 rises to VDD in this bench, which
+* does not read it.
+xbias  iref   vg1    vcas   vb5    vbn    s1r    vdd    0      allband_bias
 
 * ----------------------------------------------------------------------------
 * Sources on B and C
@@ -70,10 +72,10 @@ xcl    load   0      sky130_fd_pr__cap_mim_m3_1 w=10 l=14.6
 * ----------------------------------------------------------------------------
 * The amplifier's estimates on the nets of this bench, with those of B and C
 * on the source side of the probes. Nets of other blocks are tied to ground.
-xwires 0      0      0      pc     pb     0      out    vg1    vcas   vb5    vbn
+xwires 0      0      0      pc     pb     0      out    vg1    vcas   vb5    vbn    s1r
 +      0      0      0      xdut.g5 xdut.g5b xdut.n
-+      0      xbias.s1r xbias.d1ra xbias.d1r vdd 0 allband_wires
-xwells 0      0      out    xdut.n xbias.s1r xbias.d1ra xbias.d1r vdd    allband_wells
++      0      0      xbias.d1r vdd 0 allband_wires
+xwells 0      0      out    xdut.n 0      0      xbias.d1r vdd    allband_wells
 
 .control
 

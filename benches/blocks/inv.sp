@@ -23,7 +23,9 @@ allband_inv block testbench
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vsupply}
 iref   vdd    iref   100u
-xbias  iref   vg1    vcas   vb5    vbn    vdd    0      allband_bias
+* VG1's replica is in allband_cg, so VG1 rises to VDD in this bench, which
+* does not read it.
+xbias  iref   vg1    vcas   vb5    vbn    s1r    vdd    0      allband_bias
 
 * ----------------------------------------------------------------------------
 * RF source, C_IN, R_A and R_AU
@@ -56,10 +58,10 @@ xcl    c      0      sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36
 * ----------------------------------------------------------------------------
 * The amplifier's estimates on the nets of this bench. Nets of other blocks
 * are tied to ground.
-xwires rfin   a      x      c      0      0      0      vg1    vcas   vb5    vbn
+xwires rfin   a      x      c      0      0      0      vg1    vcas   vb5    vbn    s1r
 +      0      xdut.g3 xdut.g4 0     0      0
-+      0      xbias.s1r xbias.d1ra xbias.d1r vdd 0 allband_wires
-xwells a      0      0      0      xbias.s1r xbias.d1ra xbias.d1r vdd    allband_wells
++      0      0      xbias.d1r vdd 0 allband_wires
+xwells a      0      0      0      0      0      xbias.d1r vdd    allband_wells
 
 * ----------------------------------------------------------------------------
 * X hold for the g3 corner
