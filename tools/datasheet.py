@@ -77,29 +77,6 @@ TABLES = [
     ]),
 ]
 
-# Rows that may be missing from values.csv, each printed as not run with its
-# reason. The NEWER_THAN_RUN entries serve only runs made before those rows.
-MODEL_MISSING = "the model does not exist yet"
-NEWER_THAN_RUN = "the sparam and noise rows of this datasheet were added after the run"
-MAY_BE_ABSENT = {
-    "iip3_high_gain": MODEL_MISSING,
-    "iip3_low_gain": MODEL_MISSING,
-    "cso_high_gain": MODEL_MISSING,
-    "ctb_high_gain": MODEL_MISSING,
-    "cso_low_gain": MODEL_MISSING,
-    "ctb_low_gain": MODEL_MISSING,
-    "cable_input_power": MODEL_MISSING,
-    "model_agreement": MODEL_MISSING,
-    "nf_model_high_gain": MODEL_MISSING,
-    "s22_high_gain": NEWER_THAN_RUN,
-    "s22_low_gain": NEWER_THAN_RUN,
-    "s12_high_gain": NEWER_THAN_RUN,
-    "s12_low_gain": NEWER_THAN_RUN,
-    "flatness_high_gain": NEWER_THAN_RUN,
-    "s21_low_gain": NEWER_THAN_RUN,
-    "nf_low_gain": NEWER_THAN_RUN,
-}
-
 DECIMALS = {"dB": 2, "dBm": 1, "dBc": 1, "mW": 2, "us": 2, "mV": 4, "fF": 0, "": 3}
 
 
@@ -256,10 +233,6 @@ def table_rows(rows, values, specification_rows, run_label, shunt):
             source = "model" if bench == "model" else NETLISTS.get(entry["netlist"])
             if source is None:
                 raise MeasurementError(f"{row}: unknown netlist {entry['netlist']!r}")
-        elif row in MAY_BE_ABSENT:
-            lines.append([parameter, limit_text(settings), "not run", "not run", "not run", unit,
-                          f"not run: {MAY_BE_ABSENT[row]}"])
-            continue
         else:
             raise MeasurementError(f"{row}: not in the run's values.csv")
         if entry["unit"] != unit:
@@ -316,11 +289,6 @@ def main():
     lines += [f".. |rfin_shunt_max| replace:: {formatted(figures[corner], 'fF')} fF at {corner} "
               f"(run {short_label(label)})", ""]
     write(DOC, lines)
-
-    for _, _, rows in TABLES:
-        for row, _, _ in rows:
-            if row not in values and row in MAY_BE_ABSENT:
-                print(f"note: {row} not run: {MAY_BE_ABSENT[row]}")
 
 
 if __name__ == "__main__":

@@ -37,10 +37,6 @@ MODEL_HEADER = ["frequency_hz", "s11_db", "s21_db", "nf_db", "iip3_dbm"]
 LIGHT = 0.3
 DPI = 85
 
-# The model bench is not built yet, so its plot is left out with this reason;
-# None makes a missing model run an error.
-MODEL_MAY_BE_ABSENT = "the model does not exist yet"
-
 
 # ----------------------------------------------------------------------------
 # Records
@@ -190,12 +186,9 @@ def stability(folder, values, run_label, out):
 
 
 def intercept(folder, run_label, out):
-    """IIP3 from the model at each corner it ran; False when the model has not run."""
+    """IIP3 from the model at each corner it ran."""
     if not folder.is_dir():
-        if MODEL_MAY_BE_ABSENT is None:
-            raise MeasurementError(f"{folder}: no model run")
-        print(f"note: datasheet_iip3.png not drawn: {MODEL_MAY_BE_ABSENT} ({folder} is missing)")
-        return False
+        raise MeasurementError(f"{folder}: no model run")
     corners = [corner for corner in CORNERS if (folder / corner).is_dir()]
     if "tt" not in corners:
         raise MeasurementError(f"{folder}: no tt run of the model")
@@ -217,7 +210,6 @@ def intercept(folder, run_label, out):
     axes.set_title(f"IIP3 from the model\nrun {run_label}", fontsize=10)
     figure.tight_layout()
     save(figure, out / "datasheet_iip3.png")
-    return True
 
 
 def main():
@@ -242,11 +234,7 @@ def main():
     noise_figure(signoff, values, arguments.run, out)
     stability(signoff, values, arguments.run, out)
     model = ROOT / arguments.model if arguments.model else signoff / "spec" / "model"
-    if not intercept(model, arguments.model_run or arguments.run, out):
-        stale = out / "datasheet_iip3.png"
-        if stale.exists():
-            stale.unlink()
-            print(f"removed {stale.name}, drawn from another run")
+    intercept(model, arguments.model_run or arguments.run, out)
 
 
 if __name__ == "__main__":
