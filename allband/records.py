@@ -78,6 +78,17 @@ def spread(values, worse):
     return mean, sigma, max(range(len(values)), key=keys[worse])
 
 
+def simulate(benches, corners, out, cores=None, extra=()):
+    """Run signoff sim on the extracted core at these corners into out; return its command."""
+    command = ["signoff", "sim", "signoff/allband.toml", *benches, "--corner", ",".join(corners),
+               "--samples", "0", "--out", str(out), "-D", "wire_load=circuit/allband_wires_none.spice", *extra]
+    if cores:
+        command += ["-j", str(cores)]
+    if subprocess.run(command, cwd=ROOT).returncode != 0:
+        raise MeasurementError(f"{' '.join(command)} failed")
+    return command
+
+
 # ----------------------------------------------------------------------------
 # reStructuredText
 # ----------------------------------------------------------------------------

@@ -9,6 +9,22 @@ import numpy as np
 from . import MeasurementError
 
 
+def number_rows(path, rows, first_line=2):
+    """Rows of fields as finite floats; blank rows are skipped, any other text fails."""
+    numbers = []
+    for number, fields in enumerate(rows, start=first_line):
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: unparsed line: {' '.join(fields)[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number}: value that is not finite")
+        numbers.append(values)
+    return numbers
+
+
 def read_table(path, columns=None):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -21,18 +37,7 @@ def read_table(path, columns=None):
     if len(lines) < 2:
         raise MeasurementError(f"{path}: no data rows")
     names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: unparsed line: {line[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: value that is not finite")
-        rows.append(values)
+    rows = number_rows(path, [line.split() for line in lines[1:]])
     widths = {len(row) for row in rows}
     if len(widths) != 1:
         raise MeasurementError(f"{path}: rows of unequal length {sorted(widths)}")

@@ -12,14 +12,13 @@ import argparse
 import csv
 import math
 import pathlib
-import subprocess
 import sys
 import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
-from allband.records import ROOT, commit, list_table, paragraph, require, run, run_figures, write
+from allband.records import ROOT, commit, list_table, paragraph, require, run, run_figures, simulate, write
 
 CONFIG = ROOT / "signoff" / "allband.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -196,12 +195,7 @@ def shunt_run(out, reuse, cores):
         label = note.read_text().splitlines()[0]
     else:
         label = f"tools/datasheet.py (make datasheet) on commit {commit()}"
-        command = ["signoff", "sim", "signoff/allband.toml", "rfin_shunt", "--corner", ",".join(CORNERS),
-                   "--samples", "0", "--out", out, "-D", "wire_load=circuit/allband_wires_none.spice"]
-        if cores:
-            command += ["-j", str(cores)]
-        if subprocess.run(command, cwd=ROOT).returncode != 0:
-            raise MeasurementError(f"{' '.join(command)} failed")
+        command = simulate(["rfin_shunt"], CORNERS, out, cores)
         (folder / "run.txt").write_text(f"{label}\n{' '.join(command)}\n")
     figures = {}
     for corner in CORNERS:

@@ -25,7 +25,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from allband import MeasurementError
 from allband.noise import average_noise_figure_db, noise_factor
 from allband.records import ROOT, run
-from allband.spicedata import read_table
+from allband.spicedata import number_rows, read_table
 from allband.stability import mu, mu_prime
 from allband.touchstone import read_two_port
 from datasheet import CORNERS, NETLISTS, read_values
@@ -57,19 +57,9 @@ def read_model(path):
         rows = list(csv.reader(stream))
     if not rows or [name.strip() for name in rows[0]] != MODEL_HEADER:
         raise MeasurementError(f"{path}: header is not {','.join(MODEL_HEADER)}")
-    data = []
-    for number, fields in enumerate(rows[1:], start=2):
-        if not fields:
-            continue
-        if len(fields) != len(MODEL_HEADER):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(MODEL_HEADER)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: unparsed line {','.join(fields)[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: value that is not finite")
-        data.append(values)
+    data = number_rows(path, rows[1:])
+    if any(len(values) != len(MODEL_HEADER) for values in data):
+        raise MeasurementError(f"{path}: a row without {len(MODEL_HEADER)} fields")
     if len(data) < 2:
         raise MeasurementError(f"{path}: fewer than two rows")
     table = np.array(data)

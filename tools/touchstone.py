@@ -5,13 +5,12 @@
 """Usage: python3 tools/touchstone.py [--out FOLDER], from the project root (make touchstone)."""
 import argparse
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
-from allband.records import ROOT, commit, run
+from allband.records import ROOT, commit, run, simulate
 from allband.touchstone import read_two_port
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -21,14 +20,6 @@ SPAN_HZ = (10e6, 10e9)
 DESTINATION = ROOT / "build" / "touchstone"
 
 
-def simulate(out, cores):
-    command = ["signoff", "sim", "signoff/allband.toml", "stability", "--corner", ",".join(CORNERS),
-               "--samples", "0", "--out", out, "-D", "wire_load=circuit/allband_wires_none.spice"]
-    if cores:
-        command += ["-j", str(cores)]
-    if subprocess.run(command, cwd=ROOT).returncode != 0:
-        raise MeasurementError(f"{' '.join(command)} failed")
-    return command
 
 
 def checked(path):
@@ -48,7 +39,7 @@ def main():
     arguments = parser.parse_args()
 
     revision = commit()
-    command = simulate(arguments.out, arguments.cores)
+    command = simulate(["stability"], CORNERS, arguments.out, arguments.cores)
     label = f"tools/touchstone.py (make touchstone) on commit {revision}"
 
     # read every file before any is replaced
