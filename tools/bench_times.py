@@ -5,12 +5,16 @@
 """Usage: python3 tools/bench_times.py [build/signoff/allband]
 
 Each run folder holds the deck that signoff wrote (run.sp) and the simulator's
-log (run.log); the time between their last writes is the run's wall time, which
-for a single-threaded ngspice run is its CPU time to within the machine's load.
-Prints one row a bench: runs, mean and longest seconds.
+log (run.log), or for a command bench its command line (command.log.cmd) and
+its log (command.log); the time between their last writes is the run's wall
+time, which for single-threaded ngspice runs is their CPU time to within the
+machine's load. Prints one row a bench: runs, mean and longest seconds.
 """
 import pathlib
 import sys
+
+# what signoff writes when a run starts, and the log that it ends with
+RECORDS = [("run.sp", "run.log"), ("command.log.cmd", "command.log")]
 
 
 def main(arguments):
@@ -23,11 +27,14 @@ def main(arguments):
     for bench in benches:
         times = []
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            deck, log = run / "run.sp", run / "run.log"
-            if not (deck.is_file() and log.is_file()):
-                print(f"error: {run} lacks run.sp or run.log", file=sys.stderr)
+            pairs = [(run / start, run / end) for start, end in RECORDS
+                     if (run / start).is_file() and (run / end).is_file()]
+            if len(pairs) != 1:
+                print(f"error: {run} holds neither run.sp and run.log nor command.log.cmd and command.log",
+                      file=sys.stderr)
                 return 1
-            times.append(log.stat().st_mtime - deck.stat().st_mtime)
+            start, end = pairs[0]
+            times.append(end.stat().st_mtime - start.stat().st_mtime)
         print(f"{bench.name:<14}{len(times):>6}{sum(times) / len(times):>10.1f}{max(times):>12.1f}")
     return 0
 
