@@ -219,4 +219,4 @@ was drawn. The figures of the present circuit at the five corners, on the
 schematic with its estimate and on the extracted core, are tabled in
 ``doc/views.rst`` (``make views``) and summarised in ``doc/layout.rst``,
 section 6. Every row is met on the extracted core at all five corners in
-run E2 (``make test`` on commit a2887cb).
+run E4 (``.ci/run``, which runs ``make test``, on commit f869c36).

@@ -42,7 +42,7 @@ and traps.
 
 The core measures 605.9 x 391.6 um, 0.237 mm2, against the 0.25 mm2
 budget. ``signoff run signoff/allband_core.toml`` records the same area
-(``allband_core.area_um2`` = 237261 um2, run E2).
+(``allband_core.area_um2`` = 237261 um2, run E4).
 
 2. Floorplan
 ============
@@ -120,7 +120,7 @@ S1R, M1R's source, is a port of both the CG stage and the bias block.
 4. Checks
 =========
 
-``signoff run signoff/allband_core.toml`` in run E2 gave:
+``signoff run signoff/allband_core.toml`` in run E4 gave:
 
 .. list-table::
    :header-rows: 1
@@ -132,24 +132,29 @@ S1R, M1R's source, is a port of both the CG stage and the bias block.
    * - netgen LVS against ``circuit/allband_core.spice`` and its blocks
      - 131 devices and 10 ports match
    * - Extraction (capacitance only)
-     - 15.7 pF of wiring and plate capacitance, no wire resistance
+     - 15.8 pF of wiring and plate capacitance, no wire resistance
    * - Function row on the extracted core (transient HG gain at 500 MHz,
        -40 dBm, at least 12 dB)
-     - 17.86 dB at tt, 19.18 dB at ss_cold, 15.74 dB at ff_hot
+     - 17.95 dB at tt, 19.24 dB at ss_cold, 15.85 dB at ff_hot
    * - Layout fault ``tests/faults/s2_gate_via_missing.patch`` (the via
        from S2's gate to MODE_B left out)
      - caught by LVS: 66 nets in the layout against 65 in the schematic
 
-The verdict was SIGNOFF PASS. Run E2 is ``make test`` on commit a2887cb,
-which builds the GDS and runs ``signoff run`` on both configurations.
+The verdict was SIGNOFF PASS. Run E4 is ``.ci/run``, which runs ``make
+test``, on commit f869c36 in a clean clone; it builds the GDS and runs
+``signoff run`` on both configurations. The function row's higher figures
+than in run E2 (17.86 dB at tt then) come mostly from the tone benches,
+which now read the output across the load, from RFOUT to the VSS pin.
 
-The replicas M1R and M2RA moved into the CG stage after run E2. On the moved
-layout the core is clean in both decks and matches its schematic (131
-devices and 10 ports), and the rows of S11, HG S21, HG noise figure, LG
-compression and mu on the extracted core at the five corners (``signoff sim``
-without mismatch samples) differ from run E2's by 0.005 dB and 0.0001 or
-less. In extraction A loses 0.18 fF and X gains 0.38 fF, and 4.5 fF of A's
-capacitance that went to VSS now goes to S1R.
+The replicas M1R and M2RA were moved into the CG stage after run E2 (on
+commit 39642a1). Before that commit was made, the moved layout was run
+against the unchanged one on a copy of the project: the core was clean in
+both decks and matched its schematic (131 devices and 10 ports), and the
+rows of S11, HG S21, HG noise figure, LG compression and mu on the
+extracted core at the five corners (``signoff sim`` without mismatch
+samples) differed by 0.005 dB and 0.0001 or less. In extraction A lost
+0.18 fF and X gained 0.38 fF, and 4.5 fF of A's capacitance that went to
+VSS now goes to S1R. Run E4 holds the moved layout.
 
 Commit fc8df29 takes the CG stage's VSS port as its whole metal1 strap, and
 the core's row-gap lead now meets the strap's spine end, 75 nm from where it
@@ -168,7 +173,7 @@ layout. The netlists' ad, as, pd and ps are those of the drawn rows
 5. RF net capacitance
 =====================
 
-``make net-caps`` (``tools/net_caps.py``) on commit 7b2b4cd extracts the
+``make net-caps`` (``tools/net_caps.py``) on commit e3cc8e6 extracts the
 core, the two one-device MIM cells and the inverter, CG and combiner blocks
 alone, and splits each RF net's capacitance outside the MIM overlap into
 the substrate capacitance of the top-level plates (C_IN's top plate on A,
@@ -189,17 +194,17 @@ table (fF) is copied from it.
      - Estimate
      - Budget
    * - A
-     - 80.8
+     - 80.6
      - 32.7
      - 28.8
-     - 19.3
+     - 19.2
      - 30
      - 40
    * - X
-     - 143.9
+     - 144.3
      - 0.0
      - 112.5
-     - 31.4
+     - 31.8
      - 15
      - 60
    * - C
@@ -231,7 +236,7 @@ table (fF) is copied from it.
      - 612
      - 60
 
-The top-level wiring of every RF net is within its budget (A 19 fF of 40, X 31 fF of 60, C 28 fF of 60, B 24 fF of 40, P 7 fF of 40, OUT 13 fF of 60).
+The top-level wiring of every RF net is within its budget (A 19 fF of 40, X 32 fF of 60, C 28 fF of 60, B 24 fF of 40, P 7 fF of 40, OUT 13 fF of 60).
 The split is an estimate, since a block extracted alone has no top-level
 metal over it. The metal inside the blocks was not in the schematic's
 estimate: it is largest on X (112 fF, the comb of drain straps between M3's
@@ -240,7 +245,7 @@ and M4's rows) and on OUT (67 fF).
 6. Schematic against extracted
 ==============================
 
-``make views`` (``tools/views.py``) on commit 7b2b4cd runs every row's
+``make views`` (``tools/views.py``) on commit e789193 (run V3) runs every row's
 bench at the five corners twice: on the schematic with the wire-load
 estimate, and on the extracted core with the p-well sidewall junctions and
 no estimate. Mismatch samples are left out. Its full record, with every
@@ -257,40 +262,40 @@ figure nears its limit; for the gain step both ends are given.
      - Schematic, worst corner
      - Extracted, worst corner
    * - Worst S11, HG (dB)
-     - -11.51
-     - -10.94
-     - -10.87 (ff_cold)
-     - -10.01 (ff_hot)
+     - -11.54
+     - -10.99
+     - -10.73 (ff_cold)
+     - -10.12 (ff_hot)
    * - Worst S11, LG (dB)
-     - -10.96
-     - -10.76
+     - -10.98
+     - -10.79
      - -10.68 (ss_hot)
-     - -9.89 (ff_hot)
+     - -9.98 (ff_hot)
    * - Lowest HG S21 (dB)
-     - 17.92
-     - 17.39
-     - 15.77 (ff_hot)
-     - 15.70 (ff_hot)
+     - 17.93
+     - 17.41
+     - 15.80 (ff_hot)
+     - 15.73 (ff_hot)
    * - Gain step (dB)
      - 5.82
-     - 5.73
-     - 5.58 (ss_hot) to 5.90 (ff_cold)
-     - 5.45 (ss_hot) to 5.86 (ff_cold)
+     - 5.74
+     - 5.58 to 5.90
+     - 5.45 to 5.86
    * - HG average NF (dB)
      - 3.46
      - 3.53
      - 4.28 (ff_hot)
-     - 4.38 (ff_hot)
+     - 4.37 (ff_hot)
    * - LG average NF (dB)
      - 4.24
      - 4.33
-     - 5.28 (ff_hot)
-     - 5.39 (ff_hot)
+     - 5.27 (ff_hot)
+     - 5.38 (ff_hot)
    * - LG compression (dB)
      - 0.41
      - 0.40
-     - 0.59 (ss_hot)
-     - 0.59 (ss_hot)
+     - 0.60 (ss_hot)
+     - 0.60 (ss_hot)
    * - Lowest mu, HG
      - 1.108
      - 1.114
@@ -312,31 +317,31 @@ figure nears its limit; for the gain step both ends are given.
      - 1.067 (ss_cold)
      - 1.068 (ss_hot)
    * - Transient HG gain (dB)
-     - 18.09
-     - 17.86
-     - 15.93 (ff_hot)
-     - 15.74 (ff_hot)
+     - 18.17
+     - 17.95
+     - 16.03 (ff_hot)
+     - 15.85 (ff_hot)
    * - Start-up (us)
-     - 3.69
-     - 3.83
+     - 3.71
+     - 3.85
      - 4.63 (ss_cold)
-     - 4.79 (ss_cold)
+     - 4.80 (ss_cold)
    * - Output ripple (mV), as ``doc/views.rst`` rounds it
      - 0.001
      - 0.001
      - 0.002 (ss_hot)
      - 0.002 (ss_hot)
    * - Cancellation benefit (dB)
-     - 1.90
-     - 2.11
-     - 1.60 (ff_cold)
-     - 1.75 (ff_cold)
+     - 1.88
+     - 2.10
+     - 1.58 (ff_cold)
+     - 1.73 (ff_cold)
 
-Supply power in HG at tt is 18.41 mW on the schematic and 18.41 mW
+Supply power in HG at tt is 18.43 mW on the schematic and 18.43 mW
 extracted. Every row is met on the extracted core at all five corners, and
-the full ``signoff run`` of run E2, with the gain step's 20 mismatch
-samples (5.67 to 5.78 dB at tt), agrees with these figures. Extraction
-lowers the lowest HG S21 by 0.53 dB at tt and 0.07 dB at ff_hot, and brings
-S11 up to 1 dB nearer its limit at ff_hot. Before the LG shunt was switched to VDD
+the full ``signoff run`` of run E4, with the gain step's 20 mismatch
+samples (5.70 to 5.75 dB at tt), agrees with these figures. Extraction
+lowers the lowest HG S21 by 0.52 dB at tt and 0.07 dB at ff_hot, and brings
+S11 up to 1.2 dB nearer its limit at ff_hot. Before the LG shunt was switched to VDD
 (``doc/design_failures.rst``, note 6.2), extraction took 2 dB off HG S21 at
 the band edge.

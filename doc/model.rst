@@ -86,10 +86,11 @@ Each part gives the following terms:
   drain current in the gate-source voltage (gm, gm2, gm3), from a 5th-order
   fit to a DC sweep of the device alone, 40 mV each way from its bias.
 
-No parameter is typed in. The bench takes about 80 s of CPU a corner on an
-idle machine, and prints the model's and the transistors' noise figures with
-their difference, the intercepts, the cable products and each
-transconductor's terms.
+No circuit parameter is typed in; the bench holds only the 75 ohm source, the
+frequency grids and the cable plan. It took 55 to 63 s of CPU a corner in
+run E4 (``doc/model_tables.rst``), and prints the model's and the
+transistors' noise figures with their difference, the intercepts, the cable
+products and each transconductor's terms.
 
 3. Distortion
 =============
@@ -120,7 +121,12 @@ Specification, in its section on the electrical input to the cable modem.
 Every second- and third-order beat of the carriers (sums and differences of
 two, and of three with any signs, with cross-modulation left out) is summed
 in power in the channel where it falls, and the worst channel is printed
-against its own carrier.
+against its own carrier. At that load the total input, about -11 dBm, lies
+above the level at which the amplifier starts to compress (LG gives up
+0.4 dB at -20 dBm at tt), so the products lie beyond the weak distortion
+that the series assumes and read as an estimate. Lower carrier levels scale
+them in the usual way, 1 dB a dB for the second order and 2 dB a dB for the
+third.
 
 4. Checks
 =========

@@ -27,7 +27,8 @@ def main():
     lines = header("model_tables.rst", "model figures at the five corners", "allband model figures",
                    "tools/model_tables.py (make datasheet)")
     lines += paragraph(f"The figures below are those that the model bench printed at each corner in run "
-                       f"{arguments.run}, read from its command logs in ``{folder.relative_to(ROOT)}``.")
+                       f"{arguments.run}, read from its command logs (``spec/model/CORNER/command.log`` in the run's "
+                       "sign-off folder).")
 
     lines += section(1, "Noise figure")
     lines += paragraph("The following table gives the average noise figure of the model and of the extracted "

@@ -17,37 +17,40 @@ allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive fro
 
 The table gives every row of the specification. Each figure names its run:
 
-- run E2: `make test` on commit a2887cb, which draws the core (`make gds`), runs the measurement tests and `signoff run` on both configurations. The rows of `signoff/allband.toml` run on the extracted core (Magic's capacitance extraction of the drawn `allband_core`, with the isolated p-wells' sidewall junctions beside it and no wire-load estimate).
-- run V2: `make views` on commit 7b2b4cd, the same benches at the five corners on the schematic with its wire-load estimate, and again on the extracted core (`doc/views.rst`). The circuit is the same as in run E2.
+- run E4: `.ci/run`, which runs `make test`, on commit f869c36 in a clean clone. It draws the core (`make gds`), runs the measurement tests and `signoff run` on both configurations. The rows of `signoff/allband.toml` run on the extracted core (Magic's capacitance extraction of the drawn `allband_core`, with the isolated p-wells' sidewall junctions beside it and no wire-load estimate), and the model on the blocks extracted alone.
+- run V3: `make views` on commit e789193, the same benches at the five corners on the schematic with its wire-load estimate, and again on the extracted core (`doc/views.rst`). The record says "with uncommitted changes": they were to this file and to the record tools, not to a circuit or a bench.
 
-| Row | Limit | Schematic, tt (run V2) | Schematic, worst corner (run V2) | Extracted, tt (run E2) | Extracted, worst corner (run E2) | Status |
+| Row | Limit | Schematic, tt (run V3) | Schematic, worst corner (run V3) | Extracted, tt (run E4) | Extracted, worst corner (run E4) | Status |
 |---|---|---|---|---|---|---|
-| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -11.51 dB | -10.87 dB (ff_cold) | -10.94 dB | -10.01 dB (ff_hot) | met |
-| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.96 dB | -10.68 dB (ss_hot) | -10.76 dB | -9.89 dB (ff_hot) | met |
-| Lowest HG S21 in the band | at least 12 dB | 17.92 dB | 15.77 dB (ff_hot) | 17.39 dB | 15.70 dB (ff_hot) | met |
-| Gain step at 500 MHz | 4 to 7 dB | 5.82 dB | 5.58 to 5.90 dB | 5.67 to 5.78 dB (20 mismatch samples) | 5.45 to 5.86 dB (run V2, no mismatch) | met |
-| HG average noise figure | at most 4.5 dB | 3.46 dB | 4.28 dB (ff_hot) | 3.53 dB | 4.38 dB (ff_hot) | met |
-| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.41 dB | 0.59 dB (ss_hot) | 0.40 dB | 0.59 dB (ss_hot) | met |
+| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -11.54 dB | -10.73 dB (ff_cold) | -10.99 dB | -10.12 dB (ff_hot) | met |
+| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.98 dB | -10.68 dB (ss_hot) | -10.80 dB | -9.98 dB (ff_hot) | met |
+| Lowest HG S21 in the band | at least 12 dB | 17.93 dB | 15.80 dB (ff_hot) | 17.41 dB | 15.73 dB (ff_hot) | met |
+| Gain step at 500 MHz | 4 to 7 dB | 5.82 dB | 5.58 to 5.90 dB | 5.70 to 5.75 dB (20 mismatch samples) | 5.45 to 5.86 dB (run V3, no mismatch) | met |
+| HG average noise figure | at most 4.5 dB | 3.46 dB | 4.28 dB (ff_hot) | 3.53 dB | 4.37 dB (ff_hot) | met |
+| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.41 dB | 0.60 dB (ss_hot) | 0.40 dB | 0.60 dB (ss_hot) | met |
 | Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.108 | 1.062 (ff_cold) | 1.114 | 1.067 (ff_cold) | met |
 | Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.107 | 1.063 (ff_cold) | 1.108 | 1.068 (ff_cold) | met |
-| Supply power, HG / LG (tt only) | at most 20 mW | 18.41 mW (HG) | | 18.41 / 19.02 mW | | met |
-| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 18.09 dB | 15.93 dB (ff_hot) | 17.86 dB | 15.74 dB (ff_hot) | met |
-| Transient HG gain, drawn core alone (`signoff/allband_core.toml`: tt, ss_cold, ff_hot) | at least 12 dB | | | 17.86 dB | 15.74 dB (ff_hot) | met; SIGNOFF PASS |
-| Start-up to 1 % of supply current | at most 10 us | 3.69 us | 4.63 us (ss_cold) | 3.83 us | 4.79 us (ss_cold) | met |
-| Output ripple after a kick, no input | at most 1 mV | 0.001 mV | 0.002 mV (ss_hot) | 0.0012 mV | 0.0017 mV (ss_hot) | met |
-| Model against transistors, average NF | at most 0.5 dB | | | | | **pending**: no model yet |
+| Supply power, HG / LG (tt only) | at most 20 mW | 18.43 mW (HG) | | 18.43 / 19.04 mW | | met |
+| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 18.17 dB | 16.03 dB (ff_hot) | 17.95 dB | 15.85 dB (ff_hot) | met |
+| Transient HG gain, drawn core alone (`signoff/allband_core.toml`: tt, ss_cold, ff_hot) | at least 12 dB | | | 17.95 dB | 15.85 dB (ff_hot) | met; SIGNOFF PASS |
+| Start-up to 1 % of supply current | at most 10 us | 3.71 us | 4.63 us (ss_cold) | 3.84 us | 4.80 us (ss_cold) | met |
+| Output ripple after a kick, no input | at most 1 mV | 0.001 mV | 0.002 mV (ss_hot) | 0.0011 mV | 0.0017 mV (ss_hot) | met |
+| Model against transistors, HG average NF | at most 0.5 dB | | | 0.002 dB | 0.002 dB (ss_hot) | met |
+| Model's own HG average NF (project row) | at most 4.5 dB | | | 3.52 dB (model) | 4.37 dB (model, ff_hot) | met |
 | Stretch: average NF at tt, extracted | at most 3.3 dB | 3.46 dB | | 3.53 dB | | **missed** (stretch row, gates nothing) |
-| Stretch: cancellation benefit to NF | at least 1 dB | 1.90 dB | 1.60 dB (ff_cold) | 2.11 dB | 1.75 dB (ff_cold) | met |
+| Stretch: cancellation benefit to NF | at least 1 dB | 1.88 dB | 1.58 dB (ff_cold) | 2.10 dB | 1.73 dB (ff_cold) | met |
 
-The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, matches its schematic in LVS (131 devices, 10 ports), and measures 605.9 x 391.6 um (0.237 mm2); its planted layout fault, S2's gate via left out, is caught by LVS (run E2). `signoff run signoff/allband_core.toml` ends in `SIGNOFF PASS`. `signoff run signoff/allband.toml` ends in `SIGNOFF OPEN`: every binding row is met on the extracted core at all five corners, its planted fault (R1b's length with its digits swapped) is caught by the gain step (7.42 to 7.52 dB), and only the model's agreement row stays open, in `signoff/pending`.
+The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, matches its schematic in LVS (131 devices, 10 ports), and measures 605.9 x 391.6 um (0.237 mm2); its planted layout fault, S2's gate via left out, is caught by LVS (run E4). Both configurations end in `SIGNOFF PASS` in run E4: every binding row is met on the extracted core at all five corners, and both planted circuit faults are caught. R1b's length with its digits swapped is caught by the gain step (7.43 to 7.53 dB), and L2's loss typed 157 ohm for 1.57 ohm by the model's own noise figure (4.57 dB at ff_hot). The clean clone has no `../shared/lock` beside it, so its lock check is N/A there; in the working checkout the lock check compares the limits.
 
-With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by 0.0004 dB or less at every corner on the extracted core (run V2, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. mu' (seen from the output) is 1.067 or more at every corner on the extracted core, and 1.0637 or more with 60 fF more on each of X and C for L2's leads (finding 10 of `doc/design_review.rst`). Design tables behind these figures are in `doc/` (layout, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, bench run times, design review and design failure notes).
+The model (`doc/model.rst`) composes the amplifier from node equations over frequency, each block's terms taken from ngspice runs of that block alone, extracted, at the same corner. Its average noise figure agrees with the extracted transistors' within 0.002 dB at every corner (run E4). Its lowest two-tone IIP3 across the band, tones 1 MHz apart, is -6.5 dBm in HG and -6.0 dBm in LG at tt, and -7.8 and -7.5 dBm at ss_hot (run E4). One two-tone transient of the extracted core at 500 MHz, tt, gives -6.97 dBm in HG and -5.95 dBm in LG against the model's -6.20 and -5.87 dBm, within the 1 dB that the model is held to (`doc/two_tone.rst`, `make two-tone` on commit e789193). With the band from 54 MHz to 1.2 GHz loaded with 191 carriers of 6 MHz channels at +15 dBmV each (-10.9 dBm in all), the top of the DOCSIS 3.0 per-channel range, the worst channel's composite products are -14.7 dBc (second order) and -6.5 dBc (third order) in HG at tt. That load puts about 9 dB more power into the IP than the -20 dBm at which LG compresses by 0.4 dB at tt, so these figures lie beyond the weak distortion that the model's series assumes, and they say that a plant at that level must be attenuated ahead of the IP. The datasheet (`doc/datasheet.rst`) gives a table for each mode, the main curves and the views.
+
+With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by 0.0003 dB or less at every corner on the extracted core (run E4, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. mu' (seen from the output) is 1.067 or more at every corner on the extracted core (run V3), and 1.0636 or more with 60 fF more on each of X and C for L2's leads (finding 10 of `doc/design_review.rst`; `signoff sim signoff/allband.toml stability_loaded` at the five corners on commit 7ad25b1). Design tables behind these figures are in `doc/` (datasheet, model, layout, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, two-tone check, bench run times, design review and design failure notes).
 
 ![allband_core as drawn](doc/layout.png)
 
 The drawn core, all layers (`make layout-png`). C_IN fills the upper left, with the decoupling below it; the CG stage, the inverter below it and the combiner sit in the middle and at the top right; C_OUT fills the right, with the bias generator along the bottom edge. `doc/layout.rst` gives the floorplan, the matching, the checks and the tables of extracted capacitance and of schematic against extracted figures.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. The drawn core's configuration is signed off; the amplifier's ends in `SIGNOFF OPEN` until the model exists, so allband as a whole is not signed off yet.
+Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations end in `SIGNOFF PASS` in run E4. The stretch noise figure and the rows of `signoff/pending` (section 6) stay open beside that verdict.
 
 ## 2. Getting started
 
@@ -172,6 +175,6 @@ Block testbenches in `benches/blocks/` (inv, cg, comb and bias) print each block
 
 ## 6. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the model and its agreement row, the second circuit fault (which must move a model figure), the datasheet, the stretch noise figure (3.53 dB extracted against 3.3 dB), the balun variant, and the open findings 22, 23 and 27 of the design review: M1's saturation at the LG compression peak and VG1's ceiling at ss_hot (three recorded attempts each), and M1's replica not drawn beside M1. No binding row fails.
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the stretch noise figure (3.53 dB extracted against 3.3 dB), the balun variant, and the open findings 22 and 23 of the design review: M1's saturation at the LG compression peak, and VG1 12 mV over its ceiling at ss_hot, each with three recorded attempts. No binding row fails.
 
 L1 and L2 stand for spiral inductors beside the drawn core and are lumped models in every run; the core's X, C, B and P pins reach them. Extraction is capacitance only, so no run holds wire resistance.
