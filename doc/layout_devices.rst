@@ -748,7 +748,11 @@ bar, which leaves the pocket and passes below M1's pocket to the block's left
 edge. The drain strips rise on metal2 through M2's gate bar, so the gate bar
 itself cannot take a via. Its S1R port is a metal4 lead from M1R's source bar
 to the left edge, below the VCAS lead. M1R's current returns on S1R to the
-replica resistors, so the core's run is 1.8 um wide.
+replica resistors, so the core's run is 1.8 um wide. Its resistance, about
+0.5 mm of metal with its vias, was estimated by hand from the sheet and via
+resistances at 20 to 35 ohm, about 1 % of the 2.5 kohm copy of M1's divider
+and near the sixfold image of M1's own source wiring (about 5 ohm). The
+extraction is capacitance only, so no run holds it.
 
 The X riser stands on the CG stage's empty left side, between M1's pocket and
 M2's, and is kept off the MIM top plate of C_G1 (g1).
