@@ -71,9 +71,9 @@ xcg1   VG1    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xmp4   VCAS   VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=20  l=0.5 nf=4  ad=2.8 as=4.25 pd=21.12 ps=31.7
 * own isolated p-well on D1R, as M2's is on d1
 xm2r   VCAS   VCAS   D1R    D1R    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
-xrc2   D1R    AR     VSS    sky130_fd_pr__res_high_po w=0.69 l=17.8
-xrc1   AR     VSS    VSS    sky130_fd_pr__res_high_po w=5.73 l=140.9
-xrcu   VDD    AR     VSS    sky130_fd_pr__res_high_po w=0.35 l=60
+xrc2   D1R    AR     VSS    sky130_fd_pr__res_high_po w=0.69 l=17.8   $ 8.9 kohm, 0.27 V at MP4's 30 uA from AR up to D1R
+xrc1   AR     VSS    VSS    sky130_fd_pr__res_high_po w=5.73 l=140.9  $ 8.1 kohm, AR at 0.43 V at tt with RCU
+xrcu   VDD    AR     VSS    sky130_fd_pr__res_high_po w=0.35 l=60     $ 61 kohm, a 0.21 V supply share at AR, twice R_AU's at A
 xccas  VCAS   VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .ends allband_bias

@@ -159,6 +159,14 @@ the corner named), and note 1.5 from the review run of section 3 of
    take their bias from ``allband_bias`` fed with 100 uA and are run by
    ``make crossings``, which writes the kit's settings for every run.
 
+4.5 Tone benches read the output against the board ground
+   The function and compression benches took the output as v(rfout) alone,
+   while the load returns to the IP's VSS pin and the sparam bench reads
+   v(rfout) - v(vss_pin). In a high-gain two-tone record at tt the gain read
+   17.832 dB against 17.905 dB across the load, so the function row read
+   about 0.07 dB low. Both benches now write the voltage across the load
+   (run E4: 17.95 dB at tt, against 17.86 dB in run E2).
+
 5. Closing the corners
 ======================
 
@@ -282,7 +290,8 @@ named. The attempts on the noise figure at ff_hot are listed in 5.7.
    left under its ceiling at ss_cold and ss_hot to lift it everywhere.
    Note 5.5 gives the first attempt, with 1.2 um M1 fingers.
 
-   The second attempt shortened RCU from 127.8 to 60 um and RC2 from 23.1
+   Both attempts below ran on a copy of commit 2403731. The second attempt
+   shortened RCU from 127.8 to 60 um and RC2 from 23.1
    to 17.8 um, so AR takes 0.21 V from the supply ratio at tt against A's
    0.106 V, and the part of M1's drain lift that follows the resistor
    corner falls from 0.35 to 0.26 V. The block benches at the crossings,
@@ -378,14 +387,16 @@ must move it.
 
 7.2 A slip in C_A3 broke the drawn inverter
    The first model-moving fault typed C_A3 as 5 um wide, then 5 um long,
-   in place of 50 um. On the schematic it raised the HG noise figure to
-   6.2 dB at ff_hot, but the drawn inverter does not follow such a change:
+   in place of 50 um. These tries ran with ``signoff sim`` on a copy of
+   commit 2403731 with the slip applied. On the schematic the 5 um width
+   raised the HG noise figure to 6.2 dB at ff_hot, but the drawn inverter does not follow such a change:
    at 5 um wide ``layout/allband_inv.py`` stopped on a metal4 assertion,
    and at 5 um long it drew the cell, but the extracted inverter lost its
    g3 label and the model could not find M3, which is a crash and not a
    catch. The fault now sits in the peaking inductors beside the core: L2's
-   loss typed 157 ohm for 1.57 ohm. On the extracted core at ff_hot it
-   raises the HG noise figure to 4.58 dB on the transistors and in the
-   model alike, over the 4.5 dB limit. L1's loss typed 330 ohm for 33 ohm
+   loss typed 157 ohm for 1.57 ohm. On the extracted core at ff_hot, on the
+   same copy, it raised the HG noise figure to 4.58 dB on the transistors
+   and in the model alike, over the 4.5 dB limit, and run E4 catches it at
+   4.57 dB in the model. L1's loss typed 330 ohm for 33 ohm
    was tried first, but it lowered the noise figure (4.32 dB at ff_hot on
    the extracted core), so no row could catch it.

@@ -268,8 +268,8 @@ redrawn on the next run. Both cells are checked with:
    signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
 
 The following table gives the size and the result of each block, from
-those commands on commit fc8df29, and for allband_cg again once M1R and
-M2RA were drawn in it.
+those commands on commit fc8df29, and for allband_cg again on commit
+39642a1 (``make block-cells``), once M1R and M2RA were drawn in it.
 
 .. list-table::
    :header-rows: 1
@@ -646,7 +646,8 @@ commands:
    signoff run tests/cases/layout/blocks_c.toml --only drc,lvs -j 1
    signoff extract tests/cases/layout/blocks_c.toml allband_bias
 
-The following table gives the result.
+The following table gives the result, from ``make block-cells`` on commit
+39642a1.
 
 .. list-table::
    :header-rows: 1

@@ -123,7 +123,7 @@ two, and of three with any signs, with cross-modulation left out) is summed
 in power in the channel where it falls, and the worst channel is printed
 against its own carrier. At that load the total input, about -11 dBm, lies
 above the level at which the amplifier starts to compress (LG gives up
-0.4 dB at -20 dBm at tt), so the products lie beyond the weak distortion
+0.4 dB at -20 dBm at tt in run E4), so the products lie beyond the weak distortion
 that the series assumes and read as an estimate. Lower carrier levels scale
 them in the usual way, 1 dB a dB for the second order and 2 dB a dB for the
 third.

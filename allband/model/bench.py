@@ -116,7 +116,7 @@ def block_specs(cells, mode):
     core = cells.get("allband_core")
     if core is None:
         raise MeasurementError("the netlist has no allband_core")
-    bench = read_elements("\n".join(_resolve("benches/core.spice", {"circuit/allband_core.spice"})))
+    bench = read_elements(_extracted_names("\n".join(_resolve("benches/core.spice", {"circuit/allband_core.spice"}))))
     calls = {element.name: element for element in bench}
     core_call = calls["xcore"]
     if len(core_call.nodes) != len(core.ports):
@@ -127,9 +127,7 @@ def block_specs(cells, mode):
         return outside.get(core_net, f"xcore.{core_net}")
 
     schematic = read_cells((ROOT / "circuit/allband_core.spice").read_text())["allband_core"]
-    wells_call = read_elements(_extracted_names("\n".join(
-        _resolve("benches/core.spice", {"circuit/allband_core.spice"}))))
-    wells_call = next(element for element in wells_call if element.name == "xwells")
+    wells_call = calls["xwells"]
     wells = read_cells((ROOT / "circuit/allband_wells.spice").read_text())["allband_wells"]
     peaking = read_cells((ROOT / "circuit/allband.spice").read_text())["allband_peaking"]
 

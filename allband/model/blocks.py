@@ -126,7 +126,7 @@ def characterize(folder, header, spec, voltages):
     others = [element.name for element in spec.elements if element.kind == "other"]
     if others:
         raise MeasurementError(f"{spec.name}: subcircuit calls {others} in a block; flatten them first")
-    groups = device_groups(_cell(spec), spec.name)
+    groups = device_groups(spec.elements, spec.name)
     lines = [f"* block {spec.name}", f".include {header}", _inline(spec)]
     for index, (_, node) in enumerate(ports):
         if node not in voltages:
@@ -192,11 +192,6 @@ def characterize(folder, header, spec, voltages):
     return BlockModel(spec.name, [node for _, node in ports], [group.key for group in groups], admittance,
                       noise_norton, noise, norton, gate_port, gate_source, taylor,
                       {device: index for device, (index, _, _) in devices.items()}, signal)
-
-
-def _cell(spec):
-    from .netlist import Cell
-    return Cell(spec.name, list(spec.ports), spec.elements)
 
 
 # ----------------------------------------------------------------------------

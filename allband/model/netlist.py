@@ -153,14 +153,14 @@ class Group:
         return f"{self.block}:{self.model.removeprefix('sky130_fd_pr__')}:{self.control}:{'-'.join(self.channel)}"
 
 
-def device_groups(cell, block):
+def device_groups(elements, block):
     """Noisy devices of a cell, fingers joined: MOS channels and resistor bodies.
 
     A MOS whose drain and source are one net, and a resistor shorted on itself,
     carry no current and are left out.
     """
     groups = {}
-    for element in cell.elements:
+    for element in elements:
         if element.kind == "mos":
             drain, gate, source, _ = element.nodes
             if drain == source:
