@@ -162,9 +162,10 @@ the corner named), and note 1.5 from the review run of section 3 of
 4.5 Tone benches read the output against the board ground
    The function and compression benches took the output as v(rfout) alone,
    while the load returns to the IP's VSS pin and the sparam bench reads
-   v(rfout) - v(vss_pin). In a high-gain two-tone record at tt the gain read
-   17.832 dB against 17.905 dB across the load, so the function row read
-   about 0.07 dB low. Both benches now write the voltage across the load
+   v(rfout) - v(vss_pin). In a high-gain two-tone record at tt (a run of
+   ``benches/two_tone.sp`` on commit 2403731, stopped after its HG half) the
+   gain read 17.832 dB against ground and 17.905 dB across the load, so the
+   function row read about 0.07 dB low. Both benches now write the voltage across the load
    (run E4: 17.95 dB at tt, against 17.86 dB in run E2).
 
 5. Closing the corners
