@@ -17,14 +17,14 @@ set wr_singlescale
 set wr_vecnames
 
 * amplifier as built
-noise v(rfout) vsig lin 116 50e6 1.2e9
+noise v(rfout,vss_pin) vsig lin 116 50e6 1.2e9
 setplot noise1
 wrdata noise_cancel.dat inoise_spectrum
 
 * CS gate held
 alter chold = 1e-6
 alter cholb = 1e-6
-noise v(rfout) vsig lin 116 50e6 1.2e9
+noise v(rfout,vss_pin) vsig lin 116 50e6 1.2e9
 setplot noise3
 wrdata noise_held.dat inoise_spectrum
 .endc

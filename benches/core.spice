@@ -11,7 +11,7 @@
 .include circuit/allband_wells.spice
 
 xcore  rfin   rfout  mode   iref_pin x    c      b      p      vdd_pin vss_pin allband_core
-xpeak  x      c      b      p                                                 allband_peaking
+xpeak  x      c      p      vdd_pin vss_pin                                      allband_peaking
 xwells xcore.a xcore.xcg.d1 xcore.out xcore.xcomb.n xcore.s1r xcore.xcg.d1ra xcore.xbias.d1r
 +      vdd_pin allband_wells
 xwires rfin   xcore.a x     c      b      p      xcore.out

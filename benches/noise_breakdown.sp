@@ -12,7 +12,7 @@ rsrc   sig    rfin    75      noisy=0
 
 .control
 save all
-noise v(rfout) vsig lin 116 50e6 1.2e9 1
+noise v(rfout,vss_pin) vsig lin 116 50e6 1.2e9 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames

@@ -183,11 +183,11 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     stack(cell, (vss_spine[0], rail[0], vss_spine[2], rail[1]), "met1", "met2")
     ports["VSS"] = ("met1", vss_strap)
 
-    # VDD: R_AU top, R1 foot and both pocket rings
+    # VDD: R_AU top and both pocket rings, passing R1's foot on metal2
     head = plus["xrau"]
     vdd_head = stack(cell, head_box(head, head[1] + 0.05, head[1] + 1.15), "met1", "met2").extent
     foot = minus["xr1"]
-    vdd_foot = stack(cell, (foot[0] + 0.2, foot[1] + 0.1, foot[0] + 2.2, foot[3] - 0.1), "met1", "met2").extent
+    vdd_foot = rect(cell, "met2", (foot[0] + 0.2, foot[1] + 0.1, foot[0] + 2.2, foot[3] - 0.1))
     rect(cell, "met2", (vdd_head[0], vdd_foot[1], vdd_head[2], vdd_head[3]))
     rect(cell, "met2", (vdd_head[0], vdd_foot[1], vdd_foot[2], vdd_foot[3]))
     ring_top = pocket2.extent[3] - dev.NWELL_DIFF_ENC - dev.TAP / 2
@@ -199,12 +199,15 @@ def allband_cg(library, name="allband_cg", netlist=NETLIST):
     rect(cell, "met1", (ring1[2] - 1.0, ring1[1], ring2[0] + 1.0, ring1[3]))
     ports["VDD"] = ("met2", vdd)
 
-    # B: M2 drain, R1b top head, top edge
+    # B: M2 drain, R1's foot, R1b top head, top edge
     drain2 = pocket2.terminals["drain"][1]
     head = plus["xr1b"]
     b_head = stack(cell, (head[0] + 0.2, head[1] + 0.05, head[0] + 1.7, head[1] + 1.15), "met1", "met2").extent
     rect(cell, "met2", (b_head[0], drain2[1], b_head[2], b_head[3]))
     rect(cell, "met2", (drain2[0], drain2[1], b_head[2], drain2[3]))
+    foot = minus["xr1"]
+    b_foot = stack(cell, (foot[2] - 2.2, foot[1] + 0.1, foot[2] - 0.2, foot[3] - 0.1), "met1", "met2").extent
+    rect(cell, "met2", (b_foot[0], b_foot[1], b_head[2], b_foot[3]))
     ports["B"] = ("met1", rect(cell, "met1", (head[0], head[1], head[2], height)))
 
     # P: R1 top head to the top edge

@@ -20,7 +20,7 @@ from .. import MeasurementError
 from ..noise import average_noise_figure_db
 from .blocks import GRID_HZ, NOISE_GRID_HZ, NOISE_LINE, BlockSpec, characterize
 from .distortion import Distortion, cable_products, iip3_dbm
-from .netlist import Element, capacitance_pairs, read_cells, read_elements
+from .netlist import Element, capacitance_pairs, flatten, read_cells, read_elements
 from .network import Network, noise_factor
 from .spice import read_raw, run
 
@@ -35,6 +35,8 @@ BLOCKS = {"xinv": "allband_inv", "xcg": "allband_cg", "xcomb": "allband_comb", "
           "xdecap": "allband_decap"}
 TRANSCONDUCTORS = {"allband_cg": {"M1": "g1"}, "allband_inv": {"M3": "g3", "M4": "g4"},
                    "allband_comb": {"M5a": "g5", "M5b": "g5b", "M6": "b"}}
+
+KIT_SPIRALS = ("sky130_fd_pr__ind_05_220", "sky130_fd_pr__ind_05_125", "sky130_fd_pr__ind_03_90")
 
 # Loaded cable test: 6 MHz channels across the band at +15 dBmV each, the top of the
 # per-channel input range in the DOCSIS 3.0 Physical Layer Specification, in its
@@ -110,6 +112,22 @@ def transistor_noise_figure(folder, header, netlist, mode):
 # Blocks of the amplifier
 # ----------------------------------------------------------------------------
 
+def kit_inductors():
+    """The kit's spiral subcircuits, read from the inductor model file that the
+    configuration includes."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MeasurementError("PDK_ROOT is not set, so the kit's spirals cannot be read")
+    folder = pathlib.Path(pdk) / "sky130A/libs.ref/sky130_fd_pr/spice"
+    cells = {}
+    for name in KIT_SPIRALS:
+        path = folder / f"{name}.model.spice"
+        if not path.is_file():
+            raise MeasurementError(f"no model file {path}")
+        cells.update(read_cells(path.read_text()))
+    return cells
+
+
 def block_specs(cells, mode):
     """BlockSpecs of the drawn blocks, the core's own devices and wiring, the peaking
     inductors, the isolated wells and the board, with their ports as amplifier nodes."""
@@ -130,6 +148,7 @@ def block_specs(cells, mode):
     wells_call = calls["xwells"]
     wells = read_cells((ROOT / "circuit/allband_wells.spice").read_text())["allband_wells"]
     peaking = read_cells((ROOT / "circuit/allband.spice").read_text())["allband_peaking"]
+    peaking.elements = flatten(peaking, kit_inductors())
 
     core_nets = {net for element in core.elements for net in element.nodes} | set(core.ports)
     needed = set(wells_call.nodes)

@@ -66,6 +66,9 @@ def _logical_lines(text):
 
 def _element(line):
     tokens = line.split()
+    # a kit subcircuit writes its values as r='1e-2'; take the bare number
+    if tokens[0][0].lower() in "crl" and len(tokens) > 3:
+        tokens[3] = re.sub(r"^[rcl]='?([^']*)'?$", r"\1", tokens[3], flags=re.IGNORECASE)
     name = tokens[0].lower()
     letter = name[0]
     if letter in "crl":
@@ -119,6 +122,25 @@ def read_cells(text):
     if current is not None:
         raise MeasurementError(f"cell {current.name} has no .ends")
     return cells
+
+
+def flatten(cell, library):
+    """The cell's elements with every call of a cell in library replaced by that
+    cell's elements, named and netted below the instance (r_xl1a_r31, xl1a.net27)."""
+    elements = []
+    for element in cell.elements:
+        inner = library.get(element.model.lower())
+        if element.kind != "other" or inner is None:
+            elements.append(element)
+            continue
+        if len(inner.ports) != len(element.nodes):
+            raise MeasurementError(f"{element.name} has {len(element.nodes)} nodes for {inner.name}'s {len(inner.ports)} ports")
+        mapping = dict(zip(inner.ports, element.nodes))
+        for child in flatten(inner, library):
+            nodes = [mapping.get(node, f"{element.name}.{node}") for node in child.nodes]
+            elements.append(Element(f"{child.name[0]}_{element.name}_{child.name}", nodes, child.model,
+                                    child.parameters, child.value))
+    return elements
 
 
 def read_elements(text):

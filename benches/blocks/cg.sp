@@ -18,6 +18,7 @@ allband_cg block testbench
 .include circuit/allband_wires.spice
 .include circuit/allband.spice
 .include circuit/allband_wells.spice
+.include /opt/pdk/sky130A/libs.tech/ngspice/sky130_fd_pr__model__inductors.model.spice
 .option num_threads=1
 
 * ----------------------------------------------------------------------------
@@ -47,7 +48,7 @@ xcin   a      rfin   sky130_fd_pr__cap_mim_m3_1 w=228 l=228
 * input load at A are those of the amplifier.
 xdut   a      c      vg1    vcas   s1r    b      p      mode   vdd    0      allband_cg
 xinv   a      x      vbn    vdd    0      allband_inv
-xpeak  x      c      b      p      allband_peaking
+xpeak  x      c      p      vdd    0      allband_peaking
 xrd    x      c      0      sky130_fd_pr__res_high_po w=5.73 l=2
 
 * ----------------------------------------------------------------------------
@@ -70,7 +71,7 @@ xwells a      xdut.d1 out    xcomb.n s1r    xdut.d1ra xbias.d1r vdd    allband_w
 * ----------------------------------------------------------------------------
 * Operating point, HG
 * ----------------------------------------------------------------------------
-save a b p vg1 vcas vdd xdut.d1 l.xpeak.l1#branch @l.xpeak.l1[inductance]
+save a b p vg1 vcas vdd xdut.d1 @r.xpeak.rl1[i]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gmbs] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -81,10 +82,10 @@ let i1      = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]
 let vdsat1  = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat2  = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let i1_ma   = i1*1e3
-let ir1_ma  = l.xpeak.l1#branch*1e3
+let ir1_ma  = @r.xpeak.rl1[i]*1e3
 let ra_ohm  = @r.xdut.xra.rbody[resistance] + @r.xdut.xra.rhead[resistance]
 let rau_ohm = @r.xdut.xrau.rbody[resistance] + @r.xdut.xrau.rhead[resistance]
-let r1_ohm  = (v(vdd) - v(p))/l.xpeak.l1#branch
+let r1_ohm  = (v(p) - v(b))/@r.xpeak.rl1[i]
 let gm1_ms  = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]*1e3
 let gmb1_ms = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gmbs]*1e3
 let gds1_ms = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]*1e3
@@ -103,7 +104,6 @@ let vp      = v(p)
 let vg1     = v(vg1)
 let vcas    = v(vcas)
 let vdd_v   = v(vdd)
-let l1_nh   = @l.xpeak.l1[inductance]*1e9
 echo "i1_ma = $&i1_ma"
 echo "ir1_ma = $&ir1_ma"
 echo "va_v = $&va"
@@ -128,7 +128,6 @@ echo "gds2_ms = $&gds2_ms"
 echo "r1_ohm = $&r1_ohm"
 echo "ra_ohm = $&ra_ohm"
 echo "rau_ohm = $&rau_ohm"
-echo "l1_nh = $&l1_nh"
 set vdd_s = "$&vdd_v"
 
 * ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ allband_comb block testbench
 .temp 27
 .param vsupply = 1.8
 
+.include /opt/pdk/sky130A/libs.tech/ngspice/sky130_fd_pr__model__inductors.model.spice
 .option num_threads=1
 
 .include circuit/allband_comb.spice
