@@ -11,7 +11,7 @@ BENCHES := sparam stability noise compression function startup quiet cancel mode
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: views net-caps gds layout-png device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
-        mismatch crossings bench-times touchstone datasheet two-tone clean
+        mismatch crossings bench-times touchstone datasheet two-tone gate-resistance clean
 
 all: generated
 
@@ -114,6 +114,9 @@ mismatch: venv generated gds
 
 crossings: venv
 	$(PYTHON) tools/crossings.py
+
+gate-resistance: venv generated gds
+	$(PYTHON) tools/gate_resistance.py
 
 views: venv generated gds
 	$(PYTHON) tools/views.py

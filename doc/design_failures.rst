@@ -401,3 +401,58 @@ must move it.
    4.57 dB in the model. L1's loss typed 330 ohm for 33 ohm
    was tried first, but it lowered the noise figure (4.32 dB at ff_hot on
    the extracted core), so no row could catch it.
+
+8. Buildable inductors
+======================
+
+L1 had been a lumped 42 nH with no capacitance from P to B, which no spiral
+of this process can be with its self-resonance above the band. The tries
+below ran with ``signoff sim signoff/allband.toml BENCH --corner
+CORNERS`` on the working tree of commit 4ecc540 with the change applied,
+on the schematic with the wire-load estimate (``--schematic -D
+wire_load=circuit/allband_wires.spice``) or on the extracted core, as
+named. Each noise figure is read across the load (note 8.4).
+
+8.1 Two spirals from P to B
+   L1 was made two of the kit's ind_05_220 in series (21.5 nH, Q 9.0 at
+   1 GHz on their own, with 1.9 ohm more for the Q of 8), left where the
+   lumped coil was, between R1's foot at P and B. On the schematic the
+   lowest HG S21 was 15.63 dB at tt and 13.78 dB at ff_hot, the HG noise
+   figure 3.53 and 4.36 dB, and the gain step 4.90 dB at tt. Extracted at
+   tt, S21 was 14.99 dB and the step 4.83 dB, and at ff_hot the noise
+   figure was 4.43 dB, with the gate resistances still to come. The cause
+   is the spirals' ends. Each carries 224 fF behind 5.4 kohm to the
+   substrate, which at 1 GHz is mostly a noisy 5.4 kohm, and two of them
+   sat on B, the CG stage's output, one on P and two at the junction
+   between the spirals. They cut A_CG and add noise at the node that sets
+   the CG gain, and the lower A_CG also shrinks the cancelling CS share.
+
+8.2 Spirals at the supply end of the load
+   The load was turned round: R1 runs from B to P inside the core, and L1
+   from P to VDD outside it. The series branch R1 + jwL1 that B sees is the
+   same, but the spirals' lossy ends now sit on VDD, on the junction and on
+   P, behind R1, where they load B only through R1. On the schematic the
+   lowest HG S21 rose to 17.49 dB at tt and 15.53 dB at ff_hot, the HG
+   noise figure fell to 3.42 and 4.24 dB, the HG flatness fell from 1.7 to
+   0.43 dB at tt, and the gain step came back to 5.65 dB with R1b still
+   equal to R1, so R1b needed no re-centring. On the extracted core (the
+   drawn CG cell's R1 foot moved from the VDD strap to B, DRC and LVS
+   clean) every row held at the five corners: S21 14.65 dB at worst
+   (ff_hot), noise figure 4.31 dB at ff_hot, the step 5.23 to 5.64 dB in
+   the mismatch samples, S11 -10.38 dB, LG compression 0.60 dB, mu 1.067
+   and mu' 1.064. This was kept.
+
+8.3 Choice of spirals
+   With the turned load, one ind_05_220 (10.8 nH, 2.66 ohm more for the Q
+   of 8) gave 16.90 and 14.88 dB of lowest HG S21 at tt and ff_hot on the
+   schematic, and an ind_05_220 with an ind_05_125 17.21 and 15.23 dB,
+   against 17.49 and 15.53 dB for two ind_05_220. The noise figure moved by
+   less than 0.01 dB between them. Two ind_05_220 were kept, at the cost
+   of a second spiral's area, because extraction takes 0.9 dB of S21 at
+   ff_hot (note 8.2) and the second spiral gives 0.65 dB of it back.
+
+8.4 Noise read against the board ground
+   The noise bench read v(rfout) against the board ground, while S21 is
+   read across the load, so it counted the output's share of the VSS bond
+   wire and read 0.06 to 0.07 dB high. It now reads v(rfout, vss_pin), as
+   do the cancellation and breakdown benches.

@@ -6,7 +6,8 @@
 
 Splits each RF net's extracted capacitance into the MIM overlap, the plates
 of the top-level capacitors C_IN and C_OUT, what the net carries inside the
-blocks, and the top-level wiring that the wiring budget holds.
+blocks, and the top-level wiring, and holds all of its metal, inside the
+blocks and between them, to the wiring budget.
 """
 import pathlib
 import re
@@ -141,13 +142,15 @@ def main():
             raise MeasurementError(f"{core}: no capacitor on {net}")
         overlap = sum(value for other, value in found if frozenset((net.lower(), other)) in plates)
         other = sum(value for other, value in found if frozenset((net.lower(), other)) not in plates)
-        wiring = other - top_plates[net] - inside[net]
-        if wiring > budget:
+        metal = other - top_plates[net]
+        wiring = metal - inside[net]
+        if metal > budget:
             over.append(net)
         largest = sorted(((value, name) for name, value in found if frozenset((net.lower(), name)) not in plates),
                          reverse=True)[:3]
         rows.append([net, number(overlap, 0), number(other, 1), number(top_plates[net], 1), number(inside[net], 1),
-                     number(wiring, 1), str(estimate), str(budget), "over" if wiring > budget else "within",
+                     number(wiring, 1), number(metal, 1), str(estimate), str(budget),
+                     "**over**" if metal > budget else "within",
                      ", ".join(f"{name} {value:.1f}" for value, name in largest)])
 
     lines = header("net_caps.rst", "extracted capacitance of the RF nets", "allband RF net capacitance",
@@ -168,8 +171,9 @@ def main():
         "the area and edge terms that the two one-device cells mim_w50 and mim_w212 give exactly "
         "(two cells, two terms). Inside the blocks is what the net carries in allband_inv, allband_cg "
         "and allband_comb, each extracted alone: the devices' strips, their leads and the block MIM "
-        "capacitors' plates, less the MIM overlaps. The top-level wiring is the remainder, and it is "
-        "what the wiring budget holds.")
+        "capacitors' plates, less the MIM overlaps. The top-level wiring is the remainder. The "
+        "wiring budget counts all metal on the net, inside the blocks as well as between them, so "
+        "it holds the sum of those two parts.")
     lines += paragraph(
         "The split is an estimate: a block extracted alone sees no top-level metal above it, so "
         "part of what it gives to VSS lies, in the core, between the net and the straps over it. "
@@ -182,15 +186,18 @@ def main():
         "for the bottom plate.")
     lines += section(3, "Capacitance by net")
     lines += paragraph("The following table gives the parts of each RF net's capacitance (fF), against the "
-                       "schematic's wire-load estimate and the wiring budget. The largest terms of the core "
-                       "outside the MIM overlap are named.")
+                       "schematic's wire-load estimate and the wiring budget. All metal is the part inside "
+                       "the blocks and the top-level wiring together, which the budget holds. The largest "
+                       "terms of the core outside the MIM overlap are named.")
     lines += list_table(["Net", "MIM overlap", "Rest", "Top-level plates", "Inside the blocks",
-                         "Top-level wiring", "Estimate", "Budget", "Wiring against budget", "Largest terms"],
-                        rows)
+                         "Top-level wiring", "All metal", "Estimate", "Budget", "Metal against budget",
+                         "Largest terms"], rows)
     if over:
-        lines += paragraph(f"The top-level wiring of {', '.join(over)} is over its budget.")
+        lines += paragraph(f"All metal on {', '.join(over)} is over its budget. The rows of the "
+                           "specification run on the extracted core, which carries this capacitance, so "
+                           "every extracted figure counts the overrun.")
     else:
-        lines += paragraph("The top-level wiring of every RF net is within its budget.")
+        lines += paragraph("All metal on every RF net is within its budget.")
     write(DOC, lines)
 
 

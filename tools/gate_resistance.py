@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# gate_resistance.py    noise figure with the drawn gate resistances
+# ----------------------------------------------------------------------------
+"""Usage: python3 tools/gate_resistance.py, from the project root (make gate-resistance)."""
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from allband.records import (ROOT, commit, header, list_table, number, paragraph, require, run, run_figures,
+                             section, simulate, write)
+
+CORNERS = ["tt", "ff_hot"]
+OUT = "build/records/gate_resistance"
+DOC = ROOT / "doc" / "gate_resistance.rst"
+DEVICES = ["xm1", "xm3", "xm4", "xm5a", "xm5b", "xm6"]
+NAMES = {"xm1": "M1", "xm3": "M3", "xm4": "M4", "xm5a": "M5a", "xm5b": "M5b", "xm6": "M6"}
+LIMIT_DB = 4.5
+
+
+def main():
+    revision = commit()
+    command = simulate(["gate_resistance"], CORNERS, OUT, os.environ.get("JOBS"))
+    figures = {corner: run_figures(ROOT / OUT / "spec" / "gate_resistance" / corner) for corner in CORNERS}
+    names = [f"rg_{device}_ohm" for device in DEVICES] + ["nf_hg_db", "nf_hg_gates_db", "nf_gates_added_db"]
+    for corner in CORNERS:
+        require(figures[corner], names, corner)
+
+    lines = header("gate_resistance.rst", "noise figure with drawn gate resistances",
+                   "allband gate resistance and noise", "tools/gate_resistance.py (make gate-resistance)")
+    lines += section(1, "Run")
+    lines += paragraph(
+        f"The record was made by ``make gate-resistance`` on commit {revision}, which runs "
+        f"``{' '.join(command)}``. The kit's transistor cards carry no gate resistance and the "
+        "extraction is capacitance only, so the rows of the specification see none. The bench "
+        "``python3 -m allband.gate_resistance`` takes each signal device's gate resistance as the layout "
+        "code computes it from the drawing (``doc/layout.rst``), puts it in series with the gates of "
+        "that device's fingers in a copy of the extracted core, and runs the noise bench's high-gain "
+        "analysis on the extracted core and on the copy, output across the load.")
+    lines += section(2, "Resistances")
+    lines += paragraph("The following table gives the resistance inserted for each device. It is the "
+                       "same at both corners, because the poly sheet resistance is taken at its typical value.")
+    lines += list_table(["Device", "Gate resistance (ohm)"],
+                        [[NAMES[device], number(figures["tt"][f"rg_{device}_ohm"], 2)] for device in DEVICES])
+    lines += section(3, "Noise figure")
+    lines += paragraph(
+        "The following table gives the high-gain average noise figure of the extracted core, as the "
+        f"row nf_high_gain reads it, beside the same with the gate resistances in, against the "
+        f"specification's {LIMIT_DB} dB.")
+    rows = []
+    for corner in CORNERS:
+        plain, gates, added = require(figures[corner], ["nf_hg_db", "nf_hg_gates_db", "nf_gates_added_db"], corner)
+        rows.append([corner, number(plain, 3), number(gates, 3), number(added, 3),
+                     "met" if gates <= LIMIT_DB else "**missed**"])
+    lines += list_table(["Corner", "Extracted (dB)", "With gate resistance (dB)", "Added (dB)",
+                         f"Against {LIMIT_DB} dB"], rows)
+    write(DOC, lines)
+
+
+if __name__ == "__main__":
+    run(main)
