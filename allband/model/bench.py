@@ -101,7 +101,7 @@ def operating_point(folder, header, netlist, mode):
 
 def transistor_noise_figure(folder, header, netlist, mode):
     deck = amplifier_deck(header, netlist, mode == "lg",
-                          [f"noise v(rfout) vsig {NOISE_LINE}", "setplot noise1",
+                          [f"noise v(rfout,vss_pin) vsig {NOISE_LINE}", "setplot noise1",
                            f"write amplifier_{mode}_noise.raw inoise_spectrum"])
     run(folder, f"amplifier_{mode}_noise", deck)
     plot = read_raw(folder / f"amplifier_{mode}_noise.raw")[0][1]
@@ -233,7 +233,7 @@ def model_mode(folder, header, netlist, cells, mode):
         signal[:, network.index[node]] -= board.signal[:, row]
 
     noise_rows = np.rint(NOISE_GRID_HZ / 1e6).astype(int) - 1
-    factor = noise_factor(network, signal, "rfout", blocks, noise_rows)
+    factor = noise_factor(network, signal, "rfout", blocks, noise_rows, reference="vss_pin")
     voltages_ac = network.response(signal)
     s11 = 2 * voltages_ac[:, network.index["rfin"]] - 1
     s21 = 2 * (voltages_ac[:, network.index["rfout"]] - voltages_ac[:, network.index["vss_pin"]])

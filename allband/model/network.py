@@ -76,13 +76,16 @@ class Network:
         return np.stack(columns, axis=1)
 
 
-def noise_factor(network, signal, output, noise_blocks, noise_rows):
-    """F at the noise grid rows of the network's frequencies.
+def noise_factor(network, signal, output, noise_blocks, noise_rows, reference=None):
+    """F at the noise grid rows of the network's frequencies, output read against reference
+    (a node) or against ground.
 
     signal: node currents (F, N) per volt of source EMF. noise_blocks: the BlockModels whose
     sources are noisy, each with its noise density on the noise grid.
     """
     impedance = network.impedance[noise_rows][:, network.index[output], :]
+    if reference is not None:
+        impedance = impedance - network.impedance[noise_rows][:, network.index[reference], :]
     gain = np.einsum("fj,fj->f", impedance, signal[noise_rows])
     if np.any(np.abs(gain) == 0):
         raise MeasurementError("no signal at the output")
