@@ -111,6 +111,15 @@ def capacitor(w, l):
     return draw
 
 
+def diode(w, l):
+    def draw(cell):
+        drawn = dev.diode(cell, w, l)
+        ports(cell, drawn, {"cathode": "K"})
+        x0, y0, x1, y1 = drawn.extent
+        substrate_tap(cell, x1 + 1.5, y0, 2.0)
+    return draw
+
+
 CELLS = {
     "nfet_w8_l018":    nfet_w8_l018,
     "nfet_w160_l015":  nfet_w160_l015,
@@ -125,6 +134,7 @@ CELLS = {
     "res_w573_l081":   resistor(5.73, 0.81),
     "mim_w50":         capacitor(50, 50),
     "mim_w212":        capacitor(212, 212),
+    "diode_w069":      diode(0.69, 0.69),
 }
 
 

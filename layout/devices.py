@@ -44,6 +44,7 @@ LAYERS = {
     "via3":    (70, 44),
     "met4":    (71, 20),
     "capm":    (89, 44),
+    "diode":   (81, 23),
 }
 LABELS = {
     "li":   (67, 5),
@@ -524,6 +525,25 @@ def cap_mim(cell, w, l, origin=(0, 0), rotation=0, mirror=False, via_pitch=VIA3 
     top = sketch.rect("met4", grow(capm, MET4_VIA3_ENC - CAPM_VIA3_ENC))
     sketch.cuts("via3", grow(capm, -CAPM_VIA3_ENC), VIA3, via_pitch - VIA3)
     return finish(sketch, cell, origin, rotation, mirror, {"top": ("met4", top), "bottom": ("met3", bottom)})
+
+
+# ----------------------------------------------------------------------------
+# Antenna diode
+# ----------------------------------------------------------------------------
+def diode(cell, w, l, origin=(0, 0)):
+    """diode_pw2nd_05v5: n+ diffusion of ``w`` x ``l`` in the substrate.
+
+    Terminal cathode is on metal1. The anode is the substrate, held at VSS
+    by the nearest substrate tap.
+    """
+    sketch = Sketch()
+    body = sketch.rect("diff", (0, 0, w, l))
+    sketch.rect("diode", body)
+    sketch.rect("nsdm", grow(body, IMPLANT_ENC))
+    licons = sketch.cuts("licon", grow(body, -DIFF_LICON_END), LICON, LICON_SPACE)
+    li = sketch.rect("li", grow(union_box(*licons), 0, LI_LICON_ENC))
+    cathode = li_to_met1(sketch, li)
+    return finish(sketch, cell, origin, 0, False, {"cathode": ("met1", cathode)})
 
 
 # ----------------------------------------------------------------------------
