@@ -10,7 +10,7 @@ BENCHES := sparam stability noise compression function startup quiet cancel mode
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: views net-caps gds layout-png device-cells block-cells all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
+.PHONY: views net-caps gds layout-png device-cells block-cells antenna all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
         mismatch crossings bench-times touchstone datasheet two-tone clean
 
 all: generated
@@ -65,10 +65,19 @@ block-cells: gds
 	signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
 	signoff run tests/cases/layout/blocks_c.toml --only drc,lvs
 
+# signoff runs no antenna rules, so the kit's Magic check stands in. The two
+# known cases run first, so that a check that stopped seeing violations
+# cannot pass the core. The core alone takes about 7 minutes.
+antenna: gds
+	$(PYTHON) tools/antenna_cells.py
+	$(PYTHON) tools/antenna.py --expect 1 build/gds/antenna_wire.gds antenna_wire
+	$(PYTHON) tools/antenna.py build/gds/antenna_diode.gds antenna_diode
+	$(PYTHON) tools/antenna.py
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: gds pytest signoff
+test: gds antenna pytest signoff
 
 pytest: venv generated
 	$(PYTHON) -m pytest -q tests
