@@ -170,6 +170,96 @@ its deep n-well but no sidewall; the sidewall remainder is in
 layout. The netlists' ad, as, pd and ps are those of the drawn rows
 (``tests/test_junctions.py``).
 
+4.1 Antenna check
+-----------------
+
+signoff runs no antenna rules, so ``make antenna`` runs the kit's own check
+in their place, in CI as part of ``make test``. ``tools/antenna.py`` reads
+``build/gds/allband_core.gds`` into Magic with the kit's startup file,
+extracts it and runs ``antennacheck`` with its debug output on
+(``tools/antenna.tcl``). It writes Magic's log to
+``build/antenna/allband_core.log`` and prints each violation with its net,
+layer, ratio and limit. It fails on any violation, and also on a non-zero
+exit of Magic, on a time-out after 30 minutes, and on any line of the log
+that it cannot read (``tests/test_antenna.py``).
+
+The rules are those of the extract section of the kit's Magic technology
+file, which judges each layer on its own. The following table gives the
+largest ratio to the connected gate area for a net that reaches no
+diffusion. Sidewall is the drawn perimeter times the layer's thickness from
+the same section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layers
+     - Measure
+     - Ratio
+   * - poly
+     - sidewall
+     - 50
+   * - licon
+     - area
+     - 3
+   * - li
+     - sidewall
+     - 75
+   * - mcon, via1
+     - area
+     - 3
+   * - via2, via3, via4
+     - area
+     - 6
+   * - metal1 to metal5
+     - sidewall
+     - 400
+
+Diffusion on the net, a drain or an antenna diode, raises the limits of li,
+the metals and the vias, but not those of poly and licon. The MIM layers
+have no rule in the file, so a top plate counts through its metal4 alone.
+
+Before the core, the check runs on two cells drawn by
+``tools/antenna_cells.py`` whose result is known, so that a check that has
+stopped seeing violations cannot pass the core. Both are a 1 um nfet with
+200 um of metal1 on its gate, and the second also has a 0.69 x 0.69 um
+antenna diode on the gate. The following table gives the run of ``make
+antenna`` on commit 9d08495.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Expected
+     - Found
+   * - ``antenna_wire``
+     - one violation
+     - G on metal1, ratio 966.0 against 400
+   * - ``antenna_diode``
+     - none
+     - none
+   * - ``allband_core``
+     - none
+     - none
+
+The core took most of the run's 9 min 28 s on one core. No net of the core
+needed a diode. Magic prints no ratio for a net that passes, so the margins
+are not in the log, but the reasons are in the drawing. The bias lines VG1,
+VCAS, VB5 and VBN each reach a drain in the bias generator, which the rules
+count as a discharge path. The AC-coupled gates of M3, M4, M5a and M5b carry
+their coupling capacitors' metal3 bottom plates, but on gate areas of 36,
+30, 7.4 and 7.4 um2. M1's gate, 0.9 um2, is the smallest under a plate, and
+its metal4 is mostly the top plate of C_G1, a 38.6 um square.
+
+The antenna diode is drawn by ``diode`` in ``layout/devices.py`` and proven
+in the one-device cell ``diode_w069`` (0.69 x 0.69 um, area 0.4761 um2,
+perimeter 2.76 um). ``signoff extract`` gives it as
+sky130_fd_pr__diode_pw2nd_05v5 with its anode on VSS, and ``signoff run
+tests/cases/layout/devices.toml --only drc,lvs`` passes it in both checks
+(run on the files of commit 7dc15f2). It is placed nowhere in the core. The
+core's drawing is the same as on commit 4ecc540 in every shape and label,
+and ``signoff run signoff/allband_core.toml --only drc,lvs`` on commit
+8cb5dda passes DRC and LVS.
+
 5. RF net capacitance
 =====================
 
