@@ -67,7 +67,7 @@ block-cells: gds
 
 # signoff runs no antenna rules, so the kit's Magic check stands in. The two
 # known cases run first, so that a check that stopped seeing violations
-# cannot pass the core. The core alone takes about 7 minutes.
+# cannot pass the core. The core alone takes 7 to 9 minutes.
 antenna: gds
 	$(PYTHON) tools/antenna_cells.py
 	$(PYTHON) tools/antenna.py --expect 1 build/gds/antenna_wire.gds antenna_wire

@@ -24,7 +24,7 @@ OUT = ROOT / "build" / "antenna"
 SCRIPT = ROOT / "tools" / "antenna.tcl"
 CORE = (ROOT / "build" / "gds" / "allband_core.gds", "allband_core")
 
-# The core's check takes about 7 minutes on one core.
+# The core takes 7 to 9 minutes on one core.
 TIMEOUT = 1800
 
 # Magic's internal unit on sky130A, in um
