@@ -14,7 +14,6 @@ import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import devices as dev  # noqa: E402
-from allband_cg import parse, rect, stack  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuit" / "allband_bias.spice"
@@ -82,9 +81,9 @@ def mirror_row(cell, kind, finger, l, groups, drains, origin=(0, 0), diodes=(), 
     strips = []
     for index in range(gates + 1):
         x = dev.DIFF_LICON_END if index == 0 else gate_x[index - 1] + l + dev.LICON_GATE_SPACE
-        licons = sketch.cuts("licon", (x, dev.DIFF_LICON_END, x + dev.LICON, finger - dev.DIFF_LICON_END),
+        column = sketch.cuts("licon", (x, dev.DIFF_LICON_END, x + dev.LICON, finger - dev.DIFF_LICON_END),
                              dev.LICON, dev.LICON_SPACE)
-        li = sketch.rect("li", dev.grow(dev.union_box(*licons), 0, dev.LI_LICON_ENC))
+        li = sketch.rect("li", dev.grow(column, 0, dev.LI_LICON_ENC))
         metal = dev.li_to_met1(sketch, li)
         if nets[index] != "source":
             centre = (metal[0] + metal[2]) / 2
@@ -163,8 +162,8 @@ def middle(box):
 # Block
 # ----------------------------------------------------------------------------
 def draw(library, netlist=NETLIST, name="allband_bias"):
-    """Adds the bias cell to ``library``; returns the cell and its ports."""
-    sizes = parse(netlist)
+    """Adds the bias cell to ``library`` and returns its Block."""
+    sizes = dev.parse(netlist)
     cell = library.new_cell(name)
     probe = gdstk.Cell("probe")
     head = dev.RES_SLOT_LENGTH + dev.RES_SLOT_BORDER
@@ -197,26 +196,26 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
 
     # one set of implants over the whole band, so no narrow gap is left in RPM
     lines = [res_c1, res_cu, res_c2, *upper.values()]
-    rect(cell, "rpm", dev.union_box(*(drawn.extent for drawn in lines)))
+    dev.rect(cell, "rpm", dev.union_box(*(drawn.extent for drawn in lines)))
     area = (EDGE, line1, right, band_top)
     for layer, enclosure in (("psdm", dev.RES_PSDM_ENC), ("npc", dev.RES_NPC_ENC)):
-        rect(cell, layer, dev.grow(area, enclosure))
+        dev.rect(cell, layer, dev.grow(area, enclosure))
 
     # chain links on metal1
     for first, second in zip(chain, chain[1:]):
         a, b = upper[first].terminals["minus"][1], upper[second].terminals["plus"][1]
-        rect(cell, "met1", (a[0], a[1], b[2], a[3]))
+        dev.rect(cell, "met1", (a[0], a[1], b[2], a[3]))
 
     # AR: the right heads of all three lines, joined at the right end
     ar = [res_c1.terminals["minus"][1], res_cu.terminals["minus"][1], res_c2.terminals["minus"][1]]
     ar_x = (right - 1.2, right - 0.6)
     for box in ar:
-        rect(cell, "met1", (box[0], box[1], ar_x[1], box[3]))
-    rect(cell, "met1", (ar_x[0], ar[0][1], ar_x[1], ar[2][3]))
+        dev.rect(cell, "met1", (box[0], box[1], ar_x[1], box[3]))
+    dev.rect(cell, "met1", (ar_x[0], ar[0][1], ar_x[1], ar[2][3]))
 
     # VDD heads at the left of the upper lines
     vdd_heads = [res_cu.terminals["plus"][1], upper[chain[0]].terminals["plus"][1]]
-    rect(cell, "met1", (vdd_heads[0][0], vdd_heads[0][1], vdd_heads[0][0] + 0.6, vdd_heads[1][3]))
+    dev.rect(cell, "met1", (vdd_heads[0][0], vdd_heads[0][1], vdd_heads[0][0] + 0.6, vdd_heads[1][3]))
 
     # ------------------------------------------------------------------------
     # Device band
@@ -269,11 +268,11 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     first, last = res_a[column[0]].extent, res_a[column[-1]].extent
     area = (first[0] + dev.RES_RPM_ENC, body - head, last[2] - dev.RES_RPM_ENC, body + ra["l"] + head)
     for layer, enclosure in (("rpm", dev.RES_RPM_ENC), ("psdm", dev.RES_PSDM_ENC), ("npc", dev.RES_NPC_ENC)):
-        rect(cell, layer, dev.grow(area, enclosure))
+        dev.rect(cell, layer, dev.grow(area, enclosure))
     for index, (one, other) in enumerate(zip(column, column[1:])):
         end = "plus" if index % 2 == 0 else "minus"
         a, b = res_a[one].terminals[end][1], res_a[other].terminals[end][1]
-        rect(cell, "met1", (a[0], a[1], b[2], a[3]))
+        dev.rect(cell, "met1", (a[0], a[1], b[2], a[3]))
     width = last[2]
 
     band_high = max(n_row.extent[3], p_row.extent[3], last[3], m2r.extent[3])
@@ -294,7 +293,7 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
         caps[key] = dev.cap_mim(cell, size["w"], size["l"], origin=(x, capm_low))
         x += size["w"] + CAP_GAP
     plates = [caps[key].terminals["bottom"][1] for key in CAP_ORDER]
-    plate = rect(cell, "met3", dev.union_box(*plates))
+    plate = dev.rect(cell, "met3", dev.union_box(*plates))
     height = max(caps[key].extent[3] for key in CAP_ORDER) - dev.CAPM_MET3_ENC + TOP_MARGIN
     width = max(width, plate[2])
 
@@ -302,16 +301,16 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
         """Metal3 from ``low`` up to via3 under a capacitor, metal4 on to its plate."""
         top_plate = caps[key].terminals["top"][1]
         landing = (x, via3_low, x + RISER, via3_low + RISER)
-        rect(cell, "met3", (x, low, x + RISER, landing[3]))
-        stack(cell, landing, "met3", "met4")
-        rect(cell, "met4", (x, via3_low, x + RISER, top_plate[1] + 1.0))
+        dev.rect(cell, "met3", (x, low, x + RISER, landing[3]))
+        dev.stack(cell, landing, "met3", "met4")
+        dev.rect(cell, "met4", (x, via3_low, x + RISER, top_plate[1] + 1.0))
 
     # top plates up to the top edge
     for key in CAP_ORDER:
         top_plate = caps[key].terminals["top"][1]
         centre = middle(top_plate)[0]
         net = sizes[key]["nodes"][0]
-        ports[net] = ("met4", rect(cell, "met4", (centre - 2.0, top_plate[3] - 1.0, centre + 2.0, height)))
+        ports[net] = ("met4", dev.rect(cell, "met4", (centre - 2.0, top_plate[3] - 1.0, centre + 2.0, height)))
 
     # ------------------------------------------------------------------------
     # Wiring
@@ -323,8 +322,8 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     def tap_to_track(net, x, low):
         """Metal3 riser from ``low`` to a channel track, via2 onto the track."""
         track = tracks[net]
-        rect(cell, "met3", (x, low, x + RISER, track[1]))
-        stack(cell, (x, track[0], x + RISER, track[1]), "met2", "met3")
+        dev.rect(cell, "met3", (x, low, x + RISER, track[1]))
+        dev.stack(cell, (x, track[0], x + RISER, track[1]), "met2", "met3")
         taps[net].append((x, x + RISER))
 
     # pfet drains up to the channel
@@ -333,20 +332,20 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
         if net in tracks:
             bar = p_row.terminals[net][1]
             x = middle(bar)[0] - RISER / 2
-            stack(cell, (x, bar[1], x + RISER, bar[3]), "met2", "met3")
+            dev.stack(cell, (x, bar[1], x + RISER, bar[3]), "met2", "met3")
             tap_to_track(net, x, bar[1])
 
     # pocket terminals
     def gate_landing(pocket):
         gate = pocket.terminals["gate"][1]
-        rect(cell, "met1", (gate[0] - 0.95, gate[1], gate[0] + 0.1, gate[3]))
-        return stack(cell, (gate[0] - 0.95, gate[1], gate[0] + 0.05, gate[3]), "met1", "met3").extent
+        dev.rect(cell, "met1", (gate[0] - 0.95, gate[1], gate[0] + 0.1, gate[3]))
+        return dev.stack(cell, (gate[0] - 0.95, gate[1], gate[0] + 0.05, gate[3]), "met1", "met3")
 
     # VCAS at M2R's gate and drain
     land = gate_landing(m2r)
     drain = m2r.terminals["drain"][1]
-    rect(cell, "met2", (land[0], drain[1], drain[2], drain[3]))
-    rect(cell, "met2", (land[0], land[1], land[2], drain[3]))
+    dev.rect(cell, "met2", (land[0], drain[1], drain[2], drain[3]))
+    dev.rect(cell, "met2", (land[0], land[1], land[2], drain[3]))
     tap_to_track(vcas, land[0], land[1])
 
     # capacitor risers, each clear of every other riser through the channel
@@ -358,14 +357,14 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
         while any(x < high + 0.4 and x + RISER + 0.4 > low for low, high in occupied):
             x += 0.2
         assert x + RISER < top_plate[2] - 1.0, key
-        stack(cell, (x, tracks[net][0], x + RISER, tracks[net][1]), "met2", "met3")
+        dev.stack(cell, (x, tracks[net][0], x + RISER, tracks[net][1]), "met2", "met3")
         cap_riser(key, x, tracks[net][0])
         taps[net].append((x, x + RISER))
 
     # channel tracks
     for net in track_nets:
         low, high = min(span[0] for span in taps[net]), max(span[1] for span in taps[net])
-        rect(cell, "met2", (low, tracks[net][0], high, tracks[net][1]))
+        dev.rect(cell, "met2", (low, tracks[net][0], high, tracks[net][1]))
 
     # S1R: the chain's last head and R_A's first
     zone = (band_top + dev.RES_RPM_ENC + 0.4, row_bottom - 0.4)
@@ -374,71 +373,71 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     s1r_head = upper[chain[-1]].terminals["minus"][1]
     ra_head = res_a[column[0]].terminals["minus"][1]
     link = (s1r_head[2] - 0.8, s1r_head[2] - 0.3)
-    rect(cell, "met1", (link[0], s1r_head[1], link[1], s1r_track[1]))
-    stack(cell, (link[0], s1r_track[0], link[1], s1r_track[1]), "met1", "met3")
+    dev.rect(cell, "met1", (link[0], s1r_head[1], link[1], s1r_track[1]))
+    dev.stack(cell, (link[0], s1r_track[0], link[1], s1r_track[1]), "met1", "met3")
     ra_link = (ra_head[0] + 0.3, ra_head[0] + 0.8)
-    rect(cell, "met1", (ra_link[0], s1r_track[0], ra_link[1], ra_head[3]))
-    stack(cell, (ra_link[0], s1r_track[0], ra_link[1], s1r_track[1]), "met1", "met2")
-    rect(cell, "met2", (min(link[0], ra_link[0]), s1r_track[0], max(link[1], ra_link[1]), s1r_track[1]))
+    dev.rect(cell, "met1", (ra_link[0], s1r_track[0], ra_link[1], ra_head[3]))
+    dev.stack(cell, (ra_link[0], s1r_track[0], ra_link[1], s1r_track[1]), "met1", "met2")
+    dev.rect(cell, "met2", (min(link[0], ra_link[0]), s1r_track[0], max(link[1], ra_link[1]), s1r_track[1]))
 
     # D1R: M2R source to R_C2's left head
     d1r_head = res_c2.terminals["plus"][1]
     source = m2r.terminals["source"][1]
     rise = (source[0] - 0.2, source[0] + 0.6)
-    stack(cell, (rise[0], source[1], rise[1], source[3]), "met1", "met2")
-    rect(cell, "met2", (rise[0], d1r_track[0], rise[1], source[3]))
+    dev.stack(cell, (rise[0], source[1], rise[1], source[3]), "met1", "met2")
+    dev.rect(cell, "met2", (rise[0], d1r_track[0], rise[1], source[3]))
     down = (d1r_head[2] - 0.7, d1r_head[2] - 0.1)
-    rect(cell, "met2", (rise[0], d1r_track[0], down[1], d1r_track[1]))
-    rect(cell, "met1", (down[0], d1r_head[1], down[1], d1r_track[1]))
-    stack(cell, (down[0], d1r_track[0], down[1], d1r_track[1]), "met1", "met2")
+    dev.rect(cell, "met2", (rise[0], d1r_track[0], down[1], d1r_track[1]))
+    dev.rect(cell, "met1", (down[0], d1r_head[1], down[1], d1r_track[1]))
+    dev.stack(cell, (down[0], d1r_track[0], down[1], d1r_track[1]), "met1", "met2")
 
     # VDD: pfet tap, pocket ring and the upper resistor heads
     body = p_row.terminals["body"][1]
     ring = m2r.terminals["ring"][1]
-    rect(cell, "met1", (body[2] - 0.5, ring[1], ring[0] + 0.5, ring[3]))
+    dev.rect(cell, "met1", (body[2] - 0.5, ring[1], ring[0] + 0.5, ring[3]))
     vdd_x = (vdd_heads[1][0], vdd_heads[1][0] + 0.6)
-    rect(cell, "met1", (vdd_x[0], vdd_heads[1][1], vdd_x[1], s1r_track[1]))
-    stack(cell, (vdd_x[0], s1r_track[0], vdd_x[1], s1r_track[1]), "met1", "met2")
-    rect(cell, "met2", (vdd_x[0], s1r_track[0], body[0] + 0.6, s1r_track[1]))
-    rect(cell, "met2", (body[0], s1r_track[0], body[0] + 0.6, body[3]))
-    stack(cell, (body[0], body[1] - 0.1, body[0] + 0.6, body[3]), "met1", "met2")
+    dev.rect(cell, "met1", (vdd_x[0], vdd_heads[1][1], vdd_x[1], s1r_track[1]))
+    dev.stack(cell, (vdd_x[0], s1r_track[0], vdd_x[1], s1r_track[1]), "met1", "met2")
+    dev.rect(cell, "met2", (vdd_x[0], s1r_track[0], body[0] + 0.6, s1r_track[1]))
+    dev.rect(cell, "met2", (body[0], s1r_track[0], body[0] + 0.6, body[3]))
+    dev.stack(cell, (body[0], body[1] - 0.1, body[0] + 0.6, body[3]), "met1", "met2")
     ports["VDD"] = p_row.terminals["body"]
 
     # VBP: MN1's drain bar to the pfet gate bar
     bar = n_row.terminals[vbp][1]
     gate = p_row.terminals["gate"][1]
     landing = (gate[0], gate[1], gate[0] + 0.6, gate[3])
-    stack(cell, landing, "met1", "met2")
-    rect(cell, "met2", (bar[2] - 0.6, bar[1], landing[2], bar[3]))
-    rect(cell, "met2", (landing[0], landing[1], landing[2], bar[3]))
+    dev.stack(cell, landing, "met1", "met2")
+    dev.rect(cell, "met2", (bar[2] - 0.6, bar[1], landing[2], bar[3]))
+    dev.rect(cell, "met2", (landing[0], landing[1], landing[2], bar[3]))
 
     # IREF: gate bar out of the left end and down to the bottom edge
     gate = n_row.terminals["gate"][1]
-    iref = stack(cell, (gate[0], gate[1], gate[0] + RISER, gate[3]), "met1", "met3").extent
-    ports["IREF"] = ("met3", rect(cell, "met3", (iref[0], 0, iref[2], iref[3])))
+    iref = dev.stack(cell, (gate[0], gate[1], gate[0] + RISER, gate[3]), "met1", "met3")
+    ports["IREF"] = ("met3", dev.rect(cell, "met3", (iref[0], 0, iref[2], iref[3])))
 
     # S1R: from the chain's end on metal3 over both tracks, up to the IREF drop
-    ports["S1R"] = ("met3", rect(cell, "met3", (iref[2] + 0.4, s1r_track[0], link[1], d1r_track[1])))
+    ports["S1R"] = ("met3", dev.rect(cell, "met3", (iref[2] + 0.4, s1r_track[0], link[1], d1r_track[1])))
 
     # VSS: mirror tap to R_C1's left head, and up to the capacitor plates
     body = n_row.terminals["body"][1]
     vss_head = res_c1.terminals["plus"][1]
-    rect(cell, "met1", (vss_head[0], vss_head[1], vss_head[0] + 0.6, body[3]))
-    rect(cell, "met1", (vss_head[0], body[1], body[2], body[3]))
+    dev.rect(cell, "met1", (vss_head[0], vss_head[1], vss_head[0] + 0.6, body[3]))
+    dev.rect(cell, "met1", (vss_head[0], body[1], body[2], body[3]))
     spine = left_spine
-    rect(cell, "met1", (body[0], body[1], spine[1], body[3]))
-    stack(cell, (spine[0], body[1] - 0.25, spine[1], body[3] + 0.25), "met1", "met3")
-    rect(cell, "met3", (spine[0], body[1], spine[1], plate[1] + 0.5))
+    dev.rect(cell, "met1", (body[0], body[1], spine[1], body[3]))
+    dev.stack(cell, (spine[0], body[1] - 0.25, spine[1], body[3] + 0.25), "met1", "met3")
+    dev.rect(cell, "met3", (spine[0], body[1], spine[1], plate[1] + 0.5))
     ports["VSS"] = ("met1", body)
 
     # VSS: R_A's last head up the right edge to the plates
     end = "minus" if len(column) % 2 == 0 else "plus"
     vss_head = res_a[column[-1]].terminals[end][1]
     spine = (width - RISER, width)
-    low = stack(cell, (vss_head[0] + 0.5, vss_head[1], vss_head[0] + 0.5 + RISER, vss_head[3]), "met1", "met3").extent
-    rect(cell, "met3", (low[0], low[1], spine[1], low[3]))
-    rect(cell, "met3", (spine[0], low[1], spine[1], plate[1] + RISER))
-    rect(cell, "met3", (plate[2] - 0.5, plate[1], spine[1], plate[1] + RISER))
+    low = dev.stack(cell, (vss_head[0] + 0.5, vss_head[1], vss_head[0] + 0.5 + RISER, vss_head[3]), "met1", "met3")
+    dev.rect(cell, "met3", (low[0], low[1], spine[1], low[3]))
+    dev.rect(cell, "met3", (spine[0], low[1], spine[1], plate[1] + RISER))
+    dev.rect(cell, "met3", (plate[2] - 0.5, plate[1], spine[1], plate[1] + RISER))
 
     for port, (layer, box) in ports.items():
         if layer == "met4":
@@ -446,12 +445,12 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
         if port == "IREF":
             box = (box[0], 0, box[2], 1.0)
         dev.label(cell, port, layer, box)
-    return cell, ports
+    return dev.Block(cell, ports)
 
 
 def main():
-    _, ports = dev.write_cell(draw, "allband_bias")
-    for name, (layer, box) in ports.items():
+    block = dev.write_cell(draw, "allband_bias")
+    for name, (layer, box) in block.ports.items():
         print(f"  {name:5s} {layer}  {box}")
 
 

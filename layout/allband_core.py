@@ -14,31 +14,16 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import allband_bias  # noqa: E402
 import allband_cg  # noqa: E402
 import allband_comb  # noqa: E402
 import allband_decap  # noqa: E402
 import allband_inv  # noqa: E402
 import devices as dev  # noqa: E402
 
-try:
-    import allband_bias  # noqa: E402
-except ImportError:
-    allband_bias = None
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuit" / "allband_core.spice"
-
-# ----------------------------------------------------------------------------
-# Upper metals (not in devices.py)
-# ----------------------------------------------------------------------------
-MET5       = (72, 20)
-VIA4_LAYER = (71, 44)
-MET5_LABEL = (72, 5)
-VIA4       = 0.80    # via4.1
-VIA4_SPACE = 0.80    # via4.2
-VIA4_ENC   = 0.19    # via4.4, met4 around via4
-MET5_ENC   = 0.31    # m5.3
-MET5_WIDTH = 1.60    # m5.1
+BIAS_NETLIST = ROOT / "circuit" / "allband_bias.spice"
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -53,7 +38,7 @@ GAP_ROWS   = 4.00    # inverter to CG stage
 COMB_GAP   = 5.00    # CG stage to combiner
 CG_SLOT_WIDTH = 101.44  # the CG stage's column, from the left of its cell
 TOP_BAND   = 9.00    # RD and the leads above the CG stage
-BIAS_H     = 45.00   # bias strip along the bottom, until the bias block is drawn
+BIAS_H     = 45.00   # bias strip along the bottom
 BIAS_GAP   = 4.50    # bias strip to the inverter
 PLATE_GAP  = 2.50    # combiner to C_OUT
 STRAP      = 3.00    # width of the supply risers on metal5
@@ -62,43 +47,7 @@ STRAP      = 3.00    # width of the supply risers on metal5
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-class Core:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def rect(self, layer, box):
-        box = tuple(dev.snap(value) for value in box)
-        assert box[2] > box[0] and box[3] > box[1], (layer, box)
-        spec = dev.LAYERS[layer] if isinstance(layer, str) else layer
-        self.cell.add(gdstk.rectangle(box[:2], box[2:], *spec))
-        return box
-
-    def cuts(self, layer, box, size, space):
-        for x in dev.fit(box[0], box[2], size, space):
-            for y in dev.fit(box[1], box[3], size, space):
-                self.rect(layer, (x, y, x + size, y + size))
-
-    def stack(self, box, bottom, top):
-        """Via stack over ``box``; metal5 is reached through via4."""
-        box = tuple(dev.snap(value) for value in box)
-        upper = "met4" if top == "met5" else top
-        if bottom != upper:
-            dev.via_stack(self.cell, box, bottom, upper)
-        if top == "met5":
-            if bottom == "met5":
-                return box
-            self.rect("met4", box)
-            self.cuts(VIA4_LAYER, dev.grow(box, -MET5_ENC), VIA4, VIA4_SPACE)
-            self.rect(MET5, box)
-        return box
-
-    def label(self, text, layer, box):
-        spec = MET5_LABEL if layer == "met5" else dev.LABELS[layer]
-        self.cell.add(gdstk.Label(text, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2),
-                                  layer=spec[0], texttype=spec[1]))
-
-
-def tie_ring(core, outer, openings=()):
+def tie_ring(cell, outer, openings=()):
     """p-tap ring inside ``outer``, strapped on metal1 except over the x ranges
     in ``openings``, where leads on metal1 cross its top side."""
     x0, y0, x1, y1 = outer
@@ -106,15 +55,15 @@ def tie_ring(core, outer, openings=()):
     sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
              (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
     for index, side in enumerate(sides):
-        core.rect("tap", side)
-        core.rect("psdm", dev.grow(side, dev.IMPLANT_ENC))
-        core.rect("li", side)
+        dev.rect(cell, "tap", side)
+        dev.rect(cell, "psdm", dev.grow(side, dev.IMPLANT_ENC))
+        dev.rect(cell, "li", side)
 
         # cuts on the upright sides stop short of the corners
         inner = dev.grow(side, -dev.TAP_LICON_ENC)
         if index >= 2:
             inner = (inner[0], y0 + width + dev.LICON_SPACE, inner[2], y1 - width - dev.LICON_SPACE)
-        core.cuts("licon", inner, dev.LICON, dev.LICON_SPACE)
+        dev.cuts(cell, "licon", inner, dev.LICON, dev.LICON_SPACE)
 
         pieces = [side]
         if index == 1:
@@ -125,11 +74,11 @@ def tie_ring(core, outer, openings=()):
             pieces.append((start, side[1], x1, side[3]))
             pieces = [piece for piece in pieces if piece[2] - piece[0] > 1.0]
         for piece in pieces:
-            core.rect("met1", piece)
+            dev.rect(cell, "met1", piece)
             cover = dev.grow(piece, -dev.TAP_LICON_ENC)
             if index >= 2:
                 cover = (cover[0], y0 + width + dev.MCON_SPACE, cover[2], y1 - width - dev.MCON_SPACE)
-            core.cuts("mcon", cover, dev.MCON, dev.MCON_SPACE)
+            dev.cuts(cell, "mcon", cover, dev.MCON, dev.MCON_SPACE)
 
 
 def moved(box, origin, rotation=0):
@@ -143,65 +92,37 @@ def moved(box, origin, rotation=0):
     return tuple(dev.snap(v) for v in (min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb)))
 
 
-def place(core, block, origin, rotation=0):
-    core.cell.add(gdstk.Reference(block, origin, rotation=math.radians(rotation)))
-    (x0, y0), (x1, y1) = block.bounding_box()
-    return moved((x0, y0, x1, y1), origin, rotation)
-
-
-def core_sizes():
-    devices = allband_inv.parse(NETLIST)
-    return {key: params for key, (_, _, params) in devices.items()}
-
-
-def comb_slot():
-    """The replica slot and the pair row of the combiner, in its own frame.
-
-    allband_comb does not return them, so they are found again the way it
-    places the row.
-    """
-    sizes = allband_cg.parse(allband_comb.NETLIST)
-    probe = gdstk.Cell("probe")
-    ga, gb = sizes["xcg5a"], sizes["xcg5b"]
-    capm_left = allband_comb.CAP_LEFT + dev.CAPM_MET3_ENC
-    cap_b = dev.cap_mim(probe, gb["w"], gb["l"], origin=(capm_left, allband_comb.FOOT + dev.CAPM_MET3_ENC))
-    cap_a = dev.cap_mim(probe, ga["w"], ga["l"],
-                        origin=(capm_left, cap_b.extent[3] - dev.CAPM_MET3_ENC + allband_comb.CAP_GAP))
-    m5 = sizes["xm5a"]
-    shape = allband_comb.pair_row(probe, m5["w"], m5["l"], int(m5["nf"]))
-    row_x = cap_a.extent[2] + 1.6 - shape.extent[0]
-    middle = (cap_b.extent[3] + cap_a.extent[1]) / 2
-    row_y = middle - shape.terminals["gate_a"][1][1] + 0.3
-    row = allband_comb.pair_row(gdstk.Cell("probe_row"), m5["w"], m5["l"], int(m5["nf"]), origin=(row_x, row_y))
-    return row.terminals
+def place(cell, block, origin, rotation=0):
+    cell.add(gdstk.Reference(block.cell, origin, rotation=math.radians(rotation)))
+    return moved(block.box(), origin, rotation)
 
 
 # ----------------------------------------------------------------------------
 # Replicas
 # ----------------------------------------------------------------------------
-def vbn_replica(core, slot, size, top):
+def vbn_replica(cell, slot, size, top):
     """VBN replica centred in the inverter's slot, gate and drain up on metal3 to ``top``."""
     nf = int(size["nf"])
     probe = dev.mos_sketch("n", size["w"], size["l"], nf, tap=True, body_to_source=True)[0]
     length = probe.extent()[2]
     origin = (dev.snap((slot[0] + slot[2] - length) / 2), slot[1])
-    replica = dev.mos(core.cell, "n", size["w"], size["l"], nf, origin=origin, body_to_source=True)
+    replica = dev.mos(cell, "n", size["w"], size["l"], nf, origin=origin, body_to_source=True)
     gate, drain = replica.terminals["gate"][1], replica.terminals["drain"][1]
     strip = replica.strips["drain"][0]
     middle = (strip[0] + strip[2]) / 2
 
     # gate to drain through via1 where the drain strip crosses the gate bar
     via = (middle - dev.VIA1 / 2, gate[1] + 0.175, middle + dev.VIA1 / 2, gate[1] + 0.325)
-    core.rect("via1", via)
+    dev.rect(cell, "via1", via)
 
     # drain up on metal3, clear of the g3 bridge below
-    pad = core.rect("met2", (middle - 0.3, drain[1], middle + 0.3, drain[3] + 0.45))
-    core.rect("via2", (middle - 0.1, pad[3] - 0.3, middle + 0.1, pad[3] - 0.1))
-    riser = core.rect("met3", (pad[0] - 0.1, pad[3] - 0.45, pad[2] + 0.1, top))
+    pad = dev.rect(cell, "met2", (middle - 0.3, drain[1], middle + 0.3, drain[3] + 0.45))
+    dev.rect(cell, "via2", (middle - 0.1, pad[3] - 0.3, middle + 0.1, pad[3] - 0.1))
+    riser = dev.rect(cell, "met3", (pad[0] - 0.1, pad[3] - 0.45, pad[2] + 0.1, top))
     return riser
 
 
-def vb5_replica(core, origin, row, size):
+def vb5_replica(cell, origin, row, size):
     """VB5 replica in the combiner's slot, drawn finger by finger.
 
     The pair's gate bars, drain and source bars run across the slot, so the
@@ -209,7 +130,7 @@ def vb5_replica(core, origin, row, size):
     the drain reaches it on metal3.
     """
     sketch = dev.Sketch()
-    slot = row["slot"][1]
+    slot = row["replica"]
     l = size["l"]
     finger = slot[3] - slot[1]
     assert abs(finger - size["w"] / size["nf"]) < 1e-6
@@ -221,9 +142,9 @@ def vb5_replica(core, origin, row, size):
     # strips
     strips = []
     for x in (x0 + dev.DIFF_LICON_END, x0 + dev.SD_END + l + dev.LICON_GATE_SPACE):
-        licons = sketch.cuts("licon", (x, diff[1] + dev.DIFF_LICON_END, x + dev.LICON, diff[3] - dev.DIFF_LICON_END),
+        column = sketch.cuts("licon", (x, diff[1] + dev.DIFF_LICON_END, x + dev.LICON, diff[3] - dev.DIFF_LICON_END),
                              dev.LICON, dev.LICON_SPACE)
-        li = sketch.rect("li", dev.grow(dev.union_box(*licons), 0, dev.LI_LICON_ENC))
+        li = sketch.rect("li", dev.grow(column, 0, dev.LI_LICON_ENC))
         cover = dev.li_to_met1(sketch, li)
         centre = (cover[0] + cover[2]) / 2
         half = dev.VIA1 / 2 + dev.VIA1_ENC
@@ -231,7 +152,7 @@ def vb5_replica(core, origin, row, size):
     source, drain = strips
 
     # source down to the pair's source bar on metal2
-    bar = row["source"][1]
+    bar = row["source"]
     low = (source[0], source[1], source[2], source[1] + 1.2)
     sketch.cuts("via1", dev.grow(low, -dev.VIA1_ENC, -dev.VIA1_END), dev.VIA1, dev.VIA1_SPACE)
     sketch.rect("met2", (source[0], bar[1], source[2], low[3]))
@@ -242,7 +163,7 @@ def vb5_replica(core, origin, row, size):
     sketch.cuts("via1", dev.grow(high, -dev.VIA1_ENC, -dev.VIA1_END), dev.VIA1, dev.VIA1_SPACE)
     pad = sketch.rect("met2", (centre - 0.185, high[1], centre + 0.185, high[3]))
     sketch.rect("via2", (centre - 0.1, pad[3] - 0.285, centre + 0.1, pad[3] - 0.085))
-    top_bar = row["drain"][1]
+    top_bar = row["drain"]
     contact_y = top_bar[3] + 0.6
     riser = sketch.rect("met3", (centre - 0.2, pad[3] - 0.37, centre + 0.2, contact_y + 0.6))
 
@@ -257,7 +178,7 @@ def vb5_replica(core, origin, row, size):
     sketch.cuts("via1", dev.grow(hub, -dev.VIA1_END), dev.VIA1, dev.VIA1_SPACE)
     sketch.rect("met3", (hub[0], riser[1], hub[2], hub[3]))
     sketch.cuts("via2", dev.grow(hub, -dev.VIA2_ENC), dev.VIA2, dev.VIA2_SPACE)
-    move = sketch.place(core.cell, origin)
+    move = sketch.place(cell, origin)
     return move((hub[0], hub[1], hub[2], hub[3]))
 
 
@@ -266,19 +187,18 @@ def vb5_replica(core, origin, row, size):
 # ----------------------------------------------------------------------------
 def draw(library):
     cell = library.new_cell("allband_core")
-    core = Core(cell)
-    sizes = core_sizes()
+    sizes = dev.parse(NETLIST)
+    bias_sizes = dev.parse(BIAS_NETLIST)
 
-    inv, inv_ports, inv_slot = allband_inv.draw(library)
-    cg, cg_ports = allband_cg.allband_cg(library)
-    comb, comb_ports = allband_comb.allband_comb(library)
-    decap, decap_ports = allband_decap.draw(library)
+    inv = allband_inv.draw(library)
+    cg = allband_cg.draw(library)
+    comb = allband_comb.draw(library)
+    decap = allband_decap.draw(library)
+    bias = allband_bias.draw(library)
+    inv_ports, cg_ports, comb_ports, decap_ports, bias_ports = (
+        block.ports for block in (inv, cg, comb, decap, bias))
 
-    def size(block):
-        (x0, y0), (x1, y1) = block.bounding_box()
-        return x0, y0, x1, y1
-
-    inv_box, cg_box, comb_box, decap_box = size(inv), size(cg), size(comb), size(decap)
+    inv_box, cg_box, comb_box, decap_box = inv.box(), cg.box(), comb.box(), decap.box()
     # The CG stage's slot is wider than its cell, whose lower right under C_G1
     # is empty; the tie ring and the combiner are placed from the slot.
     cg_box = (cg_box[0], cg_box[1], max(cg_box[2], CG_SLOT_WIDTH), cg_box[3])
@@ -301,13 +221,13 @@ def draw(library):
     width = dev.snap(cout_x + cout["w"] + 2 * enc + MARGIN)
 
     # blocks
-    place(core, inv, (middle_x, inv_y))
-    place(core, cg, (middle_x, cg_y))
+    place(cell, inv, (middle_x, inv_y))
+    place(cell, cg, (middle_x, cg_y))
     comb_x = dev.snap(middle_x + cg_box[2] + COMB_GAP)
     comb_y = dev.snap(band_y - comb_box[3])
-    place(core, comb, (comb_x, comb_y))
+    place(cell, comb, (comb_x, comb_y))
     decap_origin = (dev.snap(MARGIN - decap_box[1]), dev.snap(MARGIN + decap_box[2]))
-    place(core, decap, decap_origin, rotation=270)
+    place(cell, decap, decap_origin, rotation=270)
 
     def port(ports, name, origin, rotation=0):
         layer, box = ports[name]
@@ -329,7 +249,7 @@ def draw(library):
         inner = dev.grow(outer, -RING)
         for box in ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
                     (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])):
-            core.rect(MET5, box)
+            dev.rect(cell, "met5", box)
         rings[net] = (outer, inner)
 
     def ring_band(net, side):
@@ -341,34 +261,34 @@ def draw(library):
         """Strap on ``layer`` from y_from to the ring side, with a stack up to metal5 there."""
         low, high = ring_band(net, side)
         if side == "top":
-            core.rect(layer, (x0, y_from, x1, high))
+            dev.rect(cell, layer, (x0, y_from, x1, high))
         else:
-            core.rect(layer, (x0, low, x1, y_from))
-        core.stack((x0, low, x1, high), layer, "met5")
+            dev.rect(cell, layer, (x0, low, x1, y_from))
+        dev.stack(cell, (x0, low, x1, high), layer, "met5")
 
     def tie_horizontal(net, y0, y1, x_from, side, layer):
         low, high = ring_band(net, side)
         if side == "right":
-            core.rect(layer, (x_from, y0, high, y1))
+            dev.rect(cell, layer, (x_from, y0, high, y1))
         else:
-            core.rect(layer, (low, y0, x_from, y1))
-        core.stack((low, y0, high, y1), layer, "met5")
+            dev.rect(cell, layer, (low, y0, x_from, y1))
+        dev.stack(cell, (low, y0, high, y1), layer, "met5")
 
     # ------------------------------------------------------------------------
     # Node A: C_IN top plate to the inverter and to M1's source
     # ------------------------------------------------------------------------
     _, inv_a = port(inv_ports, "A", (middle_x, inv_y))
-    core.rect("met4", (cin_top[2] - 2.0, inv_a[1], inv_a[2], inv_a[3]))
+    dev.rect(cell, "met4", (cin_top[2] - 2.0, inv_a[1], inv_a[2], inv_a[3]))
     _, cg_a = port(cg_ports, "A", (middle_x, cg_y))
     lane = (cin_bottom[2] + 1.3, cin_bottom[2] + 3.3)
-    a_stack = core.stack((lane[0], cg_a[1] + 4.0, lane[1], cg_a[3]), "met2", "met4")
-    core.rect("met2", (lane[0], a_stack[1], cg_a[2], a_stack[3]))
-    a_strap = core.rect("met4", (cin_top[2] - 2.0, a_stack[1], a_stack[2], a_stack[3]))
-    core.label("A", "met4", a_strap)
+    a_stack = dev.stack(cell, (lane[0], cg_a[1] + 4.0, lane[1], cg_a[3]), "met2", "met4")
+    dev.rect(cell, "met2", (lane[0], a_stack[1], cg_a[2], a_stack[3]))
+    a_strap = dev.rect(cell, "met4", (cin_top[2] - 2.0, a_stack[1], a_stack[2], a_stack[3]))
+    dev.label(cell, "A", "met4", a_strap)
 
     # RFIN on the bottom plate, out to the left edge
-    rfin = core.rect("met3", (0, cin_bottom[1] + 20.0, cin_bottom[0] + 1.0, cin_bottom[1] + 40.0))
-    core.label("RFIN", "met3", (0, rfin[1], 1.0, rfin[3]))
+    rfin = dev.rect(cell, "met3", (0, cin_bottom[1] + 20.0, cin_bottom[0] + 1.0, cin_bottom[1] + 40.0))
+    dev.label(cell, "RFIN", "met3", (0, rfin[1], 1.0, rfin[3]))
 
     # ------------------------------------------------------------------------
     # Top band: X, C, B, P and RD
@@ -376,15 +296,15 @@ def draw(library):
     # The riser climbs over the CG stage's left side, clear of C_G1's top plate
     # (g1) and of the B and P resistors.
     _, inv_x = port(inv_ports, "X", (middle_x, inv_y))
-    riser_x = (middle_x + 11.2, middle_x + 11.2 + MET5_WIDTH)
-    core.stack(inv_x, "met3", "met4")
-    core.rect("met4", (riser_x[0], inv_x[1], inv_x[2], inv_x[3]))
-    core.stack((riser_x[0], inv_x[1], riser_x[1], inv_x[3]), "met4", "met5")
-    core.rect(MET5, (riser_x[0], inv_x[1], riser_x[1], band_y + 5.6))
-    x_drop = core.stack((riser_x[0], band_y + 3.6, riser_x[1], band_y + 5.6), "met4", "met5")
-    core.rect("met4", (riser_x[0], x_drop[1], inv_x[2], x_drop[3]))
-    x_lead = core.rect("met4", (inv_x[0], x_drop[1], inv_x[2], height))
-    core.label("X", "met4", (x_lead[0], height - 1.0, x_lead[2], height))
+    riser_x = (middle_x + 11.2, middle_x + 11.2 + dev.MET5_WIDTH)
+    dev.stack(cell, inv_x, "met3", "met4")
+    dev.rect(cell, "met4", (riser_x[0], inv_x[1], inv_x[2], inv_x[3]))
+    dev.stack(cell, (riser_x[0], inv_x[1], riser_x[1], inv_x[3]), "met4", "met5")
+    dev.rect(cell, "met5", (riser_x[0], inv_x[1], riser_x[1], band_y + 5.6))
+    x_drop = dev.stack(cell, (riser_x[0], band_y + 3.6, riser_x[1], band_y + 5.6), "met4", "met5")
+    dev.rect(cell, "met4", (riser_x[0], x_drop[1], inv_x[2], x_drop[3]))
+    x_lead = dev.rect(cell, "met4", (inv_x[0], x_drop[1], inv_x[2], height))
+    dev.label(cell, "X", "met4", (x_lead[0], height - 1.0, x_lead[2], height))
 
     # RD across the band, plus head to X and minus head to C
     rd = sizes["xrd"]
@@ -392,93 +312,93 @@ def draw(library):
     rd_x = dev.snap(inv_x[2] + 1.2 + rd["l"] + head)
     rd_res = dev.res_high_po(cell, rd["w"], rd["l"], origin=(rd_x, band_y + 1.6), rotation=90)
     plus, minus = rd_res.terminals["plus"][1], rd_res.terminals["minus"][1]
-    x_foot = core.stack((plus[0], plus[1], plus[2], plus[3]), "met1", "met4")
-    core.rect("met4", (inv_x[0], x_foot[1], x_foot[2], x_foot[3]))
+    x_foot = dev.stack(cell, (plus[0], plus[1], plus[2], plus[3]), "met1", "met4")
+    dev.rect(cell, "met4", (inv_x[0], x_foot[1], x_foot[2], x_foot[3]))
 
     _, cg_c = port(cg_ports, "C", (middle_x, cg_y))
-    c_tab = core.rect("met3", (minus[0], cg_c[3] - 0.5, cg_c[2] - 1.0, height))
-    core.stack((minus[0], minus[1], minus[2], minus[3]), "met1", "met3")
-    core.label("C", "met3", (c_tab[0], height - 1.0, c_tab[2], height))
+    c_tab = dev.rect(cell, "met3", (minus[0], cg_c[3] - 0.5, cg_c[2] - 1.0, height))
+    dev.stack(cell, (minus[0], minus[1], minus[2], minus[3]), "met1", "met3")
+    dev.label(cell, "C", "met3", (c_tab[0], height - 1.0, c_tab[2], height))
     _, comb_c = port(comb_ports, "C", (comb_x, comb_y))
-    c_link = core.stack((c_tab[2] - 2.0, band_y + 5.2, c_tab[2], band_y + 7.0), "met3", "met4")
-    core.rect("met4", (c_link[0], c_link[1], comb_c[2], c_link[3]))
-    core.rect("met4", (comb_c[0], comb_c[1], comb_c[2], c_link[3]))
+    c_link = dev.stack(cell, (c_tab[2] - 2.0, band_y + 5.2, c_tab[2], band_y + 7.0), "met3", "met4")
+    dev.rect(cell, "met4", (c_link[0], c_link[1], comb_c[2], c_link[3]))
+    dev.rect(cell, "met4", (comb_c[0], comb_c[1], comb_c[2], c_link[3]))
 
     # P and B leave on metal2 above the CG stage's VSS rail
     _, cg_p = port(cg_ports, "P", (middle_x, cg_y))
     _, cg_b = port(cg_ports, "B", (middle_x, cg_y))
     leads = {}
     for name, box in (("P", cg_p), ("B", cg_b)):
-        core.rect("met1", (box[0], box[1], box[2], band_y + 1.3))
-        via = core.stack((box[0] + 0.5, band_y + 0.4, box[2] - 0.5, band_y + 1.3), "met1", "met2")
-        leads[name] = core.rect("met2", (box[0] + 0.5, via[1], box[2] - 0.5, height))
-        core.label(name, "met2", (leads[name][0], height - 1.0, leads[name][2], height))
+        dev.rect(cell, "met1", (box[0], box[1], box[2], band_y + 1.3))
+        via = dev.stack(cell, (box[0] + 0.5, band_y + 0.4, box[2] - 0.5, band_y + 1.3), "met1", "met2")
+        leads[name] = dev.rect(cell, "met2", (box[0] + 0.5, via[1], box[2] - 0.5, height))
+        dev.label(cell, name, "met2", (leads[name][0], height - 1.0, leads[name][2], height))
     _, comb_b = port(comb_ports, "B", (comb_x, comb_y))
-    b_run = core.rect("met2", (leads["B"][0], band_y + 0.4, comb_b[2] + 0.2, band_y + 1.3))
-    core.stack((comb_b[0], b_run[1], comb_b[2] + 0.2, b_run[3]), "met2", "met3")
-    core.rect("met3", (comb_b[0], comb_b[1], comb_b[2], b_run[3]))
+    b_run = dev.rect(cell, "met2", (leads["B"][0], band_y + 0.4, comb_b[2] + 0.2, band_y + 1.3))
+    dev.stack(cell, (comb_b[0], b_run[1], comb_b[2] + 0.2, b_run[3]), "met2", "met3")
+    dev.rect(cell, "met3", (comb_b[0], comb_b[1], comb_b[2], b_run[3]))
 
     # ------------------------------------------------------------------------
     # OUT and RFOUT
     # ------------------------------------------------------------------------
     _, comb_out = port(comb_ports, "OUT", (comb_x, comb_y))
     out_x = (comb_out[2] + 0.6, comb_out[2] + 2.4)
-    core.rect("met2", (comb_out[0], comb_out[1], out_x[1], comb_out[3]))
-    out_stack = core.stack((out_x[0], comb_out[1] - 0.5, out_x[1], comb_out[3]), "met2", "met3")
-    out_lead = core.rect("met3", (out_x[0], cout_bottom[3] - 1.0, out_x[1], out_stack[3]))
-    core.label("OUT", "met3", (out_lead[0], out_stack[1], out_lead[2], out_stack[3]))
-    rfout = core.rect("met4", (cout_top[2] - 2.0, cout_top[1] + 90.0, width, cout_top[1] + 110.0))
-    core.label("RFOUT", "met4", (width - 1.0, rfout[1], width, rfout[3]))
+    dev.rect(cell, "met2", (comb_out[0], comb_out[1], out_x[1], comb_out[3]))
+    out_stack = dev.stack(cell, (out_x[0], comb_out[1] - 0.5, out_x[1], comb_out[3]), "met2", "met3")
+    out_lead = dev.rect(cell, "met3", (out_x[0], cout_bottom[3] - 1.0, out_x[1], out_stack[3]))
+    dev.label(cell, "OUT", "met3", (out_lead[0], out_stack[1], out_lead[2], out_stack[3]))
+    rfout = dev.rect(cell, "met4", (cout_top[2] - 2.0, cout_top[1] + 90.0, width, cout_top[1] + 110.0))
+    dev.label(cell, "RFOUT", "met4", (width - 1.0, rfout[1], width, rfout[3]))
 
     # ------------------------------------------------------------------------
     # Supplies
     # ------------------------------------------------------------------------
     # inverter: VSS from M3's tap bar and VDD from M4's, up over the CG stage
-    _, inv_vss = port(inv_ports, "VSS", (middle_x, inv_y))
-    _, inv_vdd = port(inv_ports, "VDD", (middle_x, inv_y))
+    vss_layer, inv_vss = port(inv_ports, "VSS", (middle_x, inv_y))
+    vdd_layer, inv_vdd = port(inv_ports, "VDD", (middle_x, inv_y))
     vss_x = (inv_vss[0] + 1.0, inv_vss[0] + 1.0 + STRAP)
-    core.stack((vss_x[0], inv_vss[1], vss_x[1], inv_vss[3]), "met1", "met4")
-    vss_pad = core.rect("met4", (vss_x[0], inv_vss[1] - 0.25, vss_x[1], inv_vss[3] + 0.25))
-    core.stack(vss_pad, "met4", "met5")
+    dev.stack(cell, (vss_x[0], inv_vss[1], vss_x[1], inv_vss[3]), vss_layer, "met4")
+    vss_pad = dev.rect(cell, "met4", (vss_x[0], inv_vss[1] - 0.25, vss_x[1], inv_vss[3] + 0.25))
+    dev.stack(cell, vss_pad, "met4", "met5")
     vdd_x = (inv_vdd[2] - 1.0 - STRAP, inv_vdd[2] - 1.0)
-    core.stack((vdd_x[0], inv_vdd[1], vdd_x[1], inv_vdd[3]), "met1", "met4")
-    vdd_pad = core.rect("met4", (vdd_x[0], inv_vdd[1], vdd_x[1], inv_vdd[1] + 2.2))
-    core.stack((vdd_x[0], vdd_pad[3] - 1.6, vdd_x[1], vdd_pad[3]), "met4", "met5")
+    dev.stack(cell, (vdd_x[0], inv_vdd[1], vdd_x[1], inv_vdd[3]), vdd_layer, "met4")
+    vdd_pad = dev.rect(cell, "met4", (vdd_x[0], inv_vdd[1], vdd_x[1], inv_vdd[1] + 2.2))
+    dev.stack(cell, (vdd_x[0], vdd_pad[3] - 1.6, vdd_x[1], vdd_pad[3]), "met4", "met5")
 
     vdd_low, vdd_high = ring_band("VDD", "top")
     vss_low, vss_high = ring_band("VSS", "top")
-    core.rect(MET5, (vdd_x[0], vdd_pad[3] - 1.6, vdd_x[1], vdd_high))
-    core.rect(MET5, (vss_x[0], vss_pad[1], vss_x[1], vdd_low - 2.0))
-    core.stack((vss_x[0], vdd_low - 3.6, vss_x[1], vdd_low - 2.0), "met4", "met5")
-    core.rect("met4", (vss_x[0], vdd_low - 3.6, vss_x[1], vss_high))
-    core.stack((vss_x[0], vss_low, vss_x[1], vss_high), "met4", "met5")
+    dev.rect(cell, "met5", (vdd_x[0], vdd_pad[3] - 1.6, vdd_x[1], vdd_high))
+    dev.rect(cell, "met5", (vss_x[0], vss_pad[1], vss_x[1], vdd_low - 2.0))
+    dev.stack(cell, (vss_x[0], vdd_low - 3.6, vss_x[1], vdd_low - 2.0), "met4", "met5")
+    dev.rect(cell, "met4", (vss_x[0], vdd_low - 3.6, vss_x[1], vss_high))
+    dev.stack(cell, (vss_x[0], vss_low, vss_x[1], vss_high), "met4", "met5")
 
     # CG stage: VSS down into the row gap to the inverter's riser, from the
     # spine end of the block's VSS strap; VDD up to the ring
     _, cg_vss = port(cg_ports, "VSS", (middle_x, cg_y))
     spine = (cg_vss[2] - 0.5, cg_vss[2])
     gap_y = (cg_y - GAP_ROWS + 1.0, cg_y - GAP_ROWS + 2.6)
-    core.rect("met1", (spine[0], gap_y[0], spine[1], cg_vss[3]))
-    core.rect("met1", (spine[0], gap_y[0], vss_x[1], gap_y[1]))
-    core.stack((vss_x[0], gap_y[0], vss_x[1], gap_y[1]), "met1", "met5")
+    dev.rect(cell, "met1", (spine[0], gap_y[0], spine[1], cg_vss[3]))
+    dev.rect(cell, "met1", (spine[0], gap_y[0], vss_x[1], gap_y[1]))
+    dev.stack(cell, (vss_x[0], gap_y[0], vss_x[1], gap_y[1]), "met1", "met5")
 
     _, cg_vdd = port(cg_ports, "VDD", (middle_x, cg_y))
-    core.stack((cg_vdd[0], cg_vdd[1], cg_vdd[2], cg_vdd[1] + 1.0), "met2", "met3")
-    core.rect("met3", (cg_vdd[0], cg_vdd[1], cg_vdd[2], vdd_low))
-    core.stack((cg_vdd[0] - 0.4, vdd_low, cg_vdd[2] + 0.4, vdd_high), "met3", "met5")
+    dev.stack(cell, (cg_vdd[0], cg_vdd[1], cg_vdd[2], cg_vdd[1] + 1.0), "met2", "met3")
+    dev.rect(cell, "met3", (cg_vdd[0], cg_vdd[1], cg_vdd[2], vdd_low))
+    dev.stack(cell, (cg_vdd[0] - 0.4, vdd_low, cg_vdd[2] + 0.4, vdd_high), "met3", "met5")
 
     # combiner: VDD up to the ring, VSS across to the right side of the ring
     _, comb_vdd = port(comb_ports, "VDD", (comb_x, comb_y))
-    core.stack(comb_vdd, "met2", "met3")
-    core.rect("met3", (comb_vdd[0], comb_vdd[1], comb_vdd[0] + 1.2, vdd_low))
-    core.stack((comb_vdd[0] - 0.2, vdd_low, comb_vdd[0] + 1.4, vdd_high), "met3", "met5")
+    dev.stack(cell, comb_vdd, "met2", "met3")
+    dev.rect(cell, "met3", (comb_vdd[0], comb_vdd[1], comb_vdd[0] + 1.2, vdd_low))
+    dev.stack(cell, (comb_vdd[0] - 0.2, vdd_low, comb_vdd[0] + 1.4, vdd_high), "met3", "met5")
     _, comb_vss = port(comb_ports, "VSS", (comb_x, comb_y))
     vss_pad_x = dev.snap(out_x[1] + 3.0)
-    core.rect("met1", (comb_vss[2] - 1.0, comb_vss[1], vss_pad_x + STRAP, comb_vss[3]))
-    pad = core.stack((vss_pad_x, comb_vss[1], vss_pad_x + STRAP, comb_vss[1] + 2.0), "met1", "met5")
+    dev.rect(cell, "met1", (comb_vss[2] - 1.0, comb_vss[1], vss_pad_x + STRAP, comb_vss[3]))
+    pad = dev.stack(cell, (vss_pad_x, comb_vss[1], vss_pad_x + STRAP, comb_vss[1] + 2.0), "met1", "met5")
     right_low, right_high = ring_band("VDD", "right")
-    core.rect(MET5, (pad[0], pad[1], right_low - 2.0, pad[3]))
-    core.stack((right_low - 3.6, pad[1], right_low - 2.0, pad[3]), "met4", "met5")
+    dev.rect(cell, "met5", (pad[0], pad[1], right_low - 2.0, pad[3]))
+    dev.stack(cell, (right_low - 3.6, pad[1], right_low - 2.0, pad[3]), "met4", "met5")
     tie_horizontal("VSS", pad[1], pad[3], right_low - 3.6, "right", "met4")
 
     # decoupling: VSS spine to the bottom of the ring, VDD spine to its left side
@@ -497,190 +417,187 @@ def draw(library):
     # ring's top side has no metal1 from the B lead on, because the B run lies
     # right over it and would gain about 7 fF.
     inv_extent = moved(inv_box, (middle_x, inv_y))
-    tie_ring(core, (inv_extent[0] - 0.9, inv_extent[1] - 0.9, inv_extent[2] + 0.9, inv_extent[3] + 1.015))
+    tie_ring(cell, (inv_extent[0] - 0.9, inv_extent[1] - 0.9, inv_extent[2] + 0.9, inv_extent[3] + 1.015))
     cg_extent = moved(cg_box, (middle_x, cg_y))
     cg_ring = (cg_extent[0] - 0.9, cg_extent[1] - 0.9, cg_extent[2] + 0.9, cg_extent[3] + 0.91)
     crossings = [(leads["P"][0] - 0.8, leads["P"][2] + 0.8), (leads["B"][0] - 0.8, cg_ring[2])]
-    tie_ring(core, cg_ring, crossings)
+    tie_ring(cell, cg_ring, crossings)
 
     # ------------------------------------------------------------------------
     # Bias replicas
     # ------------------------------------------------------------------------
-    slot = moved(inv_slot, (middle_x, inv_y))
+    slot = moved(inv.slots["replica"], (middle_x, inv_y))
     vbn_top = dev.snap(inv_y + inv_box[3] + 2.4)
-    vbn_riser = vbn_replica(core, slot, sizes_of("xm3r"), vbn_top)
+    vbn_riser = vbn_replica(cell, slot, bias_sizes["xm3r"], vbn_top)
     channel = dev.snap(middle_x + inv_box[2])
-    vbn_run = core.rect("met3", (vbn_riser[0], vbn_top - 1.0, channel + 2.2, vbn_top))
-    vbn_down = core.rect("met3", (channel + 1.4, MARGIN + BIAS_H - 1.0, channel + 2.2, vbn_run[3]))
+    vbn_run = dev.rect(cell, "met3", (vbn_riser[0], vbn_top - 1.0, channel + 2.2, vbn_top))
+    vbn_down = dev.rect(cell, "met3", (channel + 1.4, MARGIN + BIAS_H - 1.0, channel + 2.2, vbn_run[3]))
 
-    comb_row = comb_slot()
-    hub = vb5_replica(core, (comb_x, comb_y), comb_row, sizes_of("xm5r"))
-    vb5_stack = core.stack((hub[0] - 0.6, hub[3] + 1.0, hub[0] + 1.0, hub[3] + 2.6), "met3", "met5")
-    core.rect("met3", (hub[0], hub[1], hub[2], vb5_stack[3]))
+    hub = vb5_replica(cell, (comb_x, comb_y), comb.slots, bias_sizes["xm5r"])
+    vb5_stack = dev.stack(cell, (hub[0] - 0.6, hub[3] + 1.0, hub[0] + 1.0, hub[3] + 2.6), "met3", "met5")
+    dev.rect(cell, "met3", (hub[0], hub[1], hub[2], vb5_stack[3]))
     _, comb_vb5 = port(comb_ports, "VB5", (comb_x, comb_y))
-    vb5_left = core.stack((comb_x - 2.8, vb5_stack[1], comb_x - 1.2, vb5_stack[3]), "met2", "met5")
-    core.rect(MET5, (vb5_left[0], vb5_stack[1], vb5_stack[2], vb5_stack[3]))
-    vb5_spine = core.rect("met2", (comb_x - 2.8, comb_vb5[1], comb_vb5[2], comb_vb5[1] + 1.0))
-    core.rect("met2", (comb_x - 2.8, vb5_spine[1], comb_x - 2.2, vb5_left[3]))
-    vb5_drop = core.rect("met2", (comb_x - 2.8, cg_y - 2.0, comb_x - 2.2, vb5_spine[3]))
-    core.rect("met2", (vb5_drop[0], cg_y - 2.0, channel + 3.6, cg_y - 1.4))
-    core.rect("met2", (channel + 3.0, MARGIN + BIAS_H + 3.2, channel + 3.6, cg_y - 1.4))
+    vb5_left = dev.stack(cell, (comb_x - 2.8, vb5_stack[1], comb_x - 1.2, vb5_stack[3]), "met2", "met5")
+    dev.rect(cell, "met5", (vb5_left[0], vb5_stack[1], vb5_stack[2], vb5_stack[3]))
+    vb5_spine = dev.rect(cell, "met2", (comb_x - 2.8, comb_vb5[1], comb_vb5[2], comb_vb5[1] + 1.0))
+    dev.rect(cell, "met2", (comb_x - 2.8, vb5_spine[1], comb_x - 2.2, vb5_left[3]))
+    vb5_drop = dev.rect(cell, "met2", (comb_x - 2.8, cg_y - 2.0, comb_x - 2.2, vb5_spine[3]))
+    dev.rect(cell, "met2", (vb5_drop[0], cg_y - 2.0, channel + 3.6, cg_y - 1.4))
+    dev.rect(cell, "met2", (channel + 3.0, MARGIN + BIAS_H + 3.2, channel + 3.6, cg_y - 1.4))
 
     # ------------------------------------------------------------------------
     # MODE: CG stage's S1 gate and the combiner's switch gates, to the bottom edge
     # ------------------------------------------------------------------------
     _, comb_mode = port(comb_ports, "MODE", (comb_x, comb_y))
-    mode_pad = core.rect("met1", (comb_mode[2] - 0.5, comb_mode[1], out_x[1] + 2.6, comb_mode[3]))
-    mode_stack = core.stack((out_x[1] + 1.0, comb_mode[1] - 0.6, out_x[1] + 2.6, comb_mode[3] + 1.1),
+    mode_pad = dev.rect(cell, "met1", (comb_mode[2] - 0.5, comb_mode[1], out_x[1] + 2.6, comb_mode[3]))
+    mode_stack = dev.stack(cell, (out_x[1] + 1.0, comb_mode[1] - 0.6, out_x[1] + 2.6, comb_mode[3] + 1.1),
                             "met1", "met5")
     mode_x = (channel + 3.8, channel + 5.4)
-    core.rect(MET5, (mode_x[0], mode_stack[1], mode_stack[2], mode_stack[3]))
-    core.rect(MET5, (mode_x[0], MARGIN + BIAS_H - 1.0, mode_x[1], mode_stack[3]))
-    mode_foot = core.stack((mode_x[0], MARGIN + BIAS_H - 2.6, mode_x[1], MARGIN + BIAS_H - 1.0), "met2", "met5")
+    dev.rect(cell, "met5", (mode_x[0], mode_stack[1], mode_stack[2], mode_stack[3]))
+    dev.rect(cell, "met5", (mode_x[0], MARGIN + BIAS_H - 1.0, mode_x[1], mode_stack[3]))
+    mode_foot = dev.stack(cell, (mode_x[0], MARGIN + BIAS_H - 2.6, mode_x[1], MARGIN + BIAS_H - 1.0), "met2", "met5")
 
     _, cg_mode = port(cg_ports, "MODE", (middle_x, cg_y))
     decap_end = moved(decap_box, decap_origin, 270)[2]
     mode_lane = (decap_end + 0.8, decap_end + 1.4)
-    core.rect("met1", (cg_mode[0] - 2.5, cg_mode[1], cg_mode[0] + 0.3, cg_mode[3]))
-    stub = core.stack((cg_mode[0] - 2.5, cg_mode[1] - 0.1, cg_mode[0] - 1.7, cg_mode[3] + 0.1), "met1", "met2")
-    core.rect("met2", (mode_lane[0], stub[1], stub[2], stub[3]))
+    dev.rect(cell, "met1", (cg_mode[0] - 2.5, cg_mode[1], cg_mode[0] + 0.3, cg_mode[3]))
+    stub = dev.stack(cell, (cg_mode[0] - 2.5, cg_mode[1] - 0.1, cg_mode[0] - 1.7, cg_mode[3] + 0.1), "met1", "met2")
+    dev.rect(cell, "met2", (mode_lane[0], stub[1], stub[2], stub[3]))
     mode_bus = (MARGIN + BIAS_H + 0.4, MARGIN + BIAS_H + 1.0)
-    core.rect("met2", (mode_lane[0], 0, mode_lane[1], stub[3]))
-    core.rect("met2", (mode_lane[0], mode_bus[0], mode_foot[2], mode_bus[1]))
-    core.rect("met2", (mode_foot[0], mode_foot[1], mode_foot[2], mode_bus[1]))
-    core.label("MODE", "met2", (mode_lane[0], 0, mode_lane[1], 1.0))
+    mode_pin = dev.rect(cell, "met2", (mode_lane[0], 0, mode_lane[1], stub[3]))
+    dev.rect(cell, "met2", (mode_lane[0], mode_bus[0], mode_foot[2], mode_bus[1]))
+    dev.rect(cell, "met2", (mode_foot[0], mode_foot[1], mode_foot[2], mode_bus[1]))
+    dev.label(cell, "MODE", "met2", (mode_lane[0], 0, mode_lane[1], 1.0))
 
     # VBN: the inverter's port joins the replica's run along the top of the bias strip
     _, inv_vbn = port(inv_ports, "VBN", (middle_x, inv_y))
     vbn_lane = (mode_lane[1] + 1.0, mode_lane[1] + 2.0)
-    vbn_tap = core.stack((inv_vbn[0], inv_vbn[1] + 0.1, inv_vbn[0] + 0.8, inv_vbn[1] + 1.0), "met1", "met2")
-    core.rect("met2", (vbn_lane[0], vbn_tap[1], vbn_tap[2], vbn_tap[3]))
+    vbn_tap = dev.stack(cell, (inv_vbn[0], inv_vbn[1] + 0.1, inv_vbn[0] + 0.8, inv_vbn[1] + 1.0), "met1", "met2")
+    dev.rect(cell, "met2", (vbn_lane[0], vbn_tap[1], vbn_tap[2], vbn_tap[3]))
     vbn_bus = (MARGIN + BIAS_H + 1.6, MARGIN + BIAS_H + 2.6)
-    core.rect("met2", (vbn_lane[0], vbn_bus[0], vbn_lane[1], vbn_tap[3]))
-    core.stack((vbn_lane[0], vbn_bus[0], vbn_lane[1], vbn_bus[1]), "met2", "met3")
-    core.rect("met3", (vbn_lane[0], vbn_bus[0], vbn_down[2], vbn_bus[1]))
-    core.label("VBN", "met3", (vbn_lane[0], vbn_bus[0], vbn_lane[1], vbn_bus[1]))
+    dev.rect(cell, "met2", (vbn_lane[0], vbn_bus[0], vbn_lane[1], vbn_tap[3]))
+    dev.stack(cell, (vbn_lane[0], vbn_bus[0], vbn_lane[1], vbn_bus[1]), "met2", "met3")
+    dev.rect(cell, "met3", (vbn_lane[0], vbn_bus[0], vbn_down[2], vbn_bus[1]))
+    dev.label(cell, "VBN", "met3", (vbn_lane[0], vbn_bus[0], vbn_lane[1], vbn_bus[1]))
 
     # ------------------------------------------------------------------------
     # Bias generator under C_OUT
     # ------------------------------------------------------------------------
-    if allband_bias is None:
-        iref = core.rect("met2", (vbn_lane[1] + 2.0, 0, vbn_lane[1] + 3.0, MARGIN + 2.0))
-        core.label("IREF", "met2", (iref[0], 0, iref[2], 1.0))
-    else:
-        bias, bias_ports = allband_bias.draw(library)
-        bias_box = size(bias)
-        bias_origin = (cout_x, MARGIN - bias_box[1])
-        bias_extent = place(core, bias, bias_origin)
+    bias_origin = (cout_x, MARGIN - bias.box()[1])
+    bias_extent = place(cell, bias, bias_origin)
 
-        # VB5 on metal3 to its line in the channel, VBN on metal4 to the riser
-        _, bias_vb5 = port(bias_ports, "VB5", bias_origin)
-        vb5_y = (bias_extent[3] + 2.0, bias_extent[3] + 3.0)
-        core.rect("met4", (bias_vb5[0], bias_vb5[1], bias_vb5[2], vb5_y[1]))
-        core.stack((bias_vb5[0], vb5_y[0], bias_vb5[2], vb5_y[1]), "met3", "met4")
-        core.rect("met3", (channel + 3.0, vb5_y[0], bias_vb5[2], vb5_y[1]))
-        core.stack((channel + 3.0, vb5_y[0], channel + 3.6, vb5_y[1]), "met2", "met3")
-        core.rect("met2", (channel + 3.0, MARGIN + BIAS_H + 3.2, channel + 3.6, vb5_y[1]))
+    # VB5 on metal3 to its line in the channel, VBN on metal4 to the riser
+    _, bias_vb5 = port(bias_ports, "VB5", bias_origin)
+    vb5_y = (bias_extent[3] + 2.0, bias_extent[3] + 3.0)
+    dev.rect(cell, "met4", (bias_vb5[0], bias_vb5[1], bias_vb5[2], vb5_y[1]))
+    dev.stack(cell, (bias_vb5[0], vb5_y[0], bias_vb5[2], vb5_y[1]), "met3", "met4")
+    dev.rect(cell, "met3", (channel + 3.0, vb5_y[0], bias_vb5[2], vb5_y[1]))
+    dev.stack(cell, (channel + 3.0, vb5_y[0], channel + 3.6, vb5_y[1]), "met2", "met3")
+    dev.rect(cell, "met2", (channel + 3.0, MARGIN + BIAS_H + 3.2, channel + 3.6, vb5_y[1]))
 
-        _, bias_vbn = port(bias_ports, "VBN", bias_origin)
-        vbn_y = (bias_extent[3] + 5.0, bias_extent[3] + 6.5)
-        core.rect("met4", (bias_vbn[0], bias_vbn[1], bias_vbn[2], vbn_y[1]))
-        core.rect("met4", (vbn_down[0], vbn_y[0], bias_vbn[2], vbn_y[1]))
-        core.stack((vbn_down[0], vbn_y[0], vbn_down[2], vbn_y[1]), "met3", "met4")
+    _, bias_vbn = port(bias_ports, "VBN", bias_origin)
+    vbn_y = (bias_extent[3] + 5.0, bias_extent[3] + 6.5)
+    dev.rect(cell, "met4", (bias_vbn[0], bias_vbn[1], bias_vbn[2], vbn_y[1]))
+    dev.rect(cell, "met4", (vbn_down[0], vbn_y[0], bias_vbn[2], vbn_y[1]))
+    dev.stack(cell, (vbn_down[0], vbn_y[0], vbn_down[2], vbn_y[1]), "met3", "met4")
 
-        # VG1 from the R_G1 foot along the row gap on metal4 and down the right channel,
-        # away from C_OUT's bottom plate (OUT)
-        gap_track = (cg_y - 1.1, cg_y - 0.2)
-        _, cg_vg1 = port(cg_ports, "VG1", (middle_x, cg_y))
-        vg1_x = ((cg_vg1[0] + cg_vg1[2]) / 2 - 0.5, (cg_vg1[0] + cg_vg1[2]) / 2 + 0.5)
-        core.rect("met2", (cg_vg1[0], gap_track[0], cg_vg1[2], cg_vg1[1] + 0.5))
-        core.stack((vg1_x[0], gap_track[0], vg1_x[1], gap_track[1]), "met2", "met4")
-        vg1_lane = (channel + 2.3, channel + 3.3)
-        core.rect("met4", (vg1_x[0], gap_track[0], vg1_lane[1], gap_track[1]))
-        _, bias_vg1 = port(bias_ports, "VG1", bias_origin)
-        vg1_y = (bias_extent[3] + 7.2, bias_extent[3] + 8.2)
-        core.rect("met4", (vg1_lane[0], vg1_y[0], vg1_lane[1], gap_track[1]))
-        core.rect("met4", (vg1_lane[0], vg1_y[0], bias_vg1[2], vg1_y[1]))
-        core.rect("met4", (bias_vg1[0], bias_vg1[1], bias_vg1[2], vg1_y[1]))
+    # VG1 from the R_G1 foot along the row gap on metal4 and down the right channel,
+    # away from C_OUT's bottom plate (OUT)
+    gap_track = (cg_y - 1.1, cg_y - 0.2)
+    _, cg_vg1 = port(cg_ports, "VG1", (middle_x, cg_y))
+    vg1_x = ((cg_vg1[0] + cg_vg1[2]) / 2 - 0.5, (cg_vg1[0] + cg_vg1[2]) / 2 + 0.5)
+    dev.rect(cell, "met2", (cg_vg1[0], gap_track[0], cg_vg1[2], cg_vg1[1] + 0.5))
+    dev.stack(cell, (vg1_x[0], gap_track[0], vg1_x[1], gap_track[1]), "met2", "met4")
+    vg1_lane = (channel + 2.3, channel + 3.3)
+    dev.rect(cell, "met4", (vg1_x[0], gap_track[0], vg1_lane[1], gap_track[1]))
+    _, bias_vg1 = port(bias_ports, "VG1", bias_origin)
+    vg1_y = (bias_extent[3] + 7.2, bias_extent[3] + 8.2)
+    dev.rect(cell, "met4", (vg1_lane[0], vg1_y[0], vg1_lane[1], gap_track[1]))
+    dev.rect(cell, "met4", (vg1_lane[0], vg1_y[0], bias_vg1[2], vg1_y[1]))
+    dev.rect(cell, "met4", (bias_vg1[0], bias_vg1[1], bias_vg1[2], vg1_y[1]))
 
-        # VCAS from the M2 landing down the left channel, under the inverter and up the right
-        # channel on metal2. The turn to metal2 stays clear of C_BN, because Magic keeps
-        # metal3 1.2 um from a foreign MIM bottom plate.
-        _, cg_vcas = port(cg_ports, "VCAS", (middle_x, cg_y))
-        left_lane = (middle_x - 2.58, middle_x - 1.58)
-        right_lane = (cout_x - 1.3, cout_x - 0.3)
-        turn_y = vbn_bus[1] + 0.4
-        core.rect("met3", (left_lane[0], cg_vcas[1], cg_vcas[0] + 1.0, cg_vcas[3]))
+    # VCAS from the M2 landing down the left channel, under the inverter and up the right
+    # channel on metal2. The turn to metal2 stays clear of C_BN, because Magic keeps
+    # metal3 1.2 um from a foreign MIM bottom plate.
+    _, cg_vcas = port(cg_ports, "VCAS", (middle_x, cg_y))
+    left_lane = (middle_x - 2.58, middle_x - 1.58)
+    right_lane = (cout_x - 1.3, cout_x - 0.3)
+    turn_y = vbn_bus[1] + 0.4
+    dev.rect(cell, "met3", (left_lane[0], cg_vcas[1], cg_vcas[0] + 1.0, cg_vcas[3]))
 
-        # cross the inverter's A strap on metal2
-        under_a = (inv_a[1] - 6.0, inv_a[3] + 6.0)
-        core.rect("met3", (left_lane[0], under_a[1] - 1.0, left_lane[1], cg_vcas[3]))
-        core.stack((left_lane[0], under_a[1] - 1.0, left_lane[1], under_a[1]), "met2", "met3")
-        core.rect("met2", (left_lane[0], under_a[0], left_lane[1], under_a[1]))
-        core.stack((left_lane[0], under_a[0], left_lane[1], under_a[0] + 1.0), "met2", "met3")
-        core.rect("met3", (left_lane[0], turn_y, left_lane[1], under_a[0] + 1.0))
+    # cross the inverter's A strap on metal2
+    under_a = (inv_a[1] - 6.0, inv_a[3] + 6.0)
+    dev.rect(cell, "met3", (left_lane[0], under_a[1] - 1.0, left_lane[1], cg_vcas[3]))
+    dev.stack(cell, (left_lane[0], under_a[1] - 1.0, left_lane[1], under_a[1]), "met2", "met3")
+    dev.rect(cell, "met2", (left_lane[0], under_a[0], left_lane[1], under_a[1]))
+    dev.stack(cell, (left_lane[0], under_a[0], left_lane[1], under_a[0] + 1.0), "met2", "met3")
+    dev.rect(cell, "met3", (left_lane[0], turn_y, left_lane[1], under_a[0] + 1.0))
 
-        # under the inverter on metal4, up the right channel on metal2
-        core.stack((left_lane[0], turn_y, left_lane[1], turn_y + 1.0), "met3", "met4")
-        under = (bias_origin[1] + 26.4, bias_origin[1] + 27.4)
-        core.rect("met4", (left_lane[0], under[0], left_lane[1], turn_y + 1.0))
-        core.rect("met4", (left_lane[0], under[0], right_lane[1], under[1]))
-        core.stack((right_lane[0], under[0], right_lane[1], under[1]), "met2", "met4")
-        _, bias_vcas = port(bias_ports, "VCAS", bias_origin)
-        vcas_y = (bias_extent[3] + 9.7, bias_extent[3] + 10.7)
-        core.rect("met2", (right_lane[0], under[0], right_lane[1], vcas_y[1]))
-        core.rect("met2", (right_lane[0], vcas_y[0], bias_vcas[2], vcas_y[1]))
-        core.stack((bias_vcas[0], vcas_y[0], bias_vcas[2], vcas_y[1]), "met2", "met4")
-        core.rect("met4", (bias_vcas[0], bias_vcas[1], bias_vcas[2], vcas_y[1]))
+    # under the inverter on metal4, up the right channel on metal2
+    dev.stack(cell, (left_lane[0], turn_y, left_lane[1], turn_y + 1.0), "met3", "met4")
+    under = (bias_origin[1] + 26.4, bias_origin[1] + 27.4)
+    dev.rect(cell, "met4", (left_lane[0], under[0], left_lane[1], turn_y + 1.0))
+    dev.rect(cell, "met4", (left_lane[0], under[0], right_lane[1], under[1]))
+    dev.stack(cell, (right_lane[0], under[0], right_lane[1], under[1]), "met2", "met4")
+    _, bias_vcas = port(bias_ports, "VCAS", bias_origin)
+    vcas_y = (bias_extent[3] + 9.7, bias_extent[3] + 10.7)
+    dev.rect(cell, "met2", (right_lane[0], under[0], right_lane[1], vcas_y[1]))
+    dev.rect(cell, "met2", (right_lane[0], vcas_y[0], bias_vcas[2], vcas_y[1]))
+    dev.stack(cell, (bias_vcas[0], vcas_y[0], bias_vcas[2], vcas_y[1]), "met2", "met4")
+    dev.rect(cell, "met4", (bias_vcas[0], bias_vcas[1], bias_vcas[2], vcas_y[1]))
 
-        # S1R from the CG stage down the left channel, on metal2 under the inverter's
-        # A strap as VCAS, and along the foot of the core to the bias block. The run
-        # is 1.8 um wide, because M1R's current returns in it.
-        _, cg_s1r = port(cg_ports, "S1R", (middle_x, cg_y))
-        _, bias_s1r = port(bias_ports, "S1R", bias_origin)
-        s1r_lane = (mode_lane[1] + 0.15, mode_lane[1] + 1.95)
-        core.rect("met4", (s1r_lane[0], cg_s1r[1], cg_s1r[0] + 1.0, cg_s1r[3]))
-        core.rect("met4", (s1r_lane[0], under_a[1] - 1.0, s1r_lane[1], cg_s1r[3]))
-        core.stack((s1r_lane[0], under_a[1] - 1.0, s1r_lane[1], under_a[1]), "met2", "met4")
-        core.rect("met2", (s1r_lane[0], under_a[0], s1r_lane[1], under_a[1]))
-        core.stack((s1r_lane[0], under_a[0], s1r_lane[1], under_a[0] + 1.0), "met2", "met4")
-        core.rect("met4", (s1r_lane[0], bias_s1r[1], s1r_lane[1], under_a[0] + 1.0))
-        core.rect("met4", (s1r_lane[0], bias_s1r[1], bias_s1r[0] + 2.0, bias_s1r[3]))
-        core.stack((bias_s1r[0], bias_s1r[1], bias_s1r[0] + 2.0, bias_s1r[3]), "met3", "met4")
+    # S1R from the CG stage down the left channel, on metal2 under the inverter's
+    # A strap as VCAS, and along the foot of the core to the bias block. The run
+    # is 1.8 um wide, because M1R's current returns in it.
+    _, cg_s1r = port(cg_ports, "S1R", (middle_x, cg_y))
+    _, bias_s1r = port(bias_ports, "S1R", bias_origin)
+    s1r_lane = (mode_lane[1] + 0.15, mode_lane[1] + 1.95)
+    dev.rect(cell, "met4", (s1r_lane[0], cg_s1r[1], cg_s1r[0] + 1.0, cg_s1r[3]))
+    dev.rect(cell, "met4", (s1r_lane[0], under_a[1] - 1.0, s1r_lane[1], cg_s1r[3]))
+    dev.stack(cell, (s1r_lane[0], under_a[1] - 1.0, s1r_lane[1], under_a[1]), "met2", "met4")
+    dev.rect(cell, "met2", (s1r_lane[0], under_a[0], s1r_lane[1], under_a[1]))
+    dev.stack(cell, (s1r_lane[0], under_a[0], s1r_lane[1], under_a[0] + 1.0), "met2", "met4")
+    dev.rect(cell, "met4", (s1r_lane[0], bias_s1r[1], s1r_lane[1], under_a[0] + 1.0))
+    dev.rect(cell, "met4", (s1r_lane[0], bias_s1r[1], bias_s1r[0] + 2.0, bias_s1r[3]))
+    dev.stack(cell, (bias_s1r[0], bias_s1r[1], bias_s1r[0] + 2.0, bias_s1r[3]), "met3", "met4")
 
-        # VDD: pfet row tap down to the ring
-        _, bias_vdd = port(bias_ports, "VDD", bias_origin)
-        for index in range(3):
-            x = dev.snap(bias_vdd[0] + 10.0 + index * 20.0)
-            core.stack((x, bias_vdd[1], x + 2.0, bias_vdd[3] + 0.6), "met1", "met2")
-            tie_vertical("VDD", x, x + 2.0, bias_vdd[1], "bottom", "met2")
+    # VDD: pfet row tap down to the ring
+    _, bias_vdd = port(bias_ports, "VDD", bias_origin)
+    for index in range(3):
+        x = dev.snap(bias_vdd[0] + 10.0 + index * 20.0)
+        dev.stack(cell, (x, bias_vdd[1], x + 2.0, bias_vdd[3] + 0.6), "met1", "met2")
+        tie_vertical("VDD", x, x + 2.0, bias_vdd[1], "bottom", "met2")
 
-        # IREF straight down to the bottom edge
-        _, bias_iref = port(bias_ports, "IREF", bias_origin)
-        iref = core.rect("met3", (bias_iref[0], 0, bias_iref[2], bias_iref[1] + 1.0))
-        core.label("IREF", "met3", (iref[0], 0, iref[2], 1.0))
+    # IREF straight down to the bottom edge
+    _, bias_iref = port(bias_ports, "IREF", bias_origin)
+    iref = dev.rect(cell, "met3", (bias_iref[0], 0, bias_iref[2], bias_iref[1] + 1.0))
+    dev.label(cell, "IREF", "met3", (iref[0], 0, iref[2], 1.0))
 
-        # VSS on the merged capacitor plate, across to the right side of the ring
-        plate_y = (bias_origin[1] + 40.0, bias_origin[1] + 50.0)
-        right_low, _ = ring_band("VDD", "right")
-        core.rect("met3", (bias_extent[2] - 16.0, plate_y[0], right_low - 3.6, plate_y[1]))
-        core.stack((right_low - 3.6, plate_y[0], right_low - 2.0, plate_y[1]), "met3", "met4")
-        tie_horizontal("VSS", plate_y[0], plate_y[1], right_low - 3.6, "right", "met4")
+    # VSS on the merged capacitor plate, across to the right side of the ring
+    plate_y = (bias_origin[1] + 40.0, bias_origin[1] + 50.0)
+    right_low, _ = ring_band("VDD", "right")
+    dev.rect(cell, "met3", (bias_extent[2] - 16.0, plate_y[0], right_low - 3.6, plate_y[1]))
+    dev.stack(cell, (right_low - 3.6, plate_y[0], right_low - 2.0, plate_y[1]), "met3", "met4")
+    tie_horizontal("VSS", plate_y[0], plate_y[1], right_low - 3.6, "right", "met4")
 
     # ------------------------------------------------------------------------
     # Ports
     # ------------------------------------------------------------------------
-    core.label("VSS", "met5", (0.5, 0.5, width - 0.5, 3.5))
-    core.label("VDD", "met5", (5.1, 5.1, width - 5.1, 8.1))
-    core.label("OUT", "met3", out_lead)
-    return cell, (width, height)
+    vss = (EDGE, EDGE, width - EDGE, EDGE + RING)
+    vdd = dev.grow(vss, -(RING + RING_GAP))
+    vdd = (vdd[0], vdd[1], vdd[2], vdd[1] + RING)
+    dev.label(cell, "VSS", "met5", vss)
+    dev.label(cell, "VDD", "met5", vdd)
+    dev.label(cell, "OUT", "met3", out_lead)
 
-
-
-
-def sizes_of(name):
-    devices = allband_inv.parse(ROOT / "circuit" / "allband_bias.spice")
-    return devices[name][2]
+    # drawn gates by their instance path in the core
+    instances = {params["model"]: name for name, params in sizes.items()}
+    gates = {f"{instances[block.cell.name]}.{device}": drawn
+             for block in (inv, cg, comb, decap, bias) for device, drawn in block.gates.items()}
+    ports = {"RFIN": ("met3", rfin), "RFOUT": ("met4", rfout), "MODE": ("met2", mode_pin), "IREF": ("met3", iref),
+             "X": ("met4", x_lead), "C": ("met3", c_tab), "B": ("met2", leads["B"]), "P": ("met2", leads["P"]),
+             "VDD": ("met5", vdd), "VSS": ("met5", vss)}
+    return dev.Block(cell, ports, gates=gates)
 
 
 def main():

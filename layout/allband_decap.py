@@ -10,10 +10,8 @@ circuit/allband_decap.spice.
 import pathlib
 import sys
 
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import devices as dev  # noqa: E402
-from allband_inv import parse, rect  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuit" / "allband_decap.spice"
@@ -31,17 +29,17 @@ SPINE_GAP    = 0.60    # capacitor row end to the VSS spine
 # Block
 # ----------------------------------------------------------------------------
 def draw(library, netlist=NETLIST, name="allband_decap"):
-    """Adds the decoupling cell to ``library``; returns the cell and its ports.
+    """Adds the decoupling cell to ``library`` and returns its Block.
 
     Branches are stacked in rows that alternate in mirror, so neighbours
     share a tap or a drain bar.
     """
-    devices = parse(netlist)
+    devices = dev.parse(netlist)
     resistors = sorted(key for key in devices if key.startswith("xrdamp"))
     capacitors = sorted(key for key in devices if key.startswith("xmdcap"))
     assert len(resistors) == len(capacitors) > 0
-    res = devices[resistors[0]][2]
-    cap = devices[capacitors[0]][2]
+    res = devices[resistors[0]]
+    cap = devices[capacitors[0]]
     cell = library.new_cell(name)
 
     # row geometry in a branch's own frame
@@ -77,17 +75,17 @@ def draw(library, netlist=NETLIST, name="allband_decap"):
         # resistor implants merged across the shared tap
         poly_low = res_y - head
         for layer, enclosure in (("rpm", dev.RES_RPM_ENC), ("psdm", dev.RES_PSDM_ENC), ("npc", dev.RES_NPC_ENC)):
-            rect(cell, layer, place((res_x - enclosure, tap_line, res_x + res["w"] + enclosure,
+            dev.rect(cell, layer, place((res_x - enclosure, tap_line, res_x + res["w"] + enclosure,
                                      poly_low - enclosure + 0.05)))
 
         # dcap head up to the gate bar
         plus = resistor.terminals["plus"][1]
-        rect(cell, "met1", place((plus[0], res_y + res["l"], plus[2], gate[3])))
-        rect(cell, "met1", place((plus[0], gate[1], row_x, gate[3])))
+        dev.rect(cell, "met1", place((plus[0], res_y + res["l"], plus[2], gate[3])))
+        dev.rect(cell, "met1", place((plus[0], gate[1], row_x, gate[3])))
 
         # VSS: drain bar and source bar out to the spine
-        rect(cell, "met2", place((row_x + drain[2], drain[1], spine[1], drain[3])))
-        rect(cell, "met1", place((row_x + body[2], body[1], spine[1], body[3])))
+        dev.rect(cell, "met2", place((row_x + drain[2], drain[1], spine[1], drain[3])))
+        dev.rect(cell, "met1", place((row_x + body[2], body[1], spine[1], body[3])))
         dev.via_stack(cell, place((spine[0], body[1], spine[1], body[3])), "met1", "met2")
 
         # VDD head onto the spine
@@ -100,12 +98,12 @@ def draw(library, netlist=NETLIST, name="allband_decap"):
         highest = extent[3] if highest is None else max(highest, extent[3])
 
     # spines
-    vdd = rect(cell, "met2", (vdd_heads[0][0], lowest, vdd_heads[0][2], highest))
-    vss = rect(cell, "met2", (spine[0], lowest, spine[1], highest))
+    vdd = dev.rect(cell, "met2", (vdd_heads[0][0], lowest, vdd_heads[0][2], highest))
+    vss = dev.rect(cell, "met2", (spine[0], lowest, spine[1], highest))
     ports = {"VDD": ("met2", vdd), "VSS": ("met2", vss)}
     for port, (layer, box) in ports.items():
         dev.label(cell, port, layer, box)
-    return cell, ports
+    return dev.Block(cell, ports)
 
 
 def main():

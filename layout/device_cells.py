@@ -9,8 +9,6 @@ Writes build/gds/CELL.gds for the cells of tests/cases/layout/devices.toml.
 import pathlib
 import sys
 
-import gdstk
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import devices as dev  # noqa: E402
 
@@ -39,9 +37,9 @@ def tie_drain_to_source(cell, drawn):
     """Drain bar (metal2) down the left side to the source bar (metal1)."""
     drain, source = drawn.terminals["drain"][1], drawn.terminals["source"][1]
     x0 = drawn.extent[0] - 1.0
-    cell.add(gdstk.rectangle((x0, drain[1]), (drain[0] + 0.5, drain[3]), *dev.LAYERS["met2"]))
-    cell.add(gdstk.rectangle((x0, source[1]), (x0 + 0.5, drain[3]), *dev.LAYERS["met2"]))
-    cell.add(gdstk.rectangle((x0, source[1]), (source[0] + 0.5, source[3]), *dev.LAYERS["met1"]))
+    dev.rect(cell, "met2", (x0, drain[1], drain[0] + 0.5, drain[3]))
+    dev.rect(cell, "met2", (x0, source[1], x0 + 0.5, drain[3]))
+    dev.rect(cell, "met1", (x0, source[1], source[0] + 0.5, source[3]))
     dev.via_stack(cell, (x0, source[1], x0 + 0.5, source[3]), "met1", "met2")
 
 
@@ -78,6 +76,18 @@ def pfet_w30_l05(cell):
     ports(cell, drawn, {"drain": "D", "gate": "G", "source": "S", "body": "B"})
 
 
+def nfet_both_ends(cell):
+    drawn = dev.mos(cell, "n", 16, 0.15, 4, dummies=2, gate_ends=("top", "bottom"), body_to_source=True)
+    ports(cell, drawn, {"drain": "D", "gate": "G", "source": "VSS"})
+
+
+def nfet_pocket_both_ends(cell):
+    drawn = dev.pocket(cell, 8, 0.15, 2, body_to_source=True, gate_ends=("top", "bottom"))
+    ports(cell, drawn, {"drain": "D", "gate": "G", "source": "S", "ring": "VDD"})
+    x0, y0, x1, y1 = drawn.extent
+    substrate_tap(cell, x0, y0 - 3.0, x1 - x0)
+
+
 def nfet_pocket(cell):
     drawn = dev.pocket(cell, 8, 0.15, 1, body_to_source=True)
     ports(cell, drawn, {"drain": "D", "gate": "G", "source": "S", "ring": "VDD"})
@@ -106,7 +116,7 @@ def capacitor(w, l):
         ports(cell, drawn, {"top": "TOP"})
         plate = drawn.terminals["bottom"][1]
         tab = (plate[0], plate[1] - 2.0, plate[0] + 2.0, plate[1])
-        cell.add(gdstk.rectangle(tab[:2], tab[2:], *dev.LAYERS["met3"]))
+        dev.rect(cell, "met3", tab)
         dev.label(cell, "BOT", "met3", tab)
     return draw
 
@@ -118,7 +128,9 @@ CELLS = {
     "nfet_dummies":    nfet_dummies,
     "pfet_w120_l015":  pfet_w120_l015,
     "pfet_w30_l05":    pfet_w30_l05,
+    "nfet_both_ends":  nfet_both_ends,
     "nfet_pocket":     nfet_pocket,
+    "nfet_pocket_both_ends": nfet_pocket_both_ends,
     "nfet_moscap":     nfet_moscap,
     "res_w035_l50":    resistor(0.35, 50),
     "res_w573_l93":    resistor(5.73, 9.3),
@@ -131,10 +143,10 @@ CELLS = {
 def main(names):
     OUT.mkdir(parents=True, exist_ok=True)
     for name in names or CELLS:
-        library = gdstk.Library(unit=1e-6, precision=5e-9)
+        library = dev.new_library()
         cell = library.new_cell(name)
         CELLS[name](cell)
-        library.write_gds(OUT / f"{name}.gds")
+        dev.write(library, OUT / f"{name}.gds")
         print(f"{OUT / name}.gds")
 
 
