@@ -150,11 +150,13 @@ def pair_row(cell, w, l, nf, origin=(0, 0)):
     land_a = sketch.rect("met1", (tie_a[2] - LANDING, tie_a[3] - dev.BAR, tie_a[2], tie_a[3]))
     land_b = sketch.rect("met1", (tie_b[0], tie_b[1], tie_b[0] + LANDING, tie_b[1] + dev.BAR))
 
-    # drain and source combs
+    # drain and source combs, their metal2 at opposite ends of the strips
     upper = max(box[3] for box in bars.values())
     lower = min(box[1] for box in bars.values())
-    drain = dev.comb(sketch, strips["drain"], "met2", upper + dev.MET1_SPACE, upper + dev.MET1_SPACE + dev.BAR)
-    source = dev.comb(sketch, strips["source"], "met2", lower - dev.MET1_SPACE - dev.BAR, lower - dev.MET1_SPACE)
+    drain = dev.comb(sketch, strips["drain"], "met2", upper + dev.MET1_SPACE, upper + dev.MET1_SPACE + dev.BAR,
+                     reach=dev.STRIP_REACH)
+    source = dev.comb(sketch, strips["source"], "met2", lower - dev.MET1_SPACE - dev.BAR, lower - dev.MET1_SPACE,
+                      reach=dev.STRIP_REACH)
 
     # substrate tap under the source bar
     tap_top = source[1] - dev.MET1_SPACE
@@ -273,7 +275,7 @@ def draw(library, netlist=NETLIST, name="allband_comb"):
     # OUT: M5 drains to the M6 source bar and out to the right edge, on metal2
     source6 = follower.terminals["source"][1]
     out = dev.rect(cell, "met2", (source6[0], source6[1] - 0.4, right, source6[3]))
-    dev.rect(cell, "met2", (drain5[2] - 1.0, drain5[1], source6[0] + 1.2, source6[3]))
+    dev.rect(cell, "met2", (drain5[2] - 1.0, drain5[1], source6[0] + 1.2, max(drain5[3], source6[3])))
     ports["OUT"] = ("met2", out)
 
     # VDD: M6 drain bar and its ring

@@ -358,7 +358,8 @@ def draw(library):
     vdd_layer, inv_vdd = port(inv_ports, "VDD", (middle_x, inv_y))
     vss_x = (inv_vss[0] + 1.0, inv_vss[0] + 1.0 + STRAP)
     dev.stack(cell, (vss_x[0], inv_vss[1], vss_x[1], inv_vss[3]), vss_layer, "met4")
-    vss_pad = dev.rect(cell, "met4", (vss_x[0], inv_vss[1] - 0.25, vss_x[1], inv_vss[3] + 0.25))
+    vss_middle = (inv_vss[1] + inv_vss[3]) / 2
+    vss_pad = dev.rect(cell, "met4", (vss_x[0], vss_middle - 0.75, vss_x[1], vss_middle + 0.75))
     dev.stack(cell, vss_pad, "met4", "met5")
     vdd_x = (inv_vdd[2] - 1.0 - STRAP, inv_vdd[2] - 1.0)
     dev.stack(cell, (vdd_x[0], inv_vdd[1], vdd_x[1], inv_vdd[3]), vdd_layer, "met4")

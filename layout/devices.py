@@ -138,6 +138,7 @@ BAR                = 0.50    # metal1 and metal2 bars
 TAP                = LICON + 2 * TAP_LICON_ENC
 TIE_REACH          = MET1_SPACE + BAR    # gate bar beyond the row, to the tie between its two bars
 SOURCE_TOP         = -0.30   # top of the source bar below a row without dummies
+STRIP_REACH        = 0.75    # metal2 on a strip from its end at the bar, with both ends contacted
 
 # sheet and contact resistance (ohm/sq, ohm), extract section of the Magic technology file
 POLY_SHEET         = 48.2
@@ -465,14 +466,17 @@ def mos_sketch(kind, w, l, nf=1, dummies=0, gate_ends=("top",), tap=True, body_t
             x = -TIE_REACH if side == "left" else length + MET1_SPACE
             sketch.rect("met1", (x, lower[1], x + BAR, upper[3]))
 
-    # drain comb on metal2, above the gate bar
+    # drain comb on metal2, above the gate bar; with both ends contacted the
+    # drain and source metal2 keep to opposite ends of the strips, off each other
     drain_low = terminals["gate"][1][3] + MET1_SPACE if "top" in gate_ends else finger + STRAP_GAP
-    terminals["drain"] = ("met2", comb(sketch, strips["drain"], "met2", drain_low, drain_low + BAR))
+    terminals["drain"] = ("met2", comb(sketch, strips["drain"], "met2", drain_low, drain_low + BAR,
+                                       reach=STRIP_REACH if both else None))
 
-    # source comb: metal1 below the row, metal2 under a lower gate bar, or
-    # metal2 below a lower gate bar where the row has no upper one
+    # source comb: metal1 below the row, or metal2 below a lower gate bar
     if both:
-        terminals["source"] = ("met2", comb(sketch, strips["source"], "met2", SOURCE_TOP - BAR, SOURCE_TOP))
+        lower_gate = terminals["gate_bottom"][1]
+        terminals["source"] = ("met2", comb(sketch, strips["source"], "met2", lower_gate[1] - BAR, lower_gate[1],
+                                            reach=STRIP_REACH))
     elif "bottom" in gate_ends:
         lower_gate = terminals["gate"][1]
         source_top = lower_gate[1] - MET1_SPACE
@@ -486,7 +490,10 @@ def mos_sketch(kind, w, l, nf=1, dummies=0, gate_ends=("top",), tap=True, body_t
     # body tap below the source bar
     well = [grow((0, 0, length, finger), NWELL_DIFF_ENC)]
     if tap:
+        # with both ends the tap keeps its place under the metal2 source bar
         tap_top = min(source[1], strap_low) - MET1_SPACE + (TAP_LICON_ENC - MET1_MCON_END)
+        if both:
+            tap_top = SOURCE_TOP - BAR - MET1_SPACE + (TAP_LICON_ENC - MET1_MCON_END)
         tap_box = (0, tap_top - TAP, length, tap_top)
         body = tap_bar(sketch, tap_box, "p" if kind == "n" else "n")
         well.append(grow(tap_box, NWELL_DIFF_ENC))
@@ -502,8 +509,12 @@ def mos_sketch(kind, w, l, nf=1, dummies=0, gate_ends=("top",), tap=True, body_t
     return sketch, terminals, strips
 
 
-def comb(sketch, strips, layer, low, high, span=None):
-    """Bar from ``low`` to ``high`` joining metal1 strips, through via1 on metal2."""
+def comb(sketch, strips, layer, low, high, span=None, reach=None):
+    """Bar from ``low`` to ``high`` joining metal1 strips, through via1 on metal2.
+
+    With ``reach``, via1 and metal2 cover only that length of each strip at
+    the bar's end, which keeps metal2 off the strips of the other terminal.
+    """
     left, right = min(s[0] for s in strips), max(s[2] for s in strips)
     if span:
         left, right = min(left, span[0]), max(right, span[1])
@@ -512,6 +523,10 @@ def comb(sketch, strips, layer, low, high, span=None):
         if layer == "met1":
             sketch.rect("met1", (strip[0], min(strip[1], low), strip[2], max(strip[3], high)))
             continue
+        if reach and high <= strip[1]:
+            strip = (strip[0], strip[1], strip[2], strip[1] + reach)
+        elif reach:
+            strip = (strip[0], strip[3] - reach, strip[2], strip[3])
         cuts = sketch.cuts("via1", grow(strip, -VIA1_ENC, -VIA1_END), VIA1, VIA1_SPACE)
         sketch.rect("met2", (strip[0], min(cuts[1] - VIA1_END, low), strip[2], max(cuts[3] + VIA1_END, high)))
     return bar
