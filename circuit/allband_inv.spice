@@ -12,8 +12,9 @@
 * M3: 18 uA/um at 4.3 mA, gm/ID 11.8, Cgg 178 fF
 xm3    X      g3     VSS    VSS    sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=33.6 as=33.6 pd=256.8 ps=256.8
 * M4: 22 uA/um, gm/ID 5.3, Cgg 195 fF; wide, because its flicker noise is
-* negligible. 64 fingers of 3.125 um, contacted at both ends, keep its gate
-* resistance at 2 ohm or less, where 50 fingers of 4 um gave 2.13 ohm.
+* negligible. 64 fingers of 3.125 um, contacted at both ends, keep the
+* distributed poly of its gate at 2 ohm or less (1.31 ohm), where 50 fingers
+* of 4 um gave 2.14 ohm.
 xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=64 ad=28 as=28 pd=217.92 ps=217.92
 
 * ----------------------------------------------------------------------------

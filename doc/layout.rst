@@ -16,7 +16,7 @@ drawn; the core's X, C, B and P pins reach them, and every run models them
 as lumped inductors with a Q of 8 at 1 GHz.
 
 ``make gds`` draws it with gdstk and writes ``build/gds/allband_core.gds``,
-which is never committed. The scripts are:
+which is never committed. The scripts are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -24,25 +24,32 @@ which is never committed. The scripts are:
    * - File
      - Draws
    * - ``layout/devices.py``
-     - the kit's devices (nfet and pfet rows with taps and dummies,
-       res_high_po, cap_mim_m3_1, deep n-well pockets, via stacks), and the
-       junction areas of each drawn transistor for the netlists
+     - the kit's devices (nfet and pfet rows with taps and dummies, gates
+       contacted at one or both ends, res_high_po, cap_mim_m3_1, deep n-well
+       pockets, via stacks up to metal5), the junction areas and the gate
+       resistance of each drawn transistor, and the helpers that every
+       script shares: the one netlist reader, rectangles, cut arrays, labels,
+       the ``Block`` record and the GDS writer
    * - ``layout/allband_inv.py``, ``allband_cg.py``, ``allband_comb.py``,
        ``allband_bias.py``, ``allband_decap.py``
      - one block each, with every size read from the block's netlist in
-       ``circuit/``
+       ``circuit/``; each ``draw`` returns a ``Block`` with the cell, its
+       ports, its slots and its drawn gates
    * - ``layout/allband_core.py``
      - the placement of the blocks, C_IN, C_OUT, RD and the two replicas
-       drawn in the slots of M3's and M5's rows, the straps, the supply rings
-       and the substrate tie rings
+       drawn in the slots that the inverter and the combiner return, the
+       straps, the supply rings and the substrate tie rings
+   * - ``layout/gate_resistance.py``
+     - nothing; it draws the core in memory and gives the gate resistance
+       of each signal device (section 7)
 
 The devices and blocks are proven cell by cell in
 ``doc/layout_devices.rst``, which also gives each block's floorplan, ports
 and traps.
 
-The core measures 605.9 x 391.6 um, 0.237 mm2, against the 0.25 mm2
-budget. ``signoff run signoff/allband_core.toml`` records the same area
-(``allband_core.area_um2`` = 237261 um2, run E4).
+The core measures 605.9 x 390.4 um, 0.237 mm2, against the 0.25 mm2
+budget. ``signoff run signoff/allband_core.toml -j 2`` on commit 9989669
+records the same area (``allband_core.area_um2`` = 236550 um2).
 
 2. Floorplan
 ============
@@ -120,7 +127,8 @@ S1R, M1R's source, is a port of both the CG stage and the bias block.
 4. Checks
 =========
 
-``signoff run signoff/allband_core.toml`` in run E4 gave:
+``signoff run signoff/allband_core.toml -j 2`` on commit 9989669 gave the
+results in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -135,16 +143,61 @@ S1R, M1R's source, is a port of both the CG stage and the bias block.
      - 15.8 pF of wiring and plate capacitance, no wire resistance
    * - Function row on the extracted core (transient HG gain at 500 MHz,
        -40 dBm, at least 12 dB)
-     - 17.95 dB at tt, 19.24 dB at ss_cold, 15.85 dB at ff_hot
+     - 17.86 dB at tt, 19.14 dB at ss_cold, 15.78 dB at ff_hot
    * - Layout fault ``tests/faults/s2_gate_via_missing.patch`` (the via
        from S2's gate to MODE_B left out)
      - caught by LVS: 66 nets in the layout against 65 in the schematic
+   * - Lock
+     - failed: the lock holds the limits files of the balun variant,
+       which this commit does not have
 
-The verdict was SIGNOFF PASS. Run E4 is ``.ci/run``, which runs ``make
-test``, on commit f869c36 in a clean clone; it builds the GDS and runs
-``signoff run`` on both configurations. The function row's higher figures
-than in run E2 (17.86 dB at tt then) come mostly from the tone benches,
-which now read the output across the load, from RFOUT to the VSS pin.
+Every design check passed, and the verdict was SIGNOFF FAIL for the lock
+alone. The same command in a clean clone of commit 9989669, with no lock
+beside it, gave SIGNOFF PASS. In run E4 (``.ci/run``, which runs ``make test``, on commit f869c36
+in a clean clone) the same configuration gave SIGNOFF PASS, with the
+function row at 17.95, 19.24 and 15.85 dB.
+
+Commit efcdba2 contacts the signal gates at both ends (section 7) and gives
+M4 64 fingers of 3.125 um, and commit 9989669 keeps the metal2 of those rows
+off each other. The following table compares the whole amplifier on the
+extracted core at tt, from ``signoff sim signoff/allband.toml sparam
+--corner tt -j 2`` and ``signoff sim signoff/allband.toml noise --corner tt
+-j 2`` on commit 4ecc540 and on commit 9989669. The gain step is given
+without and with its 20 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Commit 4ecc540
+     - Commit 9989669
+   * - Worst S11, HG (dB)
+     - -10.99
+     - -10.61
+   * - Worst S11, LG (dB)
+     - -10.80
+     - -10.46
+   * - Lowest HG S21 (dB)
+     - 17.41
+     - 17.27
+   * - Gain step (dB)
+     - 5.73 (5.70 to 5.75)
+     - 5.74 (5.67 to 5.76)
+   * - HG average NF (dB)
+     - 3.53
+     - 3.58
+   * - LG average NF (dB)
+     - 4.33
+     - 4.39
+
+Neither run holds any gate resistance, because the model cards have none
+and extraction is capacitance only. The losses come from the second gate
+strap and its bar under every row, which add 14 fF from g3 to VSS and 15 fF
+from g4 to VDD (section 5) and load A through C_A3 and C_A4, and from M4's
+shorter fingers. On the schematic (``signoff sim signoff/allband.toml sparam
+--corner tt -j 2 --schematic -D wire_load=circuit/allband_wires.spice``, with
+M4 at nf=50 and at nf=64) the fingers alone take 0.05 dB off HG S21 and
+move S11 by 0.01 dB.
 
 The replicas M1R and M2RA were moved into the CG stage after run E2 (on
 commit 39642a1). Before that commit was made, the moved layout was run
@@ -241,6 +294,69 @@ The split is an estimate, since a block extracted alone has no top-level
 metal over it. The metal inside the blocks was not in the schematic's
 estimate: it is largest on X (112 fF, the comb of drain straps between M3's
 and M4's rows) and on OUT (67 fF).
+
+That record predates the gates contacted at both ends. ``signoff extract
+signoff/allband_core.toml allband_core`` on commit 4ecc540 and on commit
+9989669 gives the change of the capacitance that Magic extracts on each
+net (all capacitors on the net, fF) in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Commit 4ecc540
+     - Commit 9989669
+     - Change
+   * - A (with C_IN's plate)
+     - 4886.9
+     - 4888.7
+     - +1.9
+   * - X
+     - 144.3
+     - 142.3
+     - -2.0
+   * - C
+     - 241.3
+     - 241.4
+     - 0.0
+   * - B
+     - 58.3
+     - 64.7
+     - +6.4
+   * - P
+     - 10.3
+     - 10.3
+     - 0.0
+   * - OUT (with C_OUT's plate)
+     - 4457.3
+     - 4449.6
+     - -7.6
+   * - g1 (M1's gate)
+     - 170.1
+     - 172.1
+     - +2.0
+   * - g3 (M3's gate)
+     - 281.6
+     - 296.9
+     - +15.3
+   * - g4 (M4's gate)
+     - 275.1
+     - 295.4
+     - +20.2
+   * - G5 (M5a's gate)
+     - 63.4
+     - 68.1
+     - +4.7
+   * - G5B (M5b's gate)
+     - 65.9
+     - 69.3
+     - +3.3
+
+The gates gain most, from their lower strap and bar: g3 14.2 fF to VSS and
+g4 15.3 fF to VDD, B 5.2 fF to OUT (M6) and g1 1.6 fF to A (M1). X loses
+2 fF, because the drain and source metal2 of the rows contacted at both ends
+keep to opposite ends of the strips (X to VSS falls by 5.9 fF), and OUT
+loses 7.6 fF for the same reason in the M5 pair.
 
 6. Schematic against extracted
 ==============================
@@ -345,3 +461,262 @@ lowers the lowest HG S21 by 0.52 dB at tt and 0.07 dB at ff_hot, and brings
 S11 up to 1.2 dB nearer its limit at ff_hot. Before the LG shunt was switched to VDD
 (``doc/design_failures.rst``, note 6.2), extraction took 2 dB off HG S21 at
 the band edge.
+The views predate the gates contacted at both ends, whose effect at tt is
+given in section 4.
+
+7. Gate contacts and resistance
+===============================
+
+The model cards have no gate resistance (rgatemod = 0) and extraction is
+capacitance only, so the gate resistance of the signal devices is set by
+drawing. M1, M3, M4, M5a, M5b and M6 are contacted at both ends of every
+finger, and the architecture (section 5, Budgets) holds M3 and M4 to 2 ohm
+each.
+
+A row drawn by ``mos`` or ``pocket`` with ``gate_ends=("top", "bottom")``
+has a second poly strap and metal1 gate bar below the diffusion, and metal1
+ties join the two gate bars beyond the row ends. Its sources join on a
+metal2 bar below the lower gate bar, over the body tap, which keeps its
+place, so a pocket's well is the same as with one contacted end and
+``circuit/wells.py`` still describes it. The metal2 of the drains and of the
+sources covers only 0.75 um of each strip at its own end, so the two never
+run side by side. Dummies are tied to their source strip on li under the
+lower gate bar. M3's two half rows are tied at their outer ends only, clear
+of the VBN replica in the slot. M5a and M5b alternate finger by finger, so
+no strap can join either set: every finger has a poly head of its own at
+each end, in two levels on each side (M5a inner above the row and outer
+below it, M5b the other way round), and the bars of each device are tied
+beyond its own end of the row.
+
+``gate_resistance()`` in ``layout/gate_resistance.py`` draws the core in
+memory and returns each signal device's gate resistance in ohms, keyed by
+its instance path in ``allband_core`` as the netlists name it (such as
+``xinv.xm3``). ``gate_drawings()`` returns the drawn gates themselves and
+``table()`` the parts below; run as a script, the module prints the table.
+Each finger is a distributed line of Rsh Wf / L, with Rsh the kit's 48.2
+ohm/sq, fed at each contacted end through the poly run of gate length from
+the diffusion edge to the contact and through its share of that end's licon
+(152 ohm each) and mcon (9.3 ohm each) cuts, the values of the extract
+section of the kit's Magic technology file. With end resistances R1 and R2
+the finger gives R1 a + Rf (a / 2 - 1 / 6), a = (R2 + Rf / 2) / (R1 + R2 +
+Rf), which is Rf / 12 with ideal ends and R1 + Rf / 3 with one end. The
+fingers and rows of a device are in parallel, and the metal bars are taken
+as ideal.
+
+The following table gives the result of ``build/venv/bin/python
+layout/gate_resistance.py`` on commit 9989669. The runs are those of the
+upper and the lower end, and the licons are counted at each end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Finger width (um)
+     - L (um)
+     - nf
+     - Ends contacted
+     - Poly run (um)
+     - Licons
+     - Distributed poly (ohm)
+     - With runs (ohm)
+     - Total (ohm)
+   * - xcg.xm1 (M1)
+     - 1.000
+     - 0.15
+     - 6
+     - 2
+     - 0.20, 0.20
+     - 6, 6
+     - 4.46
+     - 9.82
+     - 23.26
+   * - xinv.xm3 (M3)
+     - 4.000
+     - 0.15
+     - 60
+     - 2
+     - 0.20, 0.20
+     - 74, 74
+     - 1.79
+     - 2.32
+     - 3.41
+   * - xinv.xm4 (M4)
+     - 3.125
+     - 0.15
+     - 64
+     - 2
+     - 0.20, 0.20
+     - 80, 80
+     - 1.31
+     - 1.81
+     - 2.82
+   * - xcomb.xm5a (M5a)
+     - 5.500
+     - 0.15
+     - 9
+     - 2
+     - 0.20, 0.67
+     - 9, 9
+     - 16.36
+     - 23.82
+     - 32.82
+   * - xcomb.xm5b (M5b)
+     - 5.500
+     - 0.15
+     - 9
+     - 2
+     - 0.67, 0.20
+     - 9, 9
+     - 16.36
+     - 23.82
+     - 32.82
+   * - xcomb.xm6 (M6)
+     - 5.000
+     - 0.15
+     - 20
+     - 2
+     - 0.20, 0.20
+     - 24, 24
+     - 6.69
+     - 8.30
+     - 11.67
+
+By the distributed poly alone, M3 is at 1.79 ohm and M4 at 1.31 ohm, within
+2 ohm. The poly run of 0.2 um to each strap adds about 0.5 ohm to both, which
+takes M3 to 2.32 ohm, and the licons add about another ohm, so neither meets
+2 ohm once the runs and cuts are counted. With 4 um fingers and nf = 60 the
+distributed part of M3 alone leaves 0.21 ohm of the budget. M4's 50
+fingers of 4 um gave 2.14 ohm by the distributed poly alone. The 200 um are
+split into 64 fingers because 56 fingers would be 3.571 um wide, off the
+5 nm grid. The total column is what a noise run with the resistances
+inserted into the extracted netlist should use.
+
+8. GDS size
+===========
+
+Every cut array of 16 cuts or more (the MIM capacitors' via3, the via
+stacks, the licon and mcon columns of the long strips) is written as one
+array reference to a one-cut cell, because a gdstk repetition on a polygon
+is written to GDSII as that many polygons. signoff flattens the layout
+before Magic and netgen read it, so extraction and LVS see every cut in the
+cell that holds its metals, as before. The following table gives each file
+that ``make gds`` writes, on commit 4ecc540 and on commit 9989669, as bytes
+on disk and as polygons once flattened (gdstk's ``flatten`` of the top
+cell).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Bytes, 4ecc540
+     - Bytes, 9989669
+     - Polygons, 4ecc540
+     - Polygons, 9989669
+   * - allband_core
+     - 56,144,728
+     - 1,843,826
+     - 877,220
+     - 877,368
+   * - allband_inv
+     - 9,016,600
+     - 257,536
+     - 140,879
+     - 141,342
+   * - allband_decap
+     - 4,438,356
+     - 970,558
+     - 69,346
+     - 69,346
+   * - allband_bias
+     - 1,969,894
+     - 278,858
+     - 30,772
+     - 30,772
+   * - allband_cg
+     - 816,888
+     - 151,974
+     - 12,755
+     - 12,786
+   * - allband_comb
+     - 651,764
+     - 135,550
+     - 10,177
+     - 9,917
+   * - mim_w212
+     - 17,910,286
+     - 650
+     - 279,845
+     - 279,845
+   * - mim_w50
+     - 984,526
+     - 650
+     - 15,380
+     - 15,380
+   * - nfet_moscap
+     - 144,528
+     - 53,206
+     - 2,255
+     - 2,255
+   * - nfet_w160_l015
+     - 94,462
+     - 82,564
+     - 1,472
+     - 1,472
+   * - pfet_w120_l015
+     - 71,614
+     - 62,788
+     - 1,115
+     - 1,115
+   * - pfet_w30_l05
+     - 26,726
+     - 21,478
+     - 413
+     - 331
+   * - nfet_pocket
+     - 23,382
+     - 8,876
+     - 360
+     - 360
+   * - nfet_dummies
+     - 19,516
+     - 19,516
+     - 301
+     - 301
+   * - res_w573_l93
+     - 14,268
+     - 3,004
+     - 219
+     - 219
+   * - res_w573_l081
+     - 14,270
+     - 3,006
+     - 219
+     - 219
+   * - nfet_w8_l018
+     - 7,142
+     - 7,142
+     - 107
+     - 107
+   * - nfet_w2_l015
+     - 3,814
+     - 3,814
+     - 55
+     - 55
+   * - res_w035_l50
+     - 2,620
+     - 2,620
+     - 37
+     - 37
+   * - nfet_both_ends
+     -
+     - 21,118
+     -
+     - 326
+   * - nfet_pocket_both_ends
+     -
+     - 14,630
+     -
+     - 301
+
+``time make gds`` took 2.4 s on commit 9989669, against 48 s on commit
+4ecc540, most of which went into the polygons of the MIM arrays.

@@ -34,8 +34,8 @@ and from the PDK's KLayout deck. The module draws the following devices:
    * - ``cap_mim``
      - cap_mim_m3_1, capm over metal3
      - top (metal4), bottom (metal3)
-   * - ``via_stack``
-     - li to metal4 over a rectangle
+   * - ``via_stack``, ``stack``
+     - li to metal5 over a rectangle
      - each metal
    * - ``substrate_ring``
      - closed tap ring
@@ -44,10 +44,33 @@ and from the PDK's KLayout deck. The module draws the following devices:
 A MOS row has its gates on a poly strap contacted to li and a metal1 gate
 bar above the diffusion. Source strips join on a metal1 bar below the row
 and drain strips rise on metal2, through via1, to a metal2 bar above the gate
-bar. With gate straps at both ends the sources join on metal2 below the lower
-gate bar instead. The body tap runs below the source bar, and
-``body_to_source`` joins it to the source bar. Dummy gates (nf even) are
-strapped below the row and tied to the source bar.
+bar. The body tap runs below the source bar, and ``body_to_source`` joins
+it to the source bar. Dummy gates (nf even) are strapped below the row and
+tied to the source bar.
+
+With ``gate_ends=("top", "bottom")`` the gates are contacted at both ends: a
+second strap and metal1 gate bar lie below the diffusion, and metal1 ties
+join the two gate bars beyond the row ends that ``ties`` names. The sources
+then join on a metal2 bar below the lower gate bar, over the body tap, which
+keeps its place, so a pocket's isolated well is the same as with one
+contacted end. The metal2 of the drains and of the sources covers only
+0.75 um of each strip at its own end, so the two terminals' metal2 never
+runs side by side. Dummies are tied on li to the source strip between them,
+under the lower gate bar. Terminal source_tap is the metal2 that joins the
+source bar to the tap. Each row also returns its drawn gate (finger width,
+length, finger count, poly runs and contact cuts at each end), from which
+``gate_ohms`` gives its gate resistance (``doc/layout.rst``, section 7).
+
+The same module holds what every layout script shares: ``parse``, the one
+reader of a block's netlist, ``rect``, ``cuts``, ``stack`` and ``label``
+for shapes drawn straight into a cell, the ``Block`` record that each
+block's ``draw`` returns (the cell, its ports, its slots for the level
+above and its drawn gates), and ``write``, which writes a library with
+every cell it references. A cut array of 16 cuts or more is one array
+reference to a cell of a single cut, because GDSII has no repetition of a
+polygon and gdstk writes one out as that many polygons. signoff flattens
+the layout before Magic reads it, so Magic finds every cut in the cell that
+holds its metals.
 
 2. Checks
 =========
@@ -62,14 +85,17 @@ project root:
 
    build/venv/bin/python layout/device_cells.py
    signoff extract tests/cases/layout/devices.toml CELL
-   signoff run tests/cases/layout/devices.toml --only drc,lvs
+   signoff run tests/cases/layout/devices.toml --only drc,lvs -j 2
 
 ``signoff extract`` writes ``build/extracted/CELL.spice``. The drc check runs
 the PDK's KLayout deck (feol, beol and offgrid, one thread) and Magic's
 drc(full) style. The lvs check runs Magic's extraction and netgen, with
 sizes compared within 1 %.
 
-The following table gives the result of each test cell.
+The following table gives the result of each test cell. The two cells with
+gates contacted at both ends and pfet_w30_l05, redrawn with them, come from
+those commands on commit 9989669 (``make device-cells`` run on two cores),
+the others from the same commands when the cells were first drawn.
 
 .. list-table::
    :header-rows: 1
@@ -99,6 +125,12 @@ The following table gives the result of each test cell.
      - 4 devices w=4 and 4 dummies with all terminals on VSS
      - clean
      - match
+   * - nfet_both_ends
+     - nfet_01v8 w=16 l=0.15 nf=4, two dummies at each end, gates contacted
+       at both ends, body on VSS
+     - 4 devices w=4 and 4 dummies with all terminals on VSS
+     - clean
+     - match
    * - pfet_w120_l015
      - pfet_01v8 w=120 l=0.15 nf=30, body on VDD
      - 30 devices w=4 l=0.15
@@ -112,6 +144,12 @@ The following table gives the result of each test cell.
    * - nfet_pocket
      - nfet_01v8 w=8 l=0.15 nf=1, body on source, ring on VDD
      - 1 device w=8 l=0.15, body S
+     - clean
+     - match
+   * - nfet_pocket_both_ends
+     - nfet_01v8 w=8 l=0.15 nf=2 in a pocket, gates contacted at both ends,
+       body on source, ring on VDD
+     - 2 devices w=4 l=0.15, body S
      - clean
      - match
    * - nfet_moscap
@@ -239,7 +277,9 @@ Unrelated metal3 must keep 1.34 um from the capm edge (Magic's capm.11,
 which is 1.2 um from the bottom plate in the KLayout deck). Via3 on the top
 plate is drawn at its minimum pitch of 0.4 um. Magic then merges the cuts
 into one contact, and the 212 um capacitor extracts in 3 s, against 140 s
-with cuts at a 1 um pitch.
+with cuts at a 1 um pitch. The array is one reference to a one-cut cell in
+the GDS (section 1), and signoff flattens it before Magic reads it, so the
+merge is the same.
 
 6. Isolated p-well
 ==================
@@ -255,9 +295,9 @@ p-well is extracted.
 =========
 
 The common-gate stage and the combiner are drawn as sub-cells by
-``layout/allband_cg.py`` and ``layout/allband_comb.py``. Each has a function
-that adds its cell to a gdstk library and returns the cell with its port
-shapes, and a main that writes ``build/gds/CELL.gds``. Every w, l and nf is
+``layout/allband_cg.py`` and ``layout/allband_comb.py``. Each has a ``draw``
+function that adds its cell to a gdstk library and returns its ``Block``,
+and a main that writes ``build/gds/CELL.gds``. Every w, l and nf is
 read from the block's schematic in ``circuit/``, so a change of size is
 redrawn on the next run. Both cells are checked with:
 
@@ -265,11 +305,10 @@ redrawn on the next run. Both cells are checked with:
 
    build/venv/bin/python layout/allband_cg.py
    build/venv/bin/python layout/allband_comb.py
-   signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
+   signoff run tests/cases/layout/blocks_b.toml --only drc,lvs -j 2
 
 The following table gives the size and the result of each block, from
-those commands on commit fc8df29, and for allband_cg again on commit
-39642a1 (``make block-cells``), once M1R and M2RA were drawn in it.
+``make block-cells`` (run on two cores) on commit 9989669.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +322,7 @@ those commands on commit fc8df29, and for allband_cg again on commit
      - clean
      - 13 devices and 10 ports match
    * - allband_comb
-     - 56.15 x 55.78
+     - 55.83 x 55.78
      - clean
      - 14 devices and 7 ports match
 
@@ -297,7 +336,8 @@ orientation and their plus heads on top, between two dummies whose heads are
 tied to VSS. R_G1 runs down beside C_G1, and the right dummy carries the VSS
 strap from the top row to the foot of the block. M1 and M2 sit below the
 short resistors in pockets of their own, 6.3 um apart at the deep n-well
-(dnwell.3). The narrow resistors leave gaps in RPM under 0.84 um (rpm.2), so
+(dnwell.3). M1's gates are contacted at both ends, and its source leaves on
+the metal2 source bar below the lower gate bar. The narrow resistors leave gaps in RPM under 0.84 um (rpm.2), so
 RPM is drawn across every gap of the row.
 
 The LG switch S1, a 60 um pfet, lies below the pockets under R1b's foot,
@@ -324,14 +364,24 @@ clear of the VCAS landing below it.
 
 C_G5B and C_G5A are stacked at the left, with R5B and R5A beside them. M5a
 and M5b alternate finger by finger in one row, nine fingers on each side of
-a diffusion slot of 1.26 um that is kept for the VB5 replica finger. The a
-gates are strapped above the row and the b gates below, with drains on a
-metal2 bar at the top and sources on a metal2 bar at the bottom over a
-substrate tap. The strips on both sides of the slot are drains (OUT). The
-gate bars, both metal2 bars and the tap cross the slot, so the replica must
-take its gate and drain out on metal3 or above. M6 is in a pocket on the
-right edge, and the mode switches, the inverter and the pull-down fill the
-band below the pair.
+a diffusion slot of 1.26 um that is kept for the VB5 replica finger. Every
+finger is contacted at both ends on a poly head of its own (a licon in
+0.05 um of poly across the finger), because no strap can join one device's
+fingers between the other's. The heads stand in two levels on each side,
+0.20 um and 0.67 um from the diffusion: M5a's inner above the row and outer
+below it, M5b's the other way round, so both devices see the same runs. A
+metal1 bar over each level joins one device's heads; M5a's two bars are
+tied beyond the row's left end and M5b's beyond its right end, where the
+landings to C_G5A and C_G5B sit. The outer heads keep 0.136 um of height
+from the inner heads a finger away, so that poly.2 holds on the diagonal.
+Drains join on a metal2 bar at the top and sources on a metal2 bar at the
+bottom over a substrate tap, each on 0.75 um of its strips. The strips on
+both sides of the slot are drains (OUT). The gate bars, both metal2 bars
+and the tap cross the slot, so the replica must take its gate and drain out
+on metal3 or above. ``draw`` returns the slot and the two metal2 bars as the
+block's slots. M6 is in a pocket on the right edge, with its gates contacted
+at both ends, and the mode switches, the inverter and the pull-down fill
+the band below the pair.
 
 7.3 Ports
 ---------
@@ -349,7 +399,7 @@ coordinates.
    * - allband_cg
      - A
      - metal2, 2 um wide
-     - left edge, y 84.9 to 102.7
+     - left edge, y 84.5 to 102.7
    * - allband_cg
      - B, P
      - metal1
@@ -382,11 +432,11 @@ coordinates.
    * - allband_comb
      - OUT
      - metal2
-     - right edge, y 32.5 to 33.4
+     - right edge, y 32.6 to 33.5
    * - allband_comb
      - B
      - metal3
-     - top edge, x 44.5 to 45.5
+     - top edge, x 44.2 to 45.2
    * - allband_comb
      - C
      - metal4 (C_G5A top plate)
@@ -405,8 +455,9 @@ coordinates.
 
 ``layout/allband_inv.py`` and ``layout/allband_decap.py`` draw the blocks
 ``allband_inv`` and ``allband_decap`` from these devices. Each ``draw``
-function adds its cell to a gdstk library and returns the cell and its ports,
-and each file's main writes ``build/gds/CELL.gds``. Every size (w, l, nf, the
+function adds its cell to a gdstk library and returns its ``Block`` (the
+inverter's with the replica slot and the drawn gates of M3 and M4), and
+each file's main writes ``build/gds/CELL.gds``. Every size (w, l, nf, the
 MIM plates and the decap branch count) is parsed from the block's schematic
 in ``circuit/``, so a change of the netlist redraws the block.
 
@@ -415,7 +466,9 @@ above it and the amplifying pair on top. M4's row is mirrored above M3's, so
 the two drain bars face each other and X is a comb of 1 um metal2 straps
 between them, with a metal3 riser to the top edge. M3 is drawn as two half
 rows around a 2.2 um diffusion gap for the VBN replica, which is placed
-later with the bias block. Its halves are joined by a metal3 bridge on the
+later with the bias block. M3 and M4 have their gates contacted at both
+ends, M4 in 64 fingers of 3.125 um; M3's halves are tied between their gate
+bars at their outer ends only, clear of the replica in the gap. Its halves are joined by a metal3 bridge on the
 gate bars and by a metal1 bar under the gap, and a metal3 strap from that bar
 down between the coupling capacitors ties CL's bottom plate to VSS. The n
 and p implants are carried across the gap. A replica drawn by ``mos`` (nf=2,
@@ -457,19 +510,19 @@ frame).
    * - allband_inv
      - X
      - metal3
-     - top edge, x = 44.6 to 47.6, y = 198.35
+     - top edge, x = 44.6 to 47.6, y = 197.17
    * - allband_inv
      - VBN
      - metal1
      - left edge, x = -0.14, y = 130.4 to 132.5
    * - allband_inv
      - VDD
-     - metal1
-     - M4's tap bar, x = 40.2 to 63.8, y = 197.2 to 198.1
+     - metal2
+     - M4's source bar over its tap, x = 37.25 to 66.75, y = 196.42 to 196.93
    * - allband_inv
      - VSS
-     - metal1
-     - M3's tap bar, x = 36.0 to 50.9, y = 183.6 to 184.6
+     - metal2
+     - M3's source bar over its tap, x = 36.0 to 50.9, y = 183.6 to 184.1
    * - allband_decap
      - VDD
      - metal2
@@ -486,9 +539,10 @@ configuration of kind analog, with these commands:
 
    build/venv/bin/python layout/allband_inv.py
    build/venv/bin/python layout/allband_decap.py
-   signoff run tests/cases/layout/blocks_a.toml --only drc,lvs -j 1
+   signoff run tests/cases/layout/blocks_a.toml --only drc,lvs -j 2
 
-The following table gives the result.
+The following table gives the result, from ``make block-cells`` (run on
+two cores) on commit 9989669.
 
 .. list-table::
    :header-rows: 1
@@ -499,15 +553,15 @@ The following table gives the result.
      - DRC (KLayout, Magic)
      - LVS
    * - allband_inv
-     - 130.3 x 198.5
-     - 25,859
+     - 130.3 x 197.3
+     - 25,706
      - clean
-     - match
+     - 8 devices and 5 ports match
    * - allband_decap
-     - 138.1 x 230.9
-     - 31,892
+     - 135.3 x 230.9
+     - 31,245
      - clean
-     - match
+     - 64 devices and 2 ports match
 
 The inverter was also drawn from a copy of its netlist with M3 at nf=66, RB
 and RBN at l=40, RL at l=2.2 and CL at 120 x 110 um, and passed both checks.
@@ -524,14 +578,19 @@ VSS. The remaining wiring of the inverter is small. X carries 112 fF to
 other nets, of which about 103 fF is the rows' own strips (the same per
 finger as in nfet_w160_l015 and pfet_w120_l015) and about 9 fF the straps,
 the run to the resistors and RL. A carries 16 fF to nets other than the
-gates, mostly to VSS and xl.
+gates, mostly to VSS and xl. Those figures are of the rows with one
+contacted end. With both ends contacted (``signoff extract
+tests/cases/layout/blocks_a.toml allband_inv`` on commit 9989669) X carries
+110.6 fF, because the drains' metal2 keeps to the top 0.75 um of each strip,
+A 16 fF as before, and the lower straps and bars add 14.1 fF from g3 to
+VSS and 15.3 fF from g4 to VDD.
 
 9. Bias generator block
 =======================
 
 ``layout/allband_bias.py`` draws the block ``allband_bias``. Its ``draw``
-function adds the cell to a gdstk library and returns the cell and its ports,
-and its main writes ``build/gds/allband_bias.gds``. Every w, l, nf and MIM
+function adds the cell to a gdstk library and returns its ``Block``, and its
+main writes ``build/gds/allband_bias.gds``. Every w, l, nf and MIM
 plate size is parsed from ``circuit/allband_bias.spice``. The replicas xm3r
 and xm5r are not part of the cell, because they are drawn in the slots of
 the inverter's M3 row and the combiner's M5 row beside the fingers they copy.
@@ -683,8 +742,11 @@ are read from the extracted netlist instead.
 blocks, C_IN, C_OUT, RD and the two bias replicas, and writes
 ``build/gds/allband_core.gds`` (``make gds`` runs it). The blocks are placed
 as sub-cells, and only straps, via stacks, the supply rings and the
-substrate tie rings are drawn at the top level. The core measures
-605.9 x 391.6 um (0.237 mm2).
+substrate tie rings are drawn at the top level. Every placement is taken
+from the ``Block`` that each block's ``draw`` returns, and the core's own
+``draw`` returns a ``Block`` whose gates are the blocks' drawn gates keyed
+by their instance paths in ``circuit/allband_core.spice``. The core
+measures 605.9 x 390.4 um (0.237 mm2).
 
 10.1 Floorplan
 --------------
@@ -778,9 +840,8 @@ M3's row, with its gate bar tied to its drain strip by via1. Its drain rises
 on metal2 just above its drain bar, because the g3 bridge runs on metal3 at
 the gate bars, and continues on metal3 past M4's drain bar.
 
-``allband_comb`` does not return its slot, so the placement script rebuilds
-the pair row with the block's own functions to find it. The VB5 replica is
-drawn finger by finger in the slot. Its source reaches the pair's source bar
+The VB5 replica is drawn finger by finger in the slot that ``allband_comb``
+returns, beside the pair's source and drain bars that it returns with it. Its source reaches the pair's source bar
 on metal2, its drain rises on metal3, and its gate poly runs up past the
 pair's drain bar to a contact of its own, where the drain meets it.
 
@@ -792,12 +853,12 @@ The core is checked with:
 .. code-block:: sh
 
    make gds
-   signoff run signoff/allband_core.toml --only drc,lvs -j 1
+   signoff run signoff/allband_core.toml --only drc,lvs -j 2
    signoff extract signoff/allband_core.toml allband_core
 
 Magic's full rules and the kit's KLayout deck are clean, and LVS matches
-the schematic (131 devices and 10 ports, run E2: ``make test`` on commit
-a2887cb). The extracted capacitance of each RF net, split into the MIM
+the schematic (131 devices and 10 ports, ``signoff run
+signoff/allband_core.toml -j 2`` on commit 9989669). The extracted capacitance of each RF net, split into the MIM
 overlap, the top-level plates, the metal inside the blocks and the
 top-level wiring against its budget, is tabled in ``doc/net_caps.rst``
 (``make net-caps``), and the figures of every row on the schematic and on
@@ -812,8 +873,9 @@ With the X riser over the MIM plates, X carried a further 25 fF to n1 and
 13 fF to g1, so the riser stands clear of them.
 
 The function bench on the extracted core (``signoff run
-signoff/allband_core.toml``, run E2) gives the following high-gain transient
-gain at 500 MHz from a -40 dBm tone, against a limit of at least 12 dB.
+signoff/allband_core.toml -j 2`` on commit 9989669) gives the following
+high-gain transient gain at 500 MHz from a -40 dBm tone, against a limit of
+at least 12 dB.
 
 .. list-table::
    :header-rows: 1
@@ -823,6 +885,6 @@ gain at 500 MHz from a -40 dBm tone, against a limit of at least 12 dB.
    * - tt
      - 17.86
    * - ss_cold
-     - 19.18
+     - 19.14
    * - ff_hot
-     - 15.74
+     - 15.78
