@@ -11,7 +11,7 @@
 * there for M3's flicker noise: a longer M3 lost more gm than noise.
 * M3: 18 uA/um at 4.3 mA, gm/ID 11.8, Cgg 178 fF
 xm3    X      g3     VSS    VSS    sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=33.6 as=33.6 pd=256.8 ps=256.8
-* M4: 22 uA/um, gm/ID 5.3, Cgg 195 fF; wide, because its flicker noise is
+* M4: 22 uA/um, gm/ID 5.2, Cgg 195 fF; wide, because its flicker noise is
 * negligible. 64 fingers of 3.125 um, contacted at both ends, keep the
 * distributed poly of its gate at 2 ohm or less (1.31 ohm), where 50 fingers
 * of 4 um gave 2.14 ohm.
