@@ -37,10 +37,10 @@ def drawn_resistances():
     """{core instance path: ohms} of the signal devices, from the layout code."""
     sys.path.insert(0, str(ROOT / "layout"))
     try:
-        from gates import gate_resistances
+        from gate_resistance import gate_resistance
     except ImportError as error:
         raise MeasurementError(f"the layout code gives no gate resistances: {error}") from None
-    table = gate_resistances()
+    table = gate_resistance()
     if not table:
         raise MeasurementError("the layout code gives an empty gate-resistance table")
     return {path.lower(): float(ohms) for path, ohms in table.items()}

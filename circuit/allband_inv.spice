@@ -11,11 +11,12 @@
 * there for M3's flicker noise: a longer M3 lost more gm than noise.
 * M3: 18 uA/um at 4.3 mA, gm/ID 11.8, Cgg 178 fF
 xm3    X      g3     VSS    VSS    sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=33.6 as=33.6 pd=256.8 ps=256.8
-* M4: 22 uA/um, gm/ID 5.2, Cgg 195 fF; wide, because its flicker noise is
-* negligible. 64 fingers of 3.125 um, contacted at both ends, keep the
-* distributed poly of its gate at 2 ohm or less (1.31 ohm), where 50 fingers
-* of 4 um gave 2.14 ohm.
-xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=64 ad=28 as=28 pd=217.92 ps=217.92
+* M4: 20 uA/um, gm/ID 5.5, Cgg 210 fF; wide, because its flicker noise is
+* negligible. 54 fingers of 4 um, contacted at both ends, keep the
+* distributed poly of its gate under 2 ohm (1.98 ohm), where 50 gave 2.13.
+* 64 fingers of 3.125 um got there too but cost 0.07 dB of noise figure at
+* ff_hot, because the narrower finger moves the model's width terms.
+xm4    X      g4     VDD    VDD    sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=54 ad=30.24 as=30.24 pd=231.12 ps=231.12
 
 * ----------------------------------------------------------------------------
 * Gate coupling

@@ -774,7 +774,7 @@ def diode(cell, w, l, origin=(0, 0)):
     sketch.rect("diode", body)
     sketch.rect("nsdm", grow(body, IMPLANT_ENC))
     licons = sketch.cuts("licon", grow(body, -DIFF_LICON_END), LICON, LICON_SPACE)
-    li = sketch.rect("li", grow(union_box(*licons), 0, LI_LICON_ENC))
+    li = sketch.rect("li", grow(licons, 0, LI_LICON_ENC))
     cathode = li_to_met1(sketch, li)
     return finish(sketch, cell, origin, 0, False, {"cathode": ("met1", cathode)})
 
