@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from allband.records import (ROOT, commit, header, list_table, number, paragraph, require, run, run_figures,
+from allband.records import (ROOT, commit, header, list_table, number, paragraph, read_figures, require, run,
                              section, simulate, write)
 
 CORNERS = ["tt", "ff_hot"]
@@ -23,7 +23,8 @@ LIMIT_DB = 4.5
 def main():
     revision = commit()
     command = simulate(["gate_resistance"], CORNERS, OUT, os.environ.get("JOBS"))
-    figures = {corner: run_figures(ROOT / OUT / "spec" / "gate_resistance" / corner) for corner in CORNERS}
+    figures = {corner: read_figures([ROOT / OUT / "spec" / "gate_resistance" / corner / "command.log"])
+               for corner in CORNERS}
     names = [f"rg_{device}_ohm" for device in DEVICES] + ["nf_hg_db", "nf_hg_gates_db", "nf_gates_added_db"]
     for corner in CORNERS:
         require(figures[corner], names, corner)
