@@ -456,3 +456,19 @@ named. Each noise figure is read across the load (note 8.4).
    read across the load, so it counted the output's share of the VSS bond
    wire and read 0.06 to 0.07 dB high. It now reads v(rfout, vss_pin), as
    do the cancellation and breakdown benches.
+
+8.5 Narrower M4 fingers for the gate resistance
+   With both gate ends contacted, M4's 50 fingers of 4 um still gave
+   2.13 ohm of distributed poly against its 2 ohm budget. The first fix
+   split the same 200 um into 64 fingers of 3.125 um (1.31 ohm), the
+   nearest count on the 5 nm grid. On the extracted core at ff_hot the HG
+   noise figure rose from 4.31 to 4.41 dB, and with the drawn gate
+   resistances inserted it read 4.52 dB, over the 4.5 dB limit (``signoff
+   sim signoff/allband.toml gate_resistance --corner tt,ff_hot`` on commit
+   21c49c0). On the schematic at ff_hot the 64 fingers alone cost 0.07 dB
+   (4.236 against 4.305 dB), because the narrower finger moves the pfet
+   model's width-binned terms. Of the rest, 0.02 dB came from the second
+   gate straps, which add 14 fF from g3 to VSS and 15 fF from g4 to VDD,
+   both seen at A through C_A3 and C_A4. M4 now has 54 fingers of the old
+   4 um (216 um, 1.98 ohm), and the extracted figure at ff_hot is 4.32 dB,
+   4.43 dB with the gate resistances in (commit 1ba1c19).

@@ -594,7 +594,8 @@ fingers and rows of a device are in parallel, and the metal bars are taken
 as ideal.
 
 The following table gives the result of ``build/venv/bin/python
-layout/gate_resistance.py`` on commit 9989669. The runs are those of the
+layout/gate_resistance.py`` on commit 9989669, with M4's row from the same
+command on commit 1ba1c19, where M4 has 54 fingers. The runs are those of the
 upper and the lower end, and the licons are counted at each end.
 
 .. list-table::
@@ -631,15 +632,15 @@ upper and the lower end, and the licons are counted at each end.
      - 2.32
      - 3.41
    * - xinv.xm4 (M4)
-     - 3.125
+     - 4.000
      - 0.15
-     - 64
+     - 54
      - 2
      - 0.20, 0.20
-     - 80, 80
-     - 1.31
-     - 1.81
-     - 2.82
+     - 67, 67
+     - 1.98
+     - 2.58
+     - 3.79
    * - xcomb.xm5a (M5a)
      - 5.500
      - 0.15
@@ -671,15 +672,19 @@ upper and the lower end, and the licons are counted at each end.
      - 8.30
      - 11.67
 
-By the distributed poly alone, M3 is at 1.79 ohm and M4 at 1.31 ohm, within
-2 ohm. The poly run of 0.2 um to each strap adds about 0.5 ohm to both, which
-takes M3 to 2.32 ohm, and the licons add about another ohm, so neither meets
-2 ohm once the runs and cuts are counted. With 4 um fingers and nf = 60 the
-distributed part of M3 alone leaves 0.21 ohm of the budget. M4's 50
-fingers of 4 um gave 2.14 ohm by the distributed poly alone. The 200 um are
-split into 64 fingers because 56 fingers would be 3.571 um wide, off the
-5 nm grid. The total column is what a noise run with the resistances
-inserted into the extracted netlist should use.
+The architecture's 2 ohm budget for M3 and M4 (section 5, Budgets) counts the
+distributed poly, R = Rsh Wf / (12 L nf) with both ends contacted. By it M3 is
+at 1.79 ohm and M4 at 1.98 ohm, within 2 ohm. M4's 50 fingers of 4 um gave
+2.13 ohm, so M4 has 54 fingers of 4 um (216 um). 64 fingers of 3.125 um
+at the old 200 um met the budget too, at 1.31 ohm, but cost 0.07 dB of HG
+noise figure at ff_hot on the schematic, because the narrower finger moves
+the model's width terms (``doc/design_failures.rst``, note 8.5). The poly run
+of 0.2 um to each strap adds about 0.5 ohm to both, and the licons about
+another ohm, so with the runs and cuts counted M3 carries 3.41 ohm and M4
+3.79 ohm, which the budget does not count. The total column is the one that the
+noise run with the resistances inserted into the extracted netlist uses
+(``make gate-resistance``, ``doc/gate_resistance.rst``), so the noise figure
+that it gives counts the runs and cuts as well.
 
 8. GDS size
 ===========

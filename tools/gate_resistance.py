@@ -41,8 +41,12 @@ def main():
         "that device's fingers in a copy of the extracted core, and runs the noise bench's high-gain "
         "analysis on the extracted core and on the copy, output across the load.")
     lines += section(2, "Resistances")
-    lines += paragraph("The following table gives the resistance inserted for each device. It is the "
-                       "same at both corners, because the poly sheet resistance is taken at its typical value.")
+    lines += paragraph("The following table gives the resistance inserted for each device. Each figure holds "
+                       "the distributed poly of the fingers, contacted at both ends, with the poly run from the "
+                       "diffusion to each contact and the contact cuts, so it is larger than the distributed "
+                       "poly alone that the 2 ohm budget of M3 and M4 counts (``doc/layout.rst``). It is the "
+                       "same at both corners, because the poly sheet and contact resistances are taken at their "
+                       "typical values.")
     lines += list_table(["Device", "Gate resistance (ohm)"],
                         [[NAMES[device], number(figures["tt"][f"rg_{device}_ohm"], 2)] for device in DEVICES])
     lines += section(3, "Noise figure")
