@@ -485,3 +485,132 @@ the findings, numbered on.
        ff_hot (run E2), 0.53 and 0.07 dB under the schematic (run V2,
        ``make views`` on commit 7b2b4cd).
      - ``s21_high_gain``; ``make views`` (``doc/views.rst``)
+
+7. Findings on the drawn core, the model and the datasheet
+===========================================================
+
+The drawn core, the model and the datasheet were reviewed on commit 4ecc540:
+a clean clone ran ``.ci/run``, one review read the netlists, benches,
+configurations, model and records and ran copies of benches on the
+extracted core, a second recomputed the headline figures with its own decks,
+and a third ran ``make gds`` and ``make tt`` from a fresh clone. The
+following table gives its findings, numbered on, with the fix taken and the
+run that covers it. Unless named otherwise, the figures in the Fix column
+are from ``signoff sim signoff/allband.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the extracted core on commit 1ba1c19.
+Findings 31 to 33 belong to the model and its records, which are rebuilt
+from device terms after this change, and are not fixed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix and status
+     - Covered by
+   * - 29
+     - L1 is 42 nH with no capacitance, which no spiral of this process can
+       be with its self-resonance above the band. With 0.3 pF from B and P
+       to VSS, HG S21 falls to 11.58 dB at tt and 10.19 dB at ff_hot and the
+       gain step to 3.92 dB.
+     - B
+     - Fixed. L1 is two of the kit's ind_05_220 spirals in series with
+       1.9 ohm more for a Q of 8 at 1 GHz, and L2 a 2 nH coil at Q 8 with
+       ind_03_90's end networks and bridge, the kit's inductor file included
+       through each configuration's [spice] include. Left between P and B
+       the spirals' lossy ends loaded B (14.99 dB at tt, 4.43 dB at ff_hot),
+       so the load was turned round: R1 runs from B to P in the core and L1
+       from P to VDD (``doc/design_failures.rst``, notes 8.1 to 8.3). R1 and
+       R1b stay at 600 ohm, and the step is 5.24 to 5.67 dB with no
+       re-centring. Every binding row holds at five corners: lowest HG S21
+       14.59 dB, worst S11 -10.01 / -9.94 dB and HG NF 4.32 dB (ff_hot),
+       mu 1.067 and mu' 1.062 or more.
+     - every row at five corners on the extracted core with the spiral models
+       (``.ci/run``)
+   * - 30
+     - No run holds gate resistance. M3 and M4, 4 um fingers contacted at
+       one end, carry 7.1 and 8.6 ohm, which would take the extracted HG NF
+       at ff_hot to about 4.53 dB.
+     - B
+     - Fixed. M1, M3, M4, M5a, M5b and M6 are contacted at both ends; M4 has
+       54 fingers of 4 um. By the distributed poly M3 is at 1.79 ohm and M4
+       at 1.98 ohm; with the poly runs and contact cuts, 3.41 and 3.79 ohm
+       (``doc/layout.rst``, section 7). With every signal device's total
+       inserted into a copy of the extracted core, HG NF is 3.58 dB at tt
+       and 4.43 dB at ff_hot, against 3.48 and 4.32 dB without.
+     - ``make gate-resistance`` (``doc/gate_resistance.rst``)
+   * - 31
+     - The model_agreement row cannot fail: the model re-solves ngspice's own
+       block matrices.
+     - B
+     - Open. The model is rebuilt from device terms in the work that follows;
+       not done here.
+     - model_agreement at five corners, after that rebuild
+   * - 32
+     - LG adds little third-order linearity; the datasheet reports neither HG
+       compression nor the transistor IIP3.
+     - M
+     - Open, with the model's records; not done here.
+     - the datasheet, after the model's rebuild
+   * - 33
+     - The cable test loads +37.8 dBmV in all, above the DOCSIS 3.0 CM input
+       table's +30 dBmV and outside the weak-distortion series.
+     - M
+     - Open, with the model's records; not done here.
+     - the model bench, after its rebuild
+   * - 34
+     - The net-capacitance record counts top-level metal only, so every RF
+       net reads within its wiring budget.
+     - m
+     - Fixed. ``make net-caps`` holds all metal on the net, inside the
+       blocks and between them, to the budget and marks each net over it:
+       A 49.7, X 139.4, C 65.9, B 67.8 and OUT 71.7 fF are over, P 10.3 fF
+       within. The extracted rows carry that capacitance and hold.
+     - ``make net-caps`` (``doc/net_caps.rst``)
+   * - 35
+     - signoff runs no antenna rules, and the core has long nets that reach
+       gates only through high-value poly.
+     - m
+     - Fixed. ``make antenna`` runs the kit's Magic antenna check on two
+       cells with known answers and on the drawn core, in CI through ``make
+       test``; it finds no violation on the core, so no diode is placed. The
+       ``antenna-rules`` row of ``signoff/pending`` starts with 'tool:'.
+     - ``make antenna`` in ``.ci/run`` (``doc/layout.rst``, section 4.1)
+   * - 36
+     - ``make tt`` takes 12 min 47 s, startup and quiet about 270 s each
+       against 120 and 60 s, signoff takes every core, the core GDS is
+       56 MB, and the datasheet plots cannot be read as a datasheet's.
+     - m
+     - Startup, quiet and JOBS: see ``doc/cpu_times.rst`` and README
+       section 2. The core GDS is 1.8 MB, its cut arrays written as array
+       references (``doc/layout.rst``, section 8). The plots belong to the
+       datasheet work that follows the model and are not redrawn here.
+     - bench times printed by ``.ci/run``
+   * - 37
+     - The pending row for finding 22 is stale, and the noise bench reads
+       RFOUT against the board ground while S21 is read across the load.
+     - m
+     - Fixed. The noise, cancellation, breakdown and model noise runs read
+       across the load (note 8.4). The row was restated from a fresh run of
+       the new ``compression_swing`` bench (schematic, commit 1604b8e): at
+       the LG -20 dBm peak at ss_hot M1 keeps 4.3 mV of saturation margin,
+       and its current swings to 82 % of its bias (92 % at ss_cold) against
+       the plan's 70 %. No row fails.
+     - ``signoff/pending``; ``compression_swing`` bench
+   * - 38
+     - Layout helpers live in two block scripts and are imported sideways,
+       there are two netlist readers, the core re-runs the combiner's
+       placement, and an ImportError fallback is dead.
+     - m
+     - Fixed. ``layout/devices.py`` holds every drawing helper and the one
+       netlist reader; each block's ``draw()`` returns its ports, slots and
+       gates, and the core places the blocks from what they return.
+     - ``make gds``; ``make block-cells``; LVS of the drawn core
+
+The review of the changed plan (findings 39 to 43) is covered here
+where it touches allband: lowering R1 was not tried, since the turned load
+keeps R1 at 600 ohm and meets every row (39), and L2 is a lumped 2 nH at Q 8
+with ind_03_90's networks (40). Findings 41 to 43 belong to the balun
+variant.
