@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * allband.spice    LNA top level with lumped peaking inductors
 * ----------------------------------------------------------------------------
-* L1 and L2 stand for spiral inductors beside the drawn core. Each is a lumped
-* model with the series resistance that gives a Q of 8 at 1 GHz. The isolated
-* p-wells' junctions that Magic does not extract are in allband_wells.spice.
+* L1 and L2 sit beside the drawn core, each at a Q of 8 at 1 GHz. L1 is the
+* kit's spirals, whose model file each configuration includes, because an
+* include from here is dropped. The isolated p-wells' junctions that Magic
+* does not extract are in allband_wells.spice.
 
 .subckt allband RFIN RFOUT MODE IREF VDD VSS
 xcore  RFIN   RFOUT  MODE   IREF   X      C      B      P      VDD    VSS    allband_core

@@ -31,7 +31,7 @@ that device:
 
 where J is the source's current, S_k the current noise density of device k,
 H_k the output per ampere of device k and H_s the output per volt of source
-EMF. The output is v(RFOUT) against the board ground, as in the noise bench,
+EMF. The output is v(RFOUT) - v(VSS pin), across the load, as in the noise bench,
 and the noise figure is the linear average of F over the noise bench's grid
 of 116 points from 50 MHz to 1.2 GHz.
 
@@ -60,8 +60,10 @@ the following table.
        the extracted core less what the blocks hold alone
      - their nets
    * - Peaking
-     - L1 and L2 with their loss, from ``circuit/allband.spice``
-     - X, C, B, P
+     - L1 (the kit's two ind_05_220 spirals, their subcircuits read from the kit's
+       inductor model files and flattened into their elements) and L2 with
+       their loss and end networks, from ``circuit/allband.spice``
+     - X, C, P, VDD, VSS
    * - Wells
      - the isolated p-wells' sidewall junctions, ``circuit/allband_wells.spice``
      - their nets
@@ -141,8 +143,8 @@ Against the transistors, the model bench runs the whole amplifier's
 ``.noise`` on the same extracted netlist at every corner, and the row
 model_agreement holds the difference to 0.5 dB. The model's own noise figure
 is held to the specification's 4.5 dB by the project row nf_model_high_gain,
-which the planted fault ``tests/faults/l2_loss_decimal.patch`` (L2's loss
-typed 157 ohm for 1.57 ohm) must fail. The intercept is checked at 500 MHz in
+which the planted fault ``tests/faults/l2_loss_unit.patch`` (L2's loss
+typed 1.57k for 1.57 ohm) must fail. The intercept is checked at 500 MHz in
 each mode against one two-tone transient of the extracted core at tt
 (``doc/two_tone.rst``).
 

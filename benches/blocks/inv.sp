@@ -46,9 +46,9 @@ vin    a      a_dut  0
 * ----------------------------------------------------------------------------
 vdut   vdd    vddut  0
 xdut   a_dut  x      vbn    vddut  0      allband_inv
-* L2 comes from the top level's peaking cell, whose L1 idles here from VDD to
-* a grounded P.
-xpeak  x      c      0      vdd    0      allband_peaking
+* L2 comes from the top level's peaking cell, whose L1 idles here with both
+* ends on VDD.
+xpeak  x      c      vdd    vdd    0      allband_peaking
 xrd    x      c      0      sky130_fd_pr__res_high_po w=5.73 l=2
 * 221 fF for the combiner's input in high gain, with B in antiphase, and
 * M1's gate behind C_G1
