@@ -24,7 +24,7 @@ current is mirrored from the 100 uA reference at IREF.
 
 ::
 
-    RFIN ─┤C_IN 104p├─ A ──┬─────────── M1 ── M2 ── B ──┬── L1 42n ── R1 ── VDD
+    RFIN ─┤C_IN 104p├─ A ──┬─────────── M1 ── M2 ── B ──┬── R1 600 ── P ── L1 2 x ind_05_220 ── VDD
                            │         gate ▲     ▲ VCAS   │    (LG: R1b, S1 to VDD)
                            ├─ R_A ─ VSS   │ C_G1, VG1    ▼
                            ├─ R_AU ─ VDD  │
@@ -33,8 +33,9 @@ current is mirrored from the 100 uA reference at IREF.
     IREF ─► bias: replicas of M1 + R_A/R_AU, M2, M3, M5 ─► VG1, VCAS, VB5, VBN  M6 (gate B)┘        75 ohm || 0.3 pF
     MODE (weak pull-down) ─► S1, S4, S3 ; MODE_B ─► S2
 
-L1 and L2 stand for spiral inductors beside the drawn core. Every figure in
-this datasheet models them as lumped inductors with a Q of 8 at 1 GHz.
+L1 and L2 sit beside the drawn core, each at a Q of 8 at 1 GHz. L1 is two of
+the kit's ind_05_220 spirals in series, from P to VDD, and L2 a 2 nH coil
+carrying the end networks of the kit's ind_03_90.
 
 2. Pins
 =======
@@ -232,8 +233,8 @@ following table. Files under ``build/`` are never committed.
      - Built by
    * - Schematic netlists
      - ``circuit/allband_core.spice`` with its blocks, and
-       ``circuit/allband.spice``, the top level with the lumped L1 and L2
-       and the isolated p-wells' sidewall junctions
+       ``circuit/allband.spice``, the top level with the spirals L1, the coil
+       L2 and the isolated p-wells' sidewall junctions
      - hand-written; ``make generated`` writes the decoupling and the
        well junctions
    * - Drawn core

@@ -1,9 +1,9 @@
 # allband
 
-allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive front end of a coax home-network and cable-modem chip, in SKY130 at 1.8 V. It is a noise-canceling, gm-boosted common-gate LNA with gain reuse, after Karami et al., *A 0.1–20.1-GHz Wideband Noise-Canceling gm-Boosted CMOS LNA With Gain-Reuse* (IEEE Transactions on Microwave Theory and Techniques, 2023), Section II. A current-reuse inverter senses the input node A and drives, through the series-peaking inductor L2, the gate of the common-gate device M1 (the gm boost) and the common-source half of the output combiner. The cascoded common-gate stage drives the source follower of the combiner, so the two signal paths add at the output while M1's channel noise cancels. A static MODE pin selects high gain (HG) or high linearity (LG), which halves both the common-gate load and the combiner's common-source width. Every bias current is mirrored from the 100 uA reference.
+allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive front end of a coax home-network and cable-modem chip, in SKY130 at 1.8 V. It is a noise-canceling, gm-boosted common-gate LNA with gain reuse, after Karami et al., *A 0.1–20.1-GHz Wideband Noise-Canceling gm-Boosted CMOS LNA With Gain-Reuse* (IEEE Transactions on Microwave Theory and Techniques, 2023), Section II. A current-reuse inverter senses the input node A and drives, through the series-peaking inductor L2, the gate of the common-gate device M1 (the gm boost) and the common-source half of the output combiner. The cascoded common-gate stage, loaded by R1 and the shunt-peaking spirals L1 at its supply end, drives the source follower of the combiner, so the two signal paths add at the output while M1's channel noise cancels. A static MODE pin selects high gain (HG) or high linearity (LG), which halves both the common-gate load and the combiner's common-source width. Every bias current is mirrored from the 100 uA reference.
 
 ```
- RFIN ─┤C_IN 104p├─ A ──┬─────────── M1 ── M2 ── B ──┬── L1 42n ── R1 ── VDD
+ RFIN ─┤C_IN 104p├─ A ──┬─────────── M1 ── M2 ── B ──┬── R1 600 ── P ── L1 2 x ind_05_220 ── VDD
                         │         gate ▲     ▲ VCAS   │    (LG: R1b, S1 to VDD)
                         ├─ R_A ─ VSS   │ C_G1, VG1    ▼
                         ├─ R_AU ─ VDD  │
