@@ -7,6 +7,10 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/allband.toml
 BENCHES := sparam stability noise compression function startup quiet cancel model
 
+# Cores for signoff (its -j), here and in the record tools, which read JOBS.
+JOBS    ?= $(shell nproc)
+export JOBS
+
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -58,12 +62,12 @@ layout-png: gds
 	$(PYTHON_EXE) tools/layout_png.py build/gds/allband_core.gds doc/layout.png
 
 device-cells: gds
-	signoff run tests/cases/layout/devices.toml --only drc,lvs
+	signoff run tests/cases/layout/devices.toml --only drc,lvs -j $(JOBS)
 
 block-cells: gds
-	signoff run tests/cases/layout/blocks_a.toml --only drc,lvs
-	signoff run tests/cases/layout/blocks_b.toml --only drc,lvs
-	signoff run tests/cases/layout/blocks_c.toml --only drc,lvs
+	signoff run tests/cases/layout/blocks_a.toml --only drc,lvs -j $(JOBS)
+	signoff run tests/cases/layout/blocks_b.toml --only drc,lvs -j $(JOBS)
+	signoff run tests/cases/layout/blocks_c.toml --only drc,lvs -j $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -78,7 +82,7 @@ signoff: venv generated
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  log=build/signoff-$$(basename $$config .toml).log; \
-	  signoff run $$config | tee $$log; \
+	  signoff run $$config -j $(JOBS) | tee $$log; \
 	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
@@ -90,14 +94,14 @@ bench-times:
 # ----------------------------------------------------------------------------
 tt: venv generated gds
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/tt-$$bench.log 2>&1 || { cat build/tt-$$bench.log; exit 1; }; \
+	  signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS) > build/tt-$$bench.log 2>&1 || { cat build/tt-$$bench.log; exit 1; }; \
 	done
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/allband.sim.$$bench/spec/table.md; done
 
 stability-loaded: venv generated gds
-	signoff sim $(CONFIG) stability_loaded --corner ff_cold
+	signoff sim $(CONFIG) stability_loaded --corner ff_cold -j $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Design records, outside CI

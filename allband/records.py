@@ -2,6 +2,7 @@
 # records.py    printed figures of runs, for generated tables
 # ----------------------------------------------------------------------------
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -78,12 +79,19 @@ def spread(values, worse):
     return mean, sigma, max(range(len(values)), key=keys[worse])
 
 
+def jobs():
+    """signoff's -j option: JOBS, which make passes, or else every core of the machine."""
+    cores = os.environ.get("JOBS", "").strip() or str(os.cpu_count() or 1)
+    if not cores.isdigit() or int(cores) < 1:
+        sys.exit(f"error: JOBS={cores!r} is not a number of cores")
+    return ["-j", cores]
+
+
 def simulate(benches, corners, out, cores=None, extra=()):
     """Run signoff sim on the extracted core at these corners into out; return its command."""
     command = ["signoff", "sim", "signoff/allband.toml", *benches, "--corner", ",".join(corners),
                "--samples", "0", "--out", str(out), "-D", "wire_load=circuit/allband_wires_none.spice", *extra]
-    if cores:
-        command += ["-j", str(cores)]
+    command += ["-j", str(cores)] if cores else jobs()
     if subprocess.run(command, cwd=ROOT).returncode != 0:
         raise MeasurementError(f"{' '.join(command)} failed")
     return command

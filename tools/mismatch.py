@@ -11,14 +11,14 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
-from allband.records import (ROOT, commit, header, list_table, number, paragraph, run, run_figures, section,
+from allband.records import (ROOT, commit, header, jobs, list_table, number, paragraph, run, run_figures, section,
                              spread, write)
 
 SAMPLES = 20
 BENCHES = {"noise": True, "sparam": False}
 OUT = "build/records/mismatch"
 COMMAND = ["signoff", "sim", "signoff/allband.toml", *BENCHES, "--corner", "tt",
-           "--samples", str(SAMPLES), "--out", OUT]
+           "--samples", str(SAMPLES), "--out", OUT, *jobs()]
 DOC = ROOT / "doc" / "mismatch.rst"
 
 # Which way each figure gets worse; the rest are judged by their distance from the mean.

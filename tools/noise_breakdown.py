@@ -11,13 +11,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
 from allband.post import SHARE_FLOOR
-from allband.records import (ROOT, commit, header, list_table, number, paragraph, require, run, run_figures,
+from allband.records import (ROOT, commit, header, jobs, list_table, number, paragraph, require, run, run_figures,
                              section, write)
 
 CORNERS = ["tt", "ff_hot"]
 OUT = "build/records/noise_breakdown"
 COMMAND = ["signoff", "sim", "signoff/allband.toml", "noise_breakdown", "--corner", ",".join(CORNERS),
-           "--schematic", "-D", "wire_load=circuit/allband_wires.spice", "--out", OUT]
+           "--schematic", "-D", "wire_load=circuit/allband_wires.spice", "--out", OUT, *jobs()]
 DOC = ROOT / "doc" / "noise_breakdown.rst"
 
 

@@ -11,13 +11,13 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
-from allband.records import (ROOT, commit, header, list_table, number, paragraph, require, run, run_figures,
+from allband.records import (ROOT, commit, header, jobs, list_table, number, paragraph, require, run, run_figures,
                              section, write)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 OUT = "build/records/op"
 COMMAND = ["signoff", "sim", "signoff/allband.toml", "op", "--corner", ",".join(CORNERS),
-           "--schematic", "-D", "wire_load=circuit/allband_wires.spice", "--out", OUT]
+           "--schematic", "-D", "wire_load=circuit/allband_wires.spice", "--out", OUT, *jobs()]
 DOC = ROOT / "doc" / "operating_point.rst"
 SWITCHES = {"s2": "closed switch in high gain, in triode by design"}
 

@@ -16,14 +16,14 @@ import time
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
-from allband.records import (ROOT, commit, header, list_table, number, paragraph, read_figures, require, run,
+from allband.records import (ROOT, commit, header, jobs, list_table, number, paragraph, read_figures, require, run,
                              section, write)
 
 # The first level gives the figures, the second the slope.
 LEVELS_DBM = (-35, -29)
 OUT = "build/records/two_tone"
 COMMAND = ["signoff", "sim", "signoff/allband.toml", "two_tone", "--corner", "tt",
-           "--at", "tone_dbm=" + ",".join(str(level) for level in LEVELS_DBM), "-j", "2", "--out", OUT]
+           "--at", "tone_dbm=" + ",".join(str(level) for level in LEVELS_DBM), "--out", OUT, *jobs()]
 DOC = ROOT / "doc" / "two_tone.rst"
 MODES = {"hg": "HG", "lg": "LG"}
 
@@ -106,7 +106,8 @@ def main(arguments):
         f"The record was made by ``make two-tone`` on commit {revision}, which runs ``{' '.join(COMMAND)}`` "
         "on the extracted core at tt (1.80~V, 27~C): Magic's capacitance extraction of "
         "``build/gds/allband_core.gds`` with the isolated p-wells' sidewall junctions, and no wire-load "
-        f"estimate. The two levels ({LEVELS_DBM[0]} and {LEVELS_DBM[1]}~dBm a tone) run side by side, "
+        f"estimate. The two levels ({LEVELS_DBM[0]} and {LEVELS_DBM[1]}~dBm a tone) run "
+        f"{'side by side' if int(COMMAND[-1]) > 1 else 'one after the other'}, "
         "and the record is kept out of CI for its length.")
     lines += paragraph(
         "The bench ``benches/two_tone.sp`` drives RFIN from one 75~ohm source holding two sine sources of "

@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from allband import MeasurementError
-from allband.records import (ROOT, commit, header, list_table, number, paragraph, require, run, run_figures,
+from allband.records import (ROOT, commit, header, jobs, list_table, number, paragraph, require, run, run_figures,
                              section, write)
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -38,7 +38,7 @@ DOC = ROOT / "doc" / "views.rst"
 
 def simulate(view):
     command = ["signoff", "sim", "signoff/allband.toml", *FIGURES, "--samples", "0", "--out", f"{OUT}/{view}",
-               *VIEWS[view]]
+               *VIEWS[view], *jobs()]
     if subprocess.run(command, cwd=ROOT).returncode != 0:
         raise MeasurementError(f"{' '.join(command)} failed")
     return command

@@ -62,6 +62,8 @@ make tt      # the whole amplifier, extracted core, at tt, printing the table of
 make test    # the GDS, the measurement tests, then signoff run on each configuration in signoff/
 ```
 
+make passes JOBS, the machine's core count unless set (as in `make test JOBS=2`), as `-j` to every `signoff run` and `signoff sim` that it or a record tool starts.
+
 `bash .ci/run` does what CI does: it installs what is missing, runs `make test`, and prints the bench run times, `signoff/pending` and its own wall time.
 
 One whole-amplifier bench runs at one corner with
