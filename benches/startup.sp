@@ -20,7 +20,7 @@ rsrc   rfin   0       75
 rload  rfout  vss_pin 75
 cload  rfout  vss_pin 0.3p
 
-* Each mode powers up twice. A coarse 15 us run, at steps up to 10 ns, gives
+* Each mode powers up twice. A coarse 15 us run, at steps up to 20 ns, gives
 * the final current and the supply current after the fine run stops; past the
 * ramp it follows the fine run well within 0.1 % of the final current. The fine
 * run, at 0.5 ns steps, gives the settling time. It is paused by point count and
@@ -43,7 +43,7 @@ foreach mode hg lg
   set pass = 1
 
   * final current
-  tran 0.5n 15u 0 10n
+  tran 0.5n 15u 0 20n
   wrdata startup_{$mode}_coarse.dat i(vsupply)
   let current = abs(i(vsupply))
   let tail = time ge (time[length(time) - 1] - 0.5u)
