@@ -103,3 +103,51 @@ the whole amplifier's ``.noise`` at its corner, is within its budget. The
 whole ``.ci/run`` of run E4, with the Python environment's installation and
 the GDS build, took 1111 s (18 min 31 s) of wall time, under the 30 min
 that the plan allows a CI run on 8 cores.
+
+3. Start-up and quiet benches
+=============================
+
+Both benches were reworked after run E4 to run within their budgets. The
+start-up bench stops its 0.5 ns run once the supply current has settled and
+takes the final current from a second power-up at steps up to 20 ns. Its fine
+run is paused by point count, so its steps up to that point are those of the
+whole 15 us run, and every figure that it prints is unchanged at all five
+corners. The quiet bench lets ngspice choose its steps, up to 100 ps, under
+reltol 1e-5 and vntol 1e-8. Its ripple of about 1 uV lies near the default
+vntol of 1 uV, so under the default tolerances its later digits followed the
+step sequence. Hand runs of the deck that signoff wrote for tt on commit
+4ecc540, with only the steps or tolerances changed, gave 1.149 uV in HG at
+10 ps steps, 1.098 uV at 5 ps and 1.200 uV with reltol 1e-4. Under the tight
+tolerances the ripple converges: hand runs of the new deck with the maximum
+step cut from 100 ps to 20 ps moved it by 0.03 % at tt and 0.11 % at ss_hot.
+It now reads 1 to 6 % higher than before at every corner, against a limit of
+1 mV.
+
+The following table gives the CPU time of one run, the user and system time of
+its ngspice process, from two runs of ``signoff sim signoff/allband.toml
+startup quiet --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``: before on
+commit 4ecc540 and after on commit ad22ab0. The same runs vary by about 20 %
+with the load of the machine, which is shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before, tt (s)
+     - After, tt (s)
+     - After, longest corner (s)
+     - Budget (s)
+   * - startup
+     - 218.5
+     - 98.5
+     - 117.2 (ss_cold)
+     - 120
+   * - quiet
+     - 281.5
+     - 34.4
+     - 42.7 (ss_hot)
+     - 60
+
+The start-up bench has little room. Its fine runs must reach the settling
+time, 4.8 us at ss_cold, in both modes, which takes about 20,000 points at
+4 to 6 ms each on the extracted core.
