@@ -157,18 +157,19 @@ TRACKING     = 1e-3
 FINE_MARGIN  = 50e-9
 
 
-def _settling(fine_path, coarse_path, supply_volts):
+def _settling(path, supply_volts, coarse_path=None):
     """(settling time, supply power) of one mode's power-up.
 
-    The final current is the mean of the coarse 15 us run's last 0.5 us. The
-    settling time is read from the fine run, which may stop early; from there
-    on the coarse run must stay in the band, and where they overlap it must
-    follow the fine run.
+    The final current is the mean of the last 0.5 us of the coarse run, or of
+    the record itself when there is none. The settling time is read from the
+    record, which may stop early; from there on the coarse run must stay in the
+    band, and where they overlap it must follow the record.
     """
-    coarse = read_table(coarse_path, ["time", "current"])
-    fine = read_table(fine_path, ["time", "current"])
-    coarse_time, coarse_current = coarse["time"], np.abs(coarse["current"])
+    fine = read_table(path, ["time", "current"])
+    coarse = read_table(coarse_path, ["time", "current"]) if coarse_path else fine
+    coarse_path = coarse_path or path
     time, current = fine["time"], np.abs(fine["current"])
+    coarse_time, coarse_current = coarse["time"], np.abs(coarse["current"])
 
     # final current
     tail = coarse_time >= coarse_time[-1] - FINAL_WINDOW
@@ -177,27 +178,27 @@ def _settling(fine_path, coarse_path, supply_volts):
     final = float(coarse_current[tail].mean())
     if final <= 0:
         raise MeasurementError(f"{coarse_path}: no supply current")
-    if np.any(np.abs(coarse_current[tail] - final) > SETTLED_BAND * final):
+    late = np.nonzero(np.abs(coarse_current - final) > SETTLED_BAND * final)[0]
+    if late.size and late[-1] + 1 >= coarse_time.size - tail.sum():
         raise MeasurementError(f"{coarse_path}: the supply current is not within 1 % over the last 0.5 us")
     if time[-1] > coarse_time[-1] * (1 + 1e-9):
-        raise MeasurementError(f"{fine_path}: runs past the coarse run's end")
+        raise MeasurementError(f"{path}: runs past the end of {coarse_path}")
 
-    # settling time from the fine run
+    # settling time
     outside = np.nonzero(np.abs(current - final) > SETTLED_BAND * final)[0]
     if outside.size and outside[-1] + 1 >= time.size:
-        raise MeasurementError(f"{fine_path}: ends outside 1 % of the final current")
+        raise MeasurementError(f"{path}: ends outside 1 % of the final current")
     settle = time[outside[-1] + 1] if outside.size else time[0]
     if time[-1] < coarse_time[-1] * (1 - 1e-9):
         if time[-1] - settle < FINE_MARGIN:
-            raise MeasurementError(f"{fine_path}: stops {(time[-1] - settle) * 1e9:.0f} ns after settling")
-        after = coarse_time >= time[-1]
-        if np.any(np.abs(coarse_current[after] - final) > SETTLED_BAND * final):
+            raise MeasurementError(f"{path}: stops {(time[-1] - settle) * 1e9:.0f} ns after settling")
+        if late.size and coarse_time[late[-1]] >= time[-1]:
             raise MeasurementError(f"{coarse_path}: the supply current leaves 1 % of its final value "
-                                   "after the fine run stops")
+                                   f"after {path} stops")
         overlap = time >= time[-1] - FINAL_WINDOW
         error = np.abs(np.interp(time[overlap], coarse_time, coarse_current) - current[overlap]).max()
         if error > TRACKING * final:
-            raise MeasurementError(f"{coarse_path}: differs from the fine run by {error / final:.1e} of the "
+            raise MeasurementError(f"{coarse_path}: differs from {path} by {error / final:.1e} of the "
                                    "final current over its last 0.5 us")
     return float(settle), final * supply_volts
 
@@ -206,8 +207,8 @@ def startup(folder):
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(supply):
         raise MeasurementError("SIGNOFF_VDD is not set")
-    settle_hg, power_hg = _settling(folder / "startup_hg.dat", folder / "startup_hg_coarse.dat", supply)
-    settle_lg, power_lg = _settling(folder / "startup_lg.dat", folder / "startup_lg_coarse.dat", supply)
+    settle_hg, power_hg = _settling(folder / "startup_hg.dat", supply, folder / "startup_hg_coarse.dat")
+    settle_lg, power_lg = _settling(folder / "startup_lg.dat", supply, folder / "startup_lg_coarse.dat")
     _print("settle_hg_us", settle_hg * 1e6)
     _print("settle_lg_us", settle_lg * 1e6)
     _print("settle_us", max(settle_hg, settle_lg) * 1e6)
