@@ -66,6 +66,42 @@ def test_never_settling_fails(tmp_path):
         _settling(path, 1.8)
 
 
+def test_fine_record_stopped_early_with_coarse_final(tmp_path):
+    # the fine run stops 1 us after settling; the coarse run gives the final current
+    coarse_time = np.linspace(0, 15e-6, 1501)
+    fine_time = np.linspace(0, 4e-6, 8001)
+    shape = lambda time: -9e-3 * (1 - np.exp(-time / 0.5e-6))
+    fine, coarse = tmp_path / "fine.dat", tmp_path / "coarse.dat"
+    write_record(fine, fine_time, shape(fine_time))
+    write_record(coarse, coarse_time, shape(coarse_time))
+    settle, power = _settling(fine, 1.8, coarse)
+    assert settle == pytest.approx(0.5e-6 * np.log(100), rel=2e-3)
+    assert power == pytest.approx(9e-3 * 1.8, rel=1e-6)
+
+
+def test_coarse_leaving_band_after_fine_stops_fails(tmp_path):
+    coarse_time = np.linspace(0, 15e-6, 1501)
+    fine_time = np.linspace(0, 4e-6, 8001)
+    settled = lambda time: np.full_like(time, 5e-3)
+    coarse_current = settled(coarse_time)
+    coarse_current[(coarse_time > 8e-6) & (coarse_time < 9e-6)] = 6e-3
+    fine, coarse = tmp_path / "fine.dat", tmp_path / "coarse.dat"
+    write_record(fine, fine_time, settled(fine_time))
+    write_record(coarse, coarse_time, coarse_current)
+    with pytest.raises(MeasurementError, match="leaves 1 %"):
+        _settling(fine, 1.8, coarse)
+
+
+def test_coarse_not_following_fine_fails(tmp_path):
+    coarse_time = np.linspace(0, 15e-6, 1501)
+    fine_time = np.linspace(0, 4e-6, 8001)
+    fine, coarse = tmp_path / "fine.dat", tmp_path / "coarse.dat"
+    write_record(fine, fine_time, np.full_like(fine_time, 5.02e-3))
+    write_record(coarse, coarse_time, np.full_like(coarse_time, 5e-3))
+    with pytest.raises(MeasurementError, match="differs"):
+        _settling(fine, 1.8, coarse)
+
+
 # ----------------------------------------------------------------------------
 # Two tones
 # ----------------------------------------------------------------------------

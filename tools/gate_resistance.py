@@ -3,7 +3,6 @@
 # gate_resistance.py    noise figure with the drawn gate resistances
 # ----------------------------------------------------------------------------
 """Usage: python3 tools/gate_resistance.py, from the project root (make gate-resistance)."""
-import os
 import pathlib
 import sys
 
@@ -22,7 +21,7 @@ LIMIT_DB = 4.5
 
 def main():
     revision = commit()
-    command = simulate(["gate_resistance"], CORNERS, OUT, os.environ.get("JOBS"))
+    command = simulate(["gate_resistance"], CORNERS, OUT)
     figures = {corner: read_figures([ROOT / OUT / "spec" / "gate_resistance" / corner / "command.log"])
                for corner in CORNERS}
     names = [f"rg_{device}_ohm" for device in DEVICES] + ["nf_hg_db", "nf_hg_gates_db", "nf_gates_added_db"]
