@@ -472,3 +472,21 @@ named. Each noise figure is read across the load (note 8.4).
    both seen at A through C_A3 and C_A4. M4 now has 54 fingers of the old
    4 um (216 um, 1.98 ohm), and the extracted figure at ff_hot is 4.32 dB,
    4.43 dB with the gate resistances in (commit 1ba1c19).
+
+8.6 Quiet bench ripple at the solver's tolerance
+   The quiet bench took about 280 s a run against its 60 s budget, at
+   30,000 fixed 10 ps steps in each mode. Keeping the 10 ps steps only over
+   the 100 ns window that the ripple is read in still took about 66 s.
+   Letting ngspice choose its steps under the default tolerances changed the
+   printed ripple, and so did halving the fixed step (1.149 against
+   1.098 uV in HG at tt, in hand runs of the deck that signoff wrote on
+   commit 4ecc540) or tightening reltol alone (1.200 uV): the ripple of
+   about 1 uV lies at ngspice's default vntol of 1 uV, so its later digits
+   followed the step sequence and no faster run could keep them. The bench
+   now runs under reltol 1e-5 and vntol 1e-8 with steps up to 100 ps, where
+   the ripple converges (0.03 % at tt and 0.11 % at ss_hot with the step cut
+   to 20 ps), in about 35 to 43 s a run. The ripple reads 1 to 6 % higher
+   than the old digits at every corner, 0.0012 mV in HG at tt against the
+   1 mV limit, so this bench's figures are not unchanged to their printed
+   digits, as the rework asked. The start-up bench's are, at every corner
+   (``doc/cpu_times.rst``, section 3).
