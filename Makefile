@@ -14,7 +14,7 @@ export JOBS
 # Bench post scripts run as python3 from signoff, so the venv leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: views net-caps gds layout-png device-cells block-cells antenna all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
+.PHONY: views net-caps gds layout-png device-cells block-cells antenna antenna-checks all venv generated tables test pytest signoff tt op noise-breakdown stability-loaded \
         mismatch crossings bench-times touchstone datasheet two-tone gate-resistance clean
 
 all: generated
@@ -71,8 +71,12 @@ block-cells: gds
 
 # signoff runs no antenna rules, so the kit's Magic check stands in. The two
 # known cases run first, so that a check that stopped seeing violations
-# cannot pass the core. The core alone takes 7 to 9 minutes.
+# cannot pass the core. The core alone takes about ten minutes.
 antenna: gds
+	@$(MAKE) --no-print-directory antenna-checks
+
+# The checks on the GDS as drawn, without redrawing it
+antenna-checks: venv
 	$(PYTHON) tools/antenna_cells.py
 	$(PYTHON) tools/antenna.py --expect 1 build/gds/antenna_wire.gds antenna_wire
 	$(PYTHON) tools/antenna.py build/gds/antenna_diode.gds antenna_diode
@@ -81,7 +85,15 @@ antenna: gds
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: gds antenna pytest signoff
+# The antenna check takes one core for about ten minutes, so it runs beside the
+# measurement tests and the sign-off runs, and its log is printed after them.
+test: gds
+	@mkdir -p build
+	@$(MAKE) --no-print-directory antenna-checks > build/antenna.log 2>&1 & antenna=$$!; \
+	status=0; $(MAKE) --no-print-directory pytest signoff || status=1; \
+	wait $$antenna || status=1; \
+	echo; echo "Antenna check (make antenna-checks, run beside the sign-off):"; cat build/antenna.log; \
+	exit $$status
 
 pytest: venv generated
 	$(PYTHON) -m pytest -q tests

@@ -9,20 +9,21 @@ allband bench run times
 1. Run
 ======
 
-The times below come from run E4: ``.ci/run``, which runs ``make test``, on
-commit f869c36 in a clean clone. Its ``make signoff`` runs ``signoff run``
-on both configurations, the command that CI runs, on the 8-core development
-machine, and ``.ci/run`` printed the table after it
-(``tools/bench_times.py``, as ``make bench-times`` runs it). A run's time is the
-span between the deck (or, for the model's command bench, the command line)
-that signoff writes and the last line of the run's log. ngspice runs on one thread, so this is its CPU time give or take the
-machine's load; signoff ran up to eight runs at once. ``.ci/run`` prints the
+The times below come from run E5: ``JOBS=7 make signoff`` on commit 6ebe550
+in the working checkout, which runs ``signoff run`` on both configurations,
+the command that CI runs, on the 8-core development machine, with one antenna
+check running beside it. The table was printed by ``make bench-times``
+(``tools/bench_times.py``). A run's time is the span between the deck (or,
+for the model's command bench, the command line) that signoff writes and the
+last line of the run's log. ngspice runs on one thread, so this is its CPU
+time give or take the machine's load, and signoff may write a deck before the
+run starts, so the span can hold some waiting too. ``.ci/run`` prints the
 same table for every CI run.
 
 Every row of ``signoff/allband.toml`` runs on the extracted core: Magic's
-netlist holds 696 devices, with each finger of a multi-finger device and
-each decoupling branch as its own instance, and 305 wiring capacitors,
-against 131 kit device instances in the schematic's netlists.
+netlist holds each finger of a multi-finger device and each decoupling
+branch as its own instance, and the decoupling's 320 fingers are about half
+of its transistors.
 
 2. Times
 ========
@@ -41,68 +42,64 @@ one run at one corner.
      - Against budget
    * - sparam
      - 25 (5 corners, 20 mismatch samples)
-     - 3.2
-     - 4.2
+     - 3.6
+     - 4.6
      - 10
      - within
    * - stability
      - 5
-     - 2.6
+     - 2.7
      - 3.1
      - 10
      - within
    * - noise
      - 5
-     - 2.3
-     - 2.8
+     - 2.5
+     - 3.1
      - 10
      - within
    * - compression
      - 5
-     - 79.3
-     - 94.2
+     - 81.6
+     - 91.6
      - 60
      - over
    * - function
      - 5
-     - 39.3
-     - 45.6
+     - 41.5
+     - 45.9
      - 60
      - within
    * - startup
      - 5
-     - 415.1
-     - 452.2
+     - 119.1
+     - 153.8
      - 120
-     - over
+     - over at its longest
    * - quiet
      - 5
-     - 390.1
-     - 456.2
+     - 47.7
+     - 57.1
      - 60
-     - over
+     - within
    * - cancel
      - 5
-     - 2.1
-     - 2.3
+     - 3.2
+     - 3.5
      - 10
      - within
    * - model
      - 5
-     - 61.7
-     - 65.9
+     - 84.5
+     - 88.0
      - 180
      - within
 
-startup, quiet and compression are over their budgets, by four, eight and
-1.6 times at their longest, because of the extracted netlist's size: on the
-schematic (run a09d4fa) they took 20, 20 and 3.7 s. The budgets are the
-plan's, not limits of the specification, and the benches were not
-shortened to meet them. The model bench, which simulates every block and
-the whole amplifier's ``.noise`` at its corner, is within its budget. The
-whole ``.ci/run`` of run E4, with the Python environment's installation and
-the GDS build, took 1111 s (18 min 31 s) of wall time, under the 30 min
-that the plan allows a CI run on 8 cores.
+The compression bench is over its budget, and the startup bench's longest
+span, at ss_cold, is over its budget by this measure, though its ngspice
+process took 117 s of CPU in the run of section 3. The budgets are the plan's,
+not limits of the specification. The whole ``make signoff`` of run E5 took
+about 12 minutes of wall time.
 
 3. Start-up and quiet benches
 =============================

@@ -583,10 +583,17 @@ from device terms after this change, and are not fixed here.
        against 120 and 60 s, signoff takes every core, the core GDS is
        56 MB, and the datasheet plots cannot be read as a datasheet's.
      - m
-     - Startup, quiet and JOBS: see ``doc/cpu_times.rst`` and README
-       section 2. The core GDS is 1.8 MB, its cut arrays written as array
-       references (``doc/layout.rst``, section 8). The plots belong to the
-       datasheet work that follows the model and are not redrawn here.
+     - Partly fixed. The start-up bench stops its fine run once settled and
+       takes the final current from a coarse run: 46 to 117 s of CPU a run,
+       every figure unchanged. The quiet bench lets ngspice choose its steps
+       under tight tolerances: 35 to 43 s, with the ripple 1 to 6 % higher,
+       because its old digits lay at the solver's tolerance
+       (``doc/design_failures.rst``, note 8.6). make passes JOBS to signoff
+       as -j, and ``make tt`` takes 7 min 49 s. The compression bench is
+       still over its 60 s (``doc/cpu_times.rst``). The core GDS is 1.8 MB,
+       its cut arrays written as array references (``doc/layout.rst``,
+       section 8). The plots belong to the datasheet work that follows the
+       model and are not redrawn here.
      - bench times printed by ``.ci/run``
    * - 37
      - The pending row for finding 22 is stale, and the noise bench reads

@@ -12,6 +12,9 @@ snap internal
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
+# The cut arrays are references to one-cut cells; flattening them as they are
+# read keeps the extraction flat and fast.
+gds flatten true
 gds read $::env(ANTENNA_GDS)
 if {[lsearch -exact [cellname list allcells] $::env(ANTENNA_CELL)] < 0} {
     puts "ANTENNA error: no cell $::env(ANTENNA_CELL) in $::env(ANTENNA_GDS)"

@@ -17,40 +17,45 @@ allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive fro
 
 The table gives every row of the specification. Each figure names its run:
 
-- run E4: `.ci/run`, which runs `make test`, on commit f869c36 in a clean clone. It draws the core (`make gds`), runs the measurement tests and `signoff run` on both configurations. The rows of `signoff/allband.toml` run on the extracted core (Magic's capacitance extraction of the drawn `allband_core`, with the isolated p-wells' sidewall junctions beside it and no wire-load estimate), and the model on the blocks extracted alone.
-- run V3: `make views` on commit e789193, the same benches at the five corners on the schematic with its wire-load estimate, and again on the extracted core (`doc/views.rst`). The record says "with uncommitted changes": they were to this file and to the record tools, not to a circuit or a bench.
+- run E5: `JOBS=7 make signoff` on commit 6ebe550 in the working checkout, after `make gds`. It runs `signoff run` on both configurations, as CI does. The rows of `signoff/allband.toml` run on the extracted core (Magic's capacitance extraction of the drawn `allband_core`, with the isolated p-wells' sidewall junctions beside it and no wire-load estimate), with L1 as the kit's ind_05_220 spirals and L2 with ind_03_90's end networks, from the kit's inductor model file.
+- run G1: `make gate-resistance` on commit 4fcfbca, the noise bench's high-gain analysis on the extracted core with and without the drawn gate resistances (`doc/gate_resistance.rst`).
 
-| Row | Limit | Schematic, tt (run V3) | Schematic, worst corner (run V3) | Extracted, tt (run E4) | Extracted, worst corner (run E4) | Status |
-|---|---|---|---|---|---|---|
-| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -11.54 dB | -10.73 dB (ff_cold) | -10.99 dB | -10.12 dB (ff_hot) | met |
-| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.98 dB | -10.68 dB (ss_hot) | -10.80 dB | -9.98 dB (ff_hot) | met |
-| Lowest HG S21 in the band | at least 12 dB | 17.93 dB | 15.80 dB (ff_hot) | 17.41 dB | 15.73 dB (ff_hot) | met |
-| Gain step at 500 MHz | 4 to 7 dB | 5.82 dB | 5.58 to 5.90 dB | 5.70 to 5.75 dB (20 mismatch samples) | 5.45 to 5.86 dB (run V3, no mismatch) | met |
-| HG average noise figure | at most 4.5 dB | 3.46 dB | 4.28 dB (ff_hot) | 3.53 dB | 4.37 dB (ff_hot) | met |
-| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.41 dB | 0.60 dB (ss_hot) | 0.40 dB | 0.60 dB (ss_hot) | met |
-| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.108 | 1.062 (ff_cold) | 1.114 | 1.067 (ff_cold) | met |
-| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.107 | 1.063 (ff_cold) | 1.108 | 1.068 (ff_cold) | met |
-| Supply power, HG / LG (tt only) | at most 20 mW | 18.43 mW (HG) | | 18.43 / 19.04 mW | | met |
-| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 18.17 dB | 16.03 dB (ff_hot) | 17.95 dB | 15.85 dB (ff_hot) | met |
-| Transient HG gain, drawn core alone (`signoff/allband_core.toml`: tt, ss_cold, ff_hot) | at least 12 dB | | | 17.95 dB | 15.85 dB (ff_hot) | met; SIGNOFF PASS |
-| Start-up to 1 % of supply current | at most 10 us | 3.71 us | 4.63 us (ss_cold) | 3.84 us | 4.80 us (ss_cold) | met |
-| Output ripple after a kick, no input | at most 1 mV | 0.001 mV | 0.002 mV (ss_hot) | 0.0011 mV | 0.0017 mV (ss_hot) | met |
-| Model against transistors, HG average NF | at most 0.5 dB | | | 0.002 dB | 0.002 dB (ss_hot) | met |
-| Model's own HG average NF (project row) | at most 4.5 dB | | | 3.52 dB (model) | 4.37 dB (model, ff_hot) | met |
-| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.46 dB | | 3.53 dB | | **missed** (stretch row, gates nothing) |
-| Stretch: cancellation benefit to NF | at least 1 dB | 1.88 dB | 1.58 dB (ff_cold) | 2.10 dB | 1.73 dB (ff_cold) | met |
+| Row | Limit | Extracted, tt (run E5) | Extracted, worst corner (run E5) | Status |
+|---|---|---|---|---|
+| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -10.93 dB | -10.01 dB (ff_hot) | met |
+| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.85 dB | -9.94 dB (ff_hot) | met |
+| Lowest HG S21 in the band | at least 12 dB | 16.42 dB | 14.59 dB (ff_hot) | met |
+| Gain step at 500 MHz | 4 to 7 dB | 5.49 to 5.57 dB (20 mismatch samples) | | met |
+| HG average noise figure | at most 4.5 dB | 3.48 dB | 4.32 dB (ff_hot) | met |
+| HG average noise figure with the drawn gate resistances (record, run G1) | at most 4.5 dB | 3.58 dB | 4.43 dB (ff_hot) | met |
+| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.40 dB | 0.60 dB (ss_hot) | met |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.115 | 1.067 (ff_cold) | met |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.115 | 1.068 (ff_cold) | met |
+| Supply power, HG / LG (tt only) | at most 20 mW | 18.54 / 19.11 mW | | met |
+| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 17.57 dB | 15.42 dB (ff_hot) | met |
+| Transient HG gain, drawn core alone (`signoff/allband_core.toml`: tt, ss_cold, ff_hot) | at least 12 dB | 17.57 dB | 15.42 dB (ff_hot) | met; SIGNOFF PASS |
+| Start-up to 1 % of supply current | at most 10 us | 3.81 us | 4.77 us (ss_cold) | met |
+| Output ripple after a kick, no input | at most 1 mV | 0.0012 mV | 0.0018 mV (ss_hot) | met |
+| Model against transistors, HG average NF | at most 0.5 dB | 0.002 dB | 0.002 dB (ss_hot) | met |
+| Model's own HG average NF (project row) | at most 4.5 dB | 3.47 dB (model) | 4.32 dB (model, ff_hot) | met |
+| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.48 dB | | **missed** (stretch row, gates nothing) |
+| Stretch: cancellation benefit to NF | at least 1 dB | 2.26 dB | 1.93 dB (ff_cold) | met |
 
-The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, matches its schematic in LVS (131 devices, 10 ports), and measures 605.9 x 391.6 um (0.237 mm2); its planted layout fault, S2's gate via left out, is caught by LVS (run E4). Both configurations end in `SIGNOFF PASS` in run E4: every binding row is met on the extracted core at all five corners, and both planted circuit faults are caught. R1b's length with its digits swapped is caught by the gain step (7.43 to 7.53 dB), and L2's loss typed 157 ohm for 1.57 ohm by the model's own noise figure (4.57 dB at ff_hot). The clean clone has no `../shared/lock` beside it, so its lock check is N/A there; in the working checkout the lock check compares the limits.
+mu' (seen from the output) is 1.062 or more at every corner in both modes, and 1.0588 or more with 60 fF more on each of X and C for L2's leads, beside the end networks that L2 now carries (`signoff sim signoff/allband.toml stability stability_loaded --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 1ba1c19, extracted). The schematic views (`make views`, `doc/views.rst`), the mismatch and crossing records and the datasheet's tables were made on the earlier circuit, with a lumped 42 nH L1 between P and B, and have not been remade for the spirals; the figures above and in `doc/gate_resistance.rst`, `doc/net_caps.rst` and `doc/layout.rst` are the current ones.
 
-The model (`doc/model.rst`) composes the amplifier from node equations over frequency, each block's terms taken from ngspice runs of that block alone, extracted, at the same corner. Its average noise figure agrees with the extracted transistors' within 0.002 dB at every corner (run E4). Its lowest two-tone IIP3 across the band, tones 1 MHz apart, is -6.5 dBm in HG and -6.0 dBm in LG at tt, and -7.8 and -7.5 dBm at ss_hot (run E4). One two-tone transient of the extracted core at 500 MHz, tt, gives -6.97 dBm in HG and -5.95 dBm in LG against the model's -6.20 and -5.87 dBm, within the 1 dB that the model is held to (`doc/two_tone.rst`, `make two-tone` on commit e789193). With the band from 54 MHz to 1.2 GHz loaded with 191 carriers of 6 MHz channels at +15 dBmV each (-10.9 dBm in all), the top of the DOCSIS 3.0 per-channel range, the worst channel's composite products are -14.7 dBc (second order) and -6.5 dBc (third order) in HG at tt. That load puts about 9 dB more power into the IP than the -20 dBm at which LG compresses by 0.4 dB at tt, so these figures lie beyond the weak distortion that the model's series assumes, and they say that a plant at that level must be attenuated ahead of the IP. The datasheet (`doc/datasheet.rst`) gives a table for each mode, the main curves and the views.
+The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, matches its schematic in LVS (131 devices, 10 ports), and measures 605.9 x 391.3 um (0.237 mm2); its planted layout fault, S2's gate via left out, is caught by LVS (run E5). Its signal devices are contacted at both gate ends, and by the distributed poly M3 carries 1.79 ohm and M4 1.98 ohm, within their 2 ohm budget; with the poly runs and contact cuts they carry 3.41 and 3.79 ohm, and run G1 inserts those totals (`doc/layout.rst`, section 7). The kit's Magic antenna check finds no violation on the core (`make antenna`, in CI). Both configurations end in `SIGNOFF PASS` in run E5: every binding row is met on the extracted core at all five corners, and both planted circuit faults are caught. R1b's length with its digits swapped is caught by the gain step (7.20 to 7.26 dB), and L2's loss typed 1.57k for 1.57 ohm by the model's own noise figure (4.71 dB at ff_hot).
 
-With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by 0.0003 dB or less at every corner on the extracted core (run E4, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. mu' (seen from the output) is 1.067 or more at every corner on the extracted core (run V3), and 1.0636 or more with 60 fF more on each of X and C for L2's leads (finding 10 of `doc/design_review.rst`; `signoff sim signoff/allband.toml stability_loaded` at the five corners on commit 7ad25b1). Design tables behind these figures are in `doc/` (datasheet, model, layout, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, two-tone check, bench run times, design review and design failure notes).
+L1 and L2 lie beside the core. The kit on this machine ships the spirals' SPICE models and no layout tied to them, so their area is estimated from the last field of the cell names (220 and 90), taken as the outer side in um: the two ind_05_220 of L1 cover about 2 x 0.048 = 0.097 mm2, and L2, drawn to ind_03_90's size, about 0.008 mm2, so the spirals add about 0.105 mm2 to the core's 0.237 mm2. If the field is a radius rather than a side, the spirals take four times as much.
+
+The model (`doc/model.rst`) composes the amplifier from node equations over frequency, each block's terms taken from ngspice runs of that block alone, extracted, at the same corner, with the kit's spirals flattened into their elements. Its average noise figure agrees with the extracted transistors' within 0.003 dB at every corner (run E5), read across the load as the noise bench reads it. That agreement follows from the model re-solving ngspice's own block matrices, so the row cannot yet fail (finding 31 of `doc/design_review.rst`, open). Its lowest two-tone IIP3 across the band, tones 1 MHz apart, is -6.5 dBm in HG and -6.0 dBm in LG at tt, and -7.8 and -7.5 dBm at ss_hot (run E5). With the band from 54 MHz to 1.2 GHz loaded with 191 carriers of 6 MHz channels at +15 dBmV each (-10.9 dBm in all), the worst channel's composite products are -14.4 dBc (second order) and -5.9 dBc (third order) in HG at tt. That load lies beyond the weak distortion that the model's series assumes, and beyond the +30 dBmV in all that the DOCSIS 3.0 CM input table allows (finding 33, open). The datasheet (`doc/datasheet.rst`) gives a table for each mode, the main curves and the views, from run E4 on the earlier circuit.
+
+With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by at most 0.0002 dB at every corner (run E5, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. Design tables behind these figures are in `doc/` (datasheet, model, layout, gate resistance, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, two-tone check, bench run times, design review and design failure notes).
 
 ![allband_core as drawn](doc/layout.png)
 
-The drawn core, all layers (`make layout-png`). C_IN fills the upper left, with the decoupling below it; the CG stage, the inverter below it and the combiner sit in the middle and at the top right; C_OUT fills the right, with the bias generator along the bottom edge. `doc/layout.rst` gives the floorplan, the matching, the checks and the tables of extracted capacitance and of schematic against extracted figures.
+The drawn core, all layers (`make layout-png` on the layout of commit 1ba1c19, committed in 774d062). C_IN fills the upper left, with the decoupling below it; the CG stage, the inverter below it and the combiner sit in the middle and at the top right; C_OUT fills the right, with the bias generator along the bottom edge. `doc/layout.rst` gives the floorplan, the matching, the gate contacts, the checks and the tables of extracted capacitance and of schematic against extracted figures.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations end in `SIGNOFF PASS` in run E4. The stretch noise figure and the rows of `signoff/pending` (section 6) stay open beside that verdict.
+Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations end in `SIGNOFF PASS` in run E5. The stretch noise figure and the rows of `signoff/pending` (section 6) stay open beside that verdict.
 
 ## 2. Getting started
 
@@ -59,8 +64,10 @@ On a fresh machine, from the root of a clone:
 ```
 make gds     # draw the core and its cells into build/gds/ (never committed)
 make tt      # the whole amplifier, extracted core, at tt, printing the table of rows
-make test    # the GDS, the measurement tests, then signoff run on each configuration in signoff/
+make test    # the GDS, the antenna check, the measurement tests, then signoff run on each configuration in signoff/
 ```
+
+On the 8-core development machine `make gds` takes 2.6 s and `make tt` 7 min 49 s of wall time, with the venv already installed (commit 6ebe550, one antenna check running beside it). `make tt` runs its nine benches one after another, and startup (about 2 minutes), model and compression take most of it.
 
 make passes JOBS, the machine's core count unless set (as in `make test JOBS=2`), as `-j` to every `signoff run` and `signoff sim` that it or a record tool starts.
 
@@ -163,12 +170,12 @@ Each bench but the model is a plain ngspice deck in `benches/` that drives RFIN 
 |---|---|---|
 | sparam | S11, S21, S22 and S12 in both modes (S21 across the load, v(rfout) - v(vss_pin)), HG gain flatness, gain step, HG S21 with MODE open | AC, 50 MHz to 1.2 GHz |
 | stability | lowest mu and mu' in both modes with their frequencies, through `allband.stability` | S-parameters, 10 MHz to 10 GHz, Touchstone through scikit-rf |
-| stability_loaded | as stability, with 60 fF from X and from C to VSS for L2's leads and self-capacitance | as stability; no row |
+| stability_loaded | as stability, with 60 fF from X and from C to VSS for L2's leads, beside the end networks that L2 already carries | as stability; no row |
 | noise | average NF in both modes, through `allband.noise` | `.noise`, linear grid, source referred to 290 K |
 | compression | LG gain at -40 and -20 dBm, 500 MHz | one 60 ns transient |
 | function | HG gain from a -40 dBm tone at 500 MHz | 30 ns transient |
-| startup | settling time and supply power in both modes | 15 us power-up transient at 0.5 ns steps |
-| quiet | output ripple after a 1 mA kick in both modes | 300 ns transient at 10 ps steps |
+| startup | settling time and supply power in both modes | in each mode a 15 us power-up at steps up to 20 ns for the final current, and one at 0.5 ns steps, paused by point count once settled |
+| quiet | output ripple after a 1 mA kick in both modes | 300 ns transient, steps up to 100 ps under reltol 1e-5 and vntol 1e-8 |
 | cancel | NF with the CS gates free and held at their DC level | `.noise` |
 | op | node voltages, Vdsat, saturation margins, branch currents, and gm, gds, cgg and size of the main devices | `.op`; design table, no row |
 | noise_breakdown | each device's band-averaged share of F - 1 with its 1/f part, high gain | `.noise` on the noise bench's grid; design table, no row |
@@ -182,6 +189,6 @@ Block testbenches in `benches/blocks/` (inv, cg, comb and bias) print each block
 
 ## 6. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the stretch noise figure (3.53 dB extracted against 3.3 dB), the balun variant, and the open findings 22 and 23 of the design review: M1's saturation at the LG compression peak, and VG1 12 mV over its ceiling at ss_hot, each with three recorded attempts. No binding row fails.
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the stretch noise figure (3.48 dB extracted at tt against 3.3 dB, run E5), the balun variant, the open findings 22 and 23 of the design review, each with three recorded attempts (at the LG -20 dBm peak at ss_hot M1 keeps 4.3 mV of saturation margin while its current swings to 82 % of its bias against the plan's 70 %, and VG1 is 11.5 mV over its ceiling at ss_hot), and the antenna row, whose reason starts with 'tool:' because signoff runs no antenna rules and `make antenna` stands in. No binding row fails. Findings 31 to 33 of the design review (the model re-solving ngspice's block matrices, LG linearity in the datasheet, the cable test's load) belong to the model's rebuild and are open there.
 
-L1 and L2 stand for spiral inductors beside the drawn core and are lumped models in every run; the core's X, C, B and P pins reach them. Extraction is capacitance only, so no run holds wire resistance.
+L1 and L2 lie beside the drawn core; the core's X, C and P pins reach them, and B stays a labelled pin for probing. Extraction is capacitance only, so no run holds wire resistance, spiral-lead resistance or substrate coupling between the spirals and the core. The quiet bench's ripple moved by 1 to 6 % when the bench was made faster, because its old digits lay at ngspice's voltage tolerance (`doc/design_failures.rst`, note 8.6).
