@@ -24,7 +24,8 @@ OUT = ROOT / "build" / "antenna"
 SCRIPT = ROOT / "tools" / "antenna.tcl"
 CORE = (ROOT / "build" / "gds" / "allband_core.gds", "allband_core")
 
-# The core takes 7 to 9 minutes on one core.
+# The core takes about five minutes on one core, its one-cut cells flattened
+# as they are read.
 TIMEOUT = 1800
 
 # Magic's internal unit on sky130A, in um
@@ -80,6 +81,7 @@ STDOUT_LINES = [re.compile(pattern) for pattern in (
     r"Library written using GDS-II Release \S+",
     r"Library name: \S+",
     r'Reading "\S+"\.',
+    r"Saving contents of cell \S+",
     r"Extracting \S+ into \S+\.ext:",
     r"\S+: \d+ warnings?",
     r"Reading extract file\.",
