@@ -294,13 +294,19 @@ antenna`` on commit 9d08495.
      - none
      - none
 
-The core took most of the run's 9 min 28 s on one core. No net of the core
-needed a diode. Magic prints no ratio for a net that passes, so the margins
+On the core as drawn before its gates were contacted at both ends and its
+cut arrays became array references, the core took most of the run's 9 min
+28 s on one core. On the redrawn core, Magic's hierarchical extraction of
+the one-cut cells had not finished the check after 26 minutes, so
+``tools/antenna.tcl`` flattens those cells as it reads the GDS (``gds
+flatten true``), and the core's check then takes 4 min 30 s and again finds
+no violation (``build/venv/bin/python tools/antenna.py`` on commit 240b0b6's
+drawing). No net of the core needed a diode. Magic prints no ratio for a net that passes, so the margins
 are not in the log, but the reasons are in the drawing. The bias lines VG1,
 VCAS, VB5 and VBN each reach a drain in the bias generator, which the rules
 count as a discharge path. The AC-coupled gates of M3, M4, M5a and M5b carry
 their coupling capacitors' metal3 bottom plates, but on gate areas of 36,
-30, 7.4 and 7.4 um2. M1's gate, 0.9 um2, is the smallest under a plate, and
+32, 7.4 and 7.4 um2. M1's gate, 0.9 um2, is the smallest under a plate, and
 its metal4 is mostly the top plate of C_G1, a 38.6 um square.
 
 The antenna diode is drawn by ``diode`` in ``layout/devices.py`` and proven
