@@ -71,7 +71,7 @@ block-cells: gds
 
 # signoff runs no antenna rules, so the kit's Magic check stands in. The two
 # known cases run first, so that a check that stopped seeing violations
-# cannot pass the core. The core alone takes about ten minutes.
+# cannot pass the core. The core alone takes about five minutes.
 antenna: gds
 	@$(MAKE) --no-print-directory antenna-checks
 
@@ -85,7 +85,7 @@ antenna-checks: venv
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-# The antenna check takes one core for about ten minutes, so it runs beside the
+# The antenna check takes one core for about five minutes, so it runs beside the
 # measurement tests and the sign-off runs, and its log is printed after them.
 test: gds
 	@mkdir -p build
