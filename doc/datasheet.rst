@@ -216,7 +216,7 @@ drawn in full and the other four corners light.
 .. figure:: layout.png
    :alt: allband_core as drawn
 
-   The drawn core, 605.9 x 391.6 um (run E4), all layers (``make
+   The drawn core, 605.9 x 391.3 um (run E5), all layers (``make
    layout-png``).
 
 6. Views

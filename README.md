@@ -41,13 +41,13 @@ The table gives every row of the specification. Each figure names its run:
 | Stretch: average NF at tt, extracted | at most 3.3 dB | 3.48 dB | | **missed** (stretch row, gates nothing) |
 | Stretch: cancellation benefit to NF | at least 1 dB | 2.26 dB | 1.93 dB (ff_cold) | met |
 
-mu' (seen from the output) is 1.062 or more at every corner in both modes, and 1.0588 or more with 60 fF more on each of X and C for L2's leads, beside the end networks that L2 now carries (`signoff sim signoff/allband.toml stability stability_loaded --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 1ba1c19, extracted). The schematic views (`make views`, `doc/views.rst`), the mismatch and crossing records and the datasheet's tables were made on the earlier circuit, with a lumped 42 nH L1 between P and B, and have not been remade for the spirals; the figures above and in `doc/gate_resistance.rst`, `doc/net_caps.rst` and `doc/layout.rst` are the current ones.
+mu' (seen from the output) is 1.062 or more at every corner in both modes, and 1.0588 or more with 60 fF more on each of X and C for L2's leads, beside the end networks that L2 now carries (`signoff sim signoff/allband.toml stability stability_loaded --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 1ba1c19, extracted). The schematic views (`make views`, `doc/views.rst`), the mismatch, crossing, operating-point, noise-breakdown and two-tone records were made on the earlier circuit, with a lumped 42 nH L1 between P and B, and have not been remade for the spirals. The figures above, the datasheet's tables and plots (`make datasheet` from run E5) and `doc/gate_resistance.rst`, `doc/net_caps.rst` and `doc/layout.rst` are the current ones.
 
 The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, matches its schematic in LVS (131 devices, 10 ports), and measures 605.9 x 391.3 um (0.237 mm2); its planted layout fault, S2's gate via left out, is caught by LVS (run E5). Its signal devices are contacted at both gate ends, and by the distributed poly M3 carries 1.79 ohm and M4 1.98 ohm, within their 2 ohm budget; with the poly runs and contact cuts they carry 3.41 and 3.79 ohm, and run G1 inserts those totals (`doc/layout.rst`, section 7). The kit's Magic antenna check finds no violation on the core (`make antenna`, in CI). Both configurations end in `SIGNOFF PASS` in run E5: every binding row is met on the extracted core at all five corners, and both planted circuit faults are caught. R1b's length with its digits swapped is caught by the gain step (7.20 to 7.26 dB), and L2's loss typed 1.57k for 1.57 ohm by the model's own noise figure (4.71 dB at ff_hot).
 
 L1 and L2 lie beside the core. The kit on this machine ships the spirals' SPICE models and no layout tied to them, so their area is estimated from the last field of the cell names (220 and 90), taken as the outer side in um: the two ind_05_220 of L1 cover about 2 x 0.048 = 0.097 mm2, and L2, drawn to ind_03_90's size, about 0.008 mm2, so the spirals add about 0.105 mm2 to the core's 0.237 mm2. If the field is a radius rather than a side, the spirals take four times as much.
 
-The model (`doc/model.rst`) composes the amplifier from node equations over frequency, each block's terms taken from ngspice runs of that block alone, extracted, at the same corner, with the kit's spirals flattened into their elements. Its average noise figure agrees with the extracted transistors' within 0.003 dB at every corner (run E5), read across the load as the noise bench reads it. That agreement follows from the model re-solving ngspice's own block matrices, so the row cannot yet fail (finding 31 of `doc/design_review.rst`, open). Its lowest two-tone IIP3 across the band, tones 1 MHz apart, is -6.5 dBm in HG and -6.0 dBm in LG at tt, and -7.8 and -7.5 dBm at ss_hot (run E5). With the band from 54 MHz to 1.2 GHz loaded with 191 carriers of 6 MHz channels at +15 dBmV each (-10.9 dBm in all), the worst channel's composite products are -14.4 dBc (second order) and -5.9 dBc (third order) in HG at tt. That load lies beyond the weak distortion that the model's series assumes, and beyond the +30 dBmV in all that the DOCSIS 3.0 CM input table allows (finding 33, open). The datasheet (`doc/datasheet.rst`) gives a table for each mode, the main curves and the views, from run E4 on the earlier circuit.
+The model (`doc/model.rst`) composes the amplifier from node equations over frequency, each block's terms taken from ngspice runs of that block alone, extracted, at the same corner, with the kit's spirals flattened into their elements. Its average noise figure agrees with the extracted transistors' within 0.003 dB at every corner (run E5), read across the load as the noise bench reads it. That agreement follows from the model re-solving ngspice's own block matrices, so the row cannot yet fail (finding 31 of `doc/design_review.rst`, open). Its lowest two-tone IIP3 across the band, tones 1 MHz apart, is -6.5 dBm in HG and -6.0 dBm in LG at tt, and -7.8 and -7.5 dBm at ss_hot (run E5). With the band from 54 MHz to 1.2 GHz loaded with 191 carriers of 6 MHz channels at +15 dBmV each (-10.9 dBm in all), the worst channel's composite products are -14.4 dBc (second order) and -5.9 dBc (third order) in HG at tt. That load lies beyond the weak distortion that the model's series assumes, and beyond the +30 dBmV in all that the DOCSIS 3.0 CM input table allows (finding 33, open). The datasheet (`doc/datasheet.rst`) gives a table for each mode, the main curves and the views, from run E5.
 
 With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by at most 0.0002 dB at every corner (run E5, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. Design tables behind these figures are in `doc/` (datasheet, model, layout, gate resistance, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, two-tone check, bench run times, design review and design failure notes).
 
