@@ -168,7 +168,8 @@ blocks at each corner (``doc/model.rst``). Its intercepts are for two tones
 range in the DOCSIS 3.0 Physical Layer Specification, in its section on the
 electrical input to the cable modem. One two-tone transient of the extracted
 core at 500 MHz, tt, checks the model's intercept in each mode
-(``doc/two_tone.rst``). At +15 dBmV a channel the total input, about
+(``doc/two_tone.rst``, made on the earlier circuit with a lumped 42 nH L1
+and not remade for the spirals). At +15 dBmV a channel the total input, about
 -11 dBm, is above the level at which the amplifier starts to compress, so
 the cable products there are an estimate beyond the model's weak
 distortion. They scale by 1 dB a dB (second order) and 2 dB a dB (third
