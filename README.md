@@ -18,7 +18,7 @@ allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive fro
 The table gives every row of the specification. Each figure names its run:
 
 - run E5: `JOBS=7 make signoff` on commit 6ebe550 in the working checkout, after `make gds`. It runs `signoff run` on both configurations, as CI does. The rows of `signoff/allband.toml` run on the extracted core (Magic's capacitance extraction of the drawn `allband_core`, with the isolated p-wells' sidewall junctions beside it and no wire-load estimate), with L1 as the kit's ind_05_220 spirals and L2 with ind_03_90's end networks, from the kit's inductor model file.
-- run G1: `make gate-resistance` on commit 4fcfbca, the noise bench's high-gain analysis on the extracted core with and without the drawn gate resistances (`doc/gate_resistance.rst`).
+- run G1: `make gate-resistance` on commit 111d69c, the noise bench's high-gain analysis on the extracted core with and without the drawn gate resistances (`doc/gate_resistance.rst`).
 
 | Row | Limit | Extracted, tt (run E5) | Extracted, worst corner (run E5) | Status |
 |---|---|---|---|---|
