@@ -621,3 +621,85 @@ where it touches allband: lowering R1 was not tried, since the turned load
 keeps R1 at 600 ohm and meets every row (39), and L2 is a lumped 2 nH at Q 8
 with ind_03_90's networks (40). Findings 41 to 43 belong to the balun
 variant.
+
+8. Review of the turned load and the buildable inductors
+========================================================
+
+The turned CG load (R1 from B to P in the core, L1 from P to VDD) changes
+the plan's architecture, so it had its own review. One reviewer, who had no
+part in the change, read the specification, the architecture and the
+changed netlists, benches and model on commit add15d7, and ran copies of
+the benches on the extracted core and the schematic at the corners named.
+It reported the faults below, numbered on, each with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix and status
+     - Covered by
+   * - 44
+     - The planted fault on L2's loss (157 ohm for 1.57 ohm) raised the
+       model's HG noise figure at ff_hot to only 4.52 dB against the 4.5 dB
+       limit, so a gain of 0.02 dB elsewhere would let it escape. L2 at
+       20 nH (4.32 dB) and rl1 at 19 ohm (4.31 dB) were weaker still.
+     - M
+     - Fixed. The fault now types L2's loss 1.57k, a stray unit suffix,
+       which feeds C almost wholly through RD; the model reads 4.71 dB at
+       ff_hot and the fault is caught (run E5).
+     - the fault of ``signoff/allband.toml``
+   * - 45
+     - The model still re-solves ngspice's block matrices, and takes the
+       flattened spirals the same way, so model_agreement stays between
+       0.0015 and 0.0018 dB whatever the peaking netlist holds.
+     - B
+     - Open: finding 31, for the model's rebuild from device terms.
+     - model_agreement, after that rebuild
+   * - 46
+     - The inverter block bench tied L1's P end to ground, so 177 mA ran
+       through L1 from the bench's ideal supply; the printed figures
+       survived only because the inverter is read through its own source.
+     - m
+     - Fixed. Both ends of L1 sit on VDD in that bench.
+     - ``make crossings``
+   * - 47
+     - The README diagram, results and open items, the datasheet, the model
+       record, the top level's header and the loaded stability bench still
+       described the lumped 42 nH load or counted L2's own capacitance
+       twice.
+     - m
+     - Fixed in the text. The records not remade for the spirals are named
+       in README section 1; the loaded bench's 60 fF now stands for the
+       leads alone, beside L2's end networks.
+     - reading the README and ``doc/``
+   * - 48
+     - With the drawn gate resistances in, the extracted HG noise figure at
+       ff_hot is 4.43 dB, 0.07 dB under the limit: that is the row's real
+       margin.
+     - m
+     - Recorded in ``doc/gate_resistance.rst`` and README section 1.
+     - ``make gate-resistance``
+   * - 49
+     - The spirals' area was stated nowhere; the kit on this machine holds
+       their SPICE models and no layout.
+     - m
+     - Fixed as an estimate, with its basis, in README section 1.
+     - reading the README
+
+The reviewer checked and found sound: the stack at ss_cold and ss_hot in
+both modes (M1's drain 0.70 and 0.74 V against 0.64 and 0.73 V needed, B
+1.35 and 1.33 V, P 1.70 V, 5.4 mV across L1, LG B 1.52 V), the 1.9 ohm that
+takes the spiral pair from a Q of 9.0 to 8.0 at 1 GHz with its VDD end
+grounded (11.65 and 10.0 when driven differentially with the substrate
+floating, which is why the definition matters), the spiral model's symmetry
+between its ends, the pair's self-resonance at 3.53 GHz, above which B sees
+R1 to AC ground, mu' with 60 or 200 fF more on P (moved by 0.0002 or less)
+and with 150 fF more on X and C (1.0558 at ss_cold), the R1b fault's catch
+(7.30 dB), DRC and LVS of the drawn core, and the CG block bench (R1
+599.5 ohm, step 5.62 dB). It did not run the startup, two_tone, rfin_shunt
+or noise_breakdown benches, nor a whole ``signoff run``, and no run holds
+wire or spiral-lead resistance or substrate coupling between the spirals and
+the core.
