@@ -99,7 +99,10 @@ The compression bench is over its budget, and the startup bench's longest
 span, at ss_cold, is over its budget by this measure, though its ngspice
 process took 117 s of CPU in the run of section 3. The budgets are the plan's,
 not limits of the specification. The whole ``make signoff`` of run E5 took
-about 12 minutes of wall time.
+about 12 minutes of wall time. ``.ci/run`` on commit c8860d9, in a clean
+clone with an empty HOME and the antenna check running beside the sign-off,
+took 569 s of wall time with the Python environment's installation, and gave
+the same figures as run E5 in every row.
 
 3. Start-up and quiet benches
 =============================
