@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* allband.spice    LNA top level with lumped peaking inductors
+* allband.spice    LNA top level with its peaking inductors
 * ----------------------------------------------------------------------------
 * L1 and L2 sit beside the drawn core, each at a Q of 8 at 1 GHz. L1 is the
 * kit's spirals, whose model file each configuration includes, because an
@@ -24,7 +24,7 @@ xwells xcore.a xcore.xcg.d1 xcore.out xcore.xcomb.n xcore.s1r xcore.xcg.d1ra xco
 .subckt allband_peaking X C P VDD VSS
 
 * shunt peaking, VDD to P
-rl1    VDD    v_l1   1.9
+rl1    VDD    v_l1   1.9      $ Q of 8 at 1 GHz, driven at P with VDD grounded
 xl1a   v_l1   m_l1   ct_l1a VSS    sky130_fd_pr__ind_05_220
 xl1b   m_l1   P      ct_l1b VSS    sky130_fd_pr__ind_05_220
 

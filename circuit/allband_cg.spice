@@ -39,7 +39,7 @@ xcg1  g1   C    sky130_fd_pr__cap_mim_m3_1 w=38.6  l=38.6     $ 3 pF, bottom pla
 * ----------------------------------------------------------------------------
 * Load
 * ----------------------------------------------------------------------------
-xr1   B    P    VSS  sky130_fd_pr__res_high_po w=5.73 l=9.3   $ 600 ohm; L1 carries it from P to VDD
+xr1   B    P    VSS  sky130_fd_pr__res_high_po w=5.73 l=9.3   $ 600 ohm from B to P, so that L1's spiral ends sit off B
 
 * ----------------------------------------------------------------------------
 * Low-gain shunt
