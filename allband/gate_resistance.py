@@ -48,7 +48,7 @@ def drawn_resistances():
 
 def device_nets(path):
     """(model, gate, {drain, source}, fingers) of a core device such as xinv.xm3, with nets
-    named as in the flat extracted core: ports by the core's net, the rest as xinv_g3."""
+    named as in the flat extracted core: ports by the core's net, the rest as xcg_s1g."""
     core = read_cells((ROOT / "circuit/allband_core.spice").read_text())["allband_core"]
     cells = {}
     for name in BLOCK_FILES:

@@ -9,8 +9,8 @@ cancel bench: noise figure with and without the cancellation path
 
 vsig   sig    0       dc 0 ac 1
 rsrc   sig    rfin    75      noisy=0
-chold  xcore.xcomb.g5    vss_pin 1e-18
-cholb  xcore.xcomb.g5b   vss_pin 1e-18
+chold  xcore.g5     vss_pin 1e-18
+cholb  xcore.g5b    vss_pin 1e-18
 
 .control
 set wr_singlescale

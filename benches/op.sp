@@ -17,7 +17,7 @@ let v_vdd = v(supply)
 echo "v_vdd_v = $&v_vdd"
 let v_a = v(xcore.a) - v(vss_pin)
 echo "v_a_v = $&v_a"
-let v_d1 = v(xcore.xcg.d1) - v(vss_pin)
+let v_d1 = v(xcore.d1) - v(vss_pin)
 echo "v_d1_v = $&v_d1"
 let v_b = v(b) - v(vss_pin)
 echo "v_b_v = $&v_b"
@@ -29,7 +29,7 @@ let v_x = v(x) - v(vss_pin)
 echo "v_x_v = $&v_x"
 let v_c = v(c) - v(vss_pin)
 echo "v_c_v = $&v_c"
-let v_g1 = v(xcore.xcg.g1) - v(vss_pin)
+let v_g1 = v(xcore.g1) - v(vss_pin)
 echo "v_g1_v = $&v_g1"
 let v_vg1 = v(xcore.vg1) - v(vss_pin)
 echo "v_vg1_v = $&v_vg1"

@@ -9,7 +9,7 @@
 .subckt allband RFIN RFOUT MODE IREF VDD VSS
 xcore  RFIN   RFOUT  MODE   IREF   X      C      B      P      VDD    VSS    allband_core
 xpeak  X      C      P      VDD    VSS                                        allband_peaking
-xwells xcore.a xcore.xcg.d1 xcore.out xcore.xcomb.n xcore.s1r xcore.xcg.d1ra xcore.xbias.d1r VDD allband_wells
+xwells xcore.a xcore.d1 xcore.out xcore.n xcore.s1r xcore.d1ra xcore.d1r VDD allband_wells
 .ends allband
 
 * ----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * allband_bias.spice    replica bias generator mirrored from IREF
 * ----------------------------------------------------------------------------
 
-.subckt allband_bias IREF VG1 VCAS VB5 VBN S1R VDD VSS
+.subckt allband_bias IREF VG1 VCAS VB5 VBN S1R D1R VDD VSS
 
 * ----------------------------------------------------------------------------
 * Reference mirror

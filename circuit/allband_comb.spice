@@ -2,7 +2,7 @@
 * allband_comb.spice    CS/SF combiner with the gain-mode switch
 * ----------------------------------------------------------------------------
 
-.subckt allband_comb B C VB5 OUT MODE VDD VSS
+.subckt allband_comb B C VB5 OUT MODE G5 G5B N VDD VSS
 
 * ----------------------------------------------------------------------------
 * Common-source pair

@@ -2,17 +2,20 @@
 * allband_core.spice    drawn core: blocks, coupling and decoupling
 * ----------------------------------------------------------------------------
 * X, C, B and P leave the core for the lumped peaking inductors. Only kit
-* devices are allowed here, because this is the cell that LVS compares.
+* devices are allowed here, because this is the cell that LVS compares. The
+* nets that the level above reaches inside the core (the isolated p-wells'
+* nodes, the gates and S1's drain) are named here, so that the schematic and
+* the flat extracted core give each the same name.
 
 .subckt allband_core RFIN RFOUT MODE IREF X C B P VDD VSS
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-xinv   A      X      VBN    VDD    VSS                             allband_inv
-xcg    A      C      VG1    VCAS   S1R    B      P   MODE VDD VSS  allband_cg
-xcomb  B      C      VB5    OUT    MODE   VDD VSS                  allband_comb
-xbias  IREF   VG1    VCAS   VB5    VBN    S1R    VDD VSS           allband_bias
+xinv   A      X      VBN    G3     G4     VDD    VSS                                                     allband_inv
+xcg    A      C      VG1    VCAS   S1R    B      P      MODE   G1     D1     D1RA   N1     VDD    VSS    allband_cg
+xcomb  B      C      VB5    OUT    MODE   G5     G5B    N      VDD    VSS                                allband_comb
+xbias  IREF   VG1    VCAS   VB5    VBN    S1R    D1R    VDD    VSS                                       allband_bias
 
 * ----------------------------------------------------------------------------
 * Boost-loop damping

@@ -19,7 +19,7 @@ cplatein  RFIN  VSS  {(51984*12.4e-18 + 912*41e-18) * sw_cap_mim_ca / 2e-15}
 cplateout OUT   VSS  {(44944*12.4e-18 + 848*41e-18) * sw_cap_mim_ca / 2e-15}
 
 * Plates of the blocks' own MIM capacitors, on the nets that their bottom
-* plates face. The level above reaches the inner ones by hierarchical name.
+* plates face.
 cplateg1  C     VSS  25f
 cplatea3  G3    VSS  39f
 cplatea4  G4    VSS  39f

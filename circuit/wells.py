@@ -27,14 +27,15 @@ JUNCTION = [(0.85, 0.2821, 0.2997), (1.05, 0.2699, 0.2904), (1.25, 0.2596, 0.282
             (1.45, 0.2506, 0.2755), (1.80, 0.2375, 0.2653)]
 
 # DC level of each well's net at tt, from make op; the deep n-wells sit on VDD
-LEVELS = {"A": 0.33, "d1": 0.68, "OUT": 0.55, "N": 0.77, "S1R": 0.33, "D1RA": 0.68, "D1R": 0.71}
+LEVELS = {"A": 0.33, "D1": 0.68, "OUT": 0.55, "N": 0.77, "S1R": 0.33, "D1RA": 0.68, "D1R": 0.71}
 VDD = 1.80
 
-# well net, its port name, the block and how the level above reaches it
-PORTS = [("A", "A", "allband_cg", "xcore.a"), ("d1", "D1", "allband_cg", "xcore.xcg.d1"),
-         ("OUT", "OUT", "allband_comb", "xcore.out"), ("N", "N", "allband_comb", "xcore.xcomb.n"),
-         ("S1R", "S1R", "allband_cg", "xcore.s1r"), ("D1RA", "D1RA", "allband_cg", "xcore.xcg.d1ra"),
-         ("D1R", "D1R", "allband_bias", "xcore.xbias.d1r")]
+# well net, its port name, the block and how the level above reaches it; each
+# is a net of allband_core itself, so the name holds on the extracted core too
+PORTS = [("A", "A", "allband_cg", "xcore.a"), ("D1", "D1", "allband_cg", "xcore.d1"),
+         ("OUT", "OUT", "allband_comb", "xcore.out"), ("N", "N", "allband_comb", "xcore.n"),
+         ("S1R", "S1R", "allband_cg", "xcore.s1r"), ("D1RA", "D1RA", "allband_cg", "xcore.d1ra"),
+         ("D1R", "D1R", "allband_bias", "xcore.d1r")]
 
 
 def per_unit(reverse):

@@ -490,3 +490,34 @@ named. Each noise figure is read across the load (note 8.4).
    1 mV limit, so this bench's figures are not unchanged to their printed
    digits, as the rework asked. The start-up bench's are, at every corner
    (``doc/cpu_times.rst``, section 3).
+
+9. Nets reached inside the core
+===============================
+
+9.1 Junction nets named through the blocks
+   The top level and the benches reached nets inside the core by names
+   that pass through a block (``xcore.xcg.d1``, ``xcore.xcomb.n``,
+   ``xcore.xcg.d1ra``, ``xcore.xbias.d1r`` for four of the seven well
+   junctions, and ``xcore.xcg.n1``, ``xcore.xinv.g3``, ``xcore.xinv.g4``,
+   ``xcore.xcomb.g5``, ``xcore.xcomb.g5b`` and ``xcore.xcg.g1`` in the
+   wire-load call and the cancel and op benches). Such a name exists in the
+   hierarchical schematic only. The flat extracted core names the nets
+   ``xcg_d1`` and so on, so a deck read as written makes a new node for
+   each, held only by what the line attaches. The noise deck that signoff
+   wrote at tt, with these names put back by hand, reported singular
+   matrices at ``xcore.xbias.d1r`` and ``xcore.xcg.d1`` and read 3.4726 dB
+   in HG, against 3.4766 dB as signoff ran it. signoff itself renames
+   ``xcore.xcg.d1`` to ``xcore.xcg_d1`` in a deck whose cell is extracted,
+   so every signoff run, run E5 among them, had all seven junctions on their
+   nets. The fault was in the project's netlists as a user or a hand run
+   reads them, the ``allband`` top level among them. The fix makes each such
+   net a port of its block and names it in ``allband_core`` itself (D1,
+   D1RA, N1 and G1 of the CG stage, N, G5 and G5B of the combiner, G3 and
+   G4 of the inverter, D1R of the bias block), each labelled on the block's
+   metal, so the schematic and the extracted core give it the same name.
+   ``tests/test_reach.py`` extracts the drawn core and fails on any
+   ``xcore.NAME`` in ``circuit/allband.spice`` or ``benches/`` that is not a
+   net of the core in both views. Before the fix it listed 21 such names on
+   10 nets, and after it none. ``make tt`` gave every figure of run E5 at tt
+   again to its printed digits, and the blocks' DRC and LVS and the core's
+   are clean.

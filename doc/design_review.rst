@@ -258,8 +258,8 @@ extraction.
        ``wire_load`` (``circuit/allband_wires.spice`` on the schematic,
        ``circuit/allband_wires_none.spice`` once extracted). The p-well
        sidewalls sit in ``allband_wells`` beside the core in every run,
-       reached as ``xcore.a``, ``xcore.out`` and ``xcore.xcomb.n``. The
-       same figures came out to the last digit before and after the move
+       on nets that ``allband_core`` names itself (finding 50). The same
+       figures came out to the last digit before and after the move
        (``make tt`` on commit 160f3c8).
      - LVS of the drawn core (run E2: 131 devices and 10 ports match); every
        bench
@@ -703,3 +703,26 @@ and with 150 fF more on X and C (1.0558 at ss_cold), the R1b fault's catch
 or noise_breakdown benches, nor a whole ``signoff run``, and no run holds
 wire or spiral-lead resistance or substrate coupling between the spirals and
 the core.
+
+9. Findings after the drawn core's sign-off
+===========================================
+
+The following table lists faults found in the signed-off circuit, each with
+its note in ``doc/design_failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 34 24
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix and status
+     - Covered by
+   * - 50
+     - Ten inner nets were reached through block names, which the flat
+       extracted core lacks; read by hand, four well junctions floated.
+     - m
+     - Fixed. The core names each such net (note 9.1).
+     - ``tests/test_reach.py``
+

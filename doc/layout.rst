@@ -219,8 +219,10 @@ that commit, and DRC and LVS of the core are clean on it.
 Extraction is capacitance only, so wire resistance is not in any extracted
 run. Magic extracts the area part of each isolated p-well's junction with
 its deep n-well but no sidewall; the sidewall remainder is in
-``allband_wells`` beside the core in every run, on nets labelled in the
-layout. The netlists' ad, as, pd and ps are those of the drawn rows
+``allband_wells`` beside the core in every run, on nets that
+``allband_core`` names itself and the blocks label, so each has the same
+name on the schematic and on the extracted core (``tests/test_reach.py``).
+The netlists' ad, as, pd and ps are those of the drawn rows
 (``tests/test_junctions.py``).
 
 4.1 Antenna check

@@ -320,11 +320,11 @@ The following table gives the size and the result of each block, from
    * - allband_cg
      - 69.48 x 111.54 (in a 101.44 um column of the core)
      - clean
-     - 13 devices and 10 ports match
+     - 13 devices and 14 ports match
    * - allband_comb
      - 55.83 x 55.78
      - clean
-     - 14 devices and 7 ports match
+     - 14 devices and 10 ports match
 
 7.1 Common-gate stage
 ---------------------
@@ -429,6 +429,23 @@ coordinates.
      - metal2, metal1
      - M2 ring strap; the metal1 strap from the inverter nfet's body to
        the VSS spine, whose spine end the core's row-gap lead meets
+   * - allband_cg
+     - D1
+     - metal2
+     - lane from M1's drain to M2's source, x 9.9 to 10.5, y 84.9 to 88.1
+   * - allband_cg
+     - G1
+     - metal4
+     - run from M1's gate landing to R_G1's head, x 3.3 to 4.3, y 86.9 to
+       110.4
+   * - allband_cg
+     - D1RA
+     - metal2
+     - lane left of the replicas, x 0.3 to 0.9, y 59.1 to 78.3
+   * - allband_cg
+     - N1
+     - metal3
+     - run from R1b's foot to S1's drain bar, x 24.6 to 25.6, y 60.9 to 99.9
    * - allband_comb
      - OUT
      - metal2
@@ -449,6 +466,16 @@ coordinates.
      - MODE, VDD, VSS
      - metal1, metal2, metal1
      - switch gates, M6 ring strap, pull-down body
+   * - allband_comb
+     - G5, G5B
+     - metal3
+     - via stacks on R5A's head (x 2.1 to 2.6, y 50.3 to 51.3) and R5B's
+       foot (x 1.1 to 1.6, y 5.0 to 5.8)
+   * - allband_comb
+     - N
+     - metal3
+     - run from S2's source stack to S4's drain, x 32.1 to 49.9, y 14.1 to
+       14.7
 
 8. Inverter and decoupling blocks
 =================================
@@ -516,6 +543,14 @@ frame).
      - metal1
      - left edge, x = -0.14, y = 130.4 to 132.5
    * - allband_inv
+     - G3
+     - metal3
+     - strap across the replica slot, x = 50.3 to 53.7, y = 189.1 to 189.6
+   * - allband_inv
+     - G4
+     - metal3
+     - strap from M4's gate bar, x = 65.96 to 67.46, y = 181.1 to 192.4
+   * - allband_inv
      - VDD
      - metal2
      - M4's source bar over its tap, x = 37.25 to 66.75, y = 196.42 to 196.93
@@ -556,7 +591,7 @@ two cores) on commit 9989669.
      - 130.3 x 197.3
      - 25,706
      - clean
-     - 8 devices and 5 ports match
+     - 8 devices and 7 ports match
    * - allband_decap
      - 135.3 x 230.9
      - 31,245
@@ -689,6 +724,10 @@ Ports are labelled on the metal listed below, in the cell's own coordinates.
    * - S1R
      - metal3, 1.8 um high
      - over the S1R and D1R tracks, x = 1.2 to 118.5, y = 9.47 to 11.27
+   * - D1R
+     - metal2
+     - track from M2R's source to R_C2's head, x = 85.05 to 126.69, y =
+       10.67 to 11.27
 
 The merged bottom plate (metal3, x = 0 to 132.3, y = 31.1 to 62.9) is also
 VSS and is the larger target for the core's ground.
@@ -720,7 +759,7 @@ The following table gives the result, from ``make block-cells`` on commit
      - 146.86 x 63.73
      - 9,359
      - clean
-     - 27 devices and 8 ports match
+     - 27 devices and 9 ports match
 
 In the extracted netlist M2R has its body on its source (d1r), and every
 resistor has its schematic length (six at 14 um, six at 6.6 um, and 17.8,

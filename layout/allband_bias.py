@@ -387,7 +387,7 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     dev.stack(cell, (rise[0], source[1], rise[1], source[3]), "met1", "met2")
     dev.rect(cell, "met2", (rise[0], d1r_track[0], rise[1], source[3]))
     down = (d1r_head[2] - 0.7, d1r_head[2] - 0.1)
-    dev.rect(cell, "met2", (rise[0], d1r_track[0], down[1], d1r_track[1]))
+    ports["D1R"] = ("met2", dev.rect(cell, "met2", (rise[0], d1r_track[0], down[1], d1r_track[1])))
     dev.rect(cell, "met1", (down[0], d1r_head[1], down[1], d1r_track[1]))
     dev.stack(cell, (down[0], d1r_track[0], down[1], d1r_track[1]), "met1", "met2")
 

@@ -122,7 +122,7 @@ def draw(library, netlist=NETLIST, name="allband_cg"):
     source2 = pocket2.terminals["source"][1]
     lane = (pocket1.extent[2] + 1.0, pocket1.extent[2] + 1.6)
     dev.rect(cell, "met2", (drain1[0], drain1[1], lane[1], drain1[3]))
-    dev.rect(cell, "met2", (lane[0], source2[1], lane[1], drain1[3]))
+    ports["D1"] = ("met2", dev.rect(cell, "met2", (lane[0], source2[1], lane[1], drain1[3])))
     tap = dev.stack(cell, (source2[0], source2[1], source2[0] + 1.2, source2[3]), "met1", "met2")
     dev.rect(cell, "met2", (lane[0], source2[1], tap[2], source2[3]))
 
@@ -136,7 +136,7 @@ def draw(library, netlist=NETLIST, name="allband_cg"):
     row_left = gate1[0] + dev.TIE_REACH
     g1_gate = dev.stack(cell, (row_left - 0.95, gate1[1], row_left + 0.05, gate1[3]), "met1", "met4")
     run = (g1_gate[0], g1_gate[0] + 1.0)
-    dev.rect(cell, "met4", (run[0], g1_gate[1], run[1], g1_head[3]))
+    ports["G1"] = ("met4", dev.rect(cell, "met4", (run[0], g1_gate[1], run[1], g1_head[3])))
     dev.rect(cell, "met4", (run[0], g1_head[1], g1_head[2], g1_head[3]))
 
     # VSS: dummy heads, R_A top, the inverter nfet's source and body
@@ -190,7 +190,7 @@ def draw(library, netlist=NETLIST, name="allband_cg"):
     drain = switch.terminals["drain"][1]
     n1_run = (n1_foot[0], n1_foot[0] + 1.0)
     dev.stack(cell, (n1_run[0], drain[1], n1_run[1], drain[3]), "met2", "met3")
-    dev.rect(cell, "met3", (n1_run[0], drain[1], n1_run[1], n1_foot[3]))
+    ports["N1"] = ("met3", dev.rect(cell, "met3", (n1_run[0], drain[1], n1_run[1], n1_foot[3])))
 
     # S1G: both inverter drains, on metal2, then up on metal3 beside S1 to its
     # gate bar, which takes the via beyond the row's end
@@ -270,7 +270,7 @@ def draw(library, netlist=NETLIST, name="allband_cg"):
     drain_r = replica.terminals["drain"][1]
     over = (replica.extent[3] + 0.6, replica.extent[3] + 1.2)
     dev.rect(cell, "met2", (d1ra_lane[0], foot[1], foot[2], foot[3]))
-    dev.rect(cell, "met2", (d1ra_lane[0], foot[1], d1ra_lane[1], over[1]))
+    ports["D1RA"] = ("met2", dev.rect(cell, "met2", (d1ra_lane[0], foot[1], d1ra_lane[1], over[1])))
     dev.rect(cell, "met2", (d1ra_lane[0], over[0], drain_r[0] + 0.5, over[1]))
     dev.rect(cell, "met2", (drain_r[0], drain_r[1], drain_r[0] + 0.5, over[1]))
 

@@ -240,10 +240,12 @@ def draw(library, netlist=NETLIST, name="allband_comb"):
     middle = (head_a[0] + head_a[2]) / 2
     g5 = dev.stack(cell, (middle - 0.25, head_a[1] + 0.3, middle + 0.25, head_a[1] + 1.3), "met1", "met3")
     dev.rect(cell, "met3", (g5[0], g5[1], cap_a.extent[0] + 0.5, g5[3]))
+    ports["G5"] = ("met3", g5)
     foot_b = res_b.terminals["minus"][1]
     middle = (foot_b[0] + foot_b[2]) / 2
     g5b = dev.stack(cell, (middle - 0.25, foot_b[1] + 0.1, middle + 0.25, foot_b[1] + 0.9), "met1", "met3")
     dev.rect(cell, "met3", (g5b[0], g5b[1], cap_b.extent[0] + 0.5, g5b[3]))
+    ports["G5B"] = ("met3", g5b)
     dev.rect(cell, "met3", (cap_b.extent[0] - 0.5, g5b[1], cap_b.extent[0] + 0.5, cap_b.extent[1] + 0.5))
 
     # common-source pair beside the capacitors, between their plates
@@ -354,7 +356,7 @@ def draw(library, netlist=NETLIST, name="allband_comb"):
     drain = column["xs4"].terminals["drain"][1]
     land = dev.stack(cell, (drain[0] - 0.1, drain[1], drain[2] + 0.1, drain[3]), "met2", "met3")
     dev.rect(cell, "met3", (land[0], land[1], land[2], n_y[1]))
-    dev.rect(cell, "met3", (n_low[0], n_y[0], land[2], n_y[1]))
+    ports["N"] = ("met3", dev.rect(cell, "met3", (n_low[0], n_y[0], land[2], n_y[1])))
     dev.rect(cell, "met3", (n_low[0], n_low[1], n_low[0] + 0.5, n_y[1]))
 
     # C: S2 drain and CD top plate up the lane beside CG5B to the CG5A plate

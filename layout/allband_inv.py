@@ -114,7 +114,7 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
     inner_right = (gate_right[0], gate_right[1], gate_right[0] + STACK, gate_right[3])
     for box in (inner_left, inner_right):
         dev.via_stack(cell, box, "met1", "met3")
-    dev.rect(cell, "met3", (inner_left[0], inner_left[1], inner_right[2], inner_left[3]))
+    g3_strap = dev.rect(cell, "met3", (inner_left[0], inner_left[1], inner_right[2], inner_left[3]))
     outer = (gate_left[0] - 1.2, gate_left[1], gate_left[0], gate_left[3])
     dev.rect(cell, "met1", (outer[0], outer[1], gate_left[0], outer[3]))
     outer = (outer[0], outer[1], outer[0] + STACK, outer[3])
@@ -126,7 +126,7 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
     dev.rect(cell, "met1", (gate4[2], gate4[1], gate4[2] + 1.5, gate4[3]))
     stack4 = (gate4[2] + 0.7, gate4[1], gate4[2] + 0.7 + STACK, gate4[3])
     dev.via_stack(cell, stack4, "met1", "met3")
-    dev.rect(cell, "met3", (stack4[0], plate_top - 1.0, stack4[0] + GATE_STRAP, stack4[3]))
+    g4_strap = dev.rect(cell, "met3", (stack4[0], plate_top - 1.0, stack4[0] + GATE_STRAP, stack4[3]))
 
     # VSS: source bars joined under the slot, then down to CL's bottom plate
     body_left, body_right = m3_left.terminals["body"][1], m3_right.terminals["body"][1]
@@ -195,6 +195,8 @@ def draw(library, netlist=NETLIST, name="allband_inv"):
         "A":   ("met4", a_port),
         "X":   ("met3", (riser[0], top - 2.0, riser[2], top)),
         "VBN": ("met1", vbn_port),
+        "G3":  ("met3", g3_strap),
+        "G4":  ("met3", g4_strap),
         "VDD": m4_row.terminals["source_tap"],
         "VSS": m3_left.terminals["source_tap"],
     }

@@ -10,7 +10,7 @@ from allband.model.netlist import flatten, read_cells
 NFET = "sky130_fd_pr__nfet_01v8"
 
 
-def core(fingers, gate="xinv_g3"):
+def core(fingers, gate="g3"):
     """A flat core holding M3's fingers, half of them with drain and source swapped, and a
     replica finger on another gate that must be left alone."""
     lines = [".subckt allband_core RFIN RFOUT MODE IREF X C B P VDD VSS"]
@@ -24,18 +24,18 @@ def core(fingers, gate="xinv_g3"):
 
 def test_nets_of_m3():
     model, gate, channel, fingers = device_nets("xinv.xm3")
-    assert (model, gate, channel) == (NFET, "xinv_g3", {"x", "vss"})
+    assert (model, gate, channel) == (NFET, "g3", {"x", "vss"})
     assert fingers == 60
 
 
 def test_every_finger_behind_one_resistor():
     text = insert(core(60), {"xinv.xm3": 1.78})
-    inner = "xinv_g3_rg_xinv_xm3"
+    inner = "g3_rg_xinv_xm3"
     assert sum(line.startswith("X") and f" {inner} " in line for line in text.splitlines()) == 60
-    assert "rg_xinv_xm3 xinv_g3 xinv_g3_rg_xinv_xm3 1.78" in text
+    assert "rg_xinv_xm3 g3 g3_rg_xinv_xm3 1.78" in text
     assert "X60 VBN VBN VSS VSS" in text
     lines = text.splitlines()
-    assert lines.index("rg_xinv_xm3 xinv_g3 xinv_g3_rg_xinv_xm3 1.78") == len(lines) - 2
+    assert lines.index("rg_xinv_xm3 g3 g3_rg_xinv_xm3 1.78") == len(lines) - 2
 
 
 def test_finger_count_must_match():

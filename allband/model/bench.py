@@ -66,14 +66,8 @@ def _resolve(path, skip):
     return lines
 
 
-def _extracted_names(text):
-    """xcore.xcg.d1 in a schematic bench is xcore.xcg_d1 in the extracted core."""
-    return re.sub(r"\bxcore\.(x[a-z0-9]+)\.([a-z0-9_]+)", r"xcore.\1_\2", text, flags=re.IGNORECASE)
-
-
 def amplifier_circuit():
-    text = "\n".join(_resolve("benches/amplifier.spice", {"circuit/allband_core.spice"}))
-    return _extracted_names(text)
+    return "\n".join(_resolve("benches/amplifier.spice", {"circuit/allband_core.spice"}))
 
 
 def amplifier_deck(header, netlist, high_linearity, control):
@@ -134,7 +128,7 @@ def block_specs(cells, mode):
     core = cells.get("allband_core")
     if core is None:
         raise MeasurementError("the netlist has no allband_core")
-    bench = read_elements(_extracted_names("\n".join(_resolve("benches/core.spice", {"circuit/allband_core.spice"}))))
+    bench = read_elements("\n".join(_resolve("benches/core.spice", {"circuit/allband_core.spice"})))
     calls = {element.name: element for element in bench}
     core_call = calls["xcore"]
     if len(core_call.nodes) != len(core.ports):

@@ -25,9 +25,9 @@ allband_bias block testbench
 * has its own zero source, which keeps it out of the supply current.
 vdd    vdd    0      {vsupply}
 iref   vdd    iref   100u
-xdut   iref   vg1    vcas   vb5    vbn    s1r    vdd    0      allband_bias
+xdut   iref   vg1    vcas   vb5    vbn    s1r    d1r    vdd    0      allband_bias
 vcg    vdd    vddcg  0
-xcg    a      0      vg1    vcas   s1r    b      b      0      vddcg  0      allband_cg
+xcg    a      0      vg1    vcas   s1r    b      b      0      g1     d1     d1ra   n1     vddcg  0      allband_cg
 
 .control
 op
@@ -42,10 +42,10 @@ let vg1_below_limit_v = v(vdd) - 0.2 - v(vg1)
 let vcas_below_limit_v = v(vdd) - 0.2 - v(vcas)
 let vb5_below_limit_v = v(vdd) - 0.2 - v(vb5)
 let vbn_below_limit_v = v(vdd) - 0.2 - v(vbn)
-let vd1r_v = v(xdut.d1r)
+let vd1r_v = v(d1r)
 let var_v = v(xdut.ar)
 let vs1r_v = v(s1r)
-let vd1ra_v = v(xcg.d1ra)
+let vd1ra_v = v(d1ra)
 print vdd_v vg1_v vcas_v vb5_v vbn_v vd1r_v var_v vs1r_v vd1ra_v
 print vg1_below_limit_v vcas_below_limit_v vb5_below_limit_v vbn_below_limit_v
 

@@ -27,7 +27,7 @@ allband_cg block testbench
 vdd    vdd    0      {vsupply}
 vmode  mode   0      0
 iref   vdd    iref   100u
-xbias  iref   vg1    vcas_bias     vb5    vbn    s1r    vdd    0      allband_bias
+xbias  iref   vg1    vcas_bias     vb5    vbn    s1r    d1r    vdd    0      allband_bias
 
 * VCAS passes through a zero source, which the headroom sweep below steps to
 * move M2's gate. M2R keeps the bias block's VCAS, but M2RA, drawn beside M1,
@@ -46,8 +46,8 @@ xcin   a      rfin   sky130_fd_pr__cap_mim_m3_1 w=228 l=228
 * ----------------------------------------------------------------------------
 * The real inverter drives C through L2, so the gm boost and the inverter's
 * input load at A are those of the amplifier.
-xdut   a      c      vg1    vcas   s1r    b      p      mode   vdd    0      allband_cg
-xinv   a      x      vbn    vdd    0      allband_inv
+xdut   a      c      vg1    vcas   s1r    b      p      mode   g1     d1     d1ra   n1     vdd    0      allband_cg
+xinv   a      x      vbn    g3     g4     vdd    0      allband_inv
 xpeak  x      c      p      vdd    0      allband_peaking
 xrd    x      c      0      sky130_fd_pr__res_high_po w=5.73 l=2
 
@@ -55,7 +55,7 @@ xrd    x      c      0      sky130_fd_pr__res_high_po w=5.73 l=2
 * Next stage and load
 * ----------------------------------------------------------------------------
 * The combiner switches with MODE, as in the amplifier.
-xcomb  b      c      vb5    out    mode   vdd    0      allband_comb
+xcomb  b      c      vb5    out    mode   g5     g5b    n      vdd    0      allband_comb
 xcout  rfout  out    sky130_fd_pr__cap_mim_m3_1 w=212 l=212
 rload  rfout  0      75     noisy=0
 
@@ -63,15 +63,15 @@ rload  rfout  0      75     noisy=0
 * Plates, wells and wiring
 * ----------------------------------------------------------------------------
 xwires rfin   a      x      c      b      p      out    vg1    vcas   vb5    vbn    s1r
-+      xdut.n1 xinv.g3 xinv.g4 xcomb.g5 xcomb.g5b xcomb.n
-+      xdut.d1 xdut.d1ra xbias.d1r vdd 0 allband_wires
-xwells a      xdut.d1 out    xcomb.n s1r    xdut.d1ra xbias.d1r vdd    allband_wells
++      n1     g3     g4     g5     g5b    n
++      d1     d1ra   d1r    vdd    0      allband_wires
+xwells a      d1     out    n      s1r    d1ra   d1r    vdd    allband_wells
 
 .control
 * ----------------------------------------------------------------------------
 * Operating point, HG
 * ----------------------------------------------------------------------------
-save a b p vg1 vcas vdd xdut.d1 @r.xpeak.rl1[i]
+save a b p vg1 vcas vdd d1 @r.xpeak.rl1[i]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gmbs] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -93,12 +93,12 @@ let gm2_ms  = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gm]*1e3
 let gds2_ms = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gds]*1e3
 let ov1     = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] - vdsat1
 let ov2     = @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] - vdsat2
-let room1   = v(xdut.d1) - v(a) - vdsat1 - 0.1
-let room2   = v(b) - v(xdut.d1) - vdsat2 - 0.15
+let room1   = v(d1) - v(a) - vdsat1 - 0.1
+let room2   = v(b) - v(d1) - vdsat2 - 0.15
 let vg1_gap = v(vdd) - 0.2 - v(vg1)
 let vcas_gap = v(vdd) - 0.2 - v(vcas)
 let va      = v(a)
-let vd1     = v(xdut.d1)
+let vd1     = v(d1)
 let vb      = v(b)
 let vp      = v(p)
 let vg1     = v(vg1)
@@ -136,10 +136,10 @@ set vdd_s = "$&vdd_v"
 * The sweep steps the zero source in series with VCAS, so M2's gate moves
 * from 0.3 V below the bias block's level to 0.3 V above it.
 delete all
-save xdut.d1 a b vdd vcas vcas_bias @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save d1 a b vdd vcas vcas_bias @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 dc vcas -0.3 0.3 0.002
-let room1 = v(xdut.d1) - v(a) - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] - 0.1
-let room2 = v(b) - v(xdut.d1) - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat] - 0.15
+let room1 = v(d1) - v(a) - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] - 0.1
+let room2 = v(b) - v(d1) - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat] - 0.15
 let vcas_top = v(vdd)[0] - 0.2
 let step_top = vcas_top - v(vcas_bias)[0]
 set step_top_s = "$&step_top"
@@ -221,7 +221,7 @@ echo "cg_step_db = $&step"
 * The tone is read by a sine and cosine fit over ten whole periods.
 option noinit
 delete all
-save b a xdut.d1
+save b a d1
 tran 10p 30n 10n
 linearize v(b)
 let vsin = mean(v(b)*sin(2*pi*500e6*time))
@@ -230,7 +230,7 @@ let gain_small = 20*log10(2*sqrt(vsin^2 + vcos^2)/7.746e-3)
 set gain_small_s = "$&gain_small"
 alter @vsrc[sin] = [ 0 77.46m 500meg ]
 tran 10p 30n 10n
-let vds1_min = vecmin(v(xdut.d1) - v(a))
+let vds1_min = vecmin(v(d1) - v(a))
 let vb_swing = (vecmax(v(b)) - vecmin(v(b)))/2
 set vds1_min_s = "$&vds1_min"
 set vb_swing_s = "$&vb_swing"

@@ -27,7 +27,7 @@ vdd    vdd    0      {vsupply}
 iref   vdd    iref   100u
 * VG1's replica is in allband_cg, so VG1 rises to VDD in this bench, which
 * does not read it.
-xbias  iref   vg1    vcas   vb5    vbn    s1r    vdd    0      allband_bias
+xbias  iref   vg1    vcas   vb5    vbn    s1r    d1r    vdd    0      allband_bias
 
 * ----------------------------------------------------------------------------
 * Sources on B and C
@@ -53,7 +53,7 @@ rmode  md     mode   1
 * Device under test
 * ----------------------------------------------------------------------------
 vdut   vdd    vddut  0
-xdut   b      c      vb5    out    mode   vddut  0      allband_comb
+xdut   b      c      vb5    out    mode   g5     g5b    n      vddut  0      allband_comb
 
 * ----------------------------------------------------------------------------
 * Output coupling and load
@@ -74,16 +74,16 @@ xcl    load   0      sky130_fd_pr__cap_mim_m3_1 w=10 l=14.6
 * The amplifier's estimates on the nets of this bench, with those of B and C
 * on the source side of the probes. Nets of other blocks are tied to ground.
 xwires 0      0      0      pc     pb     0      out    vg1    vcas   vb5    vbn    s1r
-+      0      0      0      xdut.g5 xdut.g5b xdut.n
-+      0      0      xbias.d1r vdd 0 allband_wires
-xwells 0      0      out    xdut.n 0      0      xbias.d1r vdd    allband_wells
++      0      0      0      g5     g5b    n
++      0      0      d1r    vdd    0      allband_wires
+xwells 0      0      out    n      0      0      d1r    vdd    allband_wells
 
 .control
 
 * ----------------------------------------------------------------------------
 * Operating point, HG
 * ----------------------------------------------------------------------------
-save v(b) v(c) v(vb5) v(out) v(vdd) v(mode) v(xdut.g5) v(xdut.g5b) v(xdut.mode_b)
+save v(b) v(c) v(vb5) v(out) v(vdd) v(mode) v(g5) v(g5b) v(xdut.mode_b)
 save @m.xdut.xm5a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xm5b.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm5b.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm5b.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xm5b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm5b.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[gmbs] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[vdsat]
@@ -110,8 +110,8 @@ echo "vb5 = $&v(vb5)"
 echo "v_b = $&v(b)"
 echo "v_c = $&v(c)"
 echo "v_out = $&v(out)"
-echo "v_g5 = $&v(xdut.g5)"
-echo "v_g5b = $&v(xdut.g5b)"
+echo "v_g5 = $&v(g5)"
+echo "v_g5b = $&v(g5b)"
 echo "v_mode_hg = $&v(mode)"
 echo "v_mode_b_hg = $&v(xdut.mode_b)"
 echo "id5_ma = $&id5_ma"
@@ -134,7 +134,7 @@ echo "ron_s2_ohm = $&ron_s2"
 * ----------------------------------------------------------------------------
 * Small signal, HG
 * ----------------------------------------------------------------------------
-save v(b) v(c) v(out) v(load) v(xdut.g5) v(xdut.g5b) i(vib) i(vic) i(viout)
+save v(b) v(c) v(out) v(load) v(g5) v(g5b) i(vib) i(vic) i(viout)
 alter vsb ac = 1
 ac dec 40 10e6 4e9
 let k6l   = mag(v(load)/v(b))
@@ -192,23 +192,23 @@ alter iout ac = 0
 * LG
 * ----------------------------------------------------------------------------
 alter vmode dc = $vs
-save v(xdut.mode_b) v(out) v(xdut.g5b) @m.xdut.xm5a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm5b.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpd.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.mode_b) v(out) v(g5b) @m.xdut.xm5a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm5b.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpd.msky130_fd_pr__nfet_01v8[id]
 op
 let id5_lg_ma = (@m.xdut.xm5a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm5b.msky130_fd_pr__nfet_01v8[id])*1e3
 let id5b_lg_ma = @m.xdut.xm5b.msky130_fd_pr__nfet_01v8[id]*1e3
 let ipd_ua = @m.xdut.xpd.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "v_mode_b_lg = $&v(xdut.mode_b)"
 echo "v_out_lg = $&v(out)"
-echo "v_g5b_lg = $&v(xdut.g5b)"
+echo "v_g5b_lg = $&v(g5b)"
 echo "id5_lg_ma = $&id5_lg_ma"
 echo "id5b_lg_ma = $&id5b_lg_ma"
 echo "pulldown_ua = $&ipd_ua"
 
-save v(c) v(out) v(load) v(xdut.g5b) i(vic)
+save v(c) v(out) v(load) v(g5b) i(vic)
 alter vsc ac = 1
 ac dec 40 10e6 4e9
 let k5l   = mag(v(load)/v(c))
-let feed  = mag(v(xdut.g5b)/v(c))
+let feed  = mag(v(g5b)/v(c))
 let cc_ff = imag(i(vic)/v(c))/(2*pi*frequency)*1e15
 meas ac k5_lg_050m find k5l at=50e6
 meas ac k5_lg_500m find k5l at=500e6

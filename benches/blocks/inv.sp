@@ -26,7 +26,7 @@ vdd    vdd    0      {vsupply}
 iref   vdd    iref   100u
 * VG1's replica is in allband_cg, so VG1 rises to VDD in this bench, which
 * does not read it.
-xbias  iref   vg1    vcas   vb5    vbn    s1r    vdd    0      allband_bias
+xbias  iref   vg1    vcas   vb5    vbn    s1r    d1r    vdd    0      allband_bias
 
 * ----------------------------------------------------------------------------
 * RF source, C_IN, R_A and R_AU
@@ -45,7 +45,7 @@ vin    a      a_dut  0
 * Device under test, L2 and RD into node C
 * ----------------------------------------------------------------------------
 vdut   vdd    vddut  0
-xdut   a_dut  x      vbn    vddut  0      allband_inv
+xdut   a_dut  x      vbn    g3     g4     vddut  0      allband_inv
 * L2 comes from the top level's peaking cell, whose L1 idles here with both
 * ends on VDD.
 xpeak  x      c      vdd    vdd    0      allband_peaking
@@ -60,9 +60,9 @@ xcl    c      0      sky130_fd_pr__cap_mim_m3_1 w=10.36 l=10.36
 * The amplifier's estimates on the nets of this bench. Nets of other blocks
 * are tied to ground.
 xwires rfin   a      x      c      0      0      0      vg1    vcas   vb5    vbn    s1r
-+      0      xdut.g3 xdut.g4 0     0      0
-+      0      0      xbias.d1r vdd 0 allband_wires
-xwells a      0      0      0      0      0      xbias.d1r vdd    allband_wells
++      0      g3     g4     0      0      0
++      0      0      d1r    vdd    0      allband_wires
+xwells a      0      0      0      0      0      d1r    vdd    allband_wells
 
 * ----------------------------------------------------------------------------
 * X hold for the g3 corner
@@ -74,15 +74,15 @@ xhold  x      0      sky130_fd_pr__cap_mim_m3_1 w={xhold_w} l={xhold_w}
 
 .control
 * operating point
-save v(a) v(x) v(vbn) v(xdut.g3) v(xdut.g4) vdut#branch
+save v(a) v(x) v(vbn) v(g3) v(g4) vdut#branch
 save @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[cgg] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vth]
 save @m.xdut.xm4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[cgg] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[vth]
 op
 let id_inv_ma   = vdut#branch*1e3
 let v_x         = v(x)
 let v_vbn       = v(vbn)
-let v_g3        = v(xdut.g3)
-let v_g4        = v(xdut.g4)
+let v_g3        = v(g3)
+let v_g4        = v(g4)
 let gm3_ms      = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gm]*1e3
 let gm4_ms      = @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gm]*1e3
 let gds3_ms     = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gds]*1e3
@@ -101,11 +101,11 @@ let gain_pair   = gm_sum_ms/(gds3_ms + gds4_ms)
 print id_inv_ma v_x v_vbn v_g3 v_g4 gm3_ms gm4_ms gds3_ms gds4_ms cgg3_ff cgg4_ff vdsat3 vdsat4 vov3 vov4 vds3_margin vds4_margin x_room gm_sum_ms gain_pair
 
 * gain, input admittance and g4 corner
-save v(a) v(x) v(xdut.g3) v(xdut.g4) vin#branch
+save v(a) v(x) v(g3) v(g4) vin#branch
 ac dec 50 10k 3g
 let av  = mag(v(x))/mag(v(a))
-let k3  = mag(v(xdut.g3))/mag(v(a))
-let k4  = mag(v(xdut.g4))/mag(v(a))
+let k3  = mag(v(g3))/mag(v(a))
+let k4  = mag(v(g4))/mag(v(a))
 let yin = vin#branch/v(a)
 let cin = imag(yin)/(2*pi*frequency)
 let gin = real(yin)
@@ -152,9 +152,9 @@ print vn_total_nv vn_rs_nv vn_inv_nv vn_m3_nv vn_m4_nv vn_rb_nv vn_rbn_nv f_inv
 * g3 corner with X held
 alterparam xhold_w = 707
 reset
-save v(a) v(xdut.g3)
+save v(a) v(g3)
 ac dec 50 10k 100meg
-let k3h = mag(v(xdut.g3))/mag(v(a))
+let k3h = mag(v(g3))/mag(v(a))
 meas ac k3h_50m  find k3h at=50e6
 let k3n = k3h/k3h_50m
 meas ac f_g3     when k3n=0.7071 rise=1

@@ -5,7 +5,7 @@
 * combiner's M5 row, beside the fingers they copy, so the bias cell leaves
 * them out. VBN and VB5 still reach the cell's top edge for them.
 
-.subckt allband_bias IREF VG1 VCAS VB5 VBN S1R VDD VSS
+.subckt allband_bias IREF VG1 VCAS VB5 VBN S1R D1R VDD VSS
 
 * ----------------------------------------------------------------------------
 * Reference mirror
