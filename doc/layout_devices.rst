@@ -308,7 +308,7 @@ redrawn on the next run. Both cells are checked with:
    signoff run tests/cases/layout/blocks_b.toml --only drc,lvs -j 2
 
 The following table gives the size and the result of each block, from
-``make block-cells`` (run on two cores) on commit 9989669.
+``make block-cells`` (run on six cores) on commit 0906713.
 
 .. list-table::
    :header-rows: 1
@@ -577,7 +577,7 @@ configuration of kind analog, with these commands:
    signoff run tests/cases/layout/blocks_a.toml --only drc,lvs -j 2
 
 The following table gives the result, from ``make block-cells`` (run on
-two cores) on commit 9989669.
+six cores) on commit 0906713.
 
 .. list-table::
    :header-rows: 1
@@ -588,8 +588,8 @@ two cores) on commit 9989669.
      - DRC (KLayout, Magic)
      - LVS
    * - allband_inv
-     - 130.3 x 197.3
-     - 25,706
+     - 130.3 x 198.2
+     - 25,819
      - clean
      - 8 devices and 7 ports match
    * - allband_decap
@@ -745,7 +745,7 @@ commands:
    signoff extract tests/cases/layout/blocks_c.toml allband_bias
 
 The following table gives the result, from ``make block-cells`` on commit
-39642a1.
+0906713.
 
 .. list-table::
    :header-rows: 1
