@@ -189,6 +189,6 @@ Block testbenches in `benches/blocks/` (inv, cg, comb and bias) print each block
 
 ## 6. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the stretch noise figure (3.48 dB extracted at tt against 3.3 dB, run E5), the balun variant, the open findings 22 and 23 of the design review, each with three recorded attempts (at the LG -20 dBm peak at ss_hot M1 keeps 4.3 mV of saturation margin while its current swings to 82 % of its bias against the plan's 70 %, and VG1 is 11.5 mV over its ceiling at ss_hot), and the antenna row, whose reason starts with 'tool:' because signoff runs no antenna rules and `make antenna` stands in. No binding row fails. Findings 31 to 33 of the design review (the model re-solving ngspice's block matrices, LG linearity in the datasheet, the cable test's load) belong to the model's rebuild and are open there.
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the stretch noise figure (3.48 dB extracted at tt against 3.3 dB, run E5), the balun variant, the open findings 22 and 23 of the design review, each with three recorded attempts (at the LG -20 dBm peak at ss_hot M1 keeps 4.3 mV of saturation margin while its current swings to 82 % of its bias against the plan's 70 %, and VG1 is 11.5 mV over its ceiling at ss_hot), and the antenna row, whose reason starts with 'tool:' because signoff runs no antenna rules and `make antenna` stands in. It also holds the high-gain noise figure, which fails at ff, 1.71 V, 85 C: 4.54 dB against 4.5 dB on the extracted core (row `nf_high_gain_supply`, `signoff sim signoff/allband.toml noise` on commit 8bd78e8 with the row added), because the inverter's and the combiner's bias currents fall with the supply. Every other binding row holds. Findings 31 to 33 of the design review (the model re-solving ngspice's block matrices, LG linearity in the datasheet, the cable test's load) belong to the model's rebuild and are open there.
 
 L1 and L2 lie beside the drawn core; the core's X, C and P pins reach them, and B stays a labelled pin for probing. Extraction is capacitance only, so no run holds wire resistance, spiral-lead resistance or substrate coupling between the spirals and the core. The quiet bench's ripple moved by 1 to 6 % when the bench was made faster, because its old digits lay at ngspice's voltage tolerance (`doc/design_failures.rst`, note 8.6).
