@@ -2,7 +2,7 @@
 * allband_bias.spice    replica bias generator mirrored from IREF
 * ----------------------------------------------------------------------------
 
-.subckt allband_bias IREF VG1 VCAS VB5 VBN S1R D1R VDD VSS
+.subckt allband_bias IREF VG1 VCAS VB5 VBN S1R D1R MODE VDD VSS
 
 * ----------------------------------------------------------------------------
 * Reference mirror
@@ -14,24 +14,29 @@ xmn1   VBP    IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=10 l=1   nf=2 ad=1.
 xmp0   VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94
 
 * ----------------------------------------------------------------------------
-* Inverter bias: M3 replica, 2 of M3's 60 fingers at 150 uA
+* Inverter bias: M3 replica, 2 of M3's 60 fingers at 167 uA in HG
 * ----------------------------------------------------------------------------
-* M3 runs at VDS = X, about 0.1 V below the replica's VGS, so it carries about
-* 4.3 mA rather than thirty times 150 uA.
-xmp1   VBN    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=18 ad=12.6 as=14.05 pd=95.04 ps=105.62
+* M3 runs at VDS = X, a pfet VSG under VDD, so its current follows the supply
+* and is highest on fast transistors, where X is highest. The replica keeps
+* that: one held at X would give every corner tt's current, and fast and hot
+* would then lack the current that its noise figure needs.
+* MP1: 20 of MP0's fingers, 167 uA, for the HG noise figure at ff, 1.71 V,
+* 85 C. In LG, SL puts MN2's 16.5 uA on the line, so M3 runs 10 % lower,
+* where M1's headroom at the LG -20 dBm peak has no more to give.
+xmp1   VBN    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.0 as=15.45 pd=105.6 ps=116.18
+xmn2   LGS    IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=1.65 l=1 nf=1 ad=0.4703 as=0.4703 pd=3.87 ps=3.87  $ MN0's 10 uA/um
+xsl    VBN    MODE   LGS    VSS    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57      $ on in LG only
 xm3r   VBN    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8 w=8   l=0.15 nf=2 ad=1.12 as=2.28 pd=8.56 ps=17.14
 * 2 pF on every bias line, top plate on the line
 xcbn   VBN    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
-* Combiner bias: M5 replica, one of M5a and M5b's 18 fingers
+* Combiner bias: MP2 feeds the M5 replica, one of M5a and M5b's 18 fingers
 * ----------------------------------------------------------------------------
-* M5R runs at VDS = VGS, 0.35 V above M5's drain at OUT, where the drain-
-* induced shift takes 15 % off M5's finger current. MP2 feeds it that much
-* more than a finger's share of 4.3 mA.
-* MP2: 35 of MP0's fingers, 292 uA
-xmp2   VB5    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=25.225 as=25.225 pd=190.09 ps=190.09
-xm5r   VB5    VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.5675 as=1.5675 pd=11.57 ps=11.57
+* The replica and its cascode are drawn in the combiner's row, and sit in
+* allband_core.
+* MP2: 29 of MP0's fingers, 242 uA, about a finger's share of 4.5 mA
+xmp2   VB5    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=145 l=0.5 nf=29 ad=21.025 as=21.025 pd=158.41 ps=158.41
 xcb5   VB5    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------

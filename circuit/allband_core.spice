@@ -15,7 +15,20 @@
 xinv   A      X      VBN    G3     G4     VDD    VSS                                                     allband_inv
 xcg    A      C      VG1    VCAS   S1R    B      P      MODE   G1     D1     D1RA   N1     VDD    VSS    allband_cg
 xcomb  B      C      VB5    OUT    MODE   G5     G5B    N      VDD    VSS                                allband_comb
-xbias  IREF   VG1    VCAS   VB5    VBN    S1R    D1R    VDD    VSS                                       allband_bias
+xbias  IREF   VG1    VCAS   VB5    VBN    S1R    D1R    MODE   VDD    VSS                                allband_bias
+
+* ----------------------------------------------------------------------------
+* Combiner bias replica
+* ----------------------------------------------------------------------------
+* M5R is one of M5a and M5b's 18 fingers, drawn in their row and fed by MP2 in
+* allband_bias. M5's drain is OUT, a VGS under B, and OUT moves with the
+* supply and rises 0.16 V in LG. MC5 cascodes the replica with its gate on B,
+* so M5R's drain follows OUT too and the combiner's current holds over supply
+* and mode. MC5's body on VSS puts M5R's drain about 0.1 V under OUT in HG,
+* where MC5 stays saturated under VB5. In LG on fast transistors at 1.89 V it
+* leaves saturation, and the combiner then runs 2 % over its HG current.
+xmc5   VB5    B      D5R    VSS    sky130_fd_pr__nfet_01v8 w=5   l=0.15 nf=1 ad=1.425 as=1.425 pd=10.57 ps=10.57
+xm5r   D5R    VB5    VSS    VSS    sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.5675 as=1.5675 pd=11.57 ps=11.57
 
 * ----------------------------------------------------------------------------
 * Boost-loop damping

@@ -521,3 +521,47 @@ named. Each noise figure is read across the load (note 8.4).
    10 nets, and after it none. ``make tt`` gave every figure of run E5 at tt
    again to its printed digits, and the blocks' DRC and LVS and the core's
    are clean.
+
+10. Noise figure on fast transistors at low supply
+==================================================
+
+The corners pair fast transistors with 1.89 V only. Run at 1.71 V, fast and
+85 C with low R and C, the HG average noise figure of the extracted core read
+4.5385 dB against 4.5 dB (``signoff sim signoff/allband.toml noise`` with the
+row ``nf_high_gain_supply``, commit 250681e), and 4.3168 dB at 1.89 V. M3 runs
+at VDS = X, a pfet VSG under VDD, so its current falls with the supply
+through its output conductance: 4.74 mA at 1.71 V against 5.42 mA at 1.89 V
+(``op`` on the schematic). Raising M3's current at 1.71 V to its 1.89 V value
+took the figure to 4.43 dB, so the inverter's current is half of the
+difference. The rest comes from the higher output conductance of M3 and M4
+at the lower X. The combiner's current falls with the supply the same way,
+but moves the figure by under 0.005 dB. The attempts ran on the extracted core
+of the working tree after commit 1d2b236, unless named otherwise.
+
+10.1 Inverter current held over supply and process
+   A replica held at X's level gives M3 one multiple of IREF at every corner
+   and supply. Its effect was run with VBN driven from outside so that M3
+   carries 4.80 mA everywhere, the most that LG power at tt allowed (19.96 mW).
+   The noise figure read 4.527 dB at ff, 1.71 V, 85 C, 4.414 dB at ff, 1.89 V,
+   85 C and 3.402 dB at tt. The fast corner's extra current comes from X less
+   VBN, the same term that follows the supply, and no reference on the die
+   other than VDD and IREF can take one without the other. Not kept.
+
+10.2 Combiner replica on OUT, and more inverter current
+   A cascode on the VB5 replica, gated from B, holds M5R's drain under OUT, so
+   the combiner's current no longer follows the supply (3.7 % from 1.71 to
+   1.89 V at tt against 11 %) or the mode, and LG power at tt fell from 19.10
+   to 18.66 mW. MP1 went from 18 to 20 fingers with that power. The noise
+   figure read 4.461 dB at ff, 1.71 V, 85 C and every row held. But M1's
+   saturation margin at the LG -20 dBm peak at ss_hot (``compression_swing``
+   on the schematic, the measure of open finding 22) fell from 3.8 to 1.4 mV,
+   so the extra inverter current could not stay in LG as it was.
+
+10.3 Extra inverter current in HG only
+   Kept: the combiner replica of 10.2, MP1 at 20 fingers, and in LG a 16.5 uA
+   sink from the IREF mirror switched onto VBN by MODE, so M3 runs about 10 %
+   lower in LG, as before. The HG noise figure reads 4.461 dB at ff, 1.71 V,
+   85 C, M1's margin 3.6 mV at ss_hot with its current swinging to 82 % of its
+   bias, and VG1 1.5214 V at ss_hot. LG power at tt is 18.72 mW and HG power
+   19.38 mW. The inverter's current still follows the supply, for the reason
+   of 10.1.

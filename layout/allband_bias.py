@@ -147,6 +147,45 @@ def row_order(preferred, counts):
     return odd[:-1] + even + odd[-1:]
 
 
+def lg_sink(cell, sizes, band, iref, spine):
+    """MN2 and its switch SL in the band between the nfet mirror and the VBN
+    track. SL's drain rises to the track; MN2's gate reaches the IREF drop on
+    metal3 and its source the VSS spine. Returns the MODE port on metal1 at the
+    left edge, on SL's gate."""
+    bottom, track = band
+    switch = dev.mos(cell, "n", sizes["xsl"]["w"], sizes["xsl"]["l"], int(sizes["xsl"]["nf"]), origin=(2.0, bottom))
+    sink = dev.mos(cell, "n", sizes["xmn2"]["w"], sizes["xmn2"]["l"], int(sizes["xmn2"]["nf"]), origin=(6.0, bottom),
+                   body_to_source=True)
+
+    # SL's drain up to the VBN track
+    drain = switch.terminals["drain"][1]
+    dev.rect(cell, "met2", (drain[0], drain[1], drain[2], track[1]))
+
+    # MN2's gate to the IREF drop, over SL on metal3
+    gate = sink.terminals["gate"][1]
+    dev.rect(cell, "met1", (gate[0] - 1.4, gate[1], gate[2], gate[3]))
+    land = dev.stack(cell, (gate[0] - 1.4, gate[1] - 0.1, gate[0] - 0.6, gate[3] + 0.1), "met1", "met3")
+    dev.rect(cell, "met3", (iref[0], land[1], land[2], land[3]))
+    dev.rect(cell, "met3", (iref[0], iref[1], iref[2], land[3]))
+
+    # LGS: MN2's drain round its right side and under both rows to SL's source
+    drain, source = sink.terminals["drain"][1], switch.terminals["source"][1]
+    lane = (drain[2] + 0.5, drain[2] + 1.0)
+    dev.rect(cell, "met2", (drain[0], drain[1], lane[1], drain[3]))
+    dev.rect(cell, "met2", (lane[0], source[1], lane[1], drain[3]))
+    dev.rect(cell, "met2", (source[0], source[1], lane[1], source[3]))
+    dev.stack(cell, (source[0], source[1], source[2], source[3]), "met1", "met2")
+
+    # MN2's source and tap to the VSS spine
+    body = sink.terminals["body"][1]
+    dev.rect(cell, "met1", (body[0], body[1], spine[1], body[1] + 0.5))
+    dev.stack(cell, (spine[0], body[1], spine[1], body[1] + 0.5), "met1", "met3")
+
+    # MODE: SL's gate out to the left edge on metal1
+    gate = switch.terminals["gate"][1]
+    return "met1", dev.rect(cell, "met1", (0.0, gate[1], gate[2], gate[3]))
+
+
 def lying(cell, w, l, left, bottom):
     """res_high_po along x with its poly from ``left``; plus head on the left."""
     head = dev.RES_SLOT_LENGTH + dev.RES_SLOT_BORDER
@@ -415,6 +454,10 @@ def draw(library, netlist=NETLIST, name="allband_bias"):
     gate = n_row.terminals["gate"][1]
     iref = dev.stack(cell, (gate[0], gate[1], gate[0] + RISER, gate[3]), "met1", "met3")
     ports["IREF"] = ("met3", dev.rect(cell, "met3", (iref[0], 0, iref[2], iref[3])))
+
+    # LG sink above the nfet mirror: MN2 on IREF, switched onto VBN by SL
+    sink = lg_sink(cell, sizes, (n_row.extent[3] + 1.9, tracks["VBN"]), iref, left_spine)
+    ports["MODE"] = sink
 
     # S1R: from the chain's end on metal3 over both tracks, up to the IREF drop
     ports["S1R"] = ("met3", dev.rect(cell, "met3", (iref[2] + 0.4, s1r_track[0], link[1], d1r_track[1])))

@@ -122,12 +122,14 @@ def vbn_replica(cell, slot, size, top):
     return riser
 
 
-def vb5_replica(cell, origin, row, size):
+def vb5_replica(cell, origin, row, size, drain_top):
     """VB5 replica in the combiner's slot, drawn finger by finger.
 
     The pair's gate bars, drain and source bars run across the slot, so the
-    gate poly leaves upwards past the drain bar to a contact of its own, and
-    the drain reaches it on metal3.
+    gate poly leaves upwards past the drain bar to a contact of its own, on a
+    metal1 and metal2 hub. The drain rises on metal3 past the hub to
+    ``drain_top`` (in the row's frame), for the replica's cascode. Returns the
+    hub and the drain riser.
     """
     sketch = dev.Sketch()
     slot = row["replica"]
@@ -165,7 +167,7 @@ def vb5_replica(cell, origin, row, size):
     sketch.rect("via2", (centre - 0.1, pad[3] - 0.285, centre + 0.1, pad[3] - 0.085))
     top_bar = row["drain"]
     contact_y = top_bar[3] + 0.6
-    riser = sketch.rect("met3", (centre - 0.2, pad[3] - 0.37, centre + 0.2, contact_y + 0.6))
+    riser = sketch.rect("met3", (centre - 0.2, pad[3] - 0.37, centre + 0.2, drain_top))
 
     # gate poly up past the drain bar to its contact
     gate_x = x0 + dev.SD_END
@@ -176,10 +178,43 @@ def vb5_replica(cell, origin, row, size):
     sketch.rect("met1", hub)
     sketch.rect("met2", hub)
     sketch.cuts("via1", dev.grow(hub, -dev.VIA1_END), dev.VIA1, dev.VIA1_SPACE)
-    sketch.rect("met3", (hub[0], riser[1], hub[2], hub[3]))
-    sketch.cuts("via2", dev.grow(hub, -dev.VIA2_ENC), dev.VIA2, dev.VIA2_SPACE)
     move = sketch.place(cell, origin)
-    return move((hub[0], hub[1], hub[2], hub[3]))
+    return move(hub), move(riser)
+
+
+def vb5_cascode(cell, hub, riser, size, b_riser):
+    """The replica's cascode MC5 above its hub: source on the drain riser, drain
+    to the VB5 stack at the hub's left, gate on metal3 to B's riser.
+
+    Returns the VB5 stack, metal2 to metal5.
+    """
+    nf = int(size["nf"])
+    shape = dev.mos(gdstk.Cell("probe"), "n", size["w"], size["l"], nf)
+    source = shape.terminals["source"][1]
+    centre = (riser[0] + riser[2]) / 2
+    origin = (dev.snap(centre - (source[0] + source[2]) / 2), dev.snap(riser[3] - source[3]))
+    cascode = dev.mos(cell, "n", size["w"], size["l"], nf, origin=origin)
+    source, drain, gate = (cascode.terminals[key][1] for key in ("source", "drain", "gate"))
+
+    # source down onto the riser
+    dev.stack(cell, source, "met1", "met3")
+
+    # VB5: hub out to the left on metal2, then a stack to metal5 for the line
+    stack = dev.stack(cell, (hub[0] - 3.4, hub[3] + 1.0, hub[0] - 1.8, hub[3] + 2.6), "met2", "met5")
+    dev.rect(cell, "met2", (stack[0], hub[1], hub[2], hub[3]))
+    dev.rect(cell, "met2", (stack[0], hub[1], stack[0] + 0.6, stack[3]))
+
+    # drain up and over to the stack's column on metal2
+    lane = (stack[0], stack[0] + 0.6)
+    dev.rect(cell, "met2", (lane[0], drain[1], drain[2], drain[3]))
+    dev.rect(cell, "met2", (lane[0], stack[1], lane[1], drain[3]))
+
+    # gate out to the right on metal1, then metal3 to B
+    land = (gate[2] + 1.0, gate[1], gate[2] + 1.8, gate[3])
+    dev.rect(cell, "met1", (gate[0], gate[1], land[2], gate[3]))
+    land = dev.stack(cell, (land[0], land[1] - 0.15, land[2], land[3] + 0.15), "met1", "met3")
+    dev.rect(cell, "met3", (land[0], land[1], b_riser[2], land[3]))
+    return stack
 
 
 # ----------------------------------------------------------------------------
@@ -434,9 +469,11 @@ def draw(library):
     vbn_run = dev.rect(cell, "met3", (vbn_riser[0], vbn_top - 1.0, channel + 2.2, vbn_top))
     vbn_down = dev.rect(cell, "met3", (channel + 1.4, MARGIN + BIAS_H - 1.0, channel + 2.2, vbn_run[3]))
 
-    hub = vb5_replica(cell, (comb_x, comb_y), comb.slots, bias_sizes["xm5r"])
-    vb5_stack = dev.stack(cell, (hub[0] - 0.6, hub[3] + 1.0, hub[0] + 1.0, hub[3] + 2.6), "met3", "met5")
-    dev.rect(cell, "met3", (hub[0], hub[1], hub[2], vb5_stack[3]))
+    cascode_size = sizes["xmc5"]
+    drain_top = dev.snap(comb.slots["drain"][3] + 6.2)
+    hub, riser = vb5_replica(cell, (comb_x, comb_y), comb.slots, sizes["xm5r"], drain_top)
+    _, comb_b = port(comb_ports, "B", (comb_x, comb_y))
+    vb5_stack = vb5_cascode(cell, hub, riser, cascode_size, comb_b)
     _, comb_vb5 = port(comb_ports, "VB5", (comb_x, comb_y))
     vb5_left = dev.stack(cell, (comb_x - 2.8, vb5_stack[1], comb_x - 1.2, vb5_stack[3]), "met2", "met5")
     dev.rect(cell, "met5", (vb5_left[0], vb5_stack[1], vb5_stack[2], vb5_stack[3]))
@@ -486,6 +523,12 @@ def draw(library):
     # ------------------------------------------------------------------------
     bias_origin = (cout_x, MARGIN - bias.box()[1])
     bias_extent = place(cell, bias, bias_origin)
+
+    # MODE down from its riser's foot to the LG sink's switch, on metal2
+    _, bias_mode = port(bias_ports, "MODE", bias_origin)
+    dev.rect(cell, "met2", (mode_foot[0], bias_mode[1], mode_foot[0] + 0.6, mode_foot[1] + 0.5))
+    dev.rect(cell, "met2", (mode_foot[0], bias_mode[1], bias_mode[0] + 0.6, bias_mode[3]))
+    dev.stack(cell, (bias_mode[0], bias_mode[1], bias_mode[0] + 0.6, bias_mode[3]), "met1", "met2")
 
     # VB5 on metal3 to its line in the channel, VBN on metal4 to the riser
     _, bias_vb5 = port(bias_ports, "VB5", bias_origin)

@@ -21,13 +21,17 @@ allband_bias block testbench
 * Apart from the VG1 replica, the bias lines drive only gates and MIM
 * capacitors in the amplifier. The replica, M1R on its cascode M2RA, is drawn
 * beside M1 in allband_cg, so the CG stage closes VG1's loop here, in HG with
-* B joined to P (L1 at DC) and C grounded, as C_G1 alone faces it. The stage
-* has its own zero source, which keeps it out of the supply current.
+* P on the stage's supply (L1 at DC) and C grounded, as C_G1 alone faces it.
+* The stage has its own zero source, which keeps it out of the supply
+* current. B then sits where it does in the amplifier, for VB5's cascode.
 vdd    vdd    0      {vsupply}
 iref   vdd    iref   100u
-xdut   iref   vg1    vcas   vb5    vbn    s1r    d1r    vdd    0      allband_bias
+xdut   iref   vg1    vcas   vb5    vbn    s1r    d1r    0      vdd    0      allband_bias
+* VB5's replica and its cascode, as in allband_core
+xmc5   vb5    b      d5r    0      sky130_fd_pr__nfet_01v8 w=5   l=0.15 nf=1 ad=1.425 as=1.425 pd=10.57 ps=10.57
+xm5r   d5r    vb5    0      0      sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.5675 as=1.5675 pd=11.57 ps=11.57
 vcg    vdd    vddcg  0
-xcg    a      0      vg1    vcas   s1r    b      b      0      g1     d1     d1ra   n1     vddcg  0      allband_cg
+xcg    a      0      vg1    vcas   s1r    b      vddcg  0      g1     d1     d1ra   n1     vddcg  0      allband_cg
 
 .control
 op

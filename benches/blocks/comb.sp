@@ -27,7 +27,10 @@ vdd    vdd    0      {vsupply}
 iref   vdd    iref   100u
 * VG1's replica is in allband_cg, so VG1 rises to VDD in this bench, which
 * does not read it.
-xbias  iref   vg1    vcas   vb5    vbn    s1r    d1r    vdd    0      allband_bias
+xbias  iref   vg1    vcas   vb5    vbn    s1r    d1r    mode   vdd    0      allband_bias
+* VB5's replica and its cascode, as in allband_core
+xmc5   vb5    b      d5r    0      sky130_fd_pr__nfet_01v8 w=5   l=0.15 nf=1 ad=1.425 as=1.425 pd=10.57 ps=10.57
+xm5r   d5r    vb5    0      0      sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.5675 as=1.5675 pd=11.57 ps=11.57
 
 * ----------------------------------------------------------------------------
 * Sources on B and C

@@ -25,8 +25,8 @@ allband_inv block testbench
 vdd    vdd    0      {vsupply}
 iref   vdd    iref   100u
 * VG1's replica is in allband_cg, so VG1 rises to VDD in this bench, which
-* does not read it.
-xbias  iref   vg1    vcas   vb5    vbn    s1r    d1r    vdd    0      allband_bias
+* does not read it. Nor does it read VB5, which has no replica here.
+xbias  iref   vg1    vcas   vb5    vbn    s1r    d1r    0      vdd    0      allband_bias
 
 * ----------------------------------------------------------------------------
 * RF source, C_IN, R_A and R_AU

@@ -1,11 +1,12 @@
 * ----------------------------------------------------------------------------
-* allband_bias_slots.spice    bias block as drawn, without xm3r and xm5r
+* allband_bias_slots.spice    bias block as drawn, without its replicas
 * ----------------------------------------------------------------------------
 * xm3r and xm5r are drawn in the slots of the inverter's M3 row and the
-* combiner's M5 row, beside the fingers they copy, so the bias cell leaves
-* them out. VBN and VB5 still reach the cell's top edge for them.
+* combiner's M5 row, beside the fingers they copy, and xmc5 beside xm5r, so
+* the bias cell leaves them out, and with them its B port. VBN and VB5 still
+* reach the cell's top edge for them.
 
-.subckt allband_bias IREF VG1 VCAS VB5 VBN S1R D1R VDD VSS
+.subckt allband_bias IREF VG1 VCAS VB5 VBN S1R D1R MODE VDD VSS
 
 * ----------------------------------------------------------------------------
 * Reference mirror
@@ -17,22 +18,19 @@ xmn1   VBP    IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=10 l=1   nf=2 ad=1.
 xmp0   VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=12 ad=8.4 as=9.85 pd=63.36 ps=73.94
 
 * ----------------------------------------------------------------------------
-* Inverter bias: M3 replica, 2 of M3's 60 fingers at 150 uA
+* Inverter bias: M3 replica, 2 of M3's 60 fingers at 167 uA
 * ----------------------------------------------------------------------------
-* M3 runs at VDS = X, about 0.1 V below the replica's VGS, so it carries about
-* 4.3 mA rather than thirty times 150 uA.
-xmp1   VBN    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=18 ad=12.6 as=14.05 pd=95.04 ps=105.62
+xmp1   VBN    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.0 as=15.45 pd=105.6 ps=116.18
+xmn2   LGS    IREF   VSS    VSS    sky130_fd_pr__nfet_01v8 w=1.65 l=1 nf=1 ad=0.4703 as=0.4703 pd=3.87 ps=3.87
+xsl    VBN    MODE   LGS    VSS    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 * 2 pF on every bias line, top plate on the line
 xcbn   VBN    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
 * Combiner bias: M5 replica, one of M5a and M5b's 18 fingers
 * ----------------------------------------------------------------------------
-* M5R runs at VDS = VGS, 0.35 V above M5's drain at OUT, where the drain-
-* induced shift takes 15 % off M5's finger current. MP2 feeds it that much
-* more than a finger's share of 4.3 mA.
-* MP2: 35 of MP0's fingers, 292 uA
-xmp2   VB5    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=175 l=0.5 nf=35 ad=25.225 as=25.225 pd=190.09 ps=190.09
+* MP2: 29 of MP0's fingers, 242 uA
+xmp2   VB5    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8 w=145 l=0.5 nf=29 ad=21.025 as=21.025 pd=158.41 ps=158.41
 xcb5   VB5    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
