@@ -42,6 +42,7 @@ TABLES = [
         ("s22_high_gain", "Output reflection S22, worst in band", "dB"),
         ("s12_high_gain", "Reverse transmission S12, highest in band", "dB"),
         ("nf_high_gain", "Noise figure, band average", "dB"),
+        ("nf_high_gain_supply", "Noise figure, band average, at both ends of the supply range", "dB"),
         ("nf_typical", "Noise figure, band average", "dB"),
         ("cancellation", "Noise figure benefit of the cancellation path", "dB"),
         ("nf_model_high_gain", "Noise figure from the model, band average", "dB"),
@@ -134,7 +135,12 @@ def read_values(path):
 def expected_where(row, settings):
     if settings.get("samples"):
         return [f"tt sample {index}" for index in range(1, settings["samples"] + 1)]
-    return settings.get("corners", CORNERS)
+    corners = settings.get("corners", CORNERS)
+    if "at" in settings:
+        if set(settings["at"]) != {"vdd"}:
+            raise MeasurementError(f"{row}: the datasheet reads an at table of vdd alone")
+        return [f"{corner} vdd={volts:g}" for corner in corners for volts in settings["at"]["vdd"]]
+    return corners
 
 
 def spread(row, entry, settings):
@@ -152,6 +158,13 @@ def spread(row, entry, settings):
         conditions = f"{len(chosen)} mismatch samples at tt, typ is their mean"
         least = (least[1], least[0].replace("tt ", ""))
         greatest = (greatest[1], greatest[0].replace("tt ", ""))
+    elif "at" in settings:
+        # no run at the corners' own supply, so no typ
+        typical = None
+        supplies = " and ".join(f"{volts:g}" for volts in settings["at"]["vdd"])
+        conditions = f"{len(settings.get('corners', CORNERS))} corners, each at {supplies} V"
+        least = (least[1], least[0].replace(" vdd=", ", ") + " V")
+        greatest = (greatest[1], greatest[0].replace(" vdd=", ", ") + " V")
     else:
         if "tt" not in chosen:
             raise MeasurementError(f"{row}: no value at tt")
@@ -175,6 +188,8 @@ def limit_text(settings):
 
 
 def formatted(value, unit):
+    if value is None:
+        return "-"
     decimals = DECIMALS.get(unit, 3)
     if value != 0 and abs(value) < 10 ** (1 - decimals):
         return f"{value:.2g}"
