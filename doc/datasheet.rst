@@ -20,7 +20,8 @@ add at the output while the channel noise of M1 cancels.
 
 The static MODE pin selects high gain (HG) or high linearity (LG). LG halves
 both the common-gate load and the combiner's common-source width. Every bias
-current is mirrored from the 100 uA reference at IREF.
+current is mirrored from the 100 uA reference at IREF. The inverter runs
+about 10 % more current in HG than in LG.
 
 ::
 
@@ -217,7 +218,7 @@ drawn in full and the other four corners light.
 .. figure:: layout.png
    :alt: allband_core as drawn
 
-   The drawn core, 605.9 x 391.3 um (run E5), all layers (``make
+   The drawn core, 605.9 x 391.3 um (run E6), all layers (``make
    layout-png``).
 
 6. Views

@@ -604,7 +604,8 @@ from device terms after this change, and are not fixed here.
        the new ``compression_swing`` bench (schematic, commit 1604b8e): at
        the LG -20 dBm peak at ss_hot M1 keeps 4.3 mV of saturation margin,
        and its current swings to 82 % of its bias (92 % at ss_cold) against
-       the plan's 70 %. No row fails.
+       the plan's 70 %. No row fails. ``signoff/pending`` holds the
+       figures of the current circuit.
      - ``signoff/pending``; ``compression_swing`` bench
    * - 38
      - Layout helpers live in two block scripts and are imported sideways,
@@ -725,4 +726,10 @@ its note in ``doc/design_failures.rst``.
      - m
      - Fixed. The core names each such net (note 9.1).
      - ``tests/test_reach.py``
-
+   * - 51
+     - HG noise figure 4.54 dB at ff, 1.71 V, 85 C, a pairing the corners
+       never ran.
+     - M
+     - Fixed. VB5's replica cascoded on B; 11 % more inverter current in HG
+       only (note 10.3).
+     - row ``nf_high_gain_supply``

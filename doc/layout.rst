@@ -128,7 +128,9 @@ S1R, M1R's source, is a port of both the CG stage and the bias block.
 =========
 
 ``signoff run signoff/allband_core.toml -j 2`` on commit 9989669 gave the
-results in the following table.
+results in the following table. The LVS row is from run E6 (``JOBS=8 make
+signoff`` on commit 38e10d3), after the VB5 replica's cascode and the LG sink
+were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +140,7 @@ results in the following table.
    * - Magic DRC (full rules) and the kit's KLayout deck
      - no violation; density and antenna rules not run
    * - netgen LVS against ``circuit/allband_core.spice`` and its blocks
-     - 131 devices and 10 ports match
+     - 134 devices and 10 ports match
    * - Extraction (capacitance only)
      - 15.8 pF of wiring and plate capacitance, no wire resistance
    * - Function row on the extracted core (transient HG gain at 500 MHz,

@@ -626,12 +626,15 @@ VSS and 15.3 fF from g4 to VDD.
 ``layout/allband_bias.py`` draws the block ``allband_bias``. Its ``draw``
 function adds the cell to a gdstk library and returns its ``Block``, and its
 main writes ``build/gds/allband_bias.gds``. Every w, l, nf and MIM
-plate size is parsed from ``circuit/allband_bias.spice``. The replicas xm3r
-and xm5r are not part of the cell, because they are drawn in the slots of
-the inverter's M3 row and the combiner's M5 row beside the fingers they copy.
-The cell is therefore compared with
+plate size is parsed from ``circuit/allband_bias.spice``. The VBN replica
+xm3r is not part of the cell, because it is drawn in the slot of the
+inverter's M3 row beside the fingers it copies, and the VB5 replica and its
+cascode belong to ``allband_core``. The cell is therefore compared with
 ``tests/cases/layout/allband_bias_slots.spice``, the same subcircuit without
-those two devices.
+xm3r. The LG sink, MN2 and its switch SL, stands above the nfet mirror's left
+end, below the VBN track: SL's drain rises to the track on metal2, MN2's gate
+reaches the IREF drop on metal3, its source the VSS spine on metal1, and
+MODE enters on metal1 at the left edge onto SL's gate.
 
 9.1 Floorplan
 -------------
@@ -724,6 +727,9 @@ Ports are labelled on the metal listed below, in the cell's own coordinates.
    * - S1R
      - metal3, 1.8 um high
      - over the S1R and D1R tracks, x = 1.2 to 118.5, y = 9.47 to 11.27
+   * - MODE
+     - metal1
+     - SL's gate bar out to the left edge, x = 0 to 2.72, y = 23.22 to 23.72
    * - D1R
      - metal2
      - track from M2R's source to R_C2's head, x = 85.05 to 126.69, y =
@@ -745,7 +751,7 @@ commands:
    signoff extract tests/cases/layout/blocks_c.toml allband_bias
 
 The following table gives the result, from ``make block-cells`` on commit
-0906713.
+38e10d3.
 
 .. list-table::
    :header-rows: 1
@@ -759,7 +765,7 @@ The following table gives the result, from ``make block-cells`` on commit
      - 146.86 x 63.73
      - 9,359
      - clean
-     - 27 devices and 9 ports match
+     - 29 devices and 10 ports match
 
 In the extracted netlist M2R has its body on its source (d1r), and every
 resistor has its schematic length (six at 14 um, six at 6.6 um, and 17.8,
@@ -778,7 +784,8 @@ are read from the extracted netlist instead.
 ==================
 
 ``layout/allband_core.py`` draws the cell ``allband_core`` from the five
-blocks, C_IN, C_OUT, RD and the two bias replicas, and writes
+blocks, C_IN, C_OUT, RD, the two bias replicas and the VB5 replica's
+cascode, and writes
 ``build/gds/allband_core.gds`` (``make gds`` runs it). The blocks are placed
 as sub-cells, and only straps, via stacks, the supply rings and the
 substrate tie rings are drawn at the top level. Every placement is taken
@@ -825,13 +832,14 @@ The following table gives the nets that are strapped at the top level.
        inverter's port through the left channel, both joined on metal3
        under the inverter and at the bias block's C_BN plate
    * - VB5
-     - replica hub up on metal3, metal5 over C_G5A to the combiner's VB5
-       spine, metal2 down the right channel to the bias block's C_B5 plate
+     - replica hub out on metal2 to a stack beside it, metal5 over C_G5A to
+       the combiner's VB5 spine, metal2 down the right channel to the bias
+       block's C_B5 plate
    * - MODE
      - metal2 from the gate bar of S1's inverter down the left channel to
        the bottom edge,
        metal5 from the switch gates down the right channel, joined under the
-       inverter
+       inverter, and metal2 on down to the bias block's LG sink
    * - VG1
      - metal4 from the CG stage's port along the row gap and down the right
        channel, across to the bias block's C_G1 plate
@@ -881,8 +889,11 @@ the gate bars, and continues on metal3 past M4's drain bar.
 
 The VB5 replica is drawn finger by finger in the slot that ``allband_comb``
 returns, beside the pair's source and drain bars that it returns with it. Its source reaches the pair's source bar
-on metal2, its drain rises on metal3, and its gate poly runs up past the
-pair's drain bar to a contact of its own, where the drain meets it.
+on metal2, and its gate poly runs up past the pair's drain bar to a contact
+of its own on a metal1 and metal2 hub, which is VB5. Its drain rises on
+metal3 past the hub to the source of its cascode MC5, drawn by ``mos`` about
+6 um above the pair's drain bar. MC5's drain reaches the hub's VB5 stack on
+metal2, and its gate B's metal3 riser on metal3.
 
 10.3 Checks
 -----------
@@ -896,8 +907,8 @@ The core is checked with:
    signoff extract signoff/allband_core.toml allband_core
 
 Magic's full rules and the kit's KLayout deck are clean, and LVS matches
-the schematic (131 devices and 10 ports, ``signoff run
-signoff/allband_core.toml -j 2`` on commit 9989669). The extracted capacitance of each RF net, split into the MIM
+the schematic (134 devices and 10 ports, run E6, ``JOBS=8 make signoff`` on
+commit 38e10d3). The extracted capacitance of each RF net, split into the MIM
 overlap, the top-level plates, the metal inside the blocks and the
 top-level wiring against its budget, is tabled in ``doc/net_caps.rst``
 (``make net-caps``), and the figures of every row on the schematic and on

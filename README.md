@@ -1,6 +1,6 @@
 # allband
 
-allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive front end of a coax home-network and cable-modem chip, in SKY130 at 1.8 V. It is a noise-canceling, gm-boosted common-gate LNA with gain reuse, after Karami et al., *A 0.1–20.1-GHz Wideband Noise-Canceling gm-Boosted CMOS LNA With Gain-Reuse* (IEEE Transactions on Microwave Theory and Techniques, 2023), Section II. A current-reuse inverter senses the input node A and drives, through the series-peaking inductor L2, the gate of the common-gate device M1 (the gm boost) and the common-source half of the output combiner. The cascoded common-gate stage, loaded by R1 and the shunt-peaking spirals L1 at its supply end, drives the source follower of the combiner, so the two signal paths add at the output while M1's channel noise cancels. A static MODE pin selects high gain (HG) or high linearity (LG), which halves both the common-gate load and the combiner's common-source width. Every bias current is mirrored from the 100 uA reference.
+allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive front end of a coax home-network and cable-modem chip, in SKY130 at 1.8 V. It is a noise-canceling, gm-boosted common-gate LNA with gain reuse, after Karami et al., *A 0.1–20.1-GHz Wideband Noise-Canceling gm-Boosted CMOS LNA With Gain-Reuse* (IEEE Transactions on Microwave Theory and Techniques, 2023), Section II. A current-reuse inverter senses the input node A and drives, through the series-peaking inductor L2, the gate of the common-gate device M1 (the gm boost) and the common-source half of the output combiner. The cascoded common-gate stage, loaded by R1 and the shunt-peaking spirals L1 at its supply end, drives the source follower of the combiner, so the two signal paths add at the output while M1's channel noise cancels. A static MODE pin selects high gain (HG) or high linearity (LG), which halves both the common-gate load and the combiner's common-source width. Every bias current is mirrored from the 100 uA reference. The inverter runs about 10 % more current in HG than in LG, for the noise figure on fast transistors at low supply, while LG keeps M1's headroom at its largest input.
 
 ```
  RFIN ─┤C_IN 104p├─ A ──┬─────────── M1 ── M2 ── B ──┬── R1 600 ── P ── L1 2 x ind_05_220 ── VDD
@@ -17,45 +17,46 @@ allband is a 50 MHz to 1.2 GHz low-noise amplifier IP for the 75 ohm receive fro
 
 The table gives every row of the specification. Each figure names its run:
 
-- run E5: `JOBS=7 make signoff` on commit 6ebe550 in the working checkout, after `make gds`. It runs `signoff run` on both configurations, as CI does. The rows of `signoff/allband.toml` run on the extracted core (Magic's capacitance extraction of the drawn `allband_core`, with the isolated p-wells' sidewall junctions beside it and no wire-load estimate), with L1 as the kit's ind_05_220 spirals and L2 with ind_03_90's end networks, from the kit's inductor model file.
-- run G1: `make gate-resistance` on commit 111d69c, the noise bench's high-gain analysis on the extracted core with and without the drawn gate resistances (`doc/gate_resistance.rst`).
+- run E6: `JOBS=8 make signoff` on commit 38e10d3 in the working checkout, after `make gds`. It runs `signoff run` on both configurations, as CI does. The rows of `signoff/allband.toml` run on the extracted core (Magic's capacitance extraction of the drawn `allband_core`, with the isolated p-wells' sidewall junctions beside it and no wire-load estimate), with L1 as the kit's ind_05_220 spirals and L2 with ind_03_90's end networks, from the kit's inductor model file.
+- run G2: `make gate-resistance` on commit 9100f35, the noise bench's high-gain analysis on the extracted core with and without the drawn gate resistances, at tt, ff_hot and ff_hot at 1.71 V (`doc/gate_resistance.rst`).
 
-| Row | Limit | Extracted, tt (run E5) | Extracted, worst corner (run E5) | Status |
+| Row | Limit | Extracted, tt (run E6) | Extracted, worst corner (run E6) | Status |
 |---|---|---|---|---|
-| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -10.93 dB | -10.01 dB (ff_hot) | met |
-| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.85 dB | -9.94 dB (ff_hot) | met |
-| Lowest HG S21 in the band | at least 12 dB | 16.42 dB | 14.59 dB (ff_hot) | met |
-| Gain step at 500 MHz | 4 to 7 dB | 5.49 to 5.57 dB (20 mismatch samples) | | met |
-| HG average noise figure | at most 4.5 dB | 3.48 dB | 4.32 dB (ff_hot) | met |
-| HG average noise figure with the drawn gate resistances (record, run G1) | at most 4.5 dB | 3.58 dB | 4.43 dB (ff_hot) | met |
-| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.40 dB | 0.60 dB (ss_hot) | met |
-| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.115 | 1.067 (ff_cold) | met |
-| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.115 | 1.068 (ff_cold) | met |
-| Supply power, HG / LG (tt only) | at most 20 mW | 18.54 / 19.11 mW | | met |
-| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 17.57 dB | 15.42 dB (ff_hot) | met |
-| Transient HG gain, drawn core alone (`signoff/allband_core.toml`: tt, ss_cold, ff_hot) | at least 12 dB | 17.57 dB | 15.42 dB (ff_hot) | met; SIGNOFF PASS |
-| Start-up to 1 % of supply current | at most 10 us | 3.81 us | 4.77 us (ss_cold) | met |
-| Output ripple after a kick, no input | at most 1 mV | 0.0012 mV | 0.0018 mV (ss_hot) | met |
-| Model against transistors, HG average NF | at most 0.5 dB | 0.002 dB | 0.002 dB (ss_hot) | met |
-| Model's own HG average NF (project row) | at most 4.5 dB | 3.47 dB (model) | 4.32 dB (model, ff_hot) | met |
-| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.48 dB | | **missed** (stretch row, gates nothing) |
-| Stretch: cancellation benefit to NF | at least 1 dB | 2.26 dB | 1.93 dB (ff_cold) | met |
+| S11, 50 MHz to 1.2 GHz, HG | at most -9 dB | -10.84 dB | -9.95 dB (ff_hot) | met |
+| S11, 50 MHz to 1.2 GHz, LG | at most -9 dB | -10.84 dB | -9.93 dB (ff_hot) | met |
+| Lowest HG S21 in the band | at least 12 dB | 16.50 dB | 14.64 dB (ff_hot) | met |
+| Gain step at 500 MHz | 4 to 7 dB | 5.63 to 5.69 dB (20 mismatch samples) | | met |
+| HG average noise figure | at most 4.5 dB | 3.41 dB | 4.25 dB (ff_hot) | met |
+| HG average noise figure at 1.71 and 1.89 V, every corner (project row `nf_high_gain_supply`) | at most 4.5 dB | 3.48 dB (1.71 V) | 4.46 dB (ff_hot, 1.71 V) | met |
+| HG average noise figure with the drawn gate resistances (record, run G2) | at most 4.5 dB | 3.51 dB | 4.37 dB (ff_hot); 4.57 dB (ff_hot, 1.71 V) | met at the corners; **missed** at ff_hot with 1.71 V (record, `signoff/pending`) |
+| LG compression, -40 to -20 dBm, 500 MHz | -1 to 1 dB | 0.41 dB | 0.61 dB (ss_hot) | met |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, HG | above 1 | 1.114 | 1.067 (ff_cold) | met |
+| Edwards-Sinsky mu, 10 MHz to 10 GHz, LG | above 1 | 1.117 | 1.069 (ff_cold) | met |
+| Supply power, HG / LG (tt only) | at most 20 mW | 19.38 / 18.72 mW | | met |
+| Transient HG gain at 500 MHz, -40 dBm | at least 12 dB | 17.67 dB | 15.50 dB (ff_hot) | met |
+| Transient HG gain, drawn core alone (`signoff/allband_core.toml`: tt, ss_cold, ff_hot) | at least 12 dB | 17.67 dB | 15.50 dB (ff_hot) | met; SIGNOFF PASS |
+| Start-up to 1 % of supply current | at most 10 us | 3.84 us | 4.79 us (ss_cold) | met |
+| Output ripple after a kick, no input | at most 1 mV | 0.0009 mV | 0.0011 mV (ss_hot) | met |
+| Model against transistors, HG average NF | at most 0.5 dB | 0.001 dB | 0.002 dB (ss_hot) | met |
+| Model's own HG average NF (project row) | at most 4.5 dB | 3.41 dB (model) | 4.25 dB (model, ff_hot) | met |
+| Stretch: average NF at tt, extracted | at most 3.3 dB | 3.41 dB | | **missed** (stretch row, gates nothing) |
+| Stretch: cancellation benefit to NF | at least 1 dB | 2.23 dB | 1.90 dB (ff_cold) | met |
 
-mu' (seen from the output) is 1.062 or more at every corner in both modes, and 1.0588 or more with 60 fF more on each of X and C for L2's leads, beside the end networks that L2 now carries (`signoff sim signoff/allband.toml stability stability_loaded --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 1ba1c19, extracted). The schematic views (`make views`, `doc/views.rst`), the mismatch, crossing, operating-point, noise-breakdown and two-tone records were made on the earlier circuit, with a lumped 42 nH L1 between P and B, and have not been remade for the spirals. The figures above, the datasheet's tables and plots (`make datasheet` from run E5) and `doc/gate_resistance.rst`, `doc/net_caps.rst` and `doc/layout.rst` are the current ones.
+mu' (seen from the output) is 1.062 or more at every corner in both modes, and 1.058 or more with 60 fF more on each of X and C for L2's leads, beside the end networks that L2 now carries (`signoff sim signoff/allband.toml stability stability_loaded --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 9100f35, extracted). The schematic views (`make views`, `doc/views.rst`), the mismatch, crossing, operating-point, noise-breakdown and two-tone records were made on the earlier circuit, with a lumped 42 nH L1 between P and B, and have not been remade for the spirals, nor for the bias of the combiner's replica cascode and the HG inverter current. The figures above, the datasheet's tables and plots (`make datasheet` from run E6), `doc/gate_resistance.rst` and `doc/net_caps.rst` (both on commit 9100f35) and the LVS figures of `doc/layout.rst` are the current ones.
 
-The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, matches its schematic in LVS (131 devices, 10 ports), and measures 605.9 x 391.3 um (0.237 mm2); its planted layout fault, S2's gate via left out, is caught by LVS (run E5). Its signal devices are contacted at both gate ends, and by the distributed poly M3 carries 1.79 ohm and M4 1.98 ohm, within their 2 ohm budget; with the poly runs and contact cuts they carry 3.41 and 3.79 ohm, and run G1 inserts those totals (`doc/layout.rst`, section 7). The kit's Magic antenna check finds no violation on the core (`make antenna`, in CI). Both configurations end in `SIGNOFF PASS` in run E5: every binding row is met on the extracted core at all five corners, and both planted circuit faults are caught. R1b's length with its digits swapped is caught by the gain step (7.20 to 7.26 dB), and L2's loss typed 1.57k for 1.57 ohm by the model's own noise figure (4.71 dB at ff_hot).
+The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, matches its schematic in LVS (134 devices, 10 ports), and measures 605.9 x 391.3 um (0.237 mm2); its planted layout fault, S2's gate via left out, is caught by LVS (run E6). Its signal devices are contacted at both gate ends, and by the distributed poly M3 carries 1.79 ohm and M4 1.98 ohm, within their 2 ohm budget; with the poly runs and contact cuts they carry 3.41 and 3.79 ohm, and run G2 inserts those totals (`doc/layout.rst`, section 7). The kit's Magic antenna check finds no violation on the core (`make antenna`, in CI). Both configurations end in `SIGNOFF PASS` in run E6: every binding row is met on the extracted core at all five corners, the HG noise figure also at both ends of the supply range, and both planted circuit faults are caught. R1b's length with its digits swapped is caught by the gain step (7.32 to 7.43 dB), and L2's loss typed 1.57k for 1.57 ohm by the model's own noise figure (4.64 dB at ff_hot).
 
 L1 and L2 lie beside the core. The kit on this machine ships the spirals' SPICE models and no layout tied to them, so their area is estimated from the last field of the cell names (220 and 90), taken as the outer side in um: the two ind_05_220 of L1 cover about 2 x 0.048 = 0.097 mm2, and L2, drawn to ind_03_90's size, about 0.008 mm2, so the spirals add about 0.105 mm2 to the core's 0.237 mm2. If the field is a radius rather than a side, the spirals take four times as much.
 
-The model (`doc/model.rst`) composes the amplifier from node equations over frequency, each block's terms taken from ngspice runs of that block alone, extracted, at the same corner, with the kit's spirals flattened into their elements. Its average noise figure agrees with the extracted transistors' within 0.003 dB at every corner (run E5), read across the load as the noise bench reads it. That agreement follows from the model re-solving ngspice's own block matrices, so the row cannot yet fail (finding 31 of `doc/design_review.rst`, open). Its lowest two-tone IIP3 across the band, tones 1 MHz apart, is -6.5 dBm in HG and -6.0 dBm in LG at tt, and -7.8 and -7.5 dBm at ss_hot (run E5). With the band from 54 MHz to 1.2 GHz loaded with 191 carriers of 6 MHz channels at +15 dBmV each (-10.9 dBm in all), the worst channel's composite products are -14.4 dBc (second order) and -5.9 dBc (third order) in HG at tt. That load lies beyond the weak distortion that the model's series assumes, and beyond the +30 dBmV in all that the DOCSIS 3.0 CM input table allows (finding 33, open). The datasheet (`doc/datasheet.rst`) gives a table for each mode, the main curves and the views, from run E5.
+The model (`doc/model.rst`) composes the amplifier from node equations over frequency, each block's terms taken from ngspice runs of that block alone, extracted, at the same corner, with the kit's spirals flattened into their elements. Its average noise figure agrees with the extracted transistors' within 0.002 dB at every corner (run E6), read across the load as the noise bench reads it. That agreement follows from the model re-solving ngspice's own block matrices, so the row cannot yet fail (finding 31 of `doc/design_review.rst`, open). Its lowest two-tone IIP3 across the band, tones 1 MHz apart, is -6.2 dBm in HG and -6.0 dBm in LG at tt, and -7.6 dBm in both modes at ss_hot (run E6). With the band from 54 MHz to 1.2 GHz loaded with 191 carriers of 6 MHz channels at +15 dBmV each (-10.9 dBm in all), the worst channel's composite products are -14.3 dBc (second order) and -5.9 dBc (third order) in HG at tt. That load lies beyond the weak distortion that the model's series assumes, and beyond the +30 dBmV in all that the DOCSIS 3.0 CM input table allows (finding 33, open). The datasheet (`doc/datasheet.rst`) gives a table for each mode, the main curves and the views, from run E6.
 
-With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by at most 0.0002 dB at every corner (run E5, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. Design tables behind these figures are in `doc/` (datasheet, model, layout, gate resistance, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, two-tone check, bench run times, design review and design failure notes).
+With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by at most 0.0006 dB at every corner (run E6, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. Design tables behind these figures are in `doc/` (datasheet, model, layout, gate resistance, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, two-tone check, bench run times, design review and design failure notes).
 
 ![allband_core as drawn](doc/layout.png)
 
-The drawn core, all layers (`make layout-png` on the layout of commit 1ba1c19, committed in 774d062). C_IN fills the upper left, with the decoupling below it; the CG stage, the inverter below it and the combiner sit in the middle and at the top right; C_OUT fills the right, with the bias generator along the bottom edge. `doc/layout.rst` gives the floorplan, the matching, the gate contacts, the checks and the tables of extracted capacitance and of schematic against extracted figures.
+The drawn core, all layers (`make layout-png` on the layout of commit 38e10d3). C_IN fills the upper left, with the decoupling below it; the CG stage, the inverter below it and the combiner sit in the middle and at the top right; C_OUT fills the right, with the bias generator along the bottom edge. `doc/layout.rst` gives the floorplan, the matching, the gate contacts, the checks and the tables of extracted capacitance and of schematic against extracted figures.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations end in `SIGNOFF PASS` in run E5. The stretch noise figure and the rows of `signoff/pending` (section 6) stay open beside that verdict.
+Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations end in `SIGNOFF PASS` in run E6. The stretch noise figure and the rows of `signoff/pending` (section 6) stay open beside that verdict.
 
 ## 2. Getting started
 
@@ -146,8 +147,8 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 | `circuit/allband_inv.spice` | current-reuse inverter M3/M4 with split, AC-coupled gates and its gain-setting load |
 | `circuit/allband_cg.spice` | cascoded common-gate stage M1/M2, M1's replica M1R with its cascode M2RA, the input divider R_A and R_AU, the load R1 from B to P, and the LG shunt R1b with its pfet switch S1 to VDD and S1's gate inverter |
 | `circuit/allband_comb.spice` | CS/SF combiner M5a, M5b, M6, the mode switches S2, S3, S4, the MODE inverter and pull-down |
-| `circuit/allband_bias.spice` | reference mirror, the copies of M1's divider under M1R, and the replicas that set VCAS, VB5 and VBN |
-| `circuit/allband_core.spice` | the drawn core, kit devices only: the four blocks, C_IN, C_OUT, the boost-loop damping RD and the decoupling |
+| `circuit/allband_bias.spice` | reference mirror, the copies of M1's divider under M1R, the replicas that set VCAS and VBN, the feed of VB5's replica, and the LG sink that MODE switches onto VBN |
+| `circuit/allband_core.spice` | the drawn core, kit devices only: the four blocks, C_IN, C_OUT, the VB5 replica with its cascode on B, the boost-loop damping RD and the decoupling |
 | `circuit/allband_decap.spice` | MOS decoupling, 32 branches of a 118 ohm res_high_po and a 50/12 um nfet MOS capacitor, about 150 pF behind 3.7 ohm; generated by `circuit/decap.py`, with the junctions of the drawn devices |
 | `circuit/allband_wires.spice` | the schematic's estimate of the wiring, MIM bottom plates and isolated p-well areas; the configurations load it through `wire_load` |
 | `circuit/allband_wires_none.spice` | the empty stand-in for `allband_wires`, for runs on the extracted core (`-D wire_load=circuit/allband_wires_none.spice`) |
@@ -189,6 +190,6 @@ Block testbenches in `benches/blocks/` (inv, cg, comb and bias) print each block
 
 ## 6. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the stretch noise figure (3.48 dB extracted at tt against 3.3 dB, run E5), the balun variant, the open findings 22 and 23 of the design review, each with three recorded attempts (at the LG -20 dBm peak at ss_hot M1 keeps 4.3 mV of saturation margin while its current swings to 82 % of its bias against the plan's 70 %, and VG1 is 11.5 mV over its ceiling at ss_hot), and the antenna row, whose reason starts with 'tool:' because signoff runs no antenna rules and `make antenna` stands in. It also holds the high-gain noise figure, which fails at ff, 1.71 V, 85 C: 4.54 dB against 4.5 dB on the extracted core (row `nf_high_gain_supply`, `signoff sim signoff/allband.toml noise` on commit 8bd78e8 with the row added), because the inverter's and the combiner's bias currents fall with the supply. Every other binding row holds. Findings 31 to 33 of the design review (the model re-solving ngspice's block matrices, LG linearity in the datasheet, the cable test's load) belong to the model's rebuild and are open there.
+`signoff/pending` is the one list of what is not met or not built, and CI prints it. At this commit it holds the stretch noise figure (3.41 dB extracted at tt against 3.3 dB, run E6), the balun variant, the open findings 22 and 23 of the design review, each with three recorded attempts (at the LG -20 dBm peak at ss_hot M1 keeps 3.6 mV of saturation margin while its current swings to 82 % of its bias against the plan's 70 %, and VG1 is 11.4 mV over its ceiling at ss_hot), the antenna row, whose reason starts with 'tool:' because signoff runs no antenna rules and `make antenna` stands in, and the gate-resistance record at ff_hot with 1.71 V: with the drawn gate resistances, contacts and poly runs included, inserted into the extracted core, the HG noise figure reads 4.57 dB there against 4.5 dB (run G2), while the binding row reads 4.46 dB. No binding row fails. Findings 31 to 33 of the design review (the model re-solving ngspice's block matrices, LG linearity in the datasheet, the cable test's load) belong to the model's rebuild and are open there.
 
 L1 and L2 lie beside the drawn core; the core's X, C and P pins reach them, and B stays a labelled pin for probing. Extraction is capacitance only, so no run holds wire resistance, spiral-lead resistance or substrate coupling between the spirals and the core. The quiet bench's ripple moved by 1 to 6 % when the bench was made faster, because its old digits lay at ngspice's voltage tolerance (`doc/design_failures.rst`, note 8.6).
