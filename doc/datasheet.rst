@@ -72,7 +72,9 @@ The IP's pins are listed in the following table.
 3. Operating conditions
 =======================
 
-The figures of section 4 hold under the conditions in the following table.
+The IP is specified for the conditions in the following table. The figures
+of section 4 are run at the five corners of the table after it, and the row
+that says so also at both ends of the supply range at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +215,8 @@ drawn in full and the other four corners light.
    :alt: IIP3 against frequency in both modes
 
    Input third-order intercept from the model, two tones 1 MHz apart, in
-   both modes.
+   both modes. The model was checked against a transistor two-tone at tt
+   only; at ss_hot the model reads higher than the transistors.
 
 .. figure:: layout.png
    :alt: allband_core as drawn
@@ -272,6 +275,9 @@ The pad and ESD protection that a chip places at RFIN load the input with
 extra capacitance to ground, which raises S11 at the top of the band. The
 largest extra shunt capacitance that keeps S11 at -9 dB or less across the
 band in both modes, at the worst of the five corners, is |rfin_shunt_max|.
+It holds at the five corners. On fast transistors at 1.71 V and 85 C the
+allowance is smaller, 110 fF (``signoff sim signoff/allband.toml rfin_shunt
+--corner ff_hot --at vdd=1.71`` on commit 7994317).
 
 The figure comes from the rfin_shunt bench (``benches/rfin_shunt.sp``),
 which places an ideal capacitor from RFIN to the board ground and steps it

@@ -565,3 +565,24 @@ of the working tree after commit 1d2b236, unless named otherwise.
    bias, and VG1 1.5214 V at ss_hot. LG power at tt is 18.72 mW and HG power
    19.38 mW. The inverter's current still follows the supply, for the reason
    of 10.1.
+
+11. Datasheet statements past their runs
+========================================
+
+11.1 The model's intercept at the corners
+   The datasheet gave the model's IIP3, CSO and CTB at the five corners,
+   while the model's intercept was compared with the transistors at tt
+   only (``doc/two_tone.rst``). A two-tone transient of the extracted core
+   at 500 MHz, -35 dBm a tone (``signoff sim signoff/allband.toml two_tone
+   --corner ss_hot,tt`` on commit 7994317), reads -11.2 dBm in HG and
+   -8.1 dBm in LG at ss_hot, where the model reads -7.5 and -7.4 dBm, and
+   -7.0 and -6.1 dBm at tt, where it reads -6.0 and -5.8 dBm (run E6). The
+   rows and the README now say that the figures are the model's, checked
+   at tt only, and that at ss_hot the model reads higher.
+
+11.2 The RFIN shunt allowance at low supply
+   The allowance of 171 fF was run at the five corners only. At ff, 1.71 V,
+   85 C it is 110 fF (``signoff sim signoff/allband.toml rfin_shunt --corner
+   ff_hot --at vdd=1.71`` on commit 7994317). The datasheet's integration
+   section says so, and its operating conditions say which conditions the
+   figures were run at.

@@ -733,3 +733,9 @@ its note in ``doc/design_failures.rst``.
      - Fixed. VB5's replica cascoded on B; 11 % more inverter current in HG
        only (note 10.3).
      - row ``nf_high_gain_supply``
+   * - 52
+     - The datasheet gave the model's IIP3 and cable products at the corners,
+       checked at tt only, and the RFIN allowance for every supply.
+     - m
+     - Fixed in the text (notes 11.1, 11.2).
+     - reading ``doc/datasheet.rst``

@@ -77,6 +77,12 @@ TABLES = [
     ]),
 ]
 
+# Rows whose source needs a caveat in the datasheet
+MODEL_CHECK = ("model; checked against a transistor two-tone at tt only; at ss_hot the model reads higher "
+               "than the transistors")
+CAVEATS = {row: MODEL_CHECK for row in ("iip3_high_gain", "iip3_low_gain", "cso_high_gain", "ctb_high_gain",
+                                        "cso_low_gain", "ctb_low_gain")}
+
 DECIMALS = {"dB": 2, "dBm": 1, "dBc": 1, "mW": 2, "us": 2, "mV": 4, "fF": 0, "": 3}
 
 
@@ -239,7 +245,7 @@ def table_rows(rows, values, specification_rows, run_label, shunt):
                 raise MeasurementError(f"{row}: in the run's values.csv but not a row of the configuration")
             entry, label = values[row], run_label
             bench = settings.get("figure", "").split(".")[0]
-            source = "model" if bench == "model" else NETLISTS.get(entry["netlist"])
+            source = CAVEATS.get(row, "model") if bench == "model" else NETLISTS.get(entry["netlist"])
             if source is None:
                 raise MeasurementError(f"{row}: unknown netlist {entry['netlist']!r}")
         else:

@@ -42,7 +42,9 @@ def main():
 
     lines += section(2, "Two-tone intercept")
     lines += paragraph("The following table gives the model's input IP3 for two tones 1 MHz apart, the lowest "
-                       "across the band with its frequency, and at 500 MHz, in each mode.")
+                       "across the band with its frequency, and at 500 MHz, in each mode. The model was checked "
+                       "against a transistor two-tone at tt only; at ss_hot the model reads higher than the "
+                       "transistors, and the cable test of section 3 rests on the same third-order terms.")
     rows = []
     for corner in CORNERS:
         values = require(figures[corner], ["iip3_hg_dbm", "iip3_hg_at_mhz", "iip3_hg_500_dbm", "iip3_lg_dbm",

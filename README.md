@@ -48,7 +48,7 @@ The drawn core is clean in Magic's full DRC rules and the kit's KLayout deck, ma
 
 L1 and L2 lie beside the core. The kit on this machine ships the spirals' SPICE models and no layout tied to them, so their area is estimated from the last field of the cell names (220 and 90), taken as the outer side in um: the two ind_05_220 of L1 cover about 2 x 0.048 = 0.097 mm2, and L2, drawn to ind_03_90's size, about 0.008 mm2, so the spirals add about 0.105 mm2 to the core's 0.237 mm2. If the field is a radius rather than a side, the spirals take four times as much.
 
-The model (`doc/model.rst`) composes the amplifier from node equations over frequency, each block's terms taken from ngspice runs of that block alone, extracted, at the same corner, with the kit's spirals flattened into their elements. Its average noise figure agrees with the extracted transistors' within 0.002 dB at every corner (run E6), read across the load as the noise bench reads it. That agreement follows from the model re-solving ngspice's own block matrices, so the row cannot yet fail (finding 31 of `doc/design_review.rst`, open). Its lowest two-tone IIP3 across the band, tones 1 MHz apart, is -6.2 dBm in HG and -6.0 dBm in LG at tt, and -7.6 dBm in both modes at ss_hot (run E6). With the band from 54 MHz to 1.2 GHz loaded with 191 carriers of 6 MHz channels at +15 dBmV each (-10.9 dBm in all), the worst channel's composite products are -14.3 dBc (second order) and -5.9 dBc (third order) in HG at tt. That load lies beyond the weak distortion that the model's series assumes, and beyond the +30 dBmV in all that the DOCSIS 3.0 CM input table allows (finding 33, open). The datasheet (`doc/datasheet.rst`) gives a table for each mode, the main curves and the views, from run E6.
+The model (`doc/model.rst`) composes the amplifier from node equations over frequency, each block's terms taken from ngspice runs of that block alone, extracted, at the same corner, with the kit's spirals flattened into their elements. Its average noise figure agrees with the extracted transistors' within 0.002 dB at every corner (run E6), read across the load as the noise bench reads it. That agreement follows from the model re-solving ngspice's own block matrices, so the row cannot yet fail (finding 31 of `doc/design_review.rst`, open). Its lowest two-tone IIP3 across the band, tones 1 MHz apart, is -6.2 dBm in HG and -6.0 dBm in LG at tt, and -7.6 dBm in both modes at ss_hot (run E6). These IIP3 figures, and the CSO and CTB figures below, are the model's: it was checked against a transistor two-tone at tt only, and at ss_hot the model reads higher than the transistors. With the band from 54 MHz to 1.2 GHz loaded with 191 carriers of 6 MHz channels at +15 dBmV each (-10.9 dBm in all), the worst channel's composite products are -14.3 dBc (second order) and -5.9 dBc (third order) in HG at tt. That load lies beyond the weak distortion that the model's series assumes, and beyond the +30 dBmV in all that the DOCSIS 3.0 CM input table allows (finding 33, open). The datasheet (`doc/datasheet.rst`) gives a table for each mode, the main curves and the views, from run E6.
 
 With MODE left open, HG S21 at 500 MHz differs from that with MODE at 0 V by at most 0.0006 dB at every corner (run E6, `s21_open_error_db` in each sparam run.log), so the pull-down selects HG. Design tables behind these figures are in `doc/` (datasheet, model, layout, gate resistance, schematic against extracted, RF net capacitance, corners, operating point, noise breakdown, mismatch, crossings, two-tone check, bench run times, design review and design failure notes).
 
