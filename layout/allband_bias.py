@@ -34,6 +34,8 @@ TRACK_PITCH  = 1.10
 RISER        = 0.80    # metal3 risers
 CAP_GAP      = 2.00    # capm to capm, the bottom plates merged across
 TOP_MARGIN   = 1.00    # capm to the top edge
+SWITCH_X     = 2.00    # LG sink: SL's origin, clear of the IREF drop
+SINK_X       = 6.00    # LG sink: MN2's origin, clear of the VSS spine
 
 # pfet mirror order along the row, MP0 near the middle
 PFET_ORDER = ("xmp1", "xmp3", "xmp0", "xmp4", "xmp2")
@@ -153,8 +155,8 @@ def lg_sink(cell, sizes, band, iref, spine):
     metal3 and its source the VSS spine. Returns the MODE port on metal1 at the
     left edge, on SL's gate."""
     bottom, track = band
-    switch = dev.mos(cell, "n", sizes["xsl"]["w"], sizes["xsl"]["l"], int(sizes["xsl"]["nf"]), origin=(2.0, bottom))
-    sink = dev.mos(cell, "n", sizes["xmn2"]["w"], sizes["xmn2"]["l"], int(sizes["xmn2"]["nf"]), origin=(6.0, bottom),
+    switch = dev.mos(cell, "n", sizes["xsl"]["w"], sizes["xsl"]["l"], int(sizes["xsl"]["nf"]), origin=(SWITCH_X, bottom))
+    sink = dev.mos(cell, "n", sizes["xmn2"]["w"], sizes["xmn2"]["l"], int(sizes["xmn2"]["nf"]), origin=(SINK_X, bottom),
                    body_to_source=True)
 
     # SL's drain up to the VBN track

@@ -40,7 +40,8 @@ def main():
     lines += section(1, "Run")
     lines += paragraph(
         f"The record was made by ``make gate-resistance`` on commit {revision}, which runs "
-        f"``{' '.join(command)}`` and, for ff_hot at {LOW_SUPPLY:g} V, ``{' '.join(low_command)}``. The kit's transistor cards carry no gate resistance and the "
+        f"``{' '.join(command)}`` and, for ff_hot at {LOW_SUPPLY:g} V, ``{' '.join(low_command)}``. "
+        "The kit's transistor cards carry no gate resistance and the "
         "extraction is capacitance only, so the rows of the specification see none. The bench "
         "``python3 -m allband.gate_resistance`` takes each signal device's gate resistance as the layout "
         "code computes it from the drawing (``doc/layout.rst``), puts it in series with the gates of "
@@ -58,7 +59,8 @@ def main():
     lines += section(3, "Noise figure")
     lines += paragraph(
         "The following table gives the high-gain average noise figure of the extracted core, as the "
-        f"rows nf_high_gain and nf_high_gain_supply read it, beside the same with the gate resistances in, against the "
+        "rows nf_high_gain and nf_high_gain_supply read it, beside the same with the gate resistances in, "
+        "against the "
         f"specification's {LIMIT_DB} dB.")
     rows = []
     for case, label in cases:
